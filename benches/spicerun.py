@@ -1,0 +1,64 @@
+# ---------------------------------------------------------------------------
+# spicerun.py: extra ngspice runs beside a signoff bench run
+# ---------------------------------------------------------------------------
+"""Header extraction, batch ngspice runs and wrdata reading for bench scripts."""
+
+import os
+import pathlib
+import subprocess
+
+import numpy as np
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SpiceError("SIGNOFF_DIR is not set; run this through signoff")
+    return pathlib.Path(folder)
+
+
+def header(folder=None):
+    """Models, corner and cells of the current signoff run, as deck lines.
+
+    A command bench gets header.spice and cells.spice.  A deck bench gets only
+    run.sp, whose lines up to the cells' include are the same header.
+    """
+    folder = pathlib.Path(folder) if folder else run_folder()
+    if os.environ.get("SIGNOFF_HEADER") and pathlib.Path(os.environ["SIGNOFF_HEADER"]).exists():
+        text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        return text + f"\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+    lines = []
+    for line in (folder / "run.sp").read_text().splitlines():
+        if line.strip().lower().startswith(".include cells.spice"):
+            lines.append(f".include {folder / 'cells.spice'}")
+            return "\n".join(lines) + "\n"
+        lines.append(line)
+    raise SpiceError(f"no cells include in {folder / 'run.sp'}")
+
+
+def run(deck, name, folder=None, timeout=1800):
+    """Run one batch deck in the bench folder; fail on any ngspice error."""
+    folder = pathlib.Path(folder) if folder else run_folder()
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
+                            capture_output=True, text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise SpiceError(f"ngspice failed on {path}: {bad[:3] or result.returncode}")
+    return log
+
+
+def wrdata(path):
+    """Columns of an ngspice wrdata file (x0 y0 x1 y1 ...), as one 2-D array."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise SpiceError(f"{path} holds no data")
+    return data

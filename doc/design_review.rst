@@ -1,0 +1,174 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst: review findings of the LOFT plan and their coverage
+.. ---------------------------------------------------------------------------
+
+=====================
+LOFT design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it and reported only faults that they could
+show. The table below keeps each finding with its severity, the fix that went
+into the plan and the test or run that covers it. The last column says whether
+that test or run exists in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R1
+     - The first-cut filter treated R3 C3 as an unloaded pole. At 2 MHz C3
+       sits in parallel with C2, and the margin falls to 46 degrees at typical
+       and 38 degrees at 2.5 MHz at the slow corner.
+     - fatal
+     - C3 with the ring_ctrl input below C2/5. R1 10 kOhm, C1 48 pF, C2 1.5 pF,
+       R3 20 kOhm, C3 0.3 pF.
+     - bench lpf (phase margin from the lpf schematic's AC response);
+       tests/test_filter_ac.py (model filter against ngspice AC of the
+       schematic); model bench pm_min_deg at every corner
+     - STATUS_R1
+   * - R2
+     - Gain counts taken at N_int make the bandwidth after trim proportional to
+       N_int, and counts of 20 to 25 edges add 8 to 10 % of error.
+     - fatal
+     - Every calibration count at ratio 16, restarted aligned to ref_clk, over
+       384 cycles for the gain.
+     - unit tests of the trim arithmetic (tests/test_loop_model.py); logic
+       around the model at N = 19.2, 24.3 and 25.6
+     - STATUS_R2
+   * - R3
+     - The band plan leaves 3.198 GHz at the slow corner and 2.40 GHz at the
+       fast one, with no margin.
+     - major
+     - Typical coverage 1.85 to 4.15 GHz on the schematic with wire loads,
+       overlap checked at the top band and over each corner's own usable range.
+     - bench ring (fmin_ghz, fmax_ghz, overlap_pct) at every corner; crossings
+       run outside CI
+     - STATUS_R3
+   * - R4
+     - A 4-step binary search at vmid can end a whole band step from vmid, so
+       about 30 % of targets need vctrl below the 0.8 V floor.
+     - fatal
+     - Count the neighbouring band after the search and keep the nearer one.
+       Reject a band whose gain-count range does not contain the target.
+     - logic around the model with target words across every band boundary
+     - STATUS_R4
+   * - R5
+     - Cell 1 allows one ring period for the returned modulus, 227 ps at the
+       slow corner against about 340 ps through ls_down, cell 2 and ls_up.
+     - fatal
+     - Cell 1 retimes the modulus on its own output, which gives two ring
+       periods. Proven on a behavioural chain model first.
+     - tests of model/divider_chain.py (all 16 ratios, every start phase);
+       bench divider (count at all 16 ratios at 1.1 times the ring's top
+       frequency, round-trip delay as a figure)
+     - STATUS_R5
+   * - R6
+     - The modulator moves divider edges by about 0.66 ns, so one reference
+       period can hold two divider edges and a 2-edge watchdog raises ref_lost
+       in lock.
+     - fatal
+     - A token toggled on the falling edge of ref_clk, two empty divider
+       periods in lock and four otherwise.
+     - logic around the model in fractional lock at N = 19.2 and 25.6
+     - STATUS_R6
+   * - R7
+     - With ref_clk stopped the ref-domain enables cannot fall, DN stays on and
+       a stop request never closes the gate.
+     - major
+     - ref_lost gates cp_en, pfd_en and out_en after the ref-domain flops.
+     - logic around the model with the reference stopping mid-search and in
+       lock; bench gate with the reference-loss event
+     - STATUS_R7
+   * - R8
+     - A closed transistor loop of 3 us is estimated at 45 to 70 minutes of
+       CPU, over the 30-minute run limit.
+     - major
+     - Time the full loop at typical first. Above 25 minutes CI uses the
+       two-run form at every corner.
+     - make loop-full with its recorded CPU time; bench loop in the two-run
+       form
+     - STATUS_R8
+   * - R9
+     - The modulator's noise through the loop integrates to 2.4 to 3.1 ps,
+       not 1 ps.
+     - minor
+     - Budget 3 ps for the modulator. Keep the R3 C3 pole below about 15
+       times the crossover.
+     - model bench jitter_ps by source
+     - STATUS_R9
+   * - R10
+     - The ring_ctrl converter was missing from the power budget.
+     - minor
+     - Added at 1 mW, 31.7 mW in total.
+     - bench power total_mw
+     - STATUS_R10
+   * - R11
+     - The ratio was loaded on the falling edge of div_clk, which falls inside
+       the window where the modulator output changes in lock.
+     - fatal
+     - Ratio registered on the falling edge of ref_clk, loaded on the rising
+       edge of div_clk.
+     - bench loop, transistor run: each divider period over ten reference
+       cycles equals the modulator's ratio sequence; the flow's pulse-width
+       check on div_clk
+     - STATUS_R11
+
+2. Second reading
+=================
+
+A second reading of the plan against the specification found the cases below.
+Nothing was simulated for them at the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - S1
+     - A band chosen at one temperature can leave only 0.1 of its span, while
+       the ring drifts by more than that from -40 to 125 C at a fixed band.
+     - major
+     - The span left after band selection must exceed the ring's drift over
+       temperature and both supply limits.
+     - bench drift (fixed band and vctrl over temperature and supply)
+     - STATUS_S1
+   * - S2
+     - On reference loss DN stays on long enough to pull vctrl to the rail,
+       where the ring can latch, div_clk stops and the watchdog never fires.
+     - major
+     - ring_ctrl limits the steering so that the ring and divider run at any
+       vctrl from 0 to vdd33.
+     - bench ring (runs_full_range); transistor reference-loss bench with
+       pump, filter, ring and divider
+     - STATUS_S2
+   * - S3
+     - A ring that sits 0.15 % off frequency passes four equal 64-cycle lock
+       windows and the 512-cycle monitor window.
+     - major
+     - Keep a running difference of divider and reference edges from the
+       moment lock is declared, and declare loss of lock at 2.
+     - logic around the model with a 0.15 % offset
+     - STATUS_S3
+   * - S4
+     - The plan has no layout task or analog configuration for the drawn CML
+       2/3 cell, which sits in the tightest timing path.
+     - major
+     - An analog configuration for cml_div23 with DRC, LVS and an extracted
+       netlist used in the divider and loop benches.
+     - configuration of kind analog for cml_div23
+     - STATUS_S4
