@@ -42,15 +42,15 @@ rringbn ringb_n inb_n 500
 * ---------------------------------------------------------------------------
 * Enable from the logic
 * ---------------------------------------------------------------------------
-* Ten edges at spread phases of the 3 GHz clock, with low times both
-* shorter and longer than the delayed clear inside the gate.
+* Ten edges at spread phases of the 3 GHz clock. One low time of 9 ns lets
+* the idle timer inside the gate clear the synchroniser, the others do not.
 venable enable_a 0 pwl(
 + 0 0  1.0000n 0  1.0600n {vdd}  4.1833n {vdd}
 + 4.2433n 0  6.7100n 0  6.7700n {vdd}  8.8967n {vdd}
 + 8.9567n 0  9.7567n 0  9.8167n {vdd}  10.9433n {vdd}
-+ 11.0033n 0  14.8033n 0  14.8633n {vdd}  17.6567n {vdd}
-+ 17.7167n 0  19.4000n 0  19.4600n {vdd}  21.2533n {vdd}
-+ 21.3133n 0)
++ 11.0033n 0  19.8033n 0  19.8633n {vdd}  22.6567n {vdd}
++ 22.7167n 0  24.4000n 0  24.4600n {vdd}  26.2533n {vdd}
++ 26.3133n 0)
 xena ena enable_a vddl 0 sg13g2_buf_1
 venableb enable_b 0 0
 xenb enb enable_b vddl 0 sg13g2_buf_1
@@ -80,7 +80,7 @@ set wr_singlescale
 set wr_vecnames
 
 * 50 steps per cycle of the faster chain
-tran 4p 24n 0 4p
+tran 4p 29n 0 4p
 wrdata gate_wave.data v(ringa_p) v(ena) v(cka) v(clk_outa) i(vsupa) v(ckb) v(clk_outb)
 .endc
 .end

@@ -153,6 +153,20 @@ def enable_latency(time, enable, output, vdd):
     return worst
 
 
+def enabled_power(time, enable, current, vdd, period, settle=1.5e-9):
+    """Mean supply power over whole periods of the longest enabled interval."""
+    edges, rising = crossings(time, enable, MIDDLE * vdd)
+    spans = [(edges[k], edges[k + 1]) for k in range(len(edges) - 1) if rising[k]]
+    if not spans:
+        raise MeasurementError("no enabled interval")
+    start, end = max(spans, key=lambda span: span[1] - span[0])
+    cycles = int((end - start - settle) / period)
+    if cycles < 2:
+        raise MeasurementError("enabled interval too short for a power figure")
+    window = (time >= start + settle) & (time <= start + settle + cycles * period)
+    return -vdd * float(np.trapezoid(current[window], time[window]) / (cycles * period))
+
+
 def stuck_low(time, clock, output, vdd, frequency):
     """1 if the output stays low while the clock toggles at full swing."""
     times, rising = crossings(time, clock, MIDDLE * vdd)
@@ -179,6 +193,8 @@ def main():
     latency = enable_latency(time, waves["v(ena)"], output, vdd)
     print(f"latency_ns = {latency * 1e9:.3f}")
     print(f"latency_cycles = {latency / period:.2f}")
+    power = enabled_power(time, waves["v(ena)"], waves["i(vsupa)"], vdd, period)
+    print(f"out_power_mw = {power * 1e3:.3f}")
     print(f"stuck_low_ok = {stuck_low(time, waves['v(ckb)'], waves['v(clk_outb)'], vdd, 1 / fast_period)}")
 
 

@@ -1,12 +1,18 @@
-* loop.sp: kit cells for the closed-loop runs of loop_post.py
+* loop.sp: roster deck of the closed-loop bench
 * ---------------------------------------------------------------------------
 * loop.sp: roster deck of the closed-loop bench
 * ---------------------------------------------------------------------------
-* The runs are written by the post script. This deck only places the kit
-* cells that those runs use, so that they are part of the run's netlist.
-vsup   vdd    0 {vdd}
+* The runs are written by loop_post.py. This deck only places the top and the
+* kit cells that those runs use, so that the run's netlist holds all of them.
+* Its one analysis is two femtoseconds of transient with no operating point.
+.include $ROOT/spice/ring.sp
+.include $ROOT/spice/divider.sp
+.include $ROOT/spice/loft_top.sp
+vsup33  vdd33  0 {vdd33}
+vsup    vdd    0 {vdd}
 xroster vdd roster vdd 0 sg13g2_buf_1
+xtop    roster div_clk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk_out vdd33 vdd 0 loft_top
 .control
-op
+tran 1f 2f uic
 .endc
 .end

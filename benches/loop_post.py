@@ -37,7 +37,10 @@ N_MEAN       = N_INT + WORD / 2 ** 20
 PHASE_STEP   = 1e-9
 SETTLE_TIME  = 4.0e-6
 CHECK_CYCLES = 10
-VCTRL_POINTS = 6
+TAP_LOW      = 0
+TAP_MID      = 1
+TAP_HIGH     = 2
+TRIM_CODE    = 26
 
 
 def corner():
@@ -46,54 +49,39 @@ def corner():
     return vdd, vdd33
 
 
-def usable(vdd33):
-    return 0.8, vdd33 - 0.9
-
-
 # ---------------------------------------------------------------------------
 # Deck pieces
 # ---------------------------------------------------------------------------
+# ngspice finds no operating point for the top: the CML 2/3 cell's holding
+# latches sit at their metastable point and defeat gmin and source stepping.
+# Every run therefore starts from zero (uic) with the supplies ramped over
+# 2 ns, and the controls and measurements wait for the bias to start, which
+# takes about 0.5 us. Gear integration is used because trap integration
+# stalls there on the ring's HBTs.
+RAMP       = 2e-9
+BIAS_START = 0.55e-6
+KICK       = 0.53e-6
+
+
 def supplies():
-    return """
-vsup33 vdd33 0 {vdd33}
-vsup   vdd   0 {vdd}
-vhigh  lhi   0 {vdd}
+    return f"""
+vsup33 vdd33 0 pwl(0 0 {RAMP:.1e} {{vdd33}})
+vsup   vdd   0 pwl(0 0 {RAMP:.1e} {{vdd}})
+vhigh  lhi   0 pwl(0 0 {RAMP:.1e} {{vdd}})
 """
 
 
-def static_control(name, level):
-    """A 3.3 V control from a 1.2 V logic level through ls_static."""
-    source = "lhi" if level else "0"
-    return f"xls_{name} {source} {name} {name}_b vdd33 vdd 0 ls_static\n"
+def kick(prefix, at):
+    """A 40 ps current pulse into one ring node, which starts the balanced ring."""
+    return f"ikick 0 {prefix}xring.s1p pulse(0 20u {at:.4e} 10p 10p 40p 1)\n"
 
 
-def bias_block():
-    return (static_control("bias_en", 1)
-            + "xbias bias_en ib_ring ib_buf ib_obuf ib_dum ib_div ib_lsd ib_lsu ib_lsp "
-              "ib_cp ib_out vdd33 0 bias\n")
+def levels(value, bits):
+    return " ".join("lhi" if (value >> bit) & 1 else "0" for bit in range(bits - 1, -1, -1))
 
 
-def band_controls(band):
-    return "".join(static_control(f"b{bit}", (band >> bit) & 1) for bit in range(3, -1, -1))
-
-
-def pump_controls(code):
-    return ("".join(static_control(f"c{bit}", (code >> bit) & 1) for bit in range(5, -1, -1))
-            + static_control("cp_en", 1))
-
-
-def preset_controls():
-    # Ladder off: the run starts from .ic voltages and the ladder only leaks
-    return static_control("psel1", 0) + static_control("psel0", 1) + static_control("pre_en", 0)
-
-
-def pump_and_filter():
-    return """
-xpfd ref_pfd div_pfd pfd_en up dn vdd 0 pfd
-xcp  up dn cp_en c5 c4 c3 c2 c1 c0 cpout ib_cp vdd33 vdd 0 cp
-xlpf cpout c1node vctrl 0 lpf
-xpre psel1 psel0 pre_en cpout c1node vdd33 0 preset
-"""
+def includes():
+    return "".join(f".include {ROOT / 'spice' / name}\n" for name in ("ring.sp", "divider.sp", "loft_top.sp"))
 
 
 def bridges(vdd):
@@ -101,20 +89,6 @@ def bridges(vdd):
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=40p t_fall=40p input_load=1f)
 .model to_digital adc_bridge(in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=1f fall_delay=1f)
 """
-
-
-def ring_and_divider(band):
-    return f"""
-xring vctrl b3 b2 b1 b0 ib_ring ib_buf ib_obuf ib_dum ckp ckn obp obn vdd33 0 ring
-xdiv  ckp ckn p3 p2 p1 p0 div_clk ib_div ib_lsd ib_lsu ib_lsp vdd33 vdd 0 divider
-xout  obp obn clk_ring ib_out vdd33 vdd 0 outbuf
-xgate clk_ring lhi clk_out vdd 0 gate
-cload clk_out 0 100f
-"""
-
-
-def includes():
-    return f".include {ROOT / 'spice' / 'ring.sp'}\n.include {ROOT / 'spice' / 'divider.sp'}\n"
 
 
 def compile_logic(folder, top, parameters):
@@ -137,77 +111,100 @@ def read_table(path):
 
 
 # ---------------------------------------------------------------------------
-# Ring frequency at one band and vctrl, with its real loads
+# Ring frequency on a preset tap, as the calibration counts it
 # ---------------------------------------------------------------------------
-def ring_frequency(header, vdd, band, vctrl, tag):
+BAND_DWELL  = 12e-9
+BAND_SETTLE = 4e-9
+
+
+def band_waves(bands, start):
+    """One PWL logic level per band bit, stepping through bands."""
+    waves = []
+    for bit in range(3, -1, -1):
+        points = ["0 0"]
+        level = 0.0
+        for index, band in enumerate(bands):
+            new = 1.0 if (band >> bit) & 1 else 0.0
+            at = start + index * BAND_DWELL if index else 0.0
+            if new != level or index == 0:
+                points.append(f"{max(at, 1e-12):.5e} {{vdd*{level}}} {at + 20e-12:.5e} {{vdd*{new}}}")
+                level = new
+        waves.append(f"vband{bit} band{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(waves) + "\n"
+
+
+def ring_scan(header, bands, sel, tag):
+    """Ring frequency and vctrl for each band in turn, vctrl held by the preset."""
     folder = spicerun.run_folder()
-    deck = f"""* ring at band {band}, vctrl {vctrl:.3f}
+    stop = BIAS_START + len(bands) * BAND_DWELL
+    deck = f"""* ring over bands {bands} on preset tap {sel}
 {header}
 {includes()}
 {supplies()}
-{bias_block()}
-{band_controls(band)}
-vfix vctrl 0 {vctrl}
-vp3 p3 0 {vdd}
-vp2 p2 0 0
-vp1 p1 0 0
-vp0 p0 0 0
-{ring_and_divider(band)}
-.ic v(xring.s1p)={{vdd33}} v(xring.s1n)={{vdd33-0.3}}
-.options method=trap
+{band_waves(bands, BIAS_START)}
+xtop 0 div_clk 0 0 0 0 band3 band2 band1 band0 {levels(TRIM_CODE, 6)} {levels(sel, 2)} lhi lhi lhi 0 lhi
++    clk_out vdd33 vdd 0 loft_top
+cload clk_out 0 100f
+{kick("xtop.", KICK)}
+.options method=gear
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 8n
-wrdata {folder / tag}.txt v(ckp) v(ckn)
+tran 100p {stop:.4e} 0 100p uic
+wrdata {folder / tag}.txt v(xtop.ckp) v(xtop.ckn) v(xtop.vctrl)
 .endc
 .end
 """
     spicerun.run(deck, tag)
     table = read_table(folder / f"{tag}.txt")
-    time, swing = table["time"], table["v(ckp)"] - table["v(ckn)"]
-    keep = time > 3e-9
-    edges = loopmeas.crossings(time[keep], swing[keep], 0.0)
-    if edges.size < 4:
-        raise spicerun.SpiceError(f"ring at band {band}, vctrl {vctrl:.3f} V does not oscillate")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    time, swing = table["time"], table["v(xtop.ckp)"] - table["v(xtop.ckn)"]
+    results = {}
+    for index, band in enumerate(bands):
+        begin = BIAS_START + index * BAND_DWELL + BAND_SETTLE
+        keep = (time > begin) & (time < BIAS_START + (index + 1) * BAND_DWELL)
+        edges = loopmeas.crossings(time[keep], swing[keep], 0.0)
+        if edges.size < 8 or np.ptp(swing[keep]) < 0.2:
+            raise spicerun.SpiceError(f"ring at band {band}, tap {sel} does not oscillate")
+        results[band] = ((edges.size - 1) / (edges[-1] - edges[0]), float(np.mean(table["v(xtop.vctrl)"][keep])))
+    return results
 
 
-def choose_band(header, vdd, vmid, target):
+def choose_band(scan, target):
     """Binary search at vmid with the neighbour check, as the band search does."""
-    cache = {}
-
-    def frequency(band):
-        if band not in cache:
-            cache[band] = ring_frequency(header, vdd, band, vmid, f"band{band}")
-        return cache[band]
-
     code = 0
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        if frequency(trial) >= target:
+        if scan[trial][0] >= target:
             code = trial
-    if code < 15 and abs(frequency(code + 1) - target) < abs(frequency(code) - target):
+    if code < 15 and abs(scan[code + 1][0] - target) < abs(scan[code][0] - target):
         code += 1
-    return code, cache
+    return code
 
 
 # ---------------------------------------------------------------------------
 # Run A: settling with behavioural ring and divider
 # ---------------------------------------------------------------------------
-def settling_run(header, vdd, table, code, vctrl_start):
+WAIT_CYCLES = 72
+BIAS_LOADS  = ("ib_ring", "ib_buf", "ib_obuf", "ib_dum", "ib_div", "ib_lsd", "ib_lsu", "ib_lsp", "ib_out")
+
+
+def filter_start(prefix, volts):
+    return "".join(f".ic v({prefix}{name})={volts:.5f}\n" for name in ("vctrl", "xcore.cpout", "xcore.c1node"))
+
+
+def settling_run(header, vdd, band, table, code, vctrl_start):
     folder = spicerun.run_folder()
-    image = compile_logic(folder, "loop_behav", {"N_INT": N_INT, "X": WORD,
+    image = compile_logic(folder, "loop_behav", {"N_INT": N_INT, "X": WORD, "WAIT_CYCLES": WAIT_CYCLES,
                                                  "OFFSET": -PHASE_STEP * 1e12})
     volts = " ".join(f"{v:.4f}" for v in table[0])
     hertz = " ".join(f"{f:.6e}" for f in table[1])
+    loads = "".join(f"xload_{net} {net} {net} 0 0 sg13_hv_nmos w=4u l=1u ng=1\n" for net in BIAS_LOADS)
+    stop = WAIT_CYCLES / F_REF + SETTLE_TIME
     deck = f"""* loop settling run
 {header}
+{includes()}
 {supplies()}
-{bias_block()}
-{pump_controls(code)}
-{preset_controls()}
 {bridges(vdd)}
 .model ring_model d_osc(cntl_array=[{volts}] freq_array=[{hertz}] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-13 fall_delay=1e-13)
@@ -218,14 +215,17 @@ adac [dref ddiv den] [ref_raw div_raw en_raw] to_analog
 xbref ref_raw ref_pfd vdd 0 sg13g2_buf_1
 xbdiv div_raw div_pfd vdd 0 sg13g2_buf_1
 xben  en_raw  pfd_en  vdd 0 sg13g2_buf_1
-{pump_and_filter()}
-.ic v(vctrl)={vctrl_start:.4f} v(cpout)={vctrl_start:.4f} v(c1node)={vctrl_start:.4f}
-.options method=trap
+xcore ref_pfd div_pfd vctrl {levels(band, 4)} {levels(code, 6)} 0 0 0 lhi lhi pfd_en
++     b3 b2 b1 b0 {' '.join(BIAS_LOADS)} vdd33 vdd 0 loft_core
+* diode loads stand for the ring, divider and output bias inputs
+{loads}
+{filter_start("", vctrl_start)}
+.options method=gear
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p {SETTLE_TIME:.3e}
+tran 20p {stop:.4e} 0 200p uic
 wrdata {folder / 'settle'}.txt v(ref_pfd) v(div_pfd) v(vctrl) v(pfd_en)
 .endc
 .end
@@ -248,19 +248,15 @@ def counter_log(path):
 # ---------------------------------------------------------------------------
 # Run B: ten reference cycles on transistors, started in lock
 # ---------------------------------------------------------------------------
-def transistor_run(header, vdd, band, code, state, offset):
+def transistor_run(header, vdd, band, code, vctrl, offset):
     folder = spicerun.run_folder()
     image = compile_logic(folder, "loop_ref", {"N_INT": N_INT, "X": WORD, "OFFSET": offset * 1e12,
-                                               "WAIT_CYCLES": 2})
-    stop = (4 + CHECK_CYCLES) / F_REF
+                                               "WAIT_CYCLES": WAIT_CYCLES})
+    stop = (WAIT_CYCLES + 4 + CHECK_CYCLES) / F_REF
     deck = f"""* loop on transistors from lock
 {header}
 {includes()}
 {supplies()}
-{bias_block()}
-{band_controls(band)}
-{pump_controls(code)}
-{preset_controls()}
 {bridges(vdd)}
 .model logic_model d_cosim simulation="ivlng" sim_args=["./{image}"]
 adiv [div_clk] [ddiv] to_digital
@@ -272,18 +268,18 @@ xbp3  p3_raw  p3      vdd 0 sg13g2_buf_1
 xbp2  p2_raw  p2      vdd 0 sg13g2_buf_1
 xbp1  p1_raw  p1      vdd 0 sg13g2_buf_1
 xbp0  p0_raw  p0      vdd 0 sg13g2_buf_1
-{ring_and_divider(band)}
-xbdiv div_clk div_pfd vdd 0 sg13g2_buf_1
-{pump_and_filter()}
-.ic v(vctrl)={state['vctrl']:.4f} v(cpout)={state['cpout']:.4f} v(c1node)={state['c1node']:.4f}
-+ v(xring.s1p)={{vdd33}} v(xring.s1n)={{vdd33-0.3}}
-.options method=trap
+xtop  ref_pfd div_clk p3 p2 p1 p0 {levels(band, 4)} {levels(code, 6)}
++     0 0 0 lhi lhi pfd_en lhi clk_out vdd33 vdd 0 loft_top
+cload clk_out 0 100f
+{kick("xtop.", KICK)}
+{filter_start("xtop.", vctrl)}
+.options method=gear
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p {stop:.4e}
-wrdata {folder / 'check'}.txt v(ckp) v(ckn) v(ref_pfd) v(div_pfd) v(div_clk) v(pfd_en) v(cpout) v(c1node) v(vctrl)
+tran 100p {stop:.4e} 0 100p uic
+wrdata {folder / 'check'}.txt v(xtop.ckp) v(xtop.ckn) v(ref_pfd) v(div_clk) v(pfd_en) v(xtop.xcore.cpout) v(xtop.xcore.c1node) v(xtop.vctrl)
 .endc
 .end
 """
@@ -311,34 +307,37 @@ def main():
     folder = spicerun.run_folder()
     header = spicerun.header()
     vdd, vdd33 = corner()
-    low, high = usable(vdd33)
     target = N_MEAN * F_REF
-    taps = loop_model.ladder(vdd33)
 
-    # Band and tuning table
-    band, cache = choose_band(header, vdd, taps[1], target)
-    volts = np.linspace(low, high, VCTRL_POINTS)
-    hertz = np.array([ring_frequency(header, vdd, band, v, f"tune{index}")
-                      for index, v in enumerate(volts)])
+    # Band and tuning table on the preset taps, as the calibration measures them
+    scan = ring_scan(header, list(range(16)), TAP_MID, "bands")
+    band = choose_band(scan, target)
+    points = sorted([scan[band][::-1],
+                     ring_scan(header, [band], TAP_LOW, "tap_low")[band][::-1],
+                     ring_scan(header, [band], TAP_HIGH, "tap_high")[band][::-1]])
+    volts = np.array([point[0] for point in points])
+    hertz = np.array([point[1] for point in points])
+    for index in range(16):
+        print(f"band{index}_vmid_ghz = {scan[index][0] / 1e9:.4f}")
     if not (hertz[0] < target < hertz[-1]):
         raise spicerun.SpiceError(f"band {band} spans {hertz[0] / 1e9:.4f} to "
-                                  f"{hertz[-1] / 1e9:.4f} GHz, not {target / 1e9:.4f} GHz")
+                                  f"{hertz[-1] / 1e9:.4f} GHz on the taps, not {target / 1e9:.4f} GHz")
     tuning = pll_sim.TuningCurve(volts, hertz)
     lock_vctrl = float(np.interp(target, hertz, volts))
-    kv = float(np.interp(lock_vctrl, volts[1:] - np.diff(volts) / 2, np.diff(hertz) / np.diff(volts)))
+    kv = float((hertz[-1] - hertz[0]) / (volts[-1] - volts[0]))
     print(f"band = {band}")
     print(f"lock_vctrl = {lock_vctrl:.4f}")
     print(f"kv_mhz_per_v = {kv / 1e6:.1f}")
 
     # Pump code by the trim law
     params = loop_model.LoopParameters(kv=kv, f_ref=F_REF)
-    params, code, spread = loop_model.trim(params, N_MEAN, tuning(taps[0]), tuning(taps[2]))
+    params, code, spread = loop_model.trim(params, N_MEAN, hertz[0], hertz[-1])
     print(f"pump_code = {code}")
     print(f"model_bw_mhz = {loop_model.bandwidth(params, N_MEAN) / 1e6:.3f}")
     print(f"model_pm_deg = {loop_model.phase_margin(params, N_MEAN):.2f}")
 
     # Run A
-    settle = settling_run(header, vdd, (volts, hertz), code, lock_vctrl)
+    settle = settling_run(header, vdd, band, (volts, hertz), code, lock_vctrl)
     div_edges, ratios = counter_log(folder / "loop_counter.log")
     time = settle["time"]
     enabled = time[np.argmax(settle["v(pfd_en)"] > vdd / 2)]
@@ -370,13 +369,12 @@ def main():
                header="run_a_phase_error_s model_phase_error_s (16-cycle means)")
 
     # Run B, from the state at the end of run A, with a small late divider edge
-    final = {name: float(settle[f"v({name})"][-1]) for name in ("vctrl",)}
-    final.update(cpout=final["vctrl"], c1node=final["vctrl"])
+    final = float(settle["v(vctrl)"][-1])
     check, cpu = transistor_run(header, vdd, band, code, final, offset=-60e-12)
     print(f"transistor_cpu_s = {cpu:.0f}")
     time = check["time"]
     enabled = time[np.argmax(check["v(pfd_en)"] > vdd / 2)]
-    ring_edges = loopmeas.crossings(time, check["v(ckp)"] - check["v(ckn)"], 0.0)
+    ring_edges = loopmeas.crossings(time, check["v(xtop.ckp)"] - check["v(xtop.ckn)"], 0.0)
     div_edges = loopmeas.crossings(time, check["v(div_clk)"], vdd / 2)
     ref_edges = loopmeas.crossings(time, check["v(ref_pfd)"], vdd / 2)
     ref_edges = ref_edges[ref_edges > enabled][:CHECK_CYCLES]
@@ -399,8 +397,9 @@ def main():
     print(f"ratio_sequence = {''.join(f'{value:3d}' for value in counts)}")
 
     # Net charge of each cycle against its phase error
-    charge = 48e-12 * check["v(c1node)"] + 1.5e-12 * check["v(cpout)"] + 0.3e-12 * check["v(vctrl)"]
-    div_pfd = loopmeas.crossings(time, check["v(div_pfd)"], vdd / 2)
+    charge = (48e-12 * check["v(xtop.xcore.c1node)"] + 1.5e-12 * check["v(xtop.xcore.cpout)"]
+              + 0.3e-12 * check["v(xtop.vctrl)"])
+    div_pfd = div_edges
     errors = loopmeas.phase_errors(ref_edges, div_pfd)
     window = 0.5 / F_REF
     charges = np.array([np.interp(edge + window, time, charge) - np.interp(edge - window, time, charge)

@@ -21,7 +21,7 @@ idum    vbias dum_bias  50u
 * ---------------------------------------------------------------------------
 * vctrl is fed through 1 kOhm and the band bits through 1 kOhm each, like
 * the filter and ls_static outputs that drive them.
-vcontrol control_source 0 {vc}
+vcontrol control_source 0 dc {vc} ac 1
 rcontrol control_source vctrl 1k
 vbit3 bit3_source 0 {vdd33*floor(band/8)}
 vbit2 bit2_source 0 {vdd33*(floor(band/4)-2*floor(band/8))}
@@ -44,6 +44,12 @@ cobp obp 0 38f
 cobn obn 0 38f
 
 .ic v(xring.s1p)=3.3 v(xring.s1n)=3.0
+
+* Gmin stepping fails against the start-up kick and costs seconds a run
+* before source stepping converges, so it is skipped. A kick on the buffer
+* output instead starts the ring in a faster small-signal mode that lasts
+* for tens of cycles.
+.options gminsteps=0
 
 .control
 set num_threads=1
@@ -72,14 +78,22 @@ alter idum dc=50u
 destroy all
 
 * ---------------------------------------------------------------------------
+* Input capacitance at vctrl, mid range
+* ---------------------------------------------------------------------------
+ac lin 1 10meg 10meg
+let vctrl_cin_ff = 1e15*imag(-i(vcontrol))/(2*pi*10e6*real(v(vctrl)))
+echo "vctrl_cin_ff = $&vctrl_cin_ff"
+destroy all
+
+* ---------------------------------------------------------------------------
 * Tuning curves
 * ---------------------------------------------------------------------------
 * The time step is 1/50 of the band's shortest expected period and the run
-* lasts 10 such periods, of which the post script drops the first third.
+* lasts 16 such periods, of which the post script drops the first third.
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let fguess = 4.6e9/(1 + 0.085*$b)
+  let fguess = 4.6e9/(1 + 0.05*$b)
   let tstep = 1/(50*fguess)
-  let tstop = 10/fguess
+  let tstop = 16/fguess
   set tstep = "$&tstep"
   set tstop = "$&tstop"
   foreach k 0 1 2 3 4
@@ -101,7 +115,7 @@ end
 * These runs last 16 periods because vctrl = 0 slows the ring below its
 * usable range.
 foreach b 0 15
-  let fguess = 4.6e9/(1 + 0.085*$b)
+  let fguess = 4.6e9/(1 + 0.05*$b)
   let tstep = 1/(50*fguess)
   let tstop = 16/fguess
   set tstep = "$&tstep"

@@ -118,9 +118,9 @@ def overlap_pct(bands):
         two = curve(bands[upper])[1]
         fast, slow = (one, two) if one.mean() > two.mean() else (two, one)
         shared = slow.max() - fast.min()
-        span = max(np.ptp(fast), np.ptp(slow))
-        if span <= 0:
+        if min(np.ptp(fast), np.ptp(slow)) <= 0:
             raise MeasureError(f"band {lower} or {upper} does not tune")
+        span = max(np.ptp(fast), np.ptp(slow))
         worst = min(worst, 100 * shared / span)
     return worst
 
@@ -225,8 +225,9 @@ def main(argv):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
     if not os.environ.get("SIGNOFF_DIR"):
         raise MeasureError("SIGNOFF_DIR is not set")
-    (folder / "env.txt").write_text(repr({k: v for k, v in os.environ.items() if k.startswith("SIGNOFF")}))
-    supply = float(os.environ.get("SIGNOFF_VDD33", "3.3"))
+    if not os.environ.get("SIGNOFF_VDD33"):
+        raise MeasureError("SIGNOFF_VDD33 is not set")
+    supply = float(os.environ["SIGNOFF_VDD33"])
     bands = collect(folder)
     write_csv(bands, folder / "ring_curves.csv", supply)
     slowest, fastest = bands[BANDS - 1], bands[0]

@@ -30,6 +30,7 @@ C {devices/lab_pin.sym} 180 -420 0 0 {name=l14 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 140 -390 0 0 {name=l15 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 180 -360 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 -390 0 0 {name=l17 sig_type=std_logic lab=vss}
+T {P/N 2:1 for a mid-rail trip point} 200 -435 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 60 -250 0 0 {name=RP w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 60 -280 0 0 {name=l18 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 60 -220 0 0 {name=l19 sig_type=std_logic lab=bp}
@@ -45,32 +46,39 @@ C {devices/lab_pin.sym} 380 -420 0 0 {name=l24 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 340 -390 0 0 {name=l25 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 380 -360 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 -390 0 0 {name=l27 sig_type=std_logic lab=vss}
+T {P/N 2:1 as stage 1} 400 -435 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -40 -50 0 0 {name=CN model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -40 -80 0 0 {name=l28 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} -40 -20 0 0 {name=l29 sig_type=std_logic lab=an}
+T {96 fF, about 8x the inverter input} 0 -95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -110 0 0 {name=MP1n l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 -80 0 0 {name=l30 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 140 -110 0 0 {name=l31 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 180 -140 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 -110 0 0 {name=l33 sig_type=std_logic lab=vdd}
+T {self-biased at its trip point, wide for gain at 4.6 GHz} 200 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 10 0 0 {name=MN1n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 -20 0 0 {name=l34 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 140 10 0 0 {name=l35 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 180 40 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 10 0 0 {name=l37 sig_type=std_logic lab=vss}
+T {P/N 2:1 for a mid-rail trip point} 200 -35 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 60 150 0 0 {name=RN w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 60 120 0 0 {name=l38 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 60 180 0 0 {name=l39 sig_type=std_logic lab=bn}
+T {20 kOhm bias feedback, corner below 0.5 GHz} 100 105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -110 0 0 {name=MP2n l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -80 0 0 {name=l40 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 340 -110 0 0 {name=l41 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 380 -140 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -110 0 0 {name=l43 sig_type=std_logic lab=vdd}
+T {same P/N ratio, so the same trip point} 400 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 10 0 0 {name=MN2n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -20 0 0 {name=l44 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 340 10 0 0 {name=l45 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 380 40 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 10 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {P/N 2:1 as stage 1} 400 -35 0 0 0.2 0.2 {}
 T {cross-coupled pair} 520 -660 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -510 0 0 {name=MP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -480 0 0 {name=l48 sig_type=std_logic lab=cn}
@@ -83,28 +91,32 @@ C {devices/lab_pin.sym} 620 -420 0 0 {name=l52 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 580 -390 0 0 {name=l53 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 620 -360 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -390 0 0 {name=l55 sig_type=std_logic lab=vss}
+T {weak keeper half} 640 -435 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -110 0 0 {name=MP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -80 0 0 {name=l56 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 580 -110 0 0 {name=l57 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 620 -140 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 -110 0 0 {name=l59 sig_type=std_logic lab=vdd}
+T {mirror of MP3} 640 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 10 0 0 {name=MN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -20 0 0 {name=l60 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 580 10 0 0 {name=l61 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 620 40 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 10 0 0 {name=l63 sig_type=std_logic lab=vss}
+T {mirror of MN3} 640 -35 0 0 0.2 0.2 {}
 T {output driver} 860 -660 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -510 0 0 {name=MP5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -480 0 0 {name=l64 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 880 -510 0 0 {name=l65 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 920 -540 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 -510 0 0 {name=l67 sig_type=std_logic lab=vdd}
-T {drives the gate clock pins, about 20 fF} 940 -555 0 0 0.2 0.2 {}
+T {drives the gate clock pins, about 20 fF, full swing at 4.6 GHz} 940 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -390 0 0 {name=MN5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -420 0 0 {name=l68 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 880 -390 0 0 {name=l69 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 920 -360 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -390 0 0 {name=l71 sig_type=std_logic lab=vss}
+T {P/N 2:1 as the stages before} 940 -435 0 0 0.2 0.2 {}
 T {bias termination} 860 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -50 0 0 {name=MN6 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -80 0 0 {name=l72 sig_type=std_logic lab=ibias}
@@ -116,19 +128,24 @@ T {wire estimates} -380 300 0 0 0.4 0.4 {}
 C {devices/capa.sym} -340 420 0 0 {name=Cw1 m=1 value=2f}
 C {devices/lab_pin.sym} -340 390 0 0 {name=l76 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} -340 450 0 0 {name=l77 sig_type=std_logic lab=vss}
+T {wire estimate} -300 375 0 0 0.2 0.2 {}
 C {devices/capa.sym} -220 420 0 0 {name=Cw2 m=1 value=2f}
 C {devices/lab_pin.sym} -220 390 0 0 {name=l78 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} -220 450 0 0 {name=l79 sig_type=std_logic lab=vss}
+T {wire estimate} -180 375 0 0 0.2 0.2 {}
 C {devices/capa.sym} -100 420 0 0 {name=Cw3 m=1 value=2f}
 C {devices/lab_pin.sym} -100 390 0 0 {name=l80 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} -100 450 0 0 {name=l81 sig_type=std_logic lab=vss}
+T {wire estimate} -60 375 0 0 0.2 0.2 {}
 C {devices/capa.sym} 20 420 0 0 {name=Cw4 m=1 value=2f}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l82 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l83 sig_type=std_logic lab=vss}
+T {wire estimate} 60 375 0 0 0.2 0.2 {}
 C {devices/capa.sym} 140 420 0 0 {name=Cw5 m=1 value=2f}
 C {devices/lab_pin.sym} 140 390 0 0 {name=l84 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 140 450 0 0 {name=l85 sig_type=std_logic lab=vss}
+T {wire estimate} 180 375 0 0 0.2 0.2 {}
 C {devices/capa.sym} 260 420 0 0 {name=Cw6 m=1 value=2f}
 C {devices/lab_pin.sym} 260 390 0 0 {name=l86 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 260 450 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {wire estimate} -360 480 0 0 0.2 0.2 {}
+T {wire estimate} 300 375 0 0 0.2 0.2 {}

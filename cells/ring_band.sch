@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} -200 -330 0 0 {name=l_C0_c1 sig_type=std_logic lab=vss}
 T {fixed load, sets the top band} -140 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 120 -360 0 0 {name=C1
 model=cap_cmim
-w=1.13e-05
-l=1.13e-05
+w=1.15e-05
+l=1.15e-05
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -390 0 0 {name=l_C1_c0 sig_type=std_logic lab=node}
@@ -53,8 +53,8 @@ C {devices/lab_pin.sym} 760 -330 0 0 {name=l_Cw1_m sig_type=std_logic lab=vss}
 T {wire estimate} 820 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 -360 0 0 {name=C2
 model=cap_cmim
-w=8e-06
-l=8e-06
+w=8.1e-06
+l=8.1e-06
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -390 0 0 {name=l_C2_c0 sig_type=std_logic lab=node}
@@ -82,8 +82,8 @@ C {devices/lab_pin.sym} -200 -70 0 0 {name=l_Cw2_m sig_type=std_logic lab=vss}
 T {wire estimate} -140 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 120 -100 0 0 {name=C3
 model=cap_cmim
-w=5.66e-06
-l=5.66e-06
+w=5.73e-06
+l=5.73e-06
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -130 0 0 {name=l_C3_c0 sig_type=std_logic lab=node}
@@ -111,8 +111,8 @@ C {devices/lab_pin.sym} 760 -70 0 0 {name=l_Cw3_m sig_type=std_logic lab=vss}
 T {wire estimate} 820 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 -100 0 0 {name=C4
 model=cap_cmim
-w=4e-06
-l=4e-06
+w=4.05e-06
+l=4.05e-06
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -130 0 0 {name=l_C4_c0 sig_type=std_logic lab=node}

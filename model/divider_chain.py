@@ -9,6 +9,10 @@ flip-flops clocked by its own output (r, rs, pa), which retime the modulus
 returned from cell 2 and hold p0.  All flip-flops on one edge sample the
 values from before that edge, which is the hold assumption of the circuit.
 
+In the circuit r and rs are master latches only.  They are read by the ring
+flip-flops on the edge that ends the high phase of out1, while they hold,
+so they behave exactly as the flip-flops modelled here.
+
 The state arrays are numpy boolean vectors, so every start state of the
 chain runs at once.
 """

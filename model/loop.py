@@ -38,14 +38,14 @@ TARGET_BW      = 2e6
 COUNT_RATIO    = 16
 COUNT_CYCLES   = 384
 
-# Preset ladder taps as fractions of vdd33, placeholders until the preset cell is drawn
+# Preset ladder taps as fractions of vdd33, bench preset at tt
 VDD33          = 3.3
 LADDER_LO      = 0.30
-LADDER_MID     = 0.50
-LADDER_HI      = 0.70
+LADDER_MID     = 0.47
+LADDER_HI      = 0.64
 
 # Trim constant, code = round(TRIM_K * N / (count_hi - count_lo))
-TRIM_K         = 54
+TRIM_K         = 46
 
 # Settling runs start at vmid with the lock point half a band step above it,
 # which is as far as the band search can leave it.

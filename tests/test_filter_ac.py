@@ -20,6 +20,7 @@ NETLIST = ROOT / "build" / "netlist" / "lpf.spice"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 PORTS = {"cpout": "cpout", "c1node": "c1node", "vctrl": "vctrl", "vss": "0"}
 
+RING_CTRL_INPUT     = 50e-15
 MAGNITUDE_TOLERANCE = 0.05
 PHASE_TOLERANCE     = 2.0
 
@@ -62,6 +63,8 @@ Xlpf {' '.join(PORTS[port] for port in ports)} lpf
 Vbias bias 0 1.65
 Rbias bias cpout 1e9
 Iac 0 cpout dc 0 ac 1
+* ring_ctrl input, which the model's C3 includes
+Cring vctrl 0 {RING_CTRL_INPUT}
 .control
 {osdi}
 set num_threads=1

@@ -6,8 +6,9 @@
 module loop_behav #(
     parameter int  N_INT  = 24,
     parameter int  X      = 314573,
-    parameter real OFFSET = -1000.0,
-    parameter real DELAY  = 150.0
+    parameter real OFFSET      = -1000.0,
+    parameter real DELAY       = 150.0,
+    parameter int  WAIT_CYCLES = 4
 ) (
     input  wire ring,
     output wire ref_clk,
@@ -17,7 +18,7 @@ module loop_behav #(
 
     wire p3, p2, p1, p0;
 
-    loop_ref #(.N_INT(N_INT), .X(X), .OFFSET(OFFSET)) reference (
+    loop_ref #(.N_INT(N_INT), .X(X), .OFFSET(OFFSET), .WAIT_CYCLES(WAIT_CYCLES)) reference (
         .div_clk (div_clk),
         .ref_clk (ref_clk),
         .pfd_en  (pfd_en),

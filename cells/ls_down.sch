@@ -1,0 +1,140 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+ls_down.sch: CML to CMOS shifter for the clock
+------------------------------------------------------------} -400 -700 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -900 -600 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -900 -560 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} -900 -520 0 0 {name=p3 lab=out}
+C {devices/ipin.sym} -900 -480 0 0 {name=p4 lab=ibias}
+C {devices/iopin.sym} -900 -440 0 0 {name=p5 lab=vdd33}
+C {devices/iopin.sym} -900 -400 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -900 -360 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/npn13G2.sym} -300 -250 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -280 -280 0 0 {name=l8 sig_type=std_logic lab=vdd33}
+C {devices/lab_pin.sym} -320 -250 0 1 {name=l9 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -280 -220 0 0 {name=l10 sig_type=std_logic lab=ep}
+C {devices/lab_pin.sym} -280 -250 0 0 {name=l11 sig_type=std_logic lab=vss}
+T {follower} -255 -238 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} -300 -50 0 0 {name=R1 w=0.5u l=73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -300 -80 0 0 {name=l12 sig_type=std_logic lab=ep}
+C {devices/lab_pin.sym} -300 -20 0 0 {name=l13 sig_type=std_logic lab=gp}
+T {38 kOhm, drops 1.5 V at 40 uA} -255 -38 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} -180 -50 0 0 {name=C1 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -180 -80 0 0 {name=l14 sig_type=std_logic lab=ep}
+C {devices/lab_pin.sym} -180 -20 0 0 {name=l15 sig_type=std_logic lab=gp}
+T {100 fF, passes the edge across R and its own parasitic} -135 -38 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 200 0 0 {name=M1 l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 170 0 0 {name=l16 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} -320 200 0 1 {name=l17 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -280 230 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -280 200 0 0 {name=l19 sig_type=std_logic lab=vss}
+T {40 uA sets the drop} -255 212 0 0 0.16 0.16 {}
+C {sg13g2_pr/npn13G2.sym} -100 -250 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -80 -280 0 0 {name=l20 sig_type=std_logic lab=vdd33}
+C {devices/lab_pin.sym} -120 -250 0 1 {name=l21 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -80 -220 0 0 {name=l22 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -80 -250 0 0 {name=l23 sig_type=std_logic lab=vss}
+T {follower} -55 -238 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} -100 -50 0 0 {name=R2 w=0.5u l=73u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -100 -80 0 0 {name=l24 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -100 -20 0 0 {name=l25 sig_type=std_logic lab=gn}
+T {38 kOhm, drops 1.5 V at 40 uA} -55 -38 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 20 -50 0 0 {name=C2 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -80 0 0 {name=l26 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 20 -20 0 0 {name=l27 sig_type=std_logic lab=gn}
+T {100 fF, passes the edge across R and its own parasitic} 65 -38 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 200 0 0 {name=M2 l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -80 170 0 0 {name=l28 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} -120 200 0 1 {name=l29 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -80 230 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -80 200 0 0 {name=l31 sig_type=std_logic lab=vss}
+T {40 uA sets the drop} -55 212 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 170 -30 0 0 {name=l32 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 130 0 0 1 {name=l33 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 170 30 0 0 {name=l34 sig_type=std_logic lab=ts}
+C {devices/lab_pin.sym} 170 0 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {thin oxide pair, gates near 0.8 V} 195 12 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l36 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 280 0 0 1 {name=l37 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l38 sig_type=std_logic lab=ts}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {thin oxide pair, gates near 0.8 V} 345 12 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 250 0 0 {name=M5 l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 170 220 0 0 {name=l40 sig_type=std_logic lab=ts}
+C {devices/lab_pin.sym} 130 250 0 1 {name=l41 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 170 280 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 170 250 0 0 {name=l43 sig_type=std_logic lab=vss}
+T {200 uA, slews the mirror output} 195 262 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 250 0 0 {name=M6 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 470 220 0 0 {name=l44 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 430 250 0 1 {name=l45 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 470 280 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 470 250 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {reference diode, 50 uA} 495 262 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -200 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 170 -170 0 0 {name=l48 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 130 -200 0 1 {name=l49 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 170 -230 0 0 {name=l50 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 170 -200 0 0 {name=l51 sig_type=std_logic lab=vdd}
+T {mirror load} 195 -188 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -170 0 0 {name=l52 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 280 -200 0 1 {name=l53 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 320 -230 0 0 {name=l54 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -200 0 0 {name=l55 sig_type=std_logic lab=vdd}
+T {mirror load} 345 -188 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -160 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -130 0 0 {name=l56 sig_type=std_logic lab=yb}
+C {devices/lab_pin.sym} 580 -160 0 1 {name=l57 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 620 -190 0 0 {name=l58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -160 0 0 {name=l59 sig_type=std_logic lab=vdd}
+T {restores the rail} 645 -148 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -40 0 0 {name=M10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -70 0 0 {name=l60 sig_type=std_logic lab=yb}
+C {devices/lab_pin.sym} 580 -40 0 1 {name=l61 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 620 -10 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -40 0 0 {name=l63 sig_type=std_logic lab=vss}
+T {restores the rail} 645 -28 0 0 0.16 0.16 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 800 -100 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 760 -100 0 1 {name=l64 sig_type=std_logic lab=yb}
+C {devices/lab_pin.sym} 840 -100 0 0 {name=l65 sig_type=std_logic lab=out}
+T {drives three flop clocks} 845 -88 0 0 0.16 0.16 {}
+C {devices/capa.sym} 600 150 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 600 120 0 0 {name=l66 sig_type=std_logic lab=ep}
+C {devices/lab_pin.sym} 600 180 0 0 {name=l67 sig_type=std_logic lab=vss}
+T {wire estimate} 645 162 0 0 0.16 0.16 {}
+C {devices/capa.sym} 700 150 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 700 120 0 0 {name=l68 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 700 180 0 0 {name=l69 sig_type=std_logic lab=vss}
+T {wire estimate} 745 162 0 0 0.16 0.16 {}
+C {devices/capa.sym} 800 150 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 120 0 0 {name=l70 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 800 180 0 0 {name=l71 sig_type=std_logic lab=vss}
+T {wire estimate} 845 162 0 0 0.16 0.16 {}
+C {devices/capa.sym} 900 150 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 900 120 0 0 {name=l72 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 900 180 0 0 {name=l73 sig_type=std_logic lab=vss}
+T {wire estimate} 945 162 0 0 0.16 0.16 {}
+C {devices/capa.sym} 1000 150 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1000 120 0 0 {name=l74 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1000 180 0 0 {name=l75 sig_type=std_logic lab=vss}
+T {wire estimate} 1045 162 0 0 0.16 0.16 {}
+C {devices/capa.sym} 1100 150 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1100 120 0 0 {name=l76 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 1100 180 0 0 {name=l77 sig_type=std_logic lab=vss}
+T {wire estimate} 1145 162 0 0 0.16 0.16 {}
+C {devices/capa.sym} 1200 150 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1200 120 0 0 {name=l78 sig_type=std_logic lab=yb}
+C {devices/lab_pin.sym} 1200 180 0 0 {name=l79 sig_type=std_logic lab=vss}
+T {wire estimate} 1245 162 0 0 0.16 0.16 {}
+C {devices/capa.sym} 1300 150 0 0 {name=Cw8 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1300 120 0 0 {name=l80 sig_type=std_logic lab=ts}
+C {devices/lab_pin.sym} 1300 180 0 0 {name=l81 sig_type=std_logic lab=vss}
+T {wire estimate} 1345 162 0 0 0.16 0.16 {}
