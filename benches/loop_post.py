@@ -72,8 +72,8 @@ vhigh  lhi   0 pwl(0 0 {RAMP:.1e} {{vdd}})
 
 
 def kick(prefix, at):
-    """A 40 ps current pulse into one ring node, which starts the balanced ring."""
-    return f"ikick 0 {prefix}xring.s1p pulse(0 20u {at:.4e} 10p 10p 40p 1)\n"
+    """A 100 ps current pulse into one ring node, which starts the balanced ring."""
+    return f"ikick 0 {prefix}xring.s1p pulse(0 200u {at:.4e} 10p 10p 100p 1)\n"
 
 
 def levels(value, bits):
@@ -86,7 +86,7 @@ def includes():
 
 def bridges(vdd):
     return f"""
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=40p t_fall=40p input_load=1f)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=40p t_fall=40p input_load=1f)
 .model to_digital adc_bridge(in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=1f fall_delay=1f)
 """
 
@@ -111,73 +111,57 @@ def read_table(path):
 
 
 # ---------------------------------------------------------------------------
-# Ring frequency on a preset tap, as the calibration counts it
+# Ring frequency, as the ring bench measures it at this corner
 # ---------------------------------------------------------------------------
-BAND_DWELL  = 12e-9
-BAND_SETTLE = 4e-9
-
-
-def band_waves(bands, start):
-    """One PWL logic level per band bit, stepping through bands."""
-    waves = []
-    for bit in range(3, -1, -1):
-        points = ["0 0"]
-        level = 0.0
-        for index, band in enumerate(bands):
-            new = 1.0 if (band >> bit) & 1 else 0.0
-            at = start + index * BAND_DWELL if index else 0.0
-            if new != level or index == 0:
-                points.append(f"{max(at, 1e-12):.5e} {{vdd*{level}}} {at + 20e-12:.5e} {{vdd*{new}}}")
-                level = new
-        waves.append(f"vband{bit} band{bit} 0 pwl({' '.join(points)})")
-    return "\n".join(waves) + "\n"
-
-
-def ring_scan(header, bands, sel, tag):
-    """Ring frequency and vctrl for each band in turn, vctrl held by the preset."""
+def ring_frequency(header, band, vctrl, tag):
+    """Ring with its buffer loads, 50 uA bias inputs and a held vctrl."""
     folder = spicerun.run_folder()
-    stop = BIAS_START + len(bands) * BAND_DWELL
-    deck = f"""* ring over bands {bands} on preset tap {sel}
+    bits = "".join(f"vbit{bit} b{bit} 0 {{vdd33*{(band >> bit) & 1}}}\n" for bit in range(4))
+    deck = f"""* ring at band {band}, vctrl {vctrl:.3f} V
 {header}
-{includes()}
-{supplies()}
-{band_waves(bands, BIAS_START)}
-xtop 0 div_clk 0 0 0 0 band3 band2 band1 band0 {levels(TRIM_CODE, 6)} {levels(sel, 2)} lhi lhi lhi 0 lhi
-+    clk_out vdd33 vdd 0 loft_top
-cload clk_out 0 100f
-{kick("xtop.", KICK)}
-.options method=gear
+.include {ROOT / 'spice' / 'ring.sp'}
+vsup33  vdd33 0 {{vdd33}}
+iring   vdd33 ring_bias 50u
+ibuf    vdd33 buf_bias  50u
+iobuf   vdd33 obuf_bias 50u
+idum    vdd33 dum_bias  50u
+vctl    vctl_source 0 {vctrl:.4f}
+rctl    vctl_source vctrl 1k
+{bits}
+xring vctrl b3 b2 b1 b0 ring_bias buf_bias obuf_bias dum_bias ckp ckn obp obn vdd33 0 ring
+cckp ckp 0 38f
+cckn ckn 0 38f
+cobp obp 0 38f
+cobn obn 0 38f
+.ic v(xring.s1p)={{vdd33}} v(xring.s1n)={{vdd33-0.3}}
+.options gminsteps=0 method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 100p {stop:.4e} 0 100p uic
-wrdata {folder / tag}.txt v(xtop.ckp) v(xtop.ckn) v(xtop.vctrl)
+tran 2p 10n 0 4p
+wrdata {folder / tag}.txt v(ckp) v(ckn)
 .endc
 .end
 """
     spicerun.run(deck, tag)
     table = read_table(folder / f"{tag}.txt")
-    time, swing = table["time"], table["v(xtop.ckp)"] - table["v(xtop.ckn)"]
-    results = {}
-    for index, band in enumerate(bands):
-        begin = BIAS_START + index * BAND_DWELL + BAND_SETTLE
-        keep = (time > begin) & (time < BIAS_START + (index + 1) * BAND_DWELL)
-        edges = loopmeas.crossings(time[keep], swing[keep], 0.0)
-        if edges.size < 8 or np.ptp(swing[keep]) < 0.2:
-            raise spicerun.SpiceError(f"ring at band {band}, tap {sel} does not oscillate")
-        results[band] = ((edges.size - 1) / (edges[-1] - edges[0]), float(np.mean(table["v(xtop.vctrl)"][keep])))
-    return results
+    time, swing = table["time"], table["v(ckp)"] - table["v(ckn)"]
+    keep = time > 4e-9
+    edges = loopmeas.crossings(time[keep], swing[keep], 0.0)
+    if edges.size < 8 or np.ptp(swing[keep]) < 0.2:
+        raise spicerun.SpiceError(f"ring at band {band}, vctrl {vctrl:.3f} V does not oscillate")
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def choose_band(scan, target):
+def choose_band(frequency, target):
     """Binary search at vmid with the neighbour check, as the band search does."""
     code = 0
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        if scan[trial][0] >= target:
+        if frequency(trial) >= target:
             code = trial
-    if code < 15 and abs(scan[code + 1][0] - target) < abs(scan[code][0] - target):
+    if code < 15 and abs(frequency(code + 1) - target) < abs(frequency(code) - target):
         code += 1
     return code
 
@@ -186,6 +170,7 @@ def choose_band(scan, target):
 # Run A: settling with behavioural ring and divider
 # ---------------------------------------------------------------------------
 WAIT_CYCLES = 72
+REST_TIME   = 0.7e-6
 BIAS_LOADS  = ("ib_ring", "ib_buf", "ib_obuf", "ib_dum", "ib_div", "ib_lsd", "ib_lsu", "ib_lsp", "ib_out")
 
 
@@ -193,7 +178,7 @@ def filter_start(prefix, volts):
     return "".join(f".ic v({prefix}{name})={volts:.5f}\n" for name in ("vctrl", "xcore.cpout", "xcore.c1node"))
 
 
-def settling_run(header, vdd, band, table, code, vctrl_start):
+def settling_run(header, vdd, band, table, code):
     folder = spicerun.run_folder()
     image = compile_logic(folder, "loop_behav", {"N_INT": N_INT, "X": WORD, "WAIT_CYCLES": WAIT_CYCLES,
                                                  "OFFSET": -PHASE_STEP * 1e12})
@@ -215,12 +200,13 @@ adac [dref ddiv den] [ref_raw div_raw en_raw] to_analog
 xbref ref_raw ref_pfd vdd 0 sg13g2_buf_1
 xbdiv div_raw div_pfd vdd 0 sg13g2_buf_1
 xben  en_raw  pfd_en  vdd 0 sg13g2_buf_1
-xcore ref_pfd div_pfd vctrl {levels(band, 4)} {levels(code, 6)} 0 0 0 lhi lhi pfd_en
+* The preset holds the filter on vmid while the bias starts, then lets go
+vpreset preset_en 0 pwl(0 0 {RAMP:.1e} {{vdd}} {BIAS_START:.4e} {{vdd}} {BIAS_START + 0.1e-9:.4e} 0)
+xcore ref_pfd div_pfd vctrl {levels(band, 4)} {levels(code, 6)} 0 lhi preset_en lhi lhi pfd_en
 +     b3 b2 b1 b0 {' '.join(BIAS_LOADS)} vdd33 vdd 0 loft_core
 * diode loads stand for the ring, divider and output bias inputs
 {loads}
-{filter_start("", vctrl_start)}
-.options method=gear
+.options method=trap
 .control
 set num_threads=1
 set wr_singlescale
@@ -248,15 +234,25 @@ def counter_log(path):
 # ---------------------------------------------------------------------------
 # Run B: ten reference cycles on transistors, started in lock
 # ---------------------------------------------------------------------------
-def transistor_run(header, vdd, band, code, vctrl, offset):
-    folder = spicerun.run_folder()
-    image = compile_logic(folder, "loop_ref", {"N_INT": N_INT, "X": WORD, "OFFSET": offset * 1e12,
-                                               "WAIT_CYCLES": WAIT_CYCLES})
-    stop = (WAIT_CYCLES + 4 + CHECK_CYCLES) / F_REF
-    deck = f"""* loop on transistors from lock
+def read_ascii_raw(path):
+    """Names and samples (one row a time point) of an ASCII ngspice raw file."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + k].split()[1] for k in range(count)]
+        values = [float(word) for line in lines[lines.index("Values:") + 1:] for word in line.split()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise spicerun.SpiceError(f"{path} is not an ASCII raw file: {error}") from error
+    if not values or len(values) % (count + 1):
+        raise spicerun.SpiceError(f"{path} holds {len(values)} values for {count} variables")
+    return names, np.array(values).reshape(-1, count + 1)[:, 1:]
+
+
+def transistor_deck(header, vdd, band, code, image, start, analysis, saves):
+    return f"""* loop on transistors
 {header}
 {includes()}
-{supplies()}
+{supplies() if start == "zero" else SUPPLIES_ON}
 {bridges(vdd)}
 .model logic_model d_cosim simulation="ivlng" sim_args=["./{image}"]
 adiv [div_clk] [ddiv] to_digital
@@ -271,20 +267,66 @@ xbp0  p0_raw  p0      vdd 0 sg13g2_buf_1
 xtop  ref_pfd div_clk p3 p2 p1 p0 {levels(band, 4)} {levels(code, 6)}
 +     0 0 0 lhi lhi pfd_en lhi clk_out vdd33 vdd 0 loft_top
 cload clk_out 0 100f
-{kick("xtop.", KICK)}
-{filter_start("xtop.", vctrl)}
-.options method=gear
+{analysis}
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 100p {stop:.4e} 0 100p uic
-wrdata {folder / 'check'}.txt v(xtop.ckp) v(xtop.ckn) v(ref_pfd) v(div_clk) v(pfd_en) v(xtop.xcore.cpout) v(xtop.xcore.c1node) v(xtop.vctrl)
+{saves}
 .endc
 .end
 """
+
+
+SUPPLIES_ON = """
+vsup33 vdd33 0 {vdd33}
+vsup   vdd   0 {vdd}
+vhigh  lhi   0 {vdd}
+"""
+
+
+def transistor_run(header, vdd, band, code, vctrl, offset):
+    """Ten reference cycles from lock, on transistors.
+
+    The top has no operating point that ngspice finds unaided, so a first run
+    starts it from zero (Gear, which also keeps the ring at its balanced
+    point) and waits for the bias. Its last state, with the ring balanced and
+    the divider at rest, is a DC solution, and it seeds the operating point
+    of the measured run as nodesets.
+    """
+    folder = spicerun.run_folder()
+    rest = compile_logic(folder, "loop_ref", {"N_INT": N_INT, "X": WORD, "WAIT_CYCLES": 1000000})
+    (folder / "loop_rest").write_bytes((folder / rest).read_bytes())
+    # The rest run only seeds the next operating point, so an ideal source may
+    # hold vctrl there while the pump wakes up with the bias.
+    analysis = f"""{filter_start("xtop.", vctrl)}
+vhold xtop.vctrl 0 {vctrl:.5f}
+.options method=gear"""
+    saves = f"""set filetype=ascii
+tran 100p {REST_TIME:.3e} {REST_TIME - 5e-9:.3e} 100p uic
+write {folder / 'rest.raw'}"""
+    spicerun.run(transistor_deck(header, vdd, band, code, "loop_rest", "zero", analysis, saves), "rest")
+    names, data = read_ascii_raw(folder / "rest.raw")
+    nodesets = []
+    for name, volts in zip(names, data[-1]):
+        name = name[2:-1] if name.lower().startswith("v(") else name
+        if "#" in name or name.lower().startswith(("i(", "time")) or name in ("vdd33", "vdd", "lhi"):
+            continue
+        if name.startswith(("vctrl", "xtop.vctrl", "xtop.xcore.cpout", "xtop.xcore.c1node", "xtop.xcore.xlpf.")):
+            continue
+        nodesets.append(f".nodeset v({name})={volts:.6f}")
+
+    image = compile_logic(folder, "loop_ref", {"N_INT": N_INT, "X": WORD, "OFFSET": offset * 1e12,
+                                               "WAIT_CYCLES": 2})
+    stop = (4 + CHECK_CYCLES) / F_REF
+    analysis = "\n".join(nodesets) + f"""
+{filter_start("xtop.", vctrl)}
+{kick("xtop.", 0.3e-9)}
+.options method=trap rshunt=1e12"""
+    saves = f"""set wr_singlescale
+set wr_vecnames
+tran 2p {stop:.4e} 0 4p
+wrdata {folder / 'check'}.txt v(xtop.ckp) v(xtop.ckn) v(ref_pfd) v(div_clk) v(pfd_en) v(xtop.xcore.cpout) v(xtop.xcore.c1node) v(xtop.vctrl)"""
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spicerun.run(deck, "check")
+    spicerun.run(transistor_deck(header, vdd, band, code, image, "on", analysis, saves), "check")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     return read_table(folder / "check.txt"), cpu
 
@@ -310,15 +352,20 @@ def main():
     target = N_MEAN * F_REF
 
     # Band and tuning table on the preset taps, as the calibration measures them
-    scan = ring_scan(header, list(range(16)), TAP_MID, "bands")
-    band = choose_band(scan, target)
-    points = sorted([scan[band][::-1],
-                     ring_scan(header, [band], TAP_LOW, "tap_low")[band][::-1],
-                     ring_scan(header, [band], TAP_HIGH, "tap_high")[band][::-1]])
-    volts = np.array([point[0] for point in points])
-    hertz = np.array([point[1] for point in points])
-    for index in range(16):
-        print(f"band{index}_vmid_ghz = {scan[index][0] / 1e9:.4f}")
+    taps = loop_model.ladder(vdd33)
+    found = {}
+
+    def at_vmid(band):
+        if band not in found:
+            found[band] = ring_frequency(header, band, taps[1], f"band{band}")
+        return found[band]
+
+    band = choose_band(at_vmid, target)
+    volts = np.array(taps)
+    hertz = np.array([ring_frequency(header, band, taps[0], "tap_low"), at_vmid(band),
+                      ring_frequency(header, band, taps[2], "tap_high")])
+    for index, frequency in sorted(found.items()):
+        print(f"band{index}_vmid_ghz = {frequency / 1e9:.4f}")
     if not (hertz[0] < target < hertz[-1]):
         raise spicerun.SpiceError(f"band {band} spans {hertz[0] / 1e9:.4f} to "
                                   f"{hertz[-1] / 1e9:.4f} GHz on the taps, not {target / 1e9:.4f} GHz")
@@ -337,28 +384,34 @@ def main():
     print(f"model_pm_deg = {loop_model.phase_margin(params, N_MEAN):.2f}")
 
     # Run A
-    settle = settling_run(header, vdd, band, (volts, hertz), code, lock_vctrl)
+    vmid = taps[1]
+    settle = settling_run(header, vdd, band, (volts, hertz), code)
     div_edges, ratios = counter_log(folder / "loop_counter.log")
     time = settle["time"]
-    enabled = time[np.argmax(settle["v(pfd_en)"] > vdd / 2)]
+    after_preset = time > BIAS_START
+    enabled = time[after_preset][np.argmax(settle["v(pfd_en)"][after_preset] > vdd / 2)]
     ref_edges = loopmeas.crossings(time, settle["v(ref_pfd)"], vdd / 2)
-    div_pfd = loopmeas.crossings(time, settle["v(div_pfd)"], vdd / 2)
     ref_edges = ref_edges[ref_edges > enabled]
+    div_pfd = loopmeas.crossings(time, settle["v(div_pfd)"], vdd / 2)
     errors = loopmeas.phase_errors(ref_edges, div_pfd)
-    ring_phase = np.concatenate([[0.0], np.cumsum(ratios[1:])])
-    after = div_edges >= ref_edges[0] - 2e-9
-    verdict = pll_sim.judge_lock(div_edges[after], ring_phase[after] - ring_phase[after][0],
-                                 errors, N_MEAN, F_REF)
-    settle_at = pll_sim.settle_time(div_edges[after], ring_phase[after] - ring_phase[after][0],
-                                    N_MEAN, F_REF)
+
+    # Ring cycles at each counter edge from the first compared one on
+    first = int(np.searchsorted(div_edges, ref_edges[0] - 2e-9))
+    edges = div_edges[first:]
+    ring_phase = np.concatenate([[0.0], np.cumsum(ratios[first + 1:])])
+    count = min(edges.size, errors.size)
+    verdict = pll_sim.judge_lock(edges[:count], ring_phase[:count], errors[:count], N_MEAN, F_REF)
+    settle_at = pll_sim.settle_time(edges[:count], ring_phase[:count], N_MEAN, F_REF)
     print(f"settle_ppm = {verdict.frequency_error_ppm:.1f}")
     print(f"settle_phase_ps = {verdict.worst_phase_error * 1e12:.1f}")
+    print(f"settle_locked = {int(verdict.locked)}")
     print(f"settle_us = {(settle_at - ref_edges[0]) * 1e6:.3f}")
 
-    # Model against run A, both averaged over 16 reference cycles
-    model_run = pll_sim.simulate(params, tuning, pll_sim.modulator_sequence(N_MEAN, 700),
-                                 SETTLE_TIME - 0.3e-6, lock_vctrl, PHASE_STEP, rails=(0.0, vdd33),
-                                 n_mean=N_MEAN)
+    # Model from the same start, with the same ratio sequence, both averaged over 16 cycles
+    sequence = ratios[first + 1:].astype(int)
+    duration = min(sequence.size, errors.size) / F_REF - 0.1e-6
+    model_run = pll_sim.simulate(params, tuning, sequence, duration, vmid, float(errors[0]),
+                                 rails=(0.0, vdd33), n_mean=N_MEAN)
     count = min(errors.size, model_run.phase_error.size)
     kernel = np.ones(16) / 16
     measured = np.convolve(errors[:count], kernel, mode="valid")
@@ -367,9 +420,12 @@ def main():
     print(f"step_error_pct = {step_error:.1f}")
     np.savetxt(folder / "phase_response.txt", np.column_stack([measured, modelled]),
                header="run_a_phase_error_s model_phase_error_s (16-cycle means)")
+    if SETTLING_ONLY:
+        return
 
     # Run B, from the state at the end of run A, with a small late divider edge
     final = float(settle["v(vctrl)"][-1])
+    print(f"final_vctrl = {final:.4f}")
     check, cpu = transistor_run(header, vdd, band, code, final, offset=-60e-12)
     print(f"transistor_cpu_s = {cpu:.0f}")
     time = check["time"]
@@ -411,6 +467,8 @@ def main():
     locked = verdict.locked and count_errors == 0 and counted > 0 and right == counted
     print(f"locked = {int(locked)}")
 
+
+SETTLING_ONLY = "--settling-only" in sys.argv
 
 if __name__ == "__main__":
     main()
