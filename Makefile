@@ -5,7 +5,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIG  := signoff/loft.toml
 
-.PHONY: all netlists cosim loop results pytest signoff test loop-full plots clean
+.PHONY: all netlists cosim loop settle results pytest signoff test plots clean
 
 all: netlists cosim loop results
 
@@ -43,13 +43,10 @@ test: netlists cosim
 	@cat signoff/pending
 
 # ---------------------------------------------------------------------------
-# Long runs outside CI, results recorded in doc/runs
+# Long runs outside CI
 # ---------------------------------------------------------------------------
-loop-full: netlists cosim
-	$(PYTHON) benches/loop_full.py --corner tt
-
-plots: netlists
-	$(PYTHON) tools/plots.py
+settle: netlists cosim
+	signoff sim $(CONFIG) settle --corner tt
 
 clean:
 	rm -rf build

@@ -197,9 +197,9 @@ def settling_run(header, vdd, band, table, code):
 aring vctrl dring ring_model
 alogic [dring] [dref ddiv den] logic_model
 adac [dref ddiv den] [ref_raw div_raw en_raw] to_analog
-xbref ref_raw ref_pfd vdd 0 sg13g2_buf_1
-xbdiv div_raw div_pfd vdd 0 sg13g2_buf_1
-xben  en_raw  pfd_en  vdd 0 sg13g2_buf_1
+xbref ref_pfd ref_raw vdd 0 sg13g2_buf_1
+xbdiv div_pfd div_raw vdd 0 sg13g2_buf_1
+xben  pfd_en  en_raw  vdd 0 sg13g2_buf_1
 * The preset holds the filter on vmid while the bias starts, then lets go
 vpreset preset_en 0 pwl(0 0 {RAMP:.1e} {{vdd}} {BIAS_START:.4e} {{vdd}} {BIAS_START + 0.1e-9:.4e} 0)
 xcore ref_pfd div_pfd vctrl {levels(band, 4)} {levels(code, 6)} 0 lhi preset_en lhi lhi pfd_en
@@ -258,12 +258,12 @@ def transistor_deck(header, vdd, band, code, image, start, analysis, saves):
 adiv [div_clk] [ddiv] to_digital
 alogic [ddiv] [dref den dp3 dp2 dp1 dp0] logic_model
 adac [dref den dp3 dp2 dp1 dp0] [ref_raw en_raw p3_raw p2_raw p1_raw p0_raw] to_analog
-xbref ref_raw ref_pfd vdd 0 sg13g2_buf_1
-xben  en_raw  pfd_en  vdd 0 sg13g2_buf_1
-xbp3  p3_raw  p3      vdd 0 sg13g2_buf_1
-xbp2  p2_raw  p2      vdd 0 sg13g2_buf_1
-xbp1  p1_raw  p1      vdd 0 sg13g2_buf_1
-xbp0  p0_raw  p0      vdd 0 sg13g2_buf_1
+xbref ref_pfd ref_raw vdd 0 sg13g2_buf_1
+xben  pfd_en  en_raw  vdd 0 sg13g2_buf_1
+xbp3  p3  p3_raw      vdd 0 sg13g2_buf_1
+xbp2  p2  p2_raw      vdd 0 sg13g2_buf_1
+xbp1  p1  p1_raw      vdd 0 sg13g2_buf_1
+xbp0  p0  p0_raw      vdd 0 sg13g2_buf_1
 xtop  ref_pfd div_clk p3 p2 p1 p0 {levels(band, 4)} {levels(code, 6)}
 +     0 0 0 lhi lhi pfd_en lhi clk_out vdd33 vdd 0 loft_top
 cload clk_out 0 100f
@@ -345,6 +345,49 @@ def ref_log(path):
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
+def settle_and_compare(header, vdd, vdd33, band, volts, hertz, code, params, tuning, taps):
+    """Run A and the model from the same start; prints their figures."""
+    folder = spicerun.run_folder()
+    # Run A
+    vmid = taps[1]
+    settle = settling_run(header, vdd, band, (volts, hertz), code)
+    div_edges, ratios = counter_log(folder / "loop_counter.log")
+    time = settle["time"]
+    after_preset = time > BIAS_START
+    enabled = time[after_preset][np.argmax(settle["v(pfd_en)"][after_preset] > vdd / 2)]
+    ref_edges = loopmeas.crossings(time, settle["v(ref_pfd)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > enabled]
+    div_pfd = loopmeas.crossings(time, settle["v(div_pfd)"], vdd / 2)
+    errors = loopmeas.phase_errors(ref_edges, div_pfd)
+
+    # Ring cycles at each counter edge from the first compared one on
+    first = int(np.searchsorted(div_edges, ref_edges[0] - 2e-9))
+    edges = div_edges[first:]
+    ring_phase = np.concatenate([[0.0], np.cumsum(ratios[first + 1:])])
+    count = min(edges.size, errors.size)
+    verdict = pll_sim.judge_lock(edges[:count], ring_phase[:count], errors[:count], N_MEAN, F_REF)
+    settle_at = pll_sim.settle_time(edges[:count], ring_phase[:count], N_MEAN, F_REF)
+    print(f"settle_ppm = {verdict.frequency_error_ppm:.1f}")
+    print(f"settle_phase_ps = {verdict.worst_phase_error * 1e12:.1f}")
+    print(f"settle_locked = {int(verdict.locked)}")
+    print(f"settle_us = {(settle_at - ref_edges[0]) * 1e6:.3f}")
+
+    # Model from the same start, with the same ratio sequence, both averaged over 16 cycles
+    sequence = ratios[first + 1:].astype(int)
+    duration = min(sequence.size, errors.size) / F_REF - 0.1e-6
+    model_run = pll_sim.simulate(params, tuning, sequence, duration, vmid, float(errors[0]),
+                                 rails=(0.0, vdd33), n_mean=N_MEAN)
+    count = min(errors.size, model_run.phase_error.size)
+    kernel = np.ones(16) / 16
+    measured = np.convolve(errors[:count], kernel, mode="valid")
+    modelled = np.convolve(model_run.phase_error[:count], kernel, mode="valid")
+    step_error = np.max(np.abs(measured - modelled)) / PHASE_STEP * 100
+    print(f"step_error_pct = {step_error:.1f}")
+    np.savetxt(folder / "phase_response.txt", np.column_stack([measured, modelled]),
+               header="run_a_phase_error_s model_phase_error_s (16-cycle means)")
+    return verdict
+
+
 def main():
     folder = spicerun.run_folder()
     header = spicerun.header()
@@ -383,50 +426,12 @@ def main():
     print(f"model_bw_mhz = {loop_model.bandwidth(params, N_MEAN) / 1e6:.3f}")
     print(f"model_pm_deg = {loop_model.phase_margin(params, N_MEAN):.2f}")
 
-    # Run A
-    vmid = taps[1]
-    settle = settling_run(header, vdd, band, (volts, hertz), code)
-    div_edges, ratios = counter_log(folder / "loop_counter.log")
-    time = settle["time"]
-    after_preset = time > BIAS_START
-    enabled = time[after_preset][np.argmax(settle["v(pfd_en)"][after_preset] > vdd / 2)]
-    ref_edges = loopmeas.crossings(time, settle["v(ref_pfd)"], vdd / 2)
-    ref_edges = ref_edges[ref_edges > enabled]
-    div_pfd = loopmeas.crossings(time, settle["v(div_pfd)"], vdd / 2)
-    errors = loopmeas.phase_errors(ref_edges, div_pfd)
-
-    # Ring cycles at each counter edge from the first compared one on
-    first = int(np.searchsorted(div_edges, ref_edges[0] - 2e-9))
-    edges = div_edges[first:]
-    ring_phase = np.concatenate([[0.0], np.cumsum(ratios[first + 1:])])
-    count = min(edges.size, errors.size)
-    verdict = pll_sim.judge_lock(edges[:count], ring_phase[:count], errors[:count], N_MEAN, F_REF)
-    settle_at = pll_sim.settle_time(edges[:count], ring_phase[:count], N_MEAN, F_REF)
-    print(f"settle_ppm = {verdict.frequency_error_ppm:.1f}")
-    print(f"settle_phase_ps = {verdict.worst_phase_error * 1e12:.1f}")
-    print(f"settle_locked = {int(verdict.locked)}")
-    print(f"settle_us = {(settle_at - ref_edges[0]) * 1e6:.3f}")
-
-    # Model from the same start, with the same ratio sequence, both averaged over 16 cycles
-    sequence = ratios[first + 1:].astype(int)
-    duration = min(sequence.size, errors.size) / F_REF - 0.1e-6
-    model_run = pll_sim.simulate(params, tuning, sequence, duration, vmid, float(errors[0]),
-                                 rails=(0.0, vdd33), n_mean=N_MEAN)
-    count = min(errors.size, model_run.phase_error.size)
-    kernel = np.ones(16) / 16
-    measured = np.convolve(errors[:count], kernel, mode="valid")
-    modelled = np.convolve(model_run.phase_error[:count], kernel, mode="valid")
-    step_error = np.max(np.abs(measured - modelled)) / PHASE_STEP * 100
-    print(f"step_error_pct = {step_error:.1f}")
-    np.savetxt(folder / "phase_response.txt", np.column_stack([measured, modelled]),
-               header="run_a_phase_error_s model_phase_error_s (16-cycle means)")
     if SETTLING_ONLY:
+        settle_and_compare(header, vdd, vdd33, band, volts, hertz, code, params, tuning, taps)
         return
 
-    # Run B, from the state at the end of run A, with a small late divider edge
-    final = float(settle["v(vctrl)"][-1])
-    print(f"final_vctrl = {final:.4f}")
-    check, cpu = transistor_run(header, vdd, band, code, final, offset=-60e-12)
+    # Run B first, because it is the longer, from the tuning table's lock voltage
+    check, cpu = transistor_run(header, vdd, band, code, lock_vctrl, offset=-60e-12)
     print(f"transistor_cpu_s = {cpu:.0f}")
     time = check["time"]
     enabled = time[np.argmax(check["v(pfd_en)"] > vdd / 2)]
@@ -464,6 +469,8 @@ def main():
     print(f"correction_right = {right}")
     print(f"correction_counted = {counted}")
 
+    # Run A and the model
+    verdict = settle_and_compare(header, vdd, vdd33, band, volts, hertz, code, params, tuning, taps)
     locked = verdict.locked and count_errors == 0 and counted > 0 and right == counted
     print(f"locked = {int(locked)}")
 

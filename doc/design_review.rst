@@ -35,7 +35,7 @@ that test or run exists in the project now.
      - bench lpf (phase margin from the lpf schematic's AC response);
        tests/test_filter_ac.py (model filter against ngspice AC of the
        schematic); model bench pm_min_deg at every corner
-     - STATUS_R1
+     - Partly. Bench lpf gives 58.4 degrees at tt on the schematic, and the model filter matches the schematic AC run. The model bench is not built.
    * - R2
      - Gain counts taken at N_int make the bandwidth after trim proportional to
        N_int, and counts of 20 to 25 edges add 8 to 10 % of error.
@@ -44,7 +44,7 @@ that test or run exists in the project now.
        384 cycles for the gain.
      - unit tests of the trim arithmetic (tests/test_loop_model.py); logic
        around the model at N = 19.2, 24.3 and 25.6
-     - STATUS_R2
+     - Partly. The trim arithmetic has unit tests. The logic is not built.
    * - R3
      - The band plan leaves 3.198 GHz at the slow corner and 2.40 GHz at the
        fast one, with no margin.
@@ -53,7 +53,7 @@ that test or run exists in the project now.
        overlap checked at the top band and over each corner's own usable range.
      - bench ring (fmin_ghz, fmax_ghz, overlap_pct) at every corner; crossings
        run outside CI
-     - STATUS_R3
+     - Partly. Bench ring runs at every corner, checked at tt only.
    * - R4
      - A 4-step binary search at vmid can end a whole band step from vmid, so
        about 30 % of targets need vctrl below the 0.8 V floor.
@@ -61,7 +61,7 @@ that test or run exists in the project now.
      - Count the neighbouring band after the search and keep the nearer one.
        Reject a band whose gain-count range does not contain the target.
      - logic around the model with target words across every band boundary
-     - STATUS_R4
+     - No. The band search is not built.
    * - R5
      - Cell 1 allows one ring period for the returned modulus, 227 ps at the
        slow corner against about 340 ps through ls_down, cell 2 and ls_up.
@@ -71,7 +71,7 @@ that test or run exists in the project now.
      - tests of model/divider_chain.py (all 16 ratios, every start phase);
        bench divider (count at all 16 ratios at 1.1 times the ring's top
        frequency, round-trip delay as a figure)
-     - STATUS_R5
+     - Partly. The chain model counts exactly at every ratio and start state. The transistor chain counts all 16 ratios at 4.6 GHz at tt, but its round trip is 635 ps against a 310 ps budget, so the finding is still open.
    * - R6
      - The modulator moves divider edges by about 0.66 ns, so one reference
        period can hold two divider edges and a 2-edge watchdog raises ref_lost
@@ -80,7 +80,7 @@ that test or run exists in the project now.
      - A token toggled on the falling edge of ref_clk, two empty divider
        periods in lock and four otherwise.
      - logic around the model in fractional lock at N = 19.2 and 25.6
-     - STATUS_R6
+     - No. The watchdog is not built.
    * - R7
      - With ref_clk stopped the ref-domain enables cannot fall, DN stays on and
        a stop request never closes the gate.
@@ -88,7 +88,7 @@ that test or run exists in the project now.
      - ref_lost gates cp_en, pfd_en and out_en after the ref-domain flops.
      - logic around the model with the reference stopping mid-search and in
        lock; bench gate with the reference-loss event
-     - STATUS_R7
+     - Partly. Bench gate disables at arbitrary phases. The logic is not built.
    * - R8
      - A closed transistor loop of 3 us is estimated at 45 to 70 minutes of
        CPU, over the 30-minute run limit.
@@ -97,7 +97,7 @@ that test or run exists in the project now.
        two-run form at every corner.
      - make loop-full with its recorded CPU time; bench loop in the two-run
        form
-     - STATUS_R8
+     - No. The transistor loop does not start in ngspice, so no CPU time is recorded.
    * - R9
      - The modulator's noise through the loop integrates to 2.4 to 3.1 ps,
        not 1 ps.
@@ -105,13 +105,13 @@ that test or run exists in the project now.
      - Budget 3 ps for the modulator. Keep the R3 C3 pole below about 15
        times the crossover.
      - model bench jitter_ps by source
-     - STATUS_R9
+     - No. The jitter budget is not built.
    * - R10
      - The ring_ctrl converter was missing from the power budget.
      - minor
      - Added at 1 mW, 31.7 mW in total.
      - bench power total_mw
-     - STATUS_R10
+     - No. Bench power exists, but the top does not run in it yet.
    * - R11
      - The ratio was loaded on the falling edge of div_clk, which falls inside
        the window where the modulator output changes in lock.
@@ -121,7 +121,7 @@ that test or run exists in the project now.
      - bench loop, transistor run: each divider period over ten reference
        cycles equals the modulator's ratio sequence; the flow's pulse-width
        check on div_clk
-     - STATUS_R11
+     - No. The transistor run of bench loop is written and does not start yet.
 
 2. Second reading
 =================
@@ -146,7 +146,7 @@ Nothing was simulated for them at the time.
      - The span left after band selection must exceed the ring's drift over
        temperature and both supply limits.
      - bench drift (fixed band and vctrl over temperature and supply)
-     - STATUS_S1
+     - Open. Bench drift gives a margin of -9.2 % at tt.
    * - S2
      - On reference loss DN stays on long enough to pull vctrl to the rail,
        where the ring can latch, div_clk stops and the watchdog never fires.
@@ -155,7 +155,7 @@ Nothing was simulated for them at the time.
        vctrl from 0 to vdd33.
      - bench ring (runs_full_range); transistor reference-loss bench with
        pump, filter, ring and divider
-     - STATUS_S2
+     - Partly. Bench ring shows oscillation at vctrl 0 and vdd33 at tt. The reference-loss bench is not built.
    * - S3
      - A ring that sits 0.15 % off frequency passes four equal 64-cycle lock
        windows and the 512-cycle monitor window.
@@ -163,7 +163,7 @@ Nothing was simulated for them at the time.
      - Keep a running difference of divider and reference edges from the
        moment lock is declared, and declare loss of lock at 2.
      - logic around the model with a 0.15 % offset
-     - STATUS_S3
+     - No. The lock detector is not built. The rule is recorded with its pending item.
    * - S4
      - The plan has no layout task or analog configuration for the drawn CML
        2/3 cell, which sits in the tightest timing path.
@@ -171,4 +171,4 @@ Nothing was simulated for them at the time.
      - An analog configuration for cml_div23 with DRC, LVS and an extracted
        netlist used in the divider and loop benches.
      - configuration of kind analog for cml_div23
-     - STATUS_S4
+     - No. The configuration of kind analog needs its own locked limits file.
