@@ -160,6 +160,7 @@ def evaluate(time, waves, vdd, ratios):
         "periods_judged": len(counts),
         "roundtrip_ps": float(np.max(roundtrip)) * 1e12,
         "roundtrip_budget_ps": budget * 1e12,
+        "roundtrip_margin_ps": (budget - float(np.max(roundtrip))) * 1e12,
         "setup_estimate_ps": setup * 1e12,
         "ck_to_div_ps": float(np.mean(ck_to_div)) * 1e12,
         "div_pulse_ps": float(np.min(widths)) * 1e12,

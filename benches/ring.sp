@@ -35,13 +35,20 @@ rbit0 bit0_source b0 1k
 * ---------------------------------------------------------------------------
 * Ring and its loads
 * ---------------------------------------------------------------------------
-* Each buffer output carries the CML 2/3 cell or outbuf input, 30 fF per side,
+* The divider-path buffer carries the CML 2/3 cell's input, 30 fF per side,
 * plus 8 fF of wire.
 xring vctrl b3 b2 b1 b0 ring_bias buf_bias obuf_bias dum_bias ckp ckn obp obn vdd33 0 ring
 cckp ckp 0 38f
 cckn ckn 0 38f
-cobp obp 0 38f
-cobn obn 0 38f
+cobp obp 0 8f
+cobn obn 0 8f
+
+* The output-path buffer drives outbuf, as in the top, so the bench also
+* carries the 1.2 V supply.
+vsup12  vdd 0 {vdd}
+ioutbuf vbias out_bias 50u
+xoutbuf obp obn clk_ring out_bias vdd33 vdd 0 outbuf
+cclk    clk_ring 0 5f
 
 .ic v(xring.s1p)=3.3 v(xring.s1n)=3.0
 

@@ -9,11 +9,10 @@ LOFT design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases through it and reported only faults that they could
-show. The table below keeps each finding with its severity, the fix that went
+Each finding below was found in the plan before design work, with a concrete
+failing case. The table keeps each finding with its severity, the fix that went
 into the plan and the test or run that covers it. The last column says whether
-that test or run exists in the project now.
+that test or run exists in the project now and what it showed.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +126,7 @@ that test or run exists in the project now.
 =================
 
 A second reading of the plan against the specification found the cases below.
-Nothing was simulated for them at the time.
+Nothing was simulated for them when they were found.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,43 @@ The leaves are in cells/ (one xschem schematic each), the ring, the divider chai
 
 The table below gives every row of the specification with the figure measured so far. Each figure names its run. "Schematic" means the transistor schematic with estimated wire loads, simulated by ngspice at the typical corner (tt, 1.2 V and 3.3 V, 27 C) unless stated otherwise. Nothing here comes from an extracted layout.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Figure | Source and run |
+|---|---|---|---|
+| Lowest frequency, slowest band | at most 2.4 GHz | 1.813 GHz | schematic, bench ring (`signoff sim signoff/loft.toml ring --corner tt`) |
+| Highest frequency, fastest band | at least 3.2 GHz | 4.284 GHz | schematic, bench ring at tt |
+| Overlap of adjacent bands | at least 20 % | 63.3 % | schematic, bench ring at tt |
+| Lock from band-search start | at most 20 us | not measured | model with logic, not built |
+| Bandwidth after trim | 1.5 to 2.5 MHz | 2.06 MHz at N = 24.3, band 7 | model with the ring gain of 354 MHz/V measured by bench loop at tt (trim code 15); the model bench over corners is not built |
+| Phase margin after trim | at least 50 deg | 60.9 deg at N = 24.3 | model, as above |
+| Integrated jitter, 3.0 GHz fractional | at most 25 ps rms | not measured | the jitter budget is not built |
+| Reference spur after trim | at most -35 dBc | not measured | bench spur not built |
+| Monitor detects a 0.5 % error | within 1,024 cycles | not measured | monitor not built |
+| Monitor never flags in lock | 0 flags | not measured | monitor not built |
+| Shortest output pulse on enable, disable or reference loss | at least 40 % | 49.4 % | schematic, bench gate at tt (the slow corner shows runts) |
+| Power at 3.0 GHz | at most 40 mW | not measured | bench power does not run the ring yet (see section 4) |
+| Closed transistor loop locks at tt | locked | not met | bench loop: its transistor run does not start in ngspice |
+| Closed transistor loop locks at every corner | locked | not met | as above |
+| Model against transistors, phase step | within 20 % | not measured | as above |
+| Modulator bit-exact against numpy at 314573 and 157287 | 0 mismatches | 0 | bench logic (Icarus against model/dsm.py) |
+| Modulator mean over a full cycle | exactly X/2^20 | error 0 over 2^20 cycles | bench logic |
+| Outputs unknown after reset | 0 | 0 | bench logic, Icarus reset test |
+| Modulator flip-flops (stretch at most 52) | reported | 52 | bench logic, Yosys |
+| In-band noise against a 20-bit MASH 1-1-1 (stretch at most 1 dB) | reported | +0.049 dB | bench logic, numpy model, DC to 2 MHz |
+| Logic bench around the model, flow slack and routing | 0 failures, no negative slack | not measured | calibration logic and flow not built |
+| Stretch: 15 ps rms jitter, -45 dBc fractional spur | | not measured | model bench not built |
+
+The block benches give these further figures at tt on the schematic, each from `signoff sim signoff/loft.toml BENCH --corner tt`.
+
+| Bench | Figures |
+|---|---|
+| divider, divider_high | every ratio 16 to 31 counts exactly at 4.6 GHz; modulus round trip 635 ps against a budget of 310 ps (design review R5 still open); div_clk pulse 440 ps |
+| pfd | reset pulse 552 ps, no dead zone, gain 1.004 |
+| cp | UP 200 uA and DN 199.4 uA at code 32, worst mismatch 0.57 % over 0.8 to 2.4 V |
+| lpf | phase margin 58.4 deg at 2.46 MHz with 150 uA and 270 MHz/V, from the schematic's AC response (design review R1) |
+| preset | taps at 0.3006, 0.4705 and 0.6402 of vdd33, settling 527 ns |
+| bias | 50.25 uA on every output, start-up in 0.47 us |
+| drift | band 7 at vmid drifts 14.5 % over temperature and supply, against 5.3 % of span left (margin -9.2 %) |
+| logic | 0 failures, ratio register changes at least 3.25 ns from any div_clk edge |
 
 ## 3. Set-up
 
@@ -42,6 +78,9 @@ The Python packages are listed in requirements.txt. Two commands cover the work:
 
 Every row and part of the specification that is not met or not built is listed, with its reason, in signoff/pending, which CI prints. The main ones are these:
 
-OPEN_ITEMS
+- The transistor run of the closed loop does not start. ngspice finds no operating point for the whole top, and a start from zero fails in the VBIC devices of ls_down and the ring or runs far too long (doc/notes/loop_operating_point.md). The rows that need the closed transistor loop (lock at tt and at every corner, model agreement) and the power row are therefore open, and no CPU time of the full transistor loop is recorded.
+- The settling run of the loop (transistor PFD, pump, filter, preset and bias with a behavioural ring and divider) runs as `make settle`. It takes about 35 minutes at tt, so CI does not run it.
+- The modulus round trip of the divider is 635 ps against its 310 ps budget, and the fixed-band drift exceeds the span left after band selection.
+- The calibration logic, the monitor, reference-loss handling, the cocotb bench, the jitter budget, the drawn CML 2/3 cell, the flow, the four faults, the crossings run and the datasheet are not built.
 
 Design failures met on the way, with their cause and fix, are kept in doc/notes/. The review of the plan and the run or test that covers each finding are in doc/design_review.rst.
