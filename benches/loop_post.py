@@ -35,7 +35,7 @@ N_INT        = 24
 WORD         = 314573
 N_MEAN       = N_INT + WORD / 2 ** 20
 PHASE_STEP   = 1e-9
-SETTLE_TIME  = 4.0e-6
+SETTLE_TIME  = 3.5e-6
 CHECK_CYCLES = 10
 TAP_LOW      = 0
 TAP_MID      = 1
@@ -216,7 +216,7 @@ wrdata {folder / 'settle'}.txt v(ref_pfd) v(div_pfd) v(vctrl) v(pfd_en)
 .endc
 .end
 """
-    spicerun.run(deck, "settle")
+    spicerun.run(deck, "settle", timeout=5400)
     return read_table(folder / "settle.txt")
 
 
