@@ -25,9 +25,9 @@ The table below gives every row of the specification with the figure measured so
 
 | Row of the specification | Limit | Figure | Source and run |
 |---|---|---|---|
-| Lowest frequency, slowest band | at most 2.4 GHz | 1.813 GHz | schematic, bench ring (`signoff sim signoff/loft.toml ring --corner tt`) |
-| Highest frequency, fastest band | at least 3.2 GHz | 4.284 GHz | schematic, bench ring at tt |
-| Overlap of adjacent bands | at least 20 % | 63.3 % | schematic, bench ring at tt |
+| Lowest frequency, slowest band | at most 2.4 GHz | 1.812 GHz | schematic, bench ring (`signoff sim signoff/loft.toml ring --corner tt`) |
+| Highest frequency, fastest band | at least 3.2 GHz | 4.276 GHz | schematic, bench ring at tt |
+| Overlap of adjacent bands | at least 20 % | 63.1 % | schematic, bench ring at tt (at the fast corner 2.077 to 5.377 GHz and 64.7 %; the slow corner does not simulate yet) |
 | Lock from band-search start | at most 20 us | not measured | model with logic, not built |
 | Bandwidth after trim | 1.5 to 2.5 MHz | 2.06 MHz at N = 24.3, band 7 | model with the ring gain of 354 MHz/V measured by bench loop at tt (trim code 15); the model bench over corners is not built |
 | Phase margin after trim | at least 50 deg | 60.9 deg at N = 24.3 | model, as above |
@@ -35,7 +35,7 @@ The table below gives every row of the specification with the figure measured so
 | Reference spur after trim | at most -35 dBc | not measured | bench spur not built |
 | Monitor detects a 0.5 % error | within 1,024 cycles | not measured | monitor not built |
 | Monitor never flags in lock | 0 flags | not measured | monitor not built |
-| Shortest output pulse on enable, disable or reference loss | at least 40 % | 49.4 % | schematic, bench gate at tt (the slow corner shows runts) |
+| Shortest output pulse on enable, disable or reference loss | at least 40 % | 49.4 % | schematic, bench gate at tt (42.2 % at the fast corner; runts at the slow corner) |
 | Power at 3.0 GHz | at most 40 mW | not measured | bench power does not run the ring yet (see section 4) |
 | Closed transistor loop locks at tt | locked | not met | bench loop: its transistor run does not start in ngspice |
 | Closed transistor loop locks at every corner | locked | not met | as above |
