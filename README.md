@@ -2,7 +2,7 @@
 
 LOFT is a fractional-N clock generator IP for system-on-chip clocking on IHP SG13G2. It makes 2.4 to 3.2 GHz from a 125 MHz reference in steps of 119.2 Hz (125 MHz / 2^20). A three-stage npn13G2 CML ring oscillator with a 4-bit switched-capacitor band is locked by a tri-state PFD, a current-steered charge pump and a third-order passive filter. A Vaucher chain of one CML and three CMOS 2/3 cells divides by 16 to 31, and a nested 1-3 delta-sigma modulator (a first-order accumulator on the 6 LSBs whose carry enters a MASH 1-1-1 on the 14 MSBs) dithers it. The CML core runs at 3.3 V and the CMOS at 1.2 V.
 
-This release is the first loop. Every analog leaf exists as a first-cut xschem schematic with its shortest testbench, the modulator is in SystemVerilog with a bit-exact numpy model, and the loop is closed with behavioural and transistor blocks. The calibration logic, the monitor, the layout of the CML 2/3 cell and the corners are not built yet (section 4).
+This release is a first cut and is not yet a locked loop. Every analog leaf exists as a first-cut xschem schematic with its shortest testbench, and the modulator is in SystemVerilog with a bit-exact numpy model. The loop bench closes the loop with transistor PFD, pump and filter around a behavioural ring and divider, but that loop does not yet settle in phase, and the run on transistors alone does not start in ngspice. The calibration logic, the monitor, the layout of the CML 2/3 cell and the corners are not built yet (section 4).
 
 ## 1. Block diagram
 
@@ -37,7 +37,7 @@ The table below gives every row of the specification with the figure measured so
 | Monitor never flags in lock | 0 flags | not measured | monitor not built |
 | Shortest output pulse on enable, disable or reference loss | at least 40 % | 49.4 % | schematic, bench gate at tt (42.2 % at the fast corner; runts at the slow corner) |
 | Power at 3.0 GHz | at most 40 mW | not measured | bench power does not run the ring yet (see section 4) |
-| Closed transistor loop locks at tt | locked | not met | bench loop: its transistor run does not start in ngspice |
+| Closed transistor loop locks at tt | locked | not met | bench loop: its transistor run does not start in ngspice; the settling run with a behavioural ring and divider (`make settle`) does not settle in phase |
 | Closed transistor loop locks at every corner | locked | not met | as above |
 | Model against transistors, phase step | within 20 % | not measured | as above |
 | Modulator bit-exact against numpy at 314573 and 157287 | 0 mismatches | 0 | bench logic (Icarus against model/dsm.py) |
@@ -79,7 +79,7 @@ The Python packages are listed in requirements.txt. Two commands cover the work:
 Every row and part of the specification that is not met or not built is listed, with its reason, in signoff/pending, which CI prints. The main ones are these:
 
 - The transistor run of the closed loop does not start. ngspice finds no operating point for the whole top, and a start from zero fails in the VBIC devices of ls_down and the ring or runs far too long (doc/notes/loop_operating_point.md). The rows that need the closed transistor loop (lock at tt and at every corner, model agreement) and the power row are therefore open, and no CPU time of the full transistor loop is recorded.
-- The settling run of the loop (transistor PFD, pump, filter, preset and bias with a behavioural ring and divider) runs as `make settle`. It takes about 35 minutes at tt, so CI does not run it.
+- The settling run of the loop (transistor PFD, pump, filter, preset and bias with a behavioural ring and divider) runs as `make settle` (39 minutes of CPU at tt, so CI does not run it). Its mean frequency ends within 91 ppm of the target, but its phase error wanders by about 1.5 ns and vctrl by 1 V, where the model settles within 1 us (doc/notes/loop_settling.md, doc/img/lock_transient.png).
 - The modulus round trip of the divider is 635 ps against its 310 ps budget, and the fixed-band drift exceeds the span left after band selection.
 - The calibration logic, the monitor, reference-loss handling, the cocotb bench, the jitter budget, the drawn CML 2/3 cell, the flow, the four faults, the crossings run and the datasheet are not built.
 
