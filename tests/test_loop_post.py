@@ -18,7 +18,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def test_ascii_raw_gives_the_last_point_of_each_node():
-    names, data = loop_post.read_ascii_raw(CASES / "loop_raw_ascii.raw")
+    names, data = loop_post.read_ascii_raw(CASES / "loop_raw_ascii.txt")
     assert names == ["time", "v(a)", "v(b)"]
     assert data.shape == (2, 3)
     assert data[-1, 1] == pytest.approx(1.5)
@@ -27,7 +27,7 @@ def test_ascii_raw_gives_the_last_point_of_each_node():
 
 
 def test_ascii_raw_rejects_a_truncated_file(tmp_path):
-    text = (CASES / "loop_raw_ascii.raw").read_text().splitlines()
+    text = (CASES / "loop_raw_ascii.txt").read_text().splitlines()
     (tmp_path / "cut.raw").write_text("\n".join(text[:-1]) + "\n")
     with pytest.raises(spicerun.SpiceError):
         loop_post.read_ascii_raw(tmp_path / "cut.raw")
