@@ -37,10 +37,6 @@ N_MEAN       = N_INT + WORD / 2 ** 20
 PHASE_STEP   = 1e-9
 SETTLE_TIME  = 3.5e-6
 CHECK_CYCLES = 10
-TAP_LOW      = 0
-TAP_MID      = 1
-TAP_HIGH     = 2
-TRIM_CODE    = 26
 
 
 def corner():
@@ -54,16 +50,16 @@ def corner():
 # ---------------------------------------------------------------------------
 # ngspice finds no operating point for the top: the CML 2/3 cell's holding
 # latches sit at their metastable point and defeat gmin and source stepping.
-# Every run therefore starts from zero (uic) with the supplies ramped over
-# 2 ns, and the controls and measurements wait for the bias to start, which
-# takes about 0.5 us. Gear integration is used because trap integration
-# stalls there on the ring's HBTs.
+# The settling run and the rest run of the transistor loop therefore start
+# from zero (uic) with the supplies ramped over 2 ns, and wait about 0.5 us
+# for the bias to start.
 RAMP       = 2e-9
 BIAS_START = 0.55e-6
-KICK       = 0.53e-6
 
 
-def supplies():
+def supplies(ramped=True):
+    if not ramped:
+        return "\nvsup33 vdd33 0 {vdd33}\nvsup   vdd   0 {vdd}\nvhigh  lhi   0 {vdd}\n"
     return f"""
 vsup33 vdd33 0 pwl(0 0 {RAMP:.1e} {{vdd33}})
 vsup   vdd   0 pwl(0 0 {RAMP:.1e} {{vdd}})
@@ -252,7 +248,7 @@ def transistor_deck(header, vdd, band, code, image, start, analysis, saves):
     return f"""* loop on transistors
 {header}
 {includes()}
-{supplies() if start == "zero" else SUPPLIES_ON}
+{supplies(ramped=start == "zero")}
 {bridges(vdd)}
 .model logic_model d_cosim simulation="ivlng" sim_args=["./{image}"]
 adiv [div_clk] [ddiv] to_digital
@@ -273,13 +269,6 @@ set num_threads=1
 {saves}
 .endc
 .end
-"""
-
-
-SUPPLIES_ON = """
-vsup33 vdd33 0 {vdd33}
-vsup   vdd   0 {vdd}
-vhigh  lhi   0 {vdd}
 """
 
 
