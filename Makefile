@@ -7,7 +7,7 @@ CONFIG  := signoff/loft.toml
 
 .PHONY: all netlists cosim loop settle results pytest signoff test plots clean
 
-all: netlists cosim loop results
+all: loop
 
 # ---------------------------------------------------------------------------
 # Netlists and co-simulation images
@@ -21,8 +21,13 @@ cosim:
 # ---------------------------------------------------------------------------
 # Closed loop at the typical corner, then the results table
 # ---------------------------------------------------------------------------
+# The table is printed whatever the loop's verdict; a run that could not
+# simulate still makes the target fail after the table.
 loop: netlists cosim
-	signoff sim $(CONFIG) loop --corner tt
+	@status=0; signoff sim $(CONFIG) loop --corner tt || status=$$?; \
+	$(PYTHON) tools/results.py loop; \
+	if [ $$status -ne 0 ]; then echo "loop: the typical-corner run did not complete (exit $$status)"; fi; \
+	exit $$status
 
 results:
 	$(PYTHON) tools/results.py

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 CODES       = (14, 32, 38)
+LOCK_CODES  = (15, 38)
 MAIN_CODE   = 32
 USABLE_LOW  = 0.8
 HEADROOM    = 0.9
@@ -114,6 +115,19 @@ def net_charge(time, current, period=1 / REFERENCE):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
 
 
+def summarize_lock(records):
+    """records: {code: (time, current into the held output)}; worst keeps its sign."""
+    figures = {}
+    for code in LOCK_CODES:
+        if code not in records:
+            raise MeasureError(f"missing lock run at code {code}")
+        time, current = records[code]
+        figures[f"q_net{code}_fc"] = net_charge(time, current) * 1e15
+    charges = [figures[f"q_net{code}_fc"] for code in LOCK_CODES]
+    figures["q_net_fc"] = max(charges, key=abs)
+    return figures
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
@@ -126,8 +140,11 @@ def main():
                 sweeps[(code, side)] = (data[:, 0], data[:, 1])
         figures = summarize_static(sweeps, vdd33)
     elif mode == "lock":
-        data = load(os.path.join(folder, "cp_lock.txt"), 3)
-        figures = {"q_net_fc": net_charge(data[:, 0], data[:, 1]) * 1e15}
+        records = {}
+        for code in LOCK_CODES:
+            data = load(os.path.join(folder, f"cp_lock_{code}.txt"), 3)
+            records[code] = (data[:, 0], data[:, 1])
+        figures = summarize_lock(records)
     else:
         raise MeasureError("usage: cp_post.py static|lock")
     for name, value in figures.items():

@@ -77,3 +77,105 @@ def correction_signs(errors, charges, threshold=20e-12):
     clear = np.abs(errors) > threshold
     right = np.sign(errors[clear]) == np.sign(charges[clear])
     return int(right.sum()), int(clear.sum())
+
+
+# ---------------------------------------------------------------------------
+# Edge delivery and pulse width
+# ---------------------------------------------------------------------------
+def _edges(name, edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name} must be a one-dimensional list of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} are not in increasing order")
+    return edges
+
+
+def unpaired_edges(logic_edges, pfd_edges, window=(-0.25e-9, 0.5e-9), end=None):
+    """Edges of the logic and of the PFD input that cannot be paired one to one.
+
+    A logic edge at t pairs with the first free PFD-input edge in
+    [t + window[0], t + window[1]].  Logic edges after end - window[1] are not
+    judged, nor are PFD-input edges after the last judged logic edge's window.
+    Returns (logic edges that never arrived, PFD-input edges with no logic edge).
+    """
+    logic = _edges("logic edges", logic_edges)
+    pfd = _edges("PFD input edges", pfd_edges)
+    early, late = window
+    if not early < late:
+        raise MeasureError("the pairing window is empty")
+    if end is not None:
+        logic = logic[logic <= end - late]
+        pfd = pfd[pfd <= end]
+    if logic.size == 0:
+        raise MeasureError("no logic edges to check")
+    pfd = pfd[pfd <= logic[-1] + late]
+
+    missing = extra = 0
+    index = 0
+    for t in logic:
+        while index < pfd.size and pfd[index] < t + early:
+            extra += 1
+            index += 1
+        if index < pfd.size and pfd[index] <= t + late:
+            index += 1
+        else:
+            missing += 1
+    extra += pfd.size - index
+    return missing, extra
+
+
+def pulses(time, value, level):
+    """Start and width of every pulse of value above level.
+
+    A pulse still high at the end of the record ends there, so that a
+    stuck output shows as one long pulse.
+    """
+    time, value = _clean(time, value)
+    starts = crossings(time, value, level, rising=True)
+    ends = crossings(time, value, level, rising=False)
+    if value[0] >= level:
+        ends = ends[1:]
+    if ends.size < starts.size:
+        ends = np.append(ends, time[-1])
+    return starts, ends - starts
+
+
+def reset_pulse(up, down):
+    """PFD reset pulse: median over cycles of the shorter of the UP and DN
+    pulses that overlap.  up and down are (starts, widths) pairs."""
+    (up_starts, up_widths), (dn_starts, dn_widths) = up, down
+    up_ends, dn_ends = up_starts + up_widths, dn_starts + dn_widths
+    shorter = []
+    for start, width, end in zip(up_starts, up_widths, up_ends):
+        overlap = (dn_starts < end) & (dn_ends > start)
+        if np.any(overlap):
+            shorter.append(min(width, float(np.min(dn_widths[overlap]))))
+    if not shorter:
+        raise MeasureError("no UP pulse overlaps a DN pulse")
+    return float(np.median(shorter))
+
+
+def long_pulses(starts, widths, ref_edges, errors, reset, margin=0.2e-9):
+    """Pulses longer than the phase error of their cycle plus the reset pulse
+    plus margin.  The cycle of a pulse is that of the nearest reference edge."""
+    starts = np.asarray(starts, dtype=float)
+    widths = np.asarray(widths, dtype=float)
+    ref = _edges("reference edges", ref_edges)
+    errors = np.asarray(errors, dtype=float)
+    if starts.shape != widths.shape or starts.ndim != 1:
+        raise MeasureError("pulse starts and widths must pair up")
+    if errors.shape != ref.shape:
+        raise MeasureError("one phase error per reference edge is needed")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(widths)) and np.all(np.isfinite(errors))):
+        raise MeasureError("pulses or errors hold NaN or infinity")
+    if not reset > 0:
+        raise MeasureError("the reset pulse must be positive")
+    if starts.size == 0:
+        return 0
+    index = np.clip(np.searchsorted(ref, starts), 1, ref.size - 1) if ref.size > 1 else np.zeros(starts.size, int)
+    if ref.size > 1:
+        before, after = index - 1, index
+        index = np.where(np.abs(ref[before] - starts) <= np.abs(ref[after] - starts), before, after)
+    limit = np.abs(errors[index]) + reset + margin
+    return int(np.count_nonzero(widths > limit))

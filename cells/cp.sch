@@ -377,29 +377,41 @@ C {devices/lab_pin.sym} 3380 970 0 1 {name=l240 sig_type=std_logic lab=vdd33}
 C {devices/lab_pin.sym} 3380 1000 0 1 {name=l241 sig_type=std_logic lab=vdd33}
 T {weak cross-coupled load} 3450 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3360 1200 0 0 {name=MU5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3380 1170 0 1 {name=l242 sig_type=std_logic lab=upo}
+C {devices/lab_pin.sym} 3380 1170 0 1 {name=l242 sig_type=std_logic lab=upx}
 C {devices/lab_pin.sym} 3340 1200 0 0 {name=l243 sig_type=std_logic lab=uxb}
 C {devices/lab_pin.sym} 3380 1230 0 1 {name=l244 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 1200 0 1 {name=l245 sig_type=std_logic lab=vss}
 T {switch driver} 3450 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3360 1400 0 0 {name=MU6 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3380 1430 0 1 {name=l246 sig_type=std_logic lab=upo}
+C {devices/lab_pin.sym} 3380 1430 0 1 {name=l246 sig_type=std_logic lab=upx}
 C {devices/lab_pin.sym} 3340 1400 0 0 {name=l247 sig_type=std_logic lab=uxb}
 C {devices/lab_pin.sym} 3380 1370 0 1 {name=l248 sig_type=std_logic lab=vdd33}
 C {devices/lab_pin.sym} 3380 1400 0 1 {name=l249 sig_type=std_logic lab=vdd33}
 T {switch driver} 3450 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3360 1600 0 0 {name=MU7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3380 1570 0 1 {name=l250 sig_type=std_logic lab=upob}
-C {devices/lab_pin.sym} 3340 1600 0 0 {name=l251 sig_type=std_logic lab=upo}
+C {devices/lab_pin.sym} 3340 1600 0 0 {name=l251 sig_type=std_logic lab=upx}
 C {devices/lab_pin.sym} 3380 1630 0 1 {name=l252 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 1600 0 1 {name=l253 sig_type=std_logic lab=vss}
-T {second inverter, so UP and DN both switch on the fast latch edge} 3450 1580 0 0 0.2 0.2 {}
+T {filter switch gate, 2 stages from the fast latch edge} 3450 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3360 1800 0 0 {name=MU8 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3380 1830 0 1 {name=l254 sig_type=std_logic lab=upob}
-C {devices/lab_pin.sym} 3340 1800 0 0 {name=l255 sig_type=std_logic lab=upo}
+C {devices/lab_pin.sym} 3340 1800 0 0 {name=l255 sig_type=std_logic lab=upx}
 C {devices/lab_pin.sym} 3380 1770 0 1 {name=l256 sig_type=std_logic lab=vdd33}
 C {devices/lab_pin.sym} 3380 1800 0 1 {name=l257 sig_type=std_logic lab=vdd33}
 T {switch driver} 3450 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 2000 0 0 {name=MU9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3380 1970 0 1 {name=l900 sig_type=std_logic lab=upo}
+C {devices/lab_pin.sym} 3340 2000 0 0 {name=l901 sig_type=std_logic lab=upob}
+C {devices/lab_pin.sym} 3380 2030 0 1 {name=l902 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3380 2000 0 1 {name=l903 sig_type=std_logic lab=vss}
+T {dump switch gate, one stage after the filter gate} 3450 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 2200 0 0 {name=MU10 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3380 2230 0 1 {name=l904 sig_type=std_logic lab=upo}
+C {devices/lab_pin.sym} 3340 2200 0 0 {name=l905 sig_type=std_logic lab=upob}
+C {devices/lab_pin.sym} 3380 2170 0 1 {name=l906 sig_type=std_logic lab=vdd33}
+C {devices/lab_pin.sym} 3380 2200 0 1 {name=l907 sig_type=std_logic lab=vdd33}
+T {switch driver} 3450 2180 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3780 0 0 0 {name=XD1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 3740 0 0 0 {name=l258 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 3820 0 0 1 {name=l259 sig_type=std_logic lab=dni}
@@ -540,6 +552,10 @@ C {devices/capa.sym} 4200 4000 0 0 {name=Cw21 m=1 value=2f footprint=1206 device
 C {devices/lab_pin.sym} 4200 3970 0 0 {name=l334 sig_type=std_logic lab=vy}
 C {devices/lab_pin.sym} 4200 4030 0 0 {name=l335 sig_type=std_logic lab=vss}
 T {wire estimate} 4290 3980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4200 4200 0 0 {name=Cw22 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 4200 4170 0 0 {name=l908 sig_type=std_logic lab=upx}
+C {devices/lab_pin.sym} 4200 4230 0 0 {name=l909 sig_type=std_logic lab=vss}
+T {wire estimate} 4290 4180 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p0 lab=up}
 C {devices/ipin.sym} -300 30 0 0 {name=p1 lab=dn}
 C {devices/ipin.sym} -300 60 0 0 {name=p2 lab=en}
@@ -565,5 +581,6 @@ T {UP mirror} 2060 -200 0 0 0.35 0.35 {}
 T {Steering switches} 2480 -200 0 0 0.35 0.35 {}
 T {Dump buffer} 2900 -200 0 0 0.35 0.35 {}
 T {UP level shifter} 3320 -200 0 0 0.35 0.35 {}
+T {Each filter switch is driven before its dump switch and released before it, in both branches.\nA dump switch that opens ahead of its filter switch lets su float up, and that charge lands on cpout.} 3320 2400 0 0 0.25 0.25 {}
 T {DN level shifter} 3740 -200 0 0 0.35 0.35 {}
 T {Wire loads} 4160 -200 0 0 0.35 0.35 {}

@@ -138,3 +138,42 @@ C {devices/capa.sym} 1300 150 0 0 {name=Cw8 m=1 value=1f footprint=1206 device="
 C {devices/lab_pin.sym} 1300 120 0 0 {name=l80 sig_type=std_logic lab=ts}
 C {devices/lab_pin.sym} 1300 180 0 0 {name=l81 sig_type=std_logic lab=vss}
 T {wire estimate} 1345 162 0 0 0.16 0.16 {}
+T {gate clamp} 1500 -460 0 0 0.4 0.4 {}
+T {With the tail starved (ibias off, starting or stopping) ts follows the pair's gates up, M13 pulls x2 low
+and M11, M12 hold gp and gn near 0.9 V instead of vdd33 - VBE. With the tail running ts stays below
+0.3 V and x2 sits near vdd, so the clamps are off. Thin oxide is safe for M11 to M13, because no terminal
+of theirs goes above gp, gn or vdd.} 1500 -420 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -170 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -200 0 1 {name=l83 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1520 -230 0 0 {name=l84 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1520 -200 0 0 {name=l85 sig_type=std_logic lab=gp}
+T {own well, holds 40 uA near 0.9 V with x2 at 0} 1545 -188 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -170 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1880 -200 0 1 {name=l87 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1920 -230 0 0 {name=l88 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1920 -200 0 0 {name=l89 sig_type=std_logic lab=gn}
+T {own well, holds 40 uA near 0.9 V with x2 at 0} 1945 -188 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 50 0 0 {name=M13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 20 0 0 {name=l90 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1480 50 0 1 {name=l91 sig_type=std_logic lab=ts}
+C {devices/lab_pin.sym} 1520 80 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 50 0 0 {name=l93 sig_type=std_logic lab=vss}
+T {trips near ts = 0.45 V} 1545 62 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 50 0 0 {name=M14 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 80 0 0 {name=l94 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1880 50 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 20 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1920 50 0 0 {name=l97 sig_type=std_logic lab=vdd}
+T {1.4 uA pull-up} 1945 62 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 50 0 0 {name=M15 l=50u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 20 0 0 {name=l98 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 2280 50 0 1 {name=l99 sig_type=std_logic lab=vdd33}
+C {devices/lab_pin.sym} 2320 80 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2320 50 0 0 {name=l101 sig_type=std_logic lab=vss}
+T {keeps the clamps on while vdd is down} 2345 62 0 0 0.16 0.16 {}
+C {devices/capa.sym} 2300 300 0 0 {name=Cw9 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2300 270 0 0 {name=l108 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 2300 330 0 0 {name=l109 sig_type=std_logic lab=vss}
+T {wire estimate} 2345 312 0 0 0.16 0.16 {}

@@ -171,3 +171,147 @@ Nothing was simulated for them when they were found.
        netlist used in the divider and loop benches.
      - configuration of kind analog for cml_div23
      - No. The configuration of kind analog needs its own locked limits file.
+
+3. Review of the first loop
+===========================
+
+The first cut of every leaf, its benches and the two loop runs were read
+again, and each failure below was reproduced with the shortest run at tt (at
+slow where stated). The last column says what exists now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R12
+     - One d_cosim drove ref, div and pfd_en, and it drops an output edge when
+       two outputs change in one evaluation. Near lock 11 to 12 % of the edges
+       never reached the PFD, and each gave a 5 to 12 ns pump pulse, so the
+       settling run wandered by 1.5 ns.
+     - fatal
+     - One clock output a d_cosim. ref_clk is a SPICE source, bridged into the
+       logic with equal thresholds. The run checks that every logic edge
+       reached the PFD and that no pulse exceeds error plus reset plus 0.2 ns.
+     - bench loop, settling run, at every corner; tests of the edge and pulse
+       checks in tests/test_loopmeas.py, with a dropped edge
+     - @R12
+   * - R13
+     - pfd_en rose in the same step as a ref_clk edge, so the PFD swallowed
+       that edge and started with 5 to 7 ns DN pulses.
+     - major
+     - pfd_en and the PFD reset are released at a ref_clk falling edge.
+     - bench loop, settling and transistor runs; logic bench once the
+       sequencer exists
+     - @R13
+   * - R14
+     - ngspice finds no free operating point of the whole top, .nodeset from a
+       rest run fails and .ic with uic fails at the first point.
+     - fatal
+     - Held start by .ic without uic on a settled state, a DC path on every
+       node, and the logic's ratio registers started at the first ratio.
+     - bench loop, transistor run: count of each divider period and the sign
+       of each correction
+     - @R14
+   * - R15
+     - At the slow corner the tail of ls_down sits at 13 mV and carries 24 uA
+       of 230 uA, so the divided clock never rises above 0.32 V.
+     - fatal at slow
+     - Set the pair's gate level by a replica or self-biased stage, keeping
+       0.25 V across the tail at slow.
+     - bench divider at slow; a project row on the tail voltage
+     - No. Not repaired yet.
+   * - R16
+     - ls_down puts 2.6 to 2.9 V on its thin-oxide gates while the bias is off.
+     - major
+     - Clamp both gates while the bias is off.
+     - bench startup from a supply ramp, largest thin-oxide gate voltage at
+       every corner
+     - @R16
+   * - R17
+     - The divider and gate benches run below the frequencies their rows name
+       and drive cell 1 from a stiff source, at tt only.
+     - major
+     - Drive from cml_buf at 1.1 times that corner's ring top, at all corners.
+     - benches divider, divider_high and gate at every corner
+     - No. Not repaired yet.
+   * - R18
+     - The pump's charge law has a kink at the lock point, 1.39 times its
+       outer slope.
+     - major
+     - Pump law in 20 ps steps at the trimmed codes, gain within 10 % of the
+       mean slope; the model uses the measured law.
+     - bench cp_lock at every corner
+     - No. Not repaired yet.
+   * - R19
+     - The dump buffer sources only 100 uA, so the DN sink enters triode with
+       UP held.
+     - major
+     - A dump buffer that sources and sinks full scale within 50 mV.
+     - bench cp, dump node against vctrl at full scale
+     - No. Not repaired yet.
+   * - R20
+     - The ring drifts 14.5 % at a fixed band against 5.3 % of span left.
+     - fatal
+     - Remove drift at its cause, then widen the span.
+     - bench drift with the real bias at every corner
+     - No. Bench drift still shows a margin of -9.2 % at tt.
+   * - R21
+     - The transistor run waited for the settling run's lock value.
+     - major
+     - The transistor run takes the lock voltage from the fitted tuning table.
+     - CPU time of each run of bench loop
+     - @R21
+   * - R22
+     - A fixed 6.0 GHz bar for the drawn cell does not follow the loop's rule.
+     - major
+     - The drawn cell's own bar is 6.5 GHz at every corner.
+     - bench div23 of the analog configuration
+     - No. The cell is not drawn yet.
+   * - R23
+     - Only the ratio outputs were preset in the held start, so the chain ran
+       two periods late.
+     - major
+     - Both ratio registers start at the first ratio, the first period is
+       skipped and each later one is compared with the ratio logged at its
+       first edge.
+     - bench loop, transistor run
+     - @R23
+   * - R24
+     - Drift judged at one supply misses the top of the usable range moving
+       with the supply.
+     - major
+     - Calibrate at one supply limit and run at the other.
+     - bench drift at every corner
+     - No. Not repaired yet.
+   * - R25
+     - The pump law over +-1 ns is narrower than the modulator's swing.
+     - minor
+     - Measure over +-1.5 ns.
+     - bench cp_lock at every corner
+     - No. Not repaired yet.
+   * - R26
+     - With the real bias block the ring drifts 22 % over temperature.
+     - fatal
+     - A ring bias whose temperature coefficient cancels the core's, and a
+       ground-referred converter.
+     - bench drift with the real bias at every corner
+     - No. Not repaired yet.
+   * - R27
+     - At slow band 15 stops oscillating inside the usable range.
+     - fatal
+     - Limit the steered share, judge oscillation by the swing at the end of
+       a long run.
+     - bench ring at every corner
+     - No. Not repaired yet.
+   * - R28
+     - The ring bench measures the start-up mode and the thermal creep.
+     - major
+     - Measure after both have settled.
+     - benches ring and drift
+     - No. Not repaired yet.

@@ -1,10 +1,9 @@
 # ---------------------------------------------------------------------------
-# test_loop_post.py: readers of the closed-loop bench
+# test_loop_post.py: band choice and deck filling of the loop bench
 # ---------------------------------------------------------------------------
 import pathlib
 import sys
 
-import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -12,40 +11,68 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_post
+import loopdeck
 import spicerun
 
-CASES = ROOT / "tests" / "cases"
+
+# ---------------------------------------------------------------------------
+# Band search at vmid
+# ---------------------------------------------------------------------------
+def bands(step=0.1e9, top=4.0e9):
+    """Band code 0 is the fastest, each code one step slower."""
+    return lambda code: top - step * code
 
 
-def test_ascii_raw_gives_the_last_point_of_each_node():
-    names, data = loop_post.read_ascii_raw(CASES / "loop_raw_ascii.txt")
-    assert names == ["time", "v(a)", "v(b)"]
-    assert data.shape == (2, 3)
-    assert data[-1, 1] == pytest.approx(1.5)
-    assert data[-1, 2] == pytest.approx(-2.5)
-    assert data[0, 2] == pytest.approx(2.0)
+def test_band_search_keeps_the_nearer_neighbour():
+    frequency = bands()
+    # 3.04 GHz: the binary search ends at code 9 (3.10 GHz), code 10 (3.00 GHz) is nearer
+    assert loop_post.choose_band(frequency, 3.04e9) == 10
+    # 3.07 GHz: code 9 (3.10 GHz) is nearer than code 10 (3.00 GHz)
+    assert loop_post.choose_band(frequency, 3.07e9) == 9
 
 
-def test_ascii_raw_rejects_a_truncated_file(tmp_path):
-    text = (CASES / "loop_raw_ascii.txt").read_text().splitlines()
-    (tmp_path / "cut.raw").write_text("\n".join(text[:-1]) + "\n")
-    with pytest.raises(spicerun.SpiceError):
-        loop_post.read_ascii_raw(tmp_path / "cut.raw")
-    (tmp_path / "none.raw").write_text("Title: nothing\n")
-    with pytest.raises(spicerun.SpiceError):
-        loop_post.read_ascii_raw(tmp_path / "none.raw")
+def test_band_search_ends_of_the_bank():
+    frequency = bands()
+    assert loop_post.choose_band(frequency, 5.0e9) == 0
+    assert loop_post.choose_band(frequency, 1.0e9) == 15
 
 
-def test_counter_log_reads_edges_and_ratios(tmp_path):
-    (tmp_path / "counter.log").write_text("edge 8000.000 24\nedge 16100.500 25\n")
-    edges, ratios = loop_post.counter_log(tmp_path / "counter.log")
-    assert np.allclose(edges, [8.0e-9, 16.1005e-9])
-    assert list(ratios) == [24, 25]
-    (tmp_path / "bad.log").write_text("edge 8000.000 24\nref 9000.000 1\n")
-    with pytest.raises(spicerun.SpiceError):
-        loop_post.counter_log(tmp_path / "bad.log")
-
-
+# ---------------------------------------------------------------------------
+# Deck pieces
+# ---------------------------------------------------------------------------
 def test_levels_are_most_significant_first():
-    assert loop_post.levels(0b1010, 4) == "lhi 0 lhi 0"
-    assert loop_post.levels(1, 4) == "0 0 0 lhi"
+    assert loopdeck.levels(0b1010, 4) == "lhi 0 lhi 0"
+    assert loopdeck.levels(1, 4) == "0 0 0 lhi"
+    assert loopdeck.levels(0b100000, 6) == "lhi 0 0 0 0 0"
+
+
+def test_fill_deck_sets_parameters_and_header(tmp_path):
+    source = tmp_path / "deck.sp"
+    source.write_text("* title line\n.param band = 0\n.param code=1\n* @ic\n"
+                      ".include $ROOT/spice/ring.sp\n.end\n")
+    target = loopdeck.fill_deck(source, {"band": 7, "code": 15}, "* header", tmp_path / "out.sp",
+                                text={"ic": ".ic v(a)=1"})
+    lines = target.read_text().splitlines()
+    assert lines[0] == "* title line"
+    assert lines[1] == "* header"
+    assert ".param band = 7" in lines and ".param code = 15" in lines
+    assert ".ic v(a)=1" in lines
+    assert f".include {ROOT}/spice/ring.sp" in lines
+
+
+def test_fill_deck_rejects_an_unknown_parameter(tmp_path):
+    source = tmp_path / "deck.sp"
+    source.write_text("* title line\n.param band = 0\n.end\n")
+    with pytest.raises(spicerun.SpiceError):
+        loopdeck.fill_deck(source, {"band": 7, "vmid": 1.55}, "* header", tmp_path / "out.sp")
+
+
+def test_read_table_rejects_missing_and_garbled_files(tmp_path):
+    with pytest.raises(spicerun.SpiceError):
+        loopdeck.read_table(tmp_path / "none.txt")
+    (tmp_path / "short.txt").write_text("time v(a)\n0 1\n")
+    with pytest.raises(spicerun.SpiceError):
+        loopdeck.read_table(tmp_path / "short.txt")
+    (tmp_path / "good.txt").write_text("time v(a)\n0 1\n1e-9 2\n")
+    table = loopdeck.read_table(tmp_path / "good.txt")
+    assert list(table["v(a)"]) == [1.0, 2.0]

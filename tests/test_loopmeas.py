@@ -60,3 +60,116 @@ def test_correction_signs_counts_wrong_signs():
     assert (right, counted) == (1, 3)
     with pytest.raises(lm.MeasureError):
         lm.correction_signs(errors, np.ones(2))
+
+
+# ---------------------------------------------------------------------------
+# Edge delivery and pulse width
+# ---------------------------------------------------------------------------
+def test_unpaired_edges_of_a_clean_path():
+    logic = np.arange(20) * 8e-9 + 1e-9
+    assert lm.unpaired_edges(logic, logic + 60e-12) == (0, 0)
+
+
+def test_unpaired_edges_catch_one_dropped_edge():
+    logic = np.arange(20) * 8e-9 + 1e-9
+    pfd = np.delete(logic + 60e-12, 7)
+    assert lm.unpaired_edges(logic, pfd) == (1, 0)
+
+
+def test_unpaired_edges_catch_an_edge_of_no_logic_edge():
+    logic = np.arange(20) * 8e-9 + 1e-9
+    pfd = np.sort(np.append(logic + 60e-12, 50.3e-9))
+    assert lm.unpaired_edges(logic, pfd) == (0, 1)
+
+
+def test_unpaired_edges_catch_a_late_edge_as_both():
+    logic = np.arange(20) * 8e-9 + 1e-9
+    pfd = logic + 60e-12
+    pfd[5] += 0.9e-9
+    assert lm.unpaired_edges(logic, pfd) == (1, 1)
+    pfd = logic + 60e-12
+    pfd[5] -= 0.4e-9
+    assert lm.unpaired_edges(logic, pfd) == (1, 1)
+
+
+def test_unpaired_edges_leave_the_end_of_the_run_out():
+    logic = np.arange(20) * 8e-9 + 1e-9
+    pfd = (logic + 60e-12)[:-1]
+    assert lm.unpaired_edges(logic, pfd) == (1, 0)
+    assert lm.unpaired_edges(logic, pfd, end=logic[-1] + 0.1e-9) == (0, 0)
+
+
+def test_unpaired_edges_reject_garbled_input():
+    logic = np.arange(5) * 8e-9
+    with pytest.raises(lm.MeasureError):
+        lm.unpaired_edges(logic[::-1], logic)
+    with pytest.raises(lm.MeasureError):
+        lm.unpaired_edges(logic, np.append(logic, np.nan))
+    with pytest.raises(lm.MeasureError):
+        lm.unpaired_edges([], logic)
+    with pytest.raises(lm.MeasureError):
+        lm.unpaired_edges(logic, logic, window=(0.5e-9, 0.1e-9))
+
+
+def square(edges, width, stop, step=10e-12, high=1.2):
+    """Samples of pulses starting at edges, each width long."""
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for start, length in zip(np.atleast_1d(edges), np.broadcast_to(width, np.shape(edges))):
+        value[(time >= start) & (time < start + length)] = high
+    return time, value
+
+
+def test_pulses_starts_and_widths():
+    time, value = square([1e-9, 9e-9], [0.6e-9, 2.5e-9], 20e-9)
+    starts, widths = lm.pulses(time, value, 0.6)
+    assert np.allclose(starts, [1e-9, 9e-9], atol=10e-12)
+    assert np.allclose(widths, [0.6e-9, 2.5e-9], atol=10e-12)
+
+
+def test_pulses_end_a_stuck_output_at_the_end_of_the_record():
+    time, value = square([1e-9, 9e-9], [0.6e-9, 30e-9], 20e-9)
+    starts, widths = lm.pulses(time, value, 0.6)
+    assert widths[-1] == pytest.approx(20e-9 - 9e-9, abs=20e-12)
+
+
+def test_reset_pulse_is_the_shorter_of_each_pair_in_either_order():
+    up = (np.array([1e-9, 9e-9, 17e-9]), np.array([1.6e-9, 0.55e-9, 0.55e-9]))
+    down = (np.array([2.05e-9, 8.5e-9, 17.1e-9]), np.array([0.55e-9, 1.05e-9, 0.45e-9]))
+    assert lm.reset_pulse(up, down) == pytest.approx(0.55e-9)
+    assert lm.reset_pulse(down, up) == pytest.approx(0.55e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.reset_pulse((np.array([1e-9]), np.array([0.5e-9])), (np.array([5e-9]), np.array([0.5e-9])))
+
+
+def test_long_pulses_catch_one_long_pulse():
+    ref = np.arange(10) * 8e-9
+    errors = np.full(10, 1e-9)
+    starts = ref + 0.3e-9
+    widths = errors + 0.55e-9 + 0.1e-9
+    assert lm.long_pulses(starts, widths, ref, errors, 0.55e-9) == 0
+    widths[4] = 6e-9
+    assert lm.long_pulses(starts, widths, ref, errors, 0.55e-9) == 1
+    # the limit follows the error of the pulse's own cycle
+    errors[4] = 5.5e-9
+    assert lm.long_pulses(starts, widths, ref, errors, 0.55e-9) == 0
+
+
+def test_long_pulses_take_the_size_of_a_negative_error():
+    ref = np.arange(4) * 8e-9
+    errors = np.array([-1e-9, -1e-9, 1e-9, 1e-9])
+    starts = ref + errors + 0.3e-9
+    widths = np.array([1.6e-9, 1.8e-9, 0.55e-9, 2.0e-9])
+    assert lm.long_pulses(starts, widths, ref, errors, 0.55e-9) == 2
+
+
+def test_long_pulses_reject_garbled_input():
+    ref = np.arange(4) * 8e-9
+    with pytest.raises(lm.MeasureError):
+        lm.long_pulses(ref, ref[:3], ref, np.zeros(4), 0.5e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.long_pulses(ref, np.full(4, 1e-9), ref, np.zeros(3), 0.5e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.long_pulses(ref, np.full(4, np.nan), ref, np.zeros(4), 0.5e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.long_pulses(ref, np.full(4, 1e-9), ref, np.zeros(4), 0.0)

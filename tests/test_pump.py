@@ -158,6 +158,30 @@ def test_net_charge_of_one_period():
         cp_post.net_charge(time[:100], current[:100])
 
 
+def lock_record(charge, period=8e-9):
+    time = np.linspace(0, 3 * period, 24001)
+    current = np.where((time % period) < 1e-9, charge / 1e-9, 0.0)
+    return time, current
+
+
+@pytest.mark.parametrize("first, second", [(-3e-15, 1e-15), (1e-15, -3e-15)])
+def test_lock_worst_code_keeps_sign(first, second):
+    records = {15: lock_record(first), 38: lock_record(second)}
+    figures = cp_post.summarize_lock(records)
+    assert figures["q_net15_fc"] == pytest.approx(first * 1e15, abs=0.05)
+    assert figures["q_net38_fc"] == pytest.approx(second * 1e15, abs=0.05)
+    assert figures["q_net_fc"] == pytest.approx(-3.0, abs=0.05)
+
+
+def test_lock_missing_code_or_file_fails(tmp_path):
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.summarize_lock({15: lock_record(1e-15)})
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.load(tmp_path / "cp_lock_38.txt", 3)
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.load(CASES / "pump_garbled_step.txt", 3)
+
+
 # ---------------------------------------------------------------------------
 # Loop filter
 # ---------------------------------------------------------------------------

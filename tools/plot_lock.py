@@ -16,17 +16,17 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import loop_post
+import loopdeck
 import loopmeas
 
 
 def main(folder, output=ROOT / "doc" / "img" / "lock_transient.png"):
     folder = pathlib.Path(folder)
-    settle = loop_post.read_table(folder / "settle.txt")
+    settle = loopdeck.read_table(folder / "settle" / "loop_settle.txt")
     response = np.loadtxt(folder / "phase_response.txt", ndmin=2)
     time, vdd = settle["time"], 1.2
     ref_edges = loopmeas.crossings(time, settle["v(ref_pfd)"], vdd / 2)
-    enabled = time[time > loop_post.BIAS_START][np.argmax(settle["v(pfd_en)"][time > loop_post.BIAS_START] > vdd / 2)]
+    enabled = time[np.argmax(settle["v(en_pfd)"] > vdd / 2)]
     ref_edges = ref_edges[ref_edges > enabled]
     cycles = (ref_edges[:response.shape[0]] - ref_edges[0]) * 1e6
 
