@@ -5,7 +5,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIG  := signoff/loft.toml
 
-.PHONY: all netlists cosim loop settle results pytest signoff test plots clean
+.PHONY: all netlists cosim loop settle check results pytest signoff test plots clean
 
 all: loop
 
@@ -48,10 +48,13 @@ test: netlists cosim
 	@cat signoff/pending
 
 # ---------------------------------------------------------------------------
-# Long runs outside CI
+# One run of the loop bench alone, at the typical corner
 # ---------------------------------------------------------------------------
 settle: netlists cosim
 	signoff sim $(CONFIG) settle --corner tt
+
+check: netlists cosim
+	signoff sim $(CONFIG) check --corner tt
 
 clean:
 	rm -rf build

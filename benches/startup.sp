@@ -82,8 +82,9 @@ cclk    clk_ring 0  10f
 * ---------------------------------------------------------------------------
 * Step control is tighter than the default, which stops the joint ramp
 * with "timestep too small" in an ls_static latch that flips as vdd
-* passes 0.6 V.
-.options method=trap trtol=1 reltol=1e-4
+* passes 0.6 V. The 1 TOhm shunt on every node is needed as well: without
+* it the joint ramp stops at 9.35 us at tt in an ls_down follower.
+.options method=trap trtol=1 reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

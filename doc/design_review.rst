@@ -94,9 +94,9 @@ that test or run exists in the project now and what it showed.
      - major
      - Time the full loop at typical first. Above 25 minutes CI uses the
        two-run form at every corner.
-     - make loop-full with its recorded CPU time; bench loop in the two-run
-       form
-     - No. The transistor loop does not start in ngspice, so no CPU time is recorded.
+     - the CPU rate of the transistor run of bench loop; bench loop in the
+       two-run form
+     - Yes at tt. The transistor run costs 4.8 s of CPU a simulated nanosecond, so a whole transistor loop of 2 to 3 us would take 2.7 to 4.0 hours, and CI uses the two-run form.
    * - R9
      - The modulator's noise through the loop integrates to 2.4 to 3.1 ps,
        not 1 ps.
@@ -120,7 +120,7 @@ that test or run exists in the project now and what it showed.
      - bench loop, transistor run: each divider period over ten reference
        cycles equals the modulator's ratio sequence; the flow's pulse-width
        check on div_clk
-     - No. The transistor run of bench loop is written and does not start yet.
+     - Partly. At tt every divider period of the ten-cycle transistor run equals the ratio in force (24 24 25 23 26 24 23 26 22 27). The flow is not built.
 
 2. Second reading
 =================
@@ -200,7 +200,7 @@ slow where stated). The last column says what exists now.
        reached the PFD and that no pulse exceeds error plus reset plus 0.2 ns.
      - bench loop, settling run, at every corner; tests of the edge and pulse
        checks in tests/test_loopmeas.py, with a dropped edge
-     - @R12
+     - Yes. The settling run of bench loop paired all 319 ref_clk and 319 div_clk edges at tt with no pulse over the limit, and locked (0.5 ppm, worst 16-cycle mean 34.6 ps, 8.8 % from the model). The checks have unit tests with a dropped, an extra and a late edge. Slow and fast are not closed.
    * - R13
      - pfd_en rose in the same step as a ref_clk edge, so the PFD swallowed
        that edge and started with 5 to 7 ns DN pulses.
@@ -208,7 +208,7 @@ slow where stated). The last column says what exists now.
      - pfd_en and the PFD reset are released at a ref_clk falling edge.
      - bench loop, settling and transistor runs; logic bench once the
        sequencer exists
-     - @R13
+     - Yes in both runs of bench loop, which release pfd_en at a ref_clk falling edge. The sequencer is not built.
    * - R14
      - ngspice finds no free operating point of the whole top, .nodeset from a
        rest run fails and .ic with uic fails at the first point.
@@ -217,7 +217,7 @@ slow where stated). The last column says what exists now.
        node, and the logic's ratio registers started at the first ratio.
      - bench loop, transistor run: count of each divider period and the sign
        of each correction
-     - @R14
+     - Yes at tt. cml_div23 has bleeds on its off branches, the transistor run starts from a held state of rest runs and a fixed divider state, and counted all ten periods right with 8 of 8 corrections of the right sign. cmos_div23, ring_band and the idle filter keep nodes without a DC path, which the held start covers.
    * - R15
      - At the slow corner the tail of ls_down sits at 13 mV and carries 24 uA
        of 230 uA, so the divided clock never rises above 0.32 V.
@@ -232,7 +232,7 @@ slow where stated). The last column says what exists now.
      - Clamp both gates while the bias is off.
      - bench startup from a supply ramp, largest thin-oxide gate voltage at
        every corner
-     - @R16
+     - Yes. ls_down has a gate clamp that follows its tail current. Bench startup gives 1.214, 1.204 and 1.260 V at tt, slow and fast (limit 1.32 V), against 2.80 V for the first cut.
    * - R17
      - The divider and gate benches run below the frequencies their rows name
        and drive cell 1 from a stiff source, at tt only.
@@ -266,7 +266,7 @@ slow where stated). The last column says what exists now.
      - major
      - The transistor run takes the lock voltage from the fitted tuning table.
      - CPU time of each run of bench loop
-     - @R21
+     - Yes. Both runs start at once within bench loop, 488 s and 491 s of CPU at tt, 9 minutes of wall time for the bench.
    * - R22
      - A fixed 6.0 GHz bar for the drawn cell does not follow the loop's rule.
      - major
@@ -281,7 +281,7 @@ slow where stated). The last column says what exists now.
        skipped and each later one is compared with the ratio logged at its
        first edge.
      - bench loop, transistor run
-     - @R23
+     - Yes at tt. Both ratio registers start at 24, the first period is skipped, and each later period is compared with the ratio in force logged at its first edge (the ratio loaded one edge earlier).
    * - R24
      - Drift judged at one supply misses the top of the usable range moving
        with the supply.

@@ -29,7 +29,7 @@ Two further traps were met on the way. The first one is the d_cosim delay parame
 
 ## 4. Result
 
-The table below gives the run at tt (`signoff sim signoff/loft.toml settle --corner tt`, band 7, pump code 15, set xtrtol=7).
+The table below gives the settling run inside `signoff sim signoff/loft.toml loop --corner tt` (band 7, pump code 15, set xtrtol=7), with the pump as it is after the repair of its switch order (pump static offset note).
 
 | Figure | Value |
 |---|---|
@@ -38,12 +38,12 @@ The table below gives the run at tt (`signoff sim signoff/loft.toml settle --cor
 | Pulses over the limit (settle_long_pulses) | 0 |
 | Delay from logic edge to PFD input, ref_clk and div_clk | 20 to 62 ps, 79 to 99 ps |
 | First phase error | 0.960 ns |
-| PFD reset pulse in the run | 607 ps |
-| Mean frequency error, last 0.5 us (settle_ppm) | 6.4 ppm |
-| Worst 16-cycle mean phase error, last 0.5 us (settle_phase_ps) | 78.9 ps |
+| Mean frequency error, last 0.5 us (settle_ppm) | 0.5 ppm |
+| Worst 16-cycle mean phase error, last 0.5 us (settle_phase_ps) | 34.6 ps |
+| Mean phase error in lock (model) | +21 ps (+5 ps) |
 | Locked (settle_locked) | 1 |
-| Settle time (settle_us) | 1.608 us |
-| Difference from the model (step_error_pct) | 7.8 % |
-| CPU time for 2.55 us (settle_cpu_s) | 430 to 540 s over two runs |
+| Settle time (settle_us) | 1.552 us |
+| Difference from the model (step_error_pct) | 8.8 % |
+| CPU time for 2.55 us (settle_cpu_s) | 488 s |
 
-The loop settles to a mean phase error of -58 ps, where the model settles near +10 ps. The same deck run with the default step control (no xtrtol) settles to the same -58 ps, with 17.4 ppm, 76.4 ps and 11.7 % from the model in 880 s of CPU, so the offset is not a step-control artefact. It comes from the transistor pump. In lock the DN pulses at the PFD output are 66 to 70 ps longer than the UP pulses, so with 93.6 uA the pump delivers about 6 fC of net UP charge a cycle when its two pulses are equal. The offset takes most of the 100 ps allowed for the 16-cycle mean, which leaves about 20 ps of margin at tt.
+Before the pump repair the same run settled at a mean phase error of -58 ps, with a worst 16-cycle mean of 78.9 ps, because the pump gave about 6 fC of net UP charge a cycle at equal pulses. The same deck with the default step control (no xtrtol) gave the same offset in 880 s of CPU, so xtrtol=7 was not its cause. doc/img/lock_transient.png shows vctrl and the 16-cycle mean phase error of the run above against the model (tools/plot_lock.py).
