@@ -127,9 +127,5 @@ def run_ngspice(deck, folder, timeout):
             raise spicerun.SpiceError(f"{deck} ran over {timeout} s")
         time.sleep(0.5)
     log = log_path.read_text()
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0 or bad:
-        raise spicerun.SpiceError(f"ngspice failed on {deck}: {bad[:3] or code}")
+    spicerun.check_log(log, deck, os.waitstatus_to_exitcode(status))
     return usage.ru_utime + usage.ru_stime, log

@@ -56,13 +56,19 @@ def phase_errors(ref_edges, div_edges):
     div = np.asarray(div_edges, dtype=float)
     if ref.size == 0 or div.size == 0:
         raise MeasureError("no edges")
-    index = np.clip(np.searchsorted(div, ref), 1, div.size - 1) if div.size > 1 else np.zeros(ref.size, int)
-    if div.size > 1:
-        before, after = div[index - 1], div[index]
-        nearest = np.where(np.abs(before - ref) <= np.abs(after - ref), before, after)
-    else:
-        nearest = np.full(ref.size, div[0])
-    return nearest - ref
+    return div[nearest(div, ref)] - ref
+
+
+def nearest(sorted_times, times):
+    """Index of the nearest entry of sorted_times for each of times (the
+    earlier one on a tie)."""
+    sorted_times = np.asarray(sorted_times, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if sorted_times.size < 2:
+        return np.zeros(times.size, int)
+    after = np.clip(np.searchsorted(sorted_times, times), 1, sorted_times.size - 1)
+    before = after - 1
+    return np.where(np.abs(sorted_times[before] - times) <= np.abs(sorted_times[after] - times), before, after)
 
 
 def correction_signs(errors, charges, threshold=20e-12):
@@ -173,9 +179,5 @@ def long_pulses(starts, widths, ref_edges, errors, reset, margin=0.2e-9):
         raise MeasureError("the reset pulse must be positive")
     if starts.size == 0:
         return 0
-    index = np.clip(np.searchsorted(ref, starts), 1, ref.size - 1) if ref.size > 1 else np.zeros(starts.size, int)
-    if ref.size > 1:
-        before, after = index - 1, index
-        index = np.where(np.abs(ref[before] - starts) <= np.abs(ref[after] - starts), before, after)
-    limit = np.abs(errors[index]) + reset + margin
+    limit = np.abs(errors[nearest(ref, starts)]) + reset + margin
     return int(np.count_nonzero(widths > limit))

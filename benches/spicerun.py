@@ -49,11 +49,16 @@ def run(deck, name, folder=None, timeout=1800):
                             capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
+    check_log(log, path, result.returncode)
+    return log
+
+
+def check_log(log, deck, returncode):
+    """Fail on a non-zero exit or any error line of an ngspice log."""
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise SpiceError(f"ngspice failed on {path}: {bad[:3] or result.returncode}")
-    return log
+    if returncode != 0 or bad:
+        raise SpiceError(f"ngspice failed on {deck}: {bad[:3] or returncode}")
 
 
 def wrdata(path):
