@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# logic.py: modulator and ratio path checks and figures
+# logic.py: logic benches, synthesis check and modulator figures
 # ---------------------------------------------------------------------------
 import argparse
 import json
@@ -24,14 +24,28 @@ F_REF  = 125e6
 BAND   = 2e6
 TOOLS  = ("iverilog", "vvp", "yosys")
 
-RTL = {
-    "dsm":   ["rtl/loft_dsm.sv"],
-    "ratio": ["rtl/loft_dsm.sv", "rtl/loft_ratio.sv"],
-    "reset": ["rtl/loft_dsm.sv", "rtl/loft_ratio.sv", "tb/cosim/loft_cosim.sv"],
-}
+LOGIC = [f"rtl/loft_{name}.sv" for name in (
+    "dsm", "ratio", "reset_sync", "sync", "edge_count", "watchdog", "monitor", "lock_detect",
+    "band_search", "trim", "sequencer", "registers", "logic")]
+SYSTEM = LOGIC + ["tb/tb_ring.sv", "tb/tb_host.sv"]
 
-FLOP_TYPE = re.compile(r"^\$_(\w*DFF\w*|DLATCH\w*|SR_\w*)$")
-RESULT    = re.compile(r"^RESULT checks=(\d+) failures=(\d+)\s*$")
+RTL = {
+    "dsm":         ["rtl/loft_dsm.sv"],
+    "ratio":       ["rtl/loft_dsm.sv", "rtl/loft_ratio.sv"],
+    "reset":       LOGIC + ["tb/cosim/loft_cosim.sv"],
+    "trim":        ["rtl/loft_trim.sv"],
+    "sequencer":   SYSTEM,
+    "band_search": SYSTEM,
+    "lock":        SYSTEM,
+    "monitor":     SYSTEM,
+    "watchdog":    SYSTEM,
+    "registers":   SYSTEM,
+}
+PARTS = ("sequencer", "band_search", "trim", "lock", "monitor", "watchdog", "registers")
+
+FLOP_TYPE  = re.compile(r"^\$_(\w*DFF\w*|DLATCH\w*|SR_\w*)$")
+LATCH_TYPE = re.compile(r"^\$_(DLATCH\w*|SR_\w*)$|^\$(dlatch|adlatch|dlatchsr|sr)$")
+RESULT     = re.compile(r"^RESULT checks=(\d+) failures=(\d+)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -120,16 +134,45 @@ def mismatches(rtl, model):
     return int(np.count_nonzero(rtl != model))
 
 
+def module_cells(stat, top):
+    """Cell counts by type of one module in a Yosys 'stat -json' report."""
+    if not isinstance(stat, dict) or not isinstance(stat.get("modules"), dict):
+        raise BenchError("the Yosys statistics hold no module table")
+    cells = None
+    for name, module in stat["modules"].items():
+        if name.lstrip("\\") == top and isinstance(module, dict):
+            cells = module.get("num_cells_by_type")
+    if not isinstance(cells, dict):
+        raise BenchError(f"no module {top} in the Yosys statistics")
+    for kind, count in cells.items():
+        if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+            raise BenchError(f"cell count of {kind} is not a count: {count!r}")
+    return cells
+
+
 def count_flops(stat, top="loft_dsm"):
     """Flip-flops and latches of one module in a Yosys 'stat -json' report."""
-    modules = stat.get("modules", {})
-    cells = None
-    for name, module in modules.items():
-        if name.lstrip("\\") == top:
-            cells = module.get("num_cells_by_type")
-    if cells is None:
-        raise BenchError(f"no module {top} in the Yosys statistics")
-    return sum(count for kind, count in cells.items() if FLOP_TYPE.search(kind))
+    return sum(count for kind, count in module_cells(stat, top).items() if FLOP_TYPE.search(kind))
+
+
+def flops_and_latches(stat, top="loft_logic"):
+    """Flip-flops and, apart, latches of one module after synthesis."""
+    cells = module_cells(stat, top)
+    latches = sum(count for kind, count in cells.items() if LATCH_TYPE.search(kind))
+    flops = sum(count for kind, count in cells.items()
+                if FLOP_TYPE.search(kind) and not LATCH_TYPE.search(kind))
+    return flops, latches
+
+
+def read_stat(path):
+    """A Yosys 'stat -json' report; a missing or unreadable file raises."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"no Yosys statistics {path.name}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{path.name} is not a JSON report: {error}") from error
 
 
 # ---------------------------------------------------------------------------
@@ -211,11 +254,29 @@ def run(folder, plot=None):
     failures += parse_results(text)[1]
     unknowns = parse_value(text, "unknowns")
 
+    # calibration and supervision parts
+    for part in PARTS:
+        text = simulate(compile_bench(part, folder), folder, f"tb_{part}.log")
+        checks, failed = parse_results(text)
+        if failed:
+            print(f"logic bench: tb_{part} failed {failed} of {checks} checks", file=sys.stderr)
+        failures += failed
+
     # flip-flops
     command(["yosys", "-q", "-p",
              f"read_slang {ROOT / 'rtl/loft_dsm.sv'}; synth -top loft_dsm; "
              "check -assert; tee -q -o stat.json stat -json"], folder)
-    flops = count_flops(json.loads((folder / "stat.json").read_text()))
+    flops = count_flops(read_stat(folder / "stat.json"))
+
+    # whole logic, no latch and no error
+    sources = " ".join(str(ROOT / path) for path in LOGIC)
+    command(["yosys", "-q", "-p",
+             f"read_slang {sources}; synth -top loft_logic; "
+             "check -assert; tee -q -o logic_stat.json stat -json"], folder)
+    logic_flops, latches = flops_and_latches(read_stat(folder / "logic_stat.json"))
+    if latches:
+        print(f"logic bench: loft_logic synthesises {latches} latches", file=sys.stderr)
+    failures += latches
 
     # spectra over a whole number of cycles of both modulators
     length = math.lcm(max(cycle_lengths), *(dsm.full_cycle(word, "conventional") for word in WORDS))
@@ -234,11 +295,12 @@ def run(folder, plot=None):
     figures["dsm_spectrum_delta_db"] = round(max(deltas), 3)
     figures["dsm_cycle_length"]      = max(cycle_lengths)
     figures["ratio_margin_ns"]       = round(margin, 3)
+    figures["logic_flops"]           = logic_flops
     return figures
 
 
 def main():
-    parser = argparse.ArgumentParser(description="modulator and ratio path bench")
+    parser = argparse.ArgumentParser(description="logic bench")
     parser.add_argument("--plot", help="write the spectrum figure to this PNG")
     args = parser.parse_args()
 

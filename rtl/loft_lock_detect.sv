@@ -1,0 +1,95 @@
+// ---------------------------------------------------------------------------
+// loft_lock_detect.sv: lock and loss-of-lock detection
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module loft_lock_detect (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic [11:0] edges,
+    output logic        locked,
+    output logic        loss
+);
+
+    localparam int WINDOW_CYCLES = 64;
+    localparam int LOCK_WINDOWS  = 4;
+    localparam int LOSS_EDGES    = 2;
+
+    // ======================================================================
+    // Divider edges per reference cycle
+    // ======================================================================
+    logic [11:0] edges_before;
+    logic [1:0]  step;
+
+    assign step = 2'(edges - edges_before);
+
+    // ======================================================================
+    // Windows before lock
+    // ======================================================================
+    logic [$clog2(WINDOW_CYCLES)-1:0] timer;
+    logic [7:0]                       window_sum, window_total;
+    logic [2:0]                       equal_windows;
+    logic                             window_end, window_equal;
+
+    assign window_end   = timer == WINDOW_CYCLES - 1;
+    assign window_total = window_sum + step;
+    assign window_equal = window_total == WINDOW_CYCLES;
+
+    // ======================================================================
+    // Running difference after lock
+    // ======================================================================
+    // Edges are compared cycle by cycle from the moment lock is declared,
+    // because a ring 0.15 % off gains only 0.1 edge a window and passes
+    // every window compare.
+    logic signed [3:0] difference, difference_next;
+    logic              slipped;
+
+    assign difference_next = difference + $signed({2'b00, step}) - 4'sd1;
+    assign slipped         = difference_next >= LOSS_EDGES || difference_next <= -LOSS_EDGES;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            edges_before  <= '0;
+            timer         <= '0;
+            window_sum    <= '0;
+            equal_windows <= '0;
+            difference    <= '0;
+            locked        <= 1'b0;
+            loss          <= 1'b0;
+        end else begin
+            edges_before <= edges;
+            loss         <= 1'b0;
+            if (!enable) begin
+                timer         <= '0;
+                window_sum    <= '0;
+                equal_windows <= '0;
+                difference    <= '0;
+                locked        <= 1'b0;
+            end else if (locked) begin
+                difference <= difference_next;
+                if (slipped) begin
+                    locked     <= 1'b0;
+                    loss       <= 1'b1;
+                    difference <= '0;
+                    timer      <= '0;
+                    window_sum <= '0;
+                end
+            end else begin
+                timer      <= timer + 1'b1;
+                window_sum <= window_end ? '0 : window_total;
+                if (window_end) begin
+                    if (!window_equal) begin
+                        equal_windows <= '0;
+                    end else if (equal_windows == 3'(LOCK_WINDOWS - 1)) begin
+                        equal_windows <= '0;
+                        locked        <= 1'b1;
+                    end else begin
+                        equal_windows <= equal_windows + 1'b1;
+                    end
+                end
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,164 @@
+// ---------------------------------------------------------------------------
+// tb_band_search.sv: band search, neighbour check and calibration failure
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module tb_band_search;
+
+    // ======================================================================
+    // Device and ring
+    // ======================================================================
+    logic        ref_clk = 1'b0;
+    logic        rst_n   = 1'b1;
+    logic        div_clk;
+    logic [3:0]  bus_addr, p, band;
+    logic [31:0] bus_wdata, bus_rdata;
+    logic        bus_write, bus_read;
+    logic [5:0]  cp_code;
+    logic [1:0]  preset_sel;
+    logic        preset_en, bias_en, cp_en, pfd_en, out_en, locked, ref_lost, cal_fail;
+
+    loft_logic dut  (.*);
+    tb_ring    ring (.*);
+    tb_host    host (.state(dut.state), .*);
+
+    always #4 ref_clk = ~ref_clk;
+
+    // ======================================================================
+    // Every search count within one edge of the ring
+    // ======================================================================
+    int  counts = 0, counts_off = 0;
+    real expected_count;
+
+    always @(posedge ref_clk) begin
+        if (dut.sequencer.measured && !ring.dead) begin
+            counts++;
+            expected_count = 4.0 * ring.band_ghz(band, 0.47 * 3.3) / 0.125;
+            if (dut.sequencer.count < $floor(expected_count) - 1
+                    || dut.sequencer.count > $floor(expected_count) + 1) begin
+                counts_off++;
+                $display("count %0d in band %0d, ring gives %0.2f", dut.sequencer.count, band,
+                         expected_count);
+            end
+        end
+    end
+
+    // ======================================================================
+    // Cases
+    // ======================================================================
+    bit          reached;
+    logic [31:0] value;
+    logic [3:0]  neighbour_band;
+
+    task automatic calibrate(input int n_int, input int x);
+        ring.lock_ratio = n_int + x / 1048576.0;
+        host.set_ratio(n_int, x);
+        host.write(host.CTRL, 32'h0000_0007);
+        host.await(host.BIAS, 8, reached);
+        host.await(host.NEIGHBOUR, 1000, reached);
+        neighbour_band = band;
+    endtask
+
+    // nearest band at vmid over the whole plan
+    function automatic int nearest(input real target_ghz);
+        int  best;
+        real distance;
+        best     = 0;
+        distance = 1.0e9;
+        for (int b = 0; b < 16; b++)
+            if ((ring.middle_ghz[b] - target_ghz) ** 2 < distance) begin
+                distance = (ring.middle_ghz[b] - target_ghz) ** 2;
+                best     = b;
+            end
+        return best;
+    endfunction
+
+    task automatic search_case(input int n_int, input int x, input int searched, input int kept,
+                               input string name);
+        calibrate(n_int, x);
+        host.await(host.PRESET_LO, 100, reached);
+        host.check(reached && neighbour_band == 4'(searched) && band == 4'(kept)
+                   && band == 4'(nearest(ring.lock_ratio * 0.125)), name);
+        $display("  neighbour %0d, kept %0d", neighbour_band, band);
+    endtask
+
+    int sweep_wrong;
+
+    // 22.72 f_ref = 2.84 GHz and 22.08 f_ref = 2.76 GHz
+    task automatic sweep_case(input int n_int, input int x, input int kept);
+        calibrate(n_int, x);
+        host.await(host.PRESET_LO, 100, reached);
+        if (!reached || band != 4'(kept)) begin
+            sweep_wrong++;
+            $display("  boundary sweep: N_int %0d, X %0d kept band %0d, expected %0d", n_int, x,
+                     band, kept);
+        end
+    endtask
+
+    task automatic failure_case(input int n_int, input int x, input int parked, input string name);
+        calibrate(n_int, x);
+        host.await(host.FAIL, 3000, reached);
+        repeat (2) @(posedge ref_clk);
+        host.read(host.STATUS, value);
+        host.check(reached && cal_fail && band == 4'(parked) && !out_en && !cp_en && !pfd_en
+                   && !locked && value[3] && value[11:8] == host.FAIL, name);
+        $display("  state %0d, band %0d, cal_fail %b", dut.state, band, cal_fail);
+    endtask
+
+    initial begin
+        #1 rst_n = 1'b0;
+        repeat (3) @(posedge ref_clk);
+        #1 rst_n = 1'b1;
+        repeat (4) @(posedge ref_clk);
+
+        // target between two bands, each side of the search result
+        search_case(24, 314573,  6, 7, "3.0375 GHz: last step 7 too slow, searched band 7 kept");
+        search_case(25, 209715,  6, 6, "3.15 GHz: last step 7 too slow, neighbour 6 kept");
+        search_case(22, 167772,  8, 9, "2.77 GHz: last step 9 too slow, searched band 9 kept");
+        search_case(24,      0,  8, 7, "3.0 GHz: last step 7 fast enough, searched band 7 kept");
+        host.check(counts == 4 * 5 && counts_off == 0, "every search count within one edge of the ring");
+
+        // every band boundary, the plan moved so that boundary b, b + 1 sits
+        // at 2.8 GHz, targets 0.04 GHz either side
+        sweep_wrong = 0;
+        for (int b = 0; b < 15; b++) begin
+            ring.plan(2.8 + (b + 0.5) * 0.14, 0.14, 0.07);
+            sweep_case(22, 754975, b);
+            sweep_case(22, 83886, b + 1);
+        end
+        ring.plan(4.0, 0.14, 0.07);
+        host.check(sweep_wrong == 0 && counts_off == 0,
+                   "targets either side of every band boundary keep the nearer band");
+
+        // band rejected by its gain range, next band towards the target
+        ring.gain_per_volt[7] = 0.01;
+        calibrate(24, 547766);
+        host.await(host.LOCKED, 3000, reached);
+        host.check(reached && band == 4'd6 && !cal_fail, "narrow band 7 rejected, band 6 locks");
+
+        // gap between two bands
+        ring.gain_per_volt[6] = 0.01;
+        failure_case(24, 547766, 6, "target in a gap between bands 6 and 7 fails");
+        ring.plan(4.0, 0.14, 0.07);
+
+        // target above every band, below every band, no divider edge
+        ring.plan(2.9, 0.14, 0.07);
+        failure_case(25, 0, 0, "target above every band fails at band 0");
+        ring.plan(6.5, 0.14, 0.07);
+        failure_case(19, 209715, 15, "target below every band fails at band 15");
+        ring.plan(4.0, 0.14, 0.07);
+        ring.dead = 1'b1;
+        failure_case(24, 314573, 0, "no divider edge fails at band 0");
+
+        host.report();
+        $finish;
+    end
+
+    initial begin
+        #1_000_000;
+        host.check(1'b0, "tb_band_search ends within its time limit");
+        host.report();
+        $finish;
+    end
+
+endmodule
