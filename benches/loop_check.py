@@ -15,7 +15,7 @@ CHECK_CYCLES = 10
 DECK         = ROOT / "benches" / "loop_check.sp"
 SOURCES      = [ROOT / "benches" / "loop" / "loop_check.sv", ROOT / "rtl" / "loft_dsm.sv",
                 ROOT / "rtl" / "loft_ratio.sv"]
-TIMEOUT      = 2400
+TIMEOUT      = 1500
 REST_TIMEOUT = 600
 
 # Filter capacitors (LOFT architecture, section 6) for the net charge. C2
@@ -96,8 +96,9 @@ def divider_state(corner):
 # ---------------------------------------------------------------------------
 # ngspice finds no operating point for the top, nor for the core and ring
 # together, but it finds one for each alone: the core with its filter held,
-# and the ring, output buffer and gate with their bias and vctrl held at the
-# core's values. Their states seed the held operating point of the top.
+# the ring, output buffer and gate with their bias and vctrl held at the
+# core's values, and the divider chain in its count state with its inputs
+# held at theirs. Their states seed the held operating point of the top.
 # Without the 1 TOhm shunt, gmin and source stepping fail on the core for
 # some lock voltages, and the transient fallback drops the held filter.
 # Each bias output of the core ends in a diode of the size of the mirror
@@ -105,19 +106,53 @@ def divider_state(corner):
 CORE_LOADS = {"ib_ring": "2u l=1u ng=1", "ib_buf": "2u l=1u ng=1", "ib_obuf": "2u l=1u ng=1",
               "ib_dum": "2u l=1u ng=1", "ib_div": "10u l=0.5u ng=2", "ib_lsd": "10u l=0.5u ng=2",
               "ib_lsu": "10u l=0.5u ng=2", "ib_lsp": "10u l=0.5u ng=2", "ib_out": "5u l=1u ng=1"}
-RING_HELD = ("vctrl", "b3", "b2", "b1", "b0", "ib_ring", "ib_buf", "ib_obuf", "ib_dum", "ib_out")
-FILTER    = ("vctrl", "xcore.cpout", "xcore.c1node")
+RING_HELD      = ("vctrl", "b3", "b2", "b1", "b0", "ib_ring", "ib_buf", "ib_obuf", "ib_dum", "ib_out")
+DIVIDER_INPUTS = ("ib_div", "ib_lsd", "ib_lsu", "ib_lsp")
+FILTER         = ("vctrl", "xcore.cpout", "xcore.c1node")
+
+# Control levels of the core's rest run (preset off, bias and pump on), by
+# the ls_static instance that shifts each
+FIXED_CONTROLS = {"xlscp": 1, "xlsps1": 0, "xlsps0": 0, "xlspe": 0, "xlsbe": 1}
 
 
-def rest_deck(title, header, body, raw):
+def logic_state(band, code, corner):
+    """Held nodes of the core whose state follows from its controls.
+
+    These are x and xb of every ls_static latch, at its input's level, and
+    the PFD outputs, low while pfd_en is low.  With the latches free, gmin
+    and source stepping of the core fail at the fast corner, and with UP and
+    DN free they fail at the slow corner.  The transient fallback then drops
+    the held filter.
+    """
+    levels = {**{f"xlsb{bit}": (band >> bit) & 1 for bit in range(4)},
+              **{f"xlsc{bit}": (code >> bit) & 1 for bit in range(6)}, **FIXED_CONTROLS}
+    held = {}
+    for instance, high in levels.items():
+        held[f"xcore.{instance}.x"] = corner.vdd33 if high else 0.0
+        held[f"xcore.{instance}.xb"] = 0.0 if high else corner.vdd33
+    held["xcore.up"] = held["xcore.dn"] = 0.0
+    return held
+
+
+def check_logic(state, held, run_name):
+    """Every held logic node is in the rest state and on its rail."""
+    for name, volts in held.items():
+        if name not in state:
+            raise spicerun.SpiceError(f"{run_name} has no node {name}")
+        if abs(state[name] - volts) > 0.05:
+            raise spicerun.SpiceError(f"{run_name} lost the held node {name}: {state[name]:.3f} V")
+
+
+def rest_deck(title, header, body, raw, powered=True):
+    supply = "{{{}}}" if powered else "0"
     return f"""* {title}
 {header}
 .include {ROOT / 'spice' / 'ring.sp'}
 .include {ROOT / 'spice' / 'divider.sp'}
 .include {ROOT / 'spice' / 'loft_top.sp'}
-vsup33  vdd33 0 {{vdd33}}
-vsup    vdd   0 {{vdd}}
-vhigh   lhi   0 {{vdd}}
+vsup33  vdd33 0 {supply.format('vdd33')}
+vsup    vdd   0 {supply.format('vdd')}
+vhigh   lhi   0 {supply.format('vdd')}
 {body}
 .options method=trap rshunt=1e12
 .control
@@ -130,14 +165,17 @@ write {raw}
 """
 
 
-def core_rest(header, folder, band, code, lock_vctrl):
+def core_rest(header, folder, corner, band, code, lock_vctrl):
     loads = "".join(f"xl_{net} {net} {net} 0 0 sg13_hv_nmos w={size}\n" for net, size in CORE_LOADS.items())
+    logic = logic_state(band, code, corner)
     body = f"""xcore   0 0 vctrl {loopdeck.levels(band, 4)} {loopdeck.levels(code, 6)}
 +       0 0 0 lhi lhi 0
 +       b3 b2 b1 b0 {' '.join(CORE_LOADS)} vdd33 vdd 0 loft_core
-{loads}.ic {' '.join(f'v({node})={lock_vctrl:.5f}' for node in FILTER)}"""
+{loads}.ic {' '.join(f'v({node})={lock_vctrl:.5f}' for node in FILTER)}
+.ic {' '.join(f'v({node})={volts:.4f}' for node, volts in logic.items())}"""
     state, cpu = rest(header, folder, "rest_core", body)
     check_filter(state, "xcore.xlpf.", lock_vctrl, "the core's rest run")
+    check_logic(state, logic, "the core's rest run")
     return state, cpu
 
 
@@ -162,9 +200,43 @@ cload   clk_out 0 100f
     return rest(header, folder, "rest_ring", body)
 
 
-def rest(header, folder, name, body):
+def divider_rest(header, folder, corner, core, ring, first):
+    """Rest state of the divider chain in its count state, thermal nodes included.
+
+    With the VBIC thermal nodes of the chain free, every step of the
+    operating point fails at the slow corner.  A run with the supplies at
+    0 V names the nodes, the first powered run holds the thermal nodes at
+    0 K, and the second holds the first one's node voltages and lets the
+    thermal nodes settle.
+    """
+    body = f"xdiv    ckp ckn {loopdeck.levels(first, 4)} div_clk {' '.join(DIVIDER_INPUTS)} vdd33 vdd 0 divider\n"
+    inputs = {"ckp": ring["ckp"], "ckn": ring["ckn"], **{net: core[net] for net in DIVIDER_INPUTS}}
+    count = {name[len("xtop."):]: volts for name, volts in divider_state(corner).items()}
+
+    names, cpu = rest(header, folder, "rest_divider_names", body, powered=False)
+    thermal = thermal_nodes(names)
+    if not thermal:
+        raise spicerun.SpiceError("the divider has no VBIC thermal nodes to hold")
+    held = {**inputs, **count, **{name: 0.0 for name in thermal}}
+    first_pass, more = rest(header, folder, "rest_divider_cold", body + ic_line(held))
+    cpu += more
+    held = {name: volts for name, volts in first_pass.items() if name not in thermal}
+    state, more = rest(header, folder, "rest_divider", body + ic_line(held))
+    return state, cpu + more
+
+
+def thermal_nodes(state):
+    """VBIC thermal nodes (instance.t) of a rest state."""
+    return sorted(name for name in state if name.endswith(".t"))
+
+
+def ic_line(held):
+    return f".ic {' '.join(f'v({name})={volts:.5f}' for name, volts in held.items())}\n"
+
+
+def rest(header, folder, name, body, powered=True):
     path = folder / f"{name}.sp"
-    path.write_text(rest_deck(name.replace("_", " "), header, body, f"{name}.raw"))
+    path.write_text(rest_deck(name.replace("_", " "), header, body, f"{name}.raw", powered))
     cpu, log = loopdeck.run_ngspice(path, folder, REST_TIMEOUT)
     held_kept(log, path)
     names, data = read_ascii_raw(folder / f"{name}.raw")
@@ -196,7 +268,7 @@ def state_of(names, values):
     return state
 
 
-def held_state(core, ring, corner):
+def held_state(core, ring, divider, corner):
     """.ic lines of the top from the rest states, the divider state and the kick."""
     held = {}
     for rest_state in (core, ring):
@@ -204,6 +276,11 @@ def held_state(core, ring, corner):
             if name in FILTER:
                 continue
             held[name if name == "clk_out" else f"xtop.{name}"] = volts
+    for name, volts in divider.items():
+        if name == "div_clk":
+            held[name] = volts
+        elif name.startswith("xdiv."):
+            held[f"xtop.{name}"] = volts
     held.update(divider_state(corner))
     for node, sign in (("xtop.xring.s1p", 1), ("xtop.xring.s1n", -1)):
         if node not in held:
@@ -367,7 +444,16 @@ def judge(wave, log, vdd, cycles=CHECK_CYCLES):
         raise spicerun.SpiceError(f"only {ref.size} whole reference cycles after pfd_en")
     errors = loopmeas.phase_errors(ref, div)
     c1node, cpout, vctrl = wave["v(xtop.xcore.c1node)"], wave["v(xtop.xcore.cpout)"], wave["v(xtop.vctrl)"]
-    c2, c3 = node_capacitances(time_axis, c1node, cpout, vctrl, ref)
+    # A chain that miscounts moves the filter in the pump's idle windows too,
+    # so the node capacitances may not fit.  The run is then judged on its
+    # counts alone, with no correction counted.
+    try:
+        c2, c3 = node_capacitances(time_axis, c1node, cpout, vctrl, ref)
+    except loopmeas.MeasureError:
+        if count_errors == 0:
+            raise
+        return CheckRecord(int(counts.size), count_errors, counts, 0, 0, 0.0, float(time_axis[-1]),
+                           ratios, errors)
     charges = net_charges(time_axis, C1 * c1node + c2 * cpout + c3 * vctrl, ref, period)
     right, counted = loopmeas.correction_signs(errors, charges)
     return CheckRecord(int(counts.size), count_errors, counts, right, counted, 0.0, float(time_axis[-1]),
@@ -385,8 +471,9 @@ def run(header, folder, corner, band, code, lock_vctrl, cycles=CHECK_CYCLES):
     """Whole top on transistors from a held operating point in lock."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    core, core_cpu = core_rest(header, folder, band, code, lock_vctrl)
+    core, core_cpu = core_rest(header, folder, corner, band, code, lock_vctrl)
     ring, ring_cpu = ring_rest(header, folder, core)
+    divider, divider_cpu = divider_rest(header, folder, corner, core, ring, N_INT - 16)
 
     loopdeck.compile_logic(folder, "loop_check", SOURCES, {"N_INT": N_INT, "X": WORD})
     parameters = {**bits("band", band, 4), **bits("code", code, 6), **bits("first", N_INT - 16, 4)}
@@ -395,12 +482,12 @@ def run(header, folder, corner, band, code, lock_vctrl, cycles=CHECK_CYCLES):
     parameters["tfirst"] = f"{FIRST_EDGE:.4e}"
     parameters["cycles"] = str(cycles)
     deck = loopdeck.fill_deck(DECK, parameters, header, folder / "loop_check.sp",
-                              {"HOLD": held_state(core, ring, corner)})
+                              {"HOLD": held_state(core, ring, divider, corner)})
     cpu, log = loopdeck.run_ngspice(deck, folder, TIMEOUT)
     held_kept(log, deck)
     record = judge(loopdeck.read_table(folder / "loop_check.txt"), read_log(folder / "loop_check_logic.log"),
                    corner.vdd, cycles)
     record.cpu_s = cpu
-    record.rest_cpu_s = core_cpu + ring_cpu
+    record.rest_cpu_s = core_cpu + ring_cpu + divider_cpu
     record.transient_s = analysis_times(log)[1]
     return record

@@ -23,6 +23,7 @@ from loopdeck import F_REF, N_MEAN, PHASE_STEP
 sys.path.insert(0, str(loopdeck.ROOT))
 from model import loop as loop_model
 from model import pll_sim
+from model.filter import LoopFilter
 
 import loop_check
 import loop_settle
@@ -30,7 +31,7 @@ import loop_settle
 # Usable control range: 0.8 V to vdd33 - 0.9 V
 VCTRL_FLOOR    = 0.8
 VCTRL_HEADROOM = 0.9
-FIT_WORKERS    = 4
+FIT_WORKERS    = 3
 
 
 # ---------------------------------------------------------------------------
@@ -56,7 +57,9 @@ cckn ckn 0 38f
 cobp obp 0 38f
 cobn obn 0 38f
 .ic v(xring.s1p)={corner.vdd33} v(xring.s1n)={corner.vdd33 - 0.3}
-.options gminsteps=0 method=trap
+* gmin stepping stays on, because at the slow corner the plain Newton
+* start of the held operating point ends in NaN
+.options method=trap
 .control
 set num_threads=1
 set wr_singlescale
@@ -119,6 +122,89 @@ def fit_ring(header, folder, corner, target):
 
 
 # ---------------------------------------------------------------------------
+# Loop filter and pump current at this corner
+# ---------------------------------------------------------------------------
+# The filter is driven at cpout from the lock voltage with 1 V of AC, and
+# vctrl carries the ring_ctrl sense device, as in the loop.
+FILTER_SWEEP = "dec 5 10k 1g"
+
+
+def filter_at_corner(header, folder, corner, lock_vctrl):
+    """Element values of the lpf cell at the corner, from its AC response."""
+    folder = folder / "filter"
+    folder.mkdir(exist_ok=True)
+    deck = f"""* loop filter at the corner
+{header}
+vsup33  vdd33 0 {corner.vdd33}
+vdrive  cpout 0 dc {lock_vctrl:.4f} ac 1
+xlpf    cpout c1node vctrl 0 lpf
+xsense  vdd33 vctrl vdd33 vdd33 sg13_hv_pmos w=10u l=1u ng=1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac {FILTER_SWEEP}
+let current = -i(vdrive)
+wrdata {folder / 'filter'}.txt current v(c1node) v(vctrl)
+.endc
+.end
+"""
+    spicerun.run(deck, "filter", folder)
+    frequency, (current, c1node, vctrl) = read_ac(folder / "filter.txt", 3)
+    return filter_elements(frequency, current, c1node, vctrl)
+
+
+def read_ac(path, count):
+    """Frequency and count complex vectors of a wrdata file of an AC run."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spicerun.SpiceError(f"{path} is missing or garbled: {error}") from error
+    if data.shape[0] < 4 or data.shape[1] != 1 + 2 * count or not np.all(np.isfinite(data)):
+        raise spicerun.SpiceError(f"{path} holds {data.shape} values, not {1 + 2 * count} columns")
+    return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
+
+
+def filter_elements(frequency, current, c1node, vctrl):
+    """R1, C1, C2, R3, C3 from the currents and node voltages at 1 V on cpout.
+
+    The pump current splits into the three capacitors, i = s (C2 + C1 v1 +
+    C3 v3), and R1 and R3 carry the currents of C1 and C3.  Each equation is
+    weighted by its own size, so that every frequency counts alike.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    current, c1node, vctrl = (np.asarray(a, dtype=complex) for a in (current, c1node, vctrl))
+    if not (frequency.shape == current.shape == c1node.shape == vctrl.shape) or frequency.size < 4:
+        raise spicerun.SpiceError("the filter response needs four or more frequencies of each vector")
+    s = 2j * np.pi * frequency
+    weight = 1 / np.abs(current)
+    columns = np.column_stack([s, s * c1node, s * vctrl]) * weight[:, None]
+    (c2, c1, c3), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
+                                       np.concatenate([(current * weight).real, (current * weight).imag]),
+                                       rcond=None)
+
+    def conductance(node, capacitance):
+        drop, branch = 1 - node, s * capacitance * node
+        scale = 1 / np.abs(branch)
+        a = np.concatenate([(drop * scale).real, (drop * scale).imag])
+        b = np.concatenate([(branch * scale).real, (branch * scale).imag])
+        return float(a @ b / (a @ a))
+
+    if min(c1, c2, c3) <= 0:
+        raise spicerun.SpiceError(f"filter capacitances {c1:.3e}, {c2:.3e}, {c3:.3e} F are not all positive")
+    g1, g3 = conductance(c1node, c1), conductance(vctrl, c3)
+    if min(g1, g3) <= 0:
+        raise spicerun.SpiceError("a filter resistance is not positive")
+    return LoopFilter(1 / g1, float(c1), float(c2), 1 / g3, float(c3))
+
+
+def unit_current(r1, vdd33):
+    """Pump unit current at the corner.  The pump's unit is a fraction of
+    vdd33 across an rppd resistor, so it follows vdd33 and 1/R1."""
+    return loop_model.UNIT_CURRENT * vdd33 / loop_model.VDD33 * LoopFilter().r1 / r1
+
+
+# ---------------------------------------------------------------------------
 # Judging the settling run and comparing it with the model
 # ---------------------------------------------------------------------------
 def judge_settling(settled, params, tuning, vmid, vdd33):
@@ -159,7 +245,16 @@ def main(mode):
         print(f"table{index}_v = {v:.4f}")
         print(f"table{index}_ghz = {f / 1e9:.5f}")
 
-    params = loop_model.LoopParameters(kv=kv, f_ref=F_REF)
+    loop_filter = filter_at_corner(header, folder, corner, lock_vctrl)
+    unit = unit_current(loop_filter.r1, corner.vdd33)
+    print(f"filter_r1_kohm = {loop_filter.r1 / 1e3:.3f}")
+    print(f"filter_c1_pf = {loop_filter.c1 * 1e12:.3f}")
+    print(f"filter_c2_pf = {loop_filter.c2 * 1e12:.4f}")
+    print(f"filter_r3_kohm = {loop_filter.r3 / 1e3:.3f}")
+    print(f"filter_c3_pf = {loop_filter.c3 * 1e12:.4f}")
+    print(f"pump_unit_ua = {unit * 1e6:.3f}")
+
+    params = loop_model.LoopParameters(kv=kv, f_ref=F_REF, filter=loop_filter, unit_current=unit)
     params, code, _ = loop_model.trim(params, N_MEAN, tap_hertz[0], tap_hertz[1])
     print(f"pump_code = {code}")
     print(f"model_bw_mhz = {loop_model.bandwidth(params, N_MEAN) / 1e6:.3f}")

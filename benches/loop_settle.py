@@ -15,7 +15,7 @@ SOURCES     = [ROOT / "benches" / "loop" / "loop_behav.sv", ROOT / "benches" / "
                ROOT / "rtl" / "loft_dsm.sv", ROOT / "rtl" / "loft_ratio.sv"]
 SETTLE_TIME = 2.5e-6
 CHAIN_DELAY = 150e-12
-TIMEOUT     = 1800
+TIMEOUT     = 1500
 
 # The div_clk path (dac_bridge edge and kit buffer) reaches the PFD about
 # 50 ps after the ref_clk path (kit buffer), so the aim is that much earlier.

@@ -110,11 +110,44 @@ def test_divider_state_holds_cml_and_cmos_levels():
     assert held["xtop.xdiv.xcell2.a_m1"] == 0.0
 
 
+def test_logic_state_follows_band_code_and_controls():
+    held = loop_check.logic_state(9, 13, TT)
+    assert len(held) == 2 * 15 + 2
+    assert held["xcore.xlsb3.x"] == pytest.approx(3.3) and held["xcore.xlsb3.xb"] == 0.0
+    assert held["xcore.xlsb2.x"] == 0.0 and held["xcore.xlsb2.xb"] == pytest.approx(3.3)
+    assert held["xcore.xlsb0.x"] == pytest.approx(3.3)
+    assert [held[f"xcore.xlsc{bit}.x"] > 0 for bit in range(5, -1, -1)] == [False, False, True, True, False, True]
+    assert held["xcore.xlsbe.x"] == pytest.approx(3.3) and held["xcore.xlscp.x"] == pytest.approx(3.3)
+    assert held["xcore.xlspe.x"] == 0.0 and held["xcore.xlsps1.x"] == 0.0
+    assert held["xcore.up"] == 0.0 and held["xcore.dn"] == 0.0
+
+    # Band and code bits are not swapped in order
+    swapped = loop_check.logic_state(6, 44, TT)
+    assert swapped["xcore.xlsb3.x"] == 0.0 and swapped["xcore.xlsb1.x"] == pytest.approx(3.3)
+    assert swapped["xcore.xlsc5.x"] == pytest.approx(3.3) and swapped["xcore.xlsc0.x"] == 0.0
+
+
+def test_logic_check_takes_a_kept_state_and_refuses_a_lost_or_missing_node():
+    held = loop_check.logic_state(7, 15, TT)
+    loop_check.check_logic(dict(held), held, "rest")
+    flipped = dict(held, **{"xcore.xlsb2.x": 0.0})
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.check_logic(flipped, held, "rest")
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.check_logic(dict(held, **{"xcore.dn": 0.6}), held, "rest")
+    missing = dict(held)
+    del missing["xcore.up"]
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.check_logic(missing, held, "rest")
+
+
 def test_held_state_places_rest_nodes_in_the_top_and_kicks_the_ring():
     core = {"vctrl": 1.65, "xcore.cpout": 1.65, "xcore.c1node": 1.65, "xcore.xlpf.xr1.n1": 1.65,
             "ib_ring": 1.1}
     ring = {"xring.s1p": 3.14, "xring.s1n": 3.14, "ckp": 3.15, "clk_out": 0.0}
-    lines = loop_check.held_state(core, ring, TT).splitlines()
+    divider = {"xdiv.xcell1.xqk0.t": 1.5, "xdiv.xcell1.kp": 2.4, "xdiv.xcell1.an": 3.1, "div_clk": 0.0,
+               "ib_div": 0.9, "ckn": 3.0}
+    lines = loop_check.held_state(core, ring, divider, TT).splitlines()
     held = {line.split("(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
     assert "xtop.vctrl" not in held and "xtop.xcore.cpout" not in held and "xtop.xcore.c1node" not in held
     assert held["xtop.xcore.xlpf.xr1.n1"] == pytest.approx(1.65)
@@ -122,8 +155,30 @@ def test_held_state_places_rest_nodes_in_the_top_and_kicks_the_ring():
     assert held["clk_out"] == 0.0
     assert held["xtop.xring.s1p"] - held["xtop.xring.s1n"] == pytest.approx(loop_check.KICK)
     assert held["xtop.xring.s1p"] > 3.14 > held["xtop.xring.s1n"]
+
+    # The divider's own nodes, thermal ones too, but not its inputs; the
+    # count state wins over the rest run
+    assert held["xtop.xdiv.xcell1.xqk0.t"] == pytest.approx(1.5)
+    assert held["xtop.xdiv.xcell1.kp"] == pytest.approx(2.4)
+    assert held["div_clk"] == 0.0
+    assert held["xtop.xdiv.xcell1.an"] == pytest.approx(3.3)
+    assert "xtop.ckn" not in held and "xtop.ib_div" not in held
     with pytest.raises(spicerun.SpiceError):
-        loop_check.held_state(core, {"ckp": 3.15}, TT)
+        loop_check.held_state(core, {"ckp": 3.15}, divider, TT)
+
+
+def test_thermal_nodes_are_the_instance_t_nodes():
+    state = {"xdiv.xcell1.xqk0.t": 0.0, "xdiv.xcell1.xqa1.t": 0.0, "xdiv.xcell1.xr1.dt": 0.0,
+             "xdiv.xcell1.tail": 1.0, "t": 0.5, "xdiv.out": 1.0}
+    assert loop_check.thermal_nodes(state) == ["xdiv.xcell1.xqa1.t", "xdiv.xcell1.xqk0.t"]
+    assert loop_check.thermal_nodes({"xdiv.out": 1.0}) == []
+
+
+def test_rest_deck_can_hold_the_supplies_at_zero():
+    powered = loop_check.rest_deck("a", "* header", "r1 a 0 1k", "a.raw")
+    cold = loop_check.rest_deck("a", "* header", "r1 a 0 1k", "a.raw", powered=False)
+    assert "vsup33  vdd33 0 {vdd33}" in powered and "vsup    vdd   0 {vdd}" in powered
+    assert "vsup33  vdd33 0 0\n" in cold and "vhigh   lhi   0 0\n" in cold
 
 
 # ---------------------------------------------------------------------------
@@ -280,6 +335,18 @@ def test_judge_catches_a_correction_of_the_wrong_sign():
     wave, log = synthetic_run(ERRORS, gain=-100e-6)
     record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size)
     assert (record.correction_right, record.correction_counted) == (0, 5)
+
+
+def test_judge_keeps_the_counts_when_a_miscounting_run_spoils_the_charge_fit():
+    wave, log = synthetic_run(ERRORS)
+    wave["v(xtop.xcore.cpout)"] = wave["v(xtop.xcore.cpout)"] + 0.05 * np.sin(2e9 * wave["time"])
+    with pytest.raises(loopmeas.MeasureError):
+        loop_check.judge(wave, log, 1.2, cycles=ERRORS.size)
+    log.in_force[3] += 1
+    log.loaded[2] += 1
+    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size)
+    assert (record.count_errors, record.periods_checked) == (1, RATIOS.size - 1)
+    assert (record.correction_right, record.correction_counted) == (0, 0)
 
 
 def test_judge_fails_on_a_missing_log_edge_or_short_run():

@@ -4,6 +4,7 @@
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop_post
 import loopdeck
 import spicerun
+from model.filter import LoopFilter
 
 
 # ---------------------------------------------------------------------------
@@ -76,3 +78,80 @@ def test_read_table_rejects_missing_and_garbled_files(tmp_path):
     (tmp_path / "good.txt").write_text("time v(a)\n0 1\n1e-9 2\n")
     table = loopdeck.read_table(tmp_path / "good.txt")
     assert list(table["v(a)"]) == [1.0, 2.0]
+
+
+# ---------------------------------------------------------------------------
+# Loop filter and pump current at the corner
+# ---------------------------------------------------------------------------
+FREQUENCY = np.logspace(4, 9, 26)
+
+
+def response(values, frequency=FREQUENCY):
+    """Current into cpout and v(c1node), v(vctrl) with 1 V on cpout."""
+    s = 2j * np.pi * frequency
+    c1node = 1 / (1 + s * values.r1 * values.c1)
+    vctrl = 1 / (1 + s * values.r3 * values.c3)
+    current = s * (values.c2 + values.c1 * c1node + values.c3 * vctrl)
+    return frequency, current, c1node, vctrl
+
+
+def test_filter_elements_of_a_known_network():
+    values = LoopFilter(9.9e3, 47e-12, 1.6e-12, 21e3, 0.28e-12)
+    found = loop_post.filter_elements(*response(values))
+    for name in ("r1", "c1", "c2", "r3", "c3"):
+        assert getattr(found, name) == pytest.approx(getattr(values, name), rel=1e-6), name
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(2.0, 1.0), (1.0, 0.5)])
+def test_filter_elements_follow_a_factor_of_two(resistance, capacitance):
+    values = LoopFilter().scaled(resistance, capacitance)
+    found = loop_post.filter_elements(*response(values))
+    assert found.r1 == pytest.approx(10e3 * resistance, rel=1e-6)
+    assert found.r3 == pytest.approx(20e3 * resistance, rel=1e-6)
+    assert found.c1 == pytest.approx(48e-12 * capacitance, rel=1e-6)
+    assert found.c3 == pytest.approx(0.3e-12 * capacitance, rel=1e-6)
+
+
+def test_filter_elements_keep_c1_and_c3_apart():
+    # v(c1node) and v(vctrl) swapped give a network whose C1 sits behind R3
+    frequency, current, c1node, vctrl = response(LoopFilter())
+    found = loop_post.filter_elements(frequency, current, vctrl, c1node)
+    assert found.c1 != pytest.approx(48e-12, rel=0.1)
+
+
+def test_filter_elements_reject_a_reversed_current_or_short_input():
+    frequency, current, c1node, vctrl = response(LoopFilter())
+    with pytest.raises(spicerun.SpiceError):
+        loop_post.filter_elements(frequency, -current, c1node, vctrl)
+    with pytest.raises(spicerun.SpiceError):
+        loop_post.filter_elements(frequency[:3], current[:3], c1node[:3], vctrl[:3])
+    with pytest.raises(spicerun.SpiceError):
+        loop_post.filter_elements(frequency, current[:-1], c1node, vctrl)
+
+
+def test_read_ac_pairs_real_and_imaginary_columns(tmp_path):
+    frequency, current, c1node, vctrl = response(LoopFilter(), FREQUENCY[:5])
+    rows = [" frequency current current v(c1node) v(c1node) v(vctrl) v(vctrl)"]
+    for k in range(5):
+        values = [frequency[k]] + [part for vector in (current, c1node, vctrl)
+                                   for part in (vector[k].real, vector[k].imag)]
+        rows.append(" ".join(f"{value:.12e}" for value in values))
+    (tmp_path / "ac.txt").write_text("\n".join(rows) + "\n")
+    read_frequency, (read_current, read_c1node, read_vctrl) = loop_post.read_ac(tmp_path / "ac.txt", 3)
+    assert np.allclose(read_frequency, frequency)
+    assert np.allclose(read_current, current, rtol=1e-9)
+    assert np.allclose(read_vctrl, vctrl, rtol=1e-9)
+
+    with pytest.raises(spicerun.SpiceError):
+        loop_post.read_ac(tmp_path / "ac.txt", 2)
+    (tmp_path / "cut.txt").write_text("\n".join(rows[:3] + ["1e4 nan 0 1 0 1 0"]) + "\n")
+    with pytest.raises(spicerun.SpiceError):
+        loop_post.read_ac(tmp_path / "cut.txt", 3)
+    with pytest.raises(spicerun.SpiceError):
+        loop_post.read_ac(tmp_path / "absent.txt", 3)
+
+
+def test_unit_current_follows_supply_and_resistor():
+    assert loop_post.unit_current(10e3, 3.3) == pytest.approx(6.25e-6)
+    assert loop_post.unit_current(20e3, 3.3) == pytest.approx(3.125e-6)
+    assert loop_post.unit_current(10e3, 3.465) == pytest.approx(6.5625e-6)

@@ -44,14 +44,14 @@ With the held state below, the operating point of the top converges with or with
 
 | Part | Source of the held values |
 |---|---|
-| core (bias, controls, PFD, pump, filter, preset) | rest run of loft_core with the filter held at the lock voltage and each bias output ending in a diode of the size of its load |
+| core (bias, controls, PFD, pump, filter, preset) | rest run of loft_core with the filter held at the lock voltage, every ls_static latch at its input's level, UP and DN low, and each bias output ending in a diode of the size of its load |
 | ring, output buffer and gate | rest run with vctrl, band bits and bias held at the core's values, the ring balanced |
-| divider chain | a fixed count state at ratio 24 (CML levels in cell 1, dynamic latch nodes of cells 2 to 4), the rest solved by the operating point |
+| divider chain | rest run of the chain in a fixed count state at ratio 24 (CML levels in cell 1, dynamic latch nodes of cells 2 to 4), first with its VBIC thermal nodes at 0 K, then with them free |
 | filter | lock voltage from the fitted tuning table at N f_ref |
 | p3 to p0 and both ratio registers | the modulator's first ratio, 24 |
 | ring start | first stage 10 mV either side of its balance |
 
-Both rest runs and the transient run use a 1 TOhm shunt on every node. Without it, gmin and source stepping of the core failed at some lock voltages, and ngspice's transient fallback then dropped the held filter, so the run started at 0.84 V instead of 1.65 V. The bench now fails if any of its runs takes that fallback or if the core's rest run loses the filter. The held operating point of the top converges with dynamic gmin stepping in about 30 s of CPU.
+Both rest runs and the transient run use a 1 TOhm shunt on every node. Without it, gmin and source stepping of the core failed at some lock voltages, and ngspice's transient fallback then dropped the held filter, so the run started at 0.84 V instead of 1.65 V. The bench now fails if any of its runs takes that fallback or if the core's rest run loses the filter. The held operating point of the top converges with dynamic gmin stepping in about 30 s of CPU. The latch, UP and DN holds of the core and the rest run of the divider were added for the slow and fast corners (note on the loop at the slow and fast corners).
 
 The run also showed how the chain uses a ratio. The count of the period that begins at a div_clk edge equals the ratio loaded at the edge before, which is the retiming of LOFT architecture, section 5 (loaded on the rising edge, sampled at the end of the following cycle). The logic therefore logs at each edge both the ratio in force for the period that it starts and the ratio loaded there, and each period is judged against the ratio in force.
 
