@@ -1,0 +1,119 @@
+# ---------------------------------------------------------------------------
+# test_model_spur.py: fractional spur reading and the case summary
+# ---------------------------------------------------------------------------
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb" / "cocotb"))
+
+from model import spur
+
+import run as cocotb_run
+
+F_REF = 125e6
+CASES = ROOT / "tests" / "cases"
+
+
+# ---------------------------------------------------------------------------
+# Phase line
+# ---------------------------------------------------------------------------
+def phase_record(n=24.3, beta=0.01, line=1.5e6, cycles=8192, slope=0.0):
+    """Ring cycles at each reference edge with a beta-radian phase line."""
+    index = np.arange(cycles)
+    return n * index + slope * index + beta / (2 * np.pi) * np.sin(2 * np.pi * line / F_REF * index)
+
+
+def test_phase_line_known_answer():
+    frequency, level = spur.phase_line(phase_record(beta=0.01), 24.3, F_REF)
+    assert frequency == pytest.approx(1.5e6, abs=F_REF / 8192)
+    # beta/2 = 0.005, so -46.0 dBc; a factor of 2 in amplitude would move it 6 dB
+    assert level == pytest.approx(20 * math.log10(0.005), abs=0.2)
+
+
+def test_phase_line_ignores_a_frequency_offset():
+    _, level = spur.phase_line(phase_record(beta=0.002, slope=1e-6), 24.3, F_REF)
+    assert level == pytest.approx(20 * math.log10(0.001), abs=0.3)
+
+
+def test_phase_line_picks_the_larger_line_in_either_order():
+    index = np.arange(8192)
+    low = 0.004 / (2 * np.pi) * np.sin(2 * np.pi * 0.5e6 / F_REF * index)
+    high = 0.001 / (2 * np.pi) * np.sin(2 * np.pi * 3e6 / F_REF * index)
+    for first, second, where in ((low, high, 0.5e6), (high * 4, low / 4, 3e6)):
+        frequency, level = spur.phase_line(24 * index + first + second, 24, F_REF)
+        assert frequency == pytest.approx(where, abs=2 * F_REF / 8192)
+        assert level == pytest.approx(20 * math.log10(0.002), abs=0.3)
+
+
+def test_phase_line_garbled_fails():
+    record = phase_record()
+    record[100] = np.nan
+    with pytest.raises(ValueError):
+        spur.phase_line(record, 24.3, F_REF)
+    with pytest.raises(ValueError):
+        spur.phase_line(record[:10], 24.3, F_REF)
+
+
+# ---------------------------------------------------------------------------
+# Case summary
+# ---------------------------------------------------------------------------
+def records():
+    return json.loads((CASES / "model_records.json").read_text())
+
+
+def test_summary_takes_the_worst_of_each_figure():
+    figures, failures, unmeasured = cocotb_run.summarize(records(), list(records()))
+    assert figures["lock_time_us"] == "14.200"
+    assert figures["bw_min_mhz"] == "1.8000"
+    assert figures["bw_max_mhz"] == "2.2000"
+    assert figures["pm_min_deg"] == "55.00"
+    assert figures["monitor_detect_cycles"] == "700"
+    assert figures["monitor_false_flags"] == "1"
+    assert figures["logic_failures"] == "1"
+    assert not unmeasured and len(failures) == 1
+
+
+def test_summary_worst_in_the_other_order():
+    data = records()
+    lock = data["lock_judged"]["figures"]
+    lock["n19p2"], lock["n25p6"] = lock["n25p6"], lock["n19p2"]
+    fast, slow = data["monitor_fast"]["figures"], data["monitor_slow"]["figures"]
+    fast["detect_cycles"], slow["detect_cycles"] = slow["detect_cycles"][::-1], fast["detect_cycles"][::-1]
+    figures, _, _ = cocotb_run.summarize(data, list(data))
+    assert figures["lock_time_us"] == "14.200"
+    assert figures["bw_min_mhz"] == "1.8000"
+    assert figures["pm_min_deg"] == "55.00"
+    assert figures["monitor_detect_cycles"] == "700"
+
+
+def test_summary_missing_case_fails_and_leaves_figures_out():
+    data = records()
+    del data["lock_judged"], data["quiet_middle"]
+    figures, failures, unmeasured = cocotb_run.summarize(data, list(records()))
+    assert "lock_time_us" not in figures and "monitor_false_flags" not in figures
+    assert any("lock_judged: case left no record" in line for line in failures)
+    assert figures["logic_failures"] == str(len(failures))
+    assert len(unmeasured) == 2
+
+
+def test_summary_undetected_onset_leaves_detection_out():
+    data = records()
+    data["monitor_slow"]["figures"]["detect_cycles"].pop()
+    figures, _, unmeasured = cocotb_run.summarize(data, list(data))
+    assert "monitor_detect_cycles" not in figures
+    assert any("15 of 16" in line for line in unmeasured)
+
+
+def test_summary_unsettled_ratio_leaves_lock_time_out():
+    data = records()
+    data["lock_judged"]["figures"]["n24p3"]["lock_time_us"] = math.inf
+    figures, _, unmeasured = cocotb_run.summarize(data, list(data))
+    assert "lock_time_us" not in figures
+    assert "bw_min_mhz" in figures

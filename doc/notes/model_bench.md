@@ -1,0 +1,68 @@
+# Loop model bench
+
+## 1. Design
+
+Bench model fits the numpy loop model to block runs at the corner that it runs at, closes the logic (rtl/loft_logic.sv in Icarus, through cocotb) around that model, and reads the fractional spur from the same model. Every block run is a plain deck under benches/ (model_*.sp) whose .param lines the script fills in, with the corner's header and netlist, one ngspice thread each and three at a time. The fit is written to the run folder and read only by the cocotb cases of the same run. Nothing is taken from another bench.
+
+## 2. Block runs
+
+The following table lists the runs of one corner.
+
+| Deck | Runs | What the model takes from it |
+|---|---|---|
+| model_preset.sp | each tap open and with 20 uA into c1node, first of all | tap voltages, ladder and switch resistance |
+| model_ring.sp | 16 bands at 0.8 V, the three measured taps and vdd33 - 0.9 V, 11 ns each | tuning table of every band, with the bias block in place; frequency from 6.5 ns on, where the swing stays above 0.1 V to the end of the run |
+| model_ring.sp | band in use at its lock voltage, at -40 C and 125 C | drift factor against the corner temperature |
+| model_ring.sp | band in use at vmid over 30 ns | check of the 6.5 ns window (ring_window_error_pct) |
+| model_pump.sp | PFD and pump at the trim code of N = 24.3, four runs | charge per reference cycle against phase error, 20 ps steps within 0.3 ns and 100 ps steps out to 1.5 ns |
+| model_unit.sp | UP current at codes 16 and 48 | unit current, which scales the law to other codes |
+| model_lpf.sp | AC run of lpf with the ring_ctrl gate load | R1, C1, C2, R3, C3 fitted to v(cpout), v(c1node) and v(vctrl) |
+| model_divider.sp | ring, bias and divider chain at ratio 16 | ring edge to div_clk delay |
+
+## 3. Loop model
+
+The model (model/events.py) advances from event to event. Between events the pump current and the preset are constant, so the filter node voltages follow the exact solution of the third-order network, with the preset added as a Thevenin source (ladder resistance to a common point, one switch resistance to cpout and one to c1node). The ring frequency is linear in v(vctrl) along each table segment and is scaled by the drift factor at the model temperature, so the ring phase is integrated exactly. A divider period ends when the ring phase reaches its ratio in ring cycles, div_clk rises one chain delay later, and the ratio of that period is the one that the logic loads on that edge. The tri-state PFD drives the pump at its mean current between the two edges, and the rest of the measured charge (offset and kink) goes in while the PFD resets. cp_en, pfd_en and bias_en gate the pump, the PFD and the ring. A table point where the ring has no real swing is kept as a stopped point, and the ring is taken to stop halfway between it and the nearest running point, so that a loop which drives vctrl there loses its divider edges.
+
+## 4. Logic cases
+
+The following table lists the cocotb cases (tb/cocotb/test_loft.py). Each runs in its own Icarus process.
+
+| Case | Checks and figures |
+|---|---|
+| lock_judged | cold start at N = 19.2, 24.3 and 25.6; lock time from band-search start to within 100 ppm; unity-gain frequency and phase margin at the band, code and vctrl reached, with half a reference period of delay |
+| monitor_fast, monitor_slow | +0.5 % and -0.5 % divider frequency error from 8 onsets 32 cycles apart; cycles to the STATUS monitor flag |
+| quiet_judged, quiet_middle, quiet_integer | 20,000 cycles in lock at 19.2, 25.6, 24.3, 24 + 314573/2^20 and 22; every monitor flag, ref_lost and loss of lock counts as a false flag |
+| bands_even, bands_odd | targets 0.2 % either side of each band boundary at vmid within 19.2 to 25.6; vctrl within 0.8 V to vdd33 - 0.9 V after lock |
+| reference_stops_in_search | 2 us without reference during the band search; ref_lost, cp_en and pfd_en low, relock after its return with out_en low until lock |
+| reference_stops_in_lock | 2 us of holdover with stop on reference loss; band and code held, out_en low, vctrl step, relock |
+| calibration_out_of_range | every band scaled below the target; cal_fail, band 0, out_en low |
+| calibration_no_count | a ring that never runs; cal_fail, band 0, out_en low |
+| relock_new_ratio | lock at 19.2, new word 25.6 and a new start |
+| temperature_ramp | calibration and lock at -40 C, ramp to 125 C over 5,000 cycles, 1,000 cycles held; no loss of lock, vctrl within the usable range |
+
+## 5. Fractional spur
+
+The nested modulator sequence drives the fitted loop with the measured pump law at the band and code that the calibration picks. The ring phase is sampled at each reference edge over 8,192 cycles after 1,500 cycles of settling, and the largest line (power of the Blackman-Harris main lobe, carrier lobe excluded) gives the spur as 20 log10 of half its peak phase. The words are the judged ratios, the 3.0375 GHz point and 24 + 1/1024, 4/1024 and 16/1024, whose spurs fall inside the loop bandwidth.
+
+## 6. Limits of the model
+
+The slow settling of ring_ctrl after a vctrl step (several nanoseconds) is not modelled. The drift factor is measured at one band and vctrl and applied to every band. The preset's switch resistance is its small-signal value at the tap. The pump law at codes other than the measured one adds the unit current times the code difference to its slope.
+
+## 7. Results
+
+The following table gives the figures of `signoff sim signoff/loft.toml model --corner CORNER` on the schematics, with three ngspice runs at a time. At the slow corner the divider chain counts 3 ring edges between div_clk edges at ratio 16, so the bench stops after the block runs and gives no model figure there.
+
+| Figure | tt | fast | slow |
+|---|---|---|---|
+| lock_time_us | 13.03 | 12.74 | none |
+| bw_min_mhz, bw_max_mhz | 2.021, 2.095 | 1.958, 2.055 | none |
+| pm_min_deg | 60.61 | 61.73 | none |
+| monitor_detect_cycles | 564 | 564 | none |
+| monitor_false_flags | 0 | 0 | none |
+| logic_failures | 3 (temperature_ramp) | 3 (temperature_ramp) | none |
+| frac_spur_dbc | -25.16 | -31.66 | none |
+| pump_law_local_gain_pct | 58.9 | 41.6 | 200.7 |
+| ring_drift_m40c_pct, ring_drift_p125c_pct | -6.2, +16.0 | 0, +28.5 | -15.2, 0 |
+| bench_cpu_s, bench_wall_s | 1002, 496 | 1037, 450 | about 390 s of wall time to the divider run |
+
+The three failures at tt and fast are the temperature ramp: the ring, calibrated at -40 C, runs 22 % (tt) and 28 % (fast) faster at 125 C at the same band and vctrl, so the loop drives vctrl down to 0.12 V and loses lock. The fractional spur is set by the pump law. With the same slope and no offset or kink, the worst word at tt (24 + 1/1024, 122 kHz) gives -46.2 dBc instead of -25.2 dBc.
