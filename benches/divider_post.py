@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # divider_post.py: counts and delays of the divider bench
 # ---------------------------------------------------------------------------
-"""Reads divider.dat from the bench folder and prints the divider figures."""
+"""Reads the chain runs of the divider bench and prints its figures."""
 
 import os
 import pathlib
@@ -11,8 +11,12 @@ import numpy as np
 
 RATIO_MIN = 16
 RATIO_MAX = 31
-SPARE = 1.2
-SETTLE_PERIODS = 2
+SETTLE_PERIODS = 1
+
+# The deck drives the chain at 1.1 times the ring top and then at LADDER
+# times that, in one run. The post finds both parts from the clock itself.
+LADDER = 1.2
+STEP_TOLERANCE = 0.05
 
 # Columns of divider.dat after the time column
 COLUMNS = ("ck", "div_clk", "p3", "p2", "p1", "p0", "out1", "mod", "ck2")
@@ -150,8 +154,6 @@ def evaluate(time, waves, vdd, ratios):
     launch = last_before(out1, last_before(cell2_clock, divider))
     roundtrip = launch_delays(launch, modulus)
     latch_delay = launch_delays(last_before(clock, launch), launch)
-    setup = float(np.max(latch_delay))
-    budget = (2 * period - setup) / SPARE
 
     ck_to_div = divider - last_before(clock, launch)
     widths = pulse_widths(divider, divider_fall)
@@ -159,13 +161,81 @@ def evaluate(time, waves, vdd, ratios):
         "count_errors": errors,
         "periods_judged": len(counts),
         "roundtrip_ps": float(np.max(roundtrip)) * 1e12,
-        "roundtrip_budget_ps": budget * 1e12,
-        "roundtrip_margin_ps": (budget - float(np.max(roundtrip))) * 1e12,
-        "setup_estimate_ps": setup * 1e12,
+        "setup_estimate_ps": float(np.max(latch_delay)) * 1e12,
         "ck_to_div_ps": float(np.mean(ck_to_div)) * 1e12,
         "div_pulse_ps": float(np.min(widths)) * 1e12,
-        "fmax_ok_ghz": 1e-9 / period,
+        "input_ghz": 1e-9 / period,
     }, bad, missing
+
+
+def judge_part(time, waves, vdd, ratios):
+    """Figures of one part, or only its count when the chain gives no div_clk.
+
+    A chain that stops dividing has miscounted every ratio of the part, so the
+    count is judged and the timing figures, which need div_clk, are left out.
+    """
+    divider = crossings(time, waves["div_clk"], vdd / 2)
+    if len(divider) >= SETTLE_PERIODS + 4:
+        return evaluate(time, waves, vdd, ratios)
+    clock = crossings(time, waves["ck"], 0.0)
+    if len(clock) < 10:
+        raise MeasureError(f"only {len(clock)} input edges in a part")
+    figures = {
+        "count_errors": len(ratios),
+        "periods_judged": 0,
+        "input_ghz": 1e-9 / float(np.median(np.diff(clock))),
+    }
+    return figures, [], sorted(ratios)
+
+
+def count_margin(runs):
+    """Period of the first run less the shortest period that counted exactly, in ps.
+
+    runs holds (input period, count errors) with the judged frequency first.
+    With no exact run the result is the bound one ladder step below the
+    judged frequency, which is negative.
+    """
+    if not runs:
+        raise MeasureError("no chain run to judge")
+    periods = [period for period, _ in runs]
+    if any(not np.isfinite(period) or period <= 0 for period in periods):
+        raise MeasureError("a run has no valid input period")
+    judged = periods[0]
+    exact = [period for period, errors in runs if errors == 0]
+    if not exact:
+        return (judged - LADDER * judged) * 1e12, None
+    shortest = min(exact)
+    return (judged - shortest) * 1e12, shortest
+
+
+def split_parts(time, clock_wave):
+    """Start and end of the two clock parts, from the input clock alone.
+
+    The clock starts where its amplitude first reaches half its peak. The
+    change of frequency is the first input period that leaves the first
+    part's period by more than STEP_TOLERANCE.
+    """
+    time = np.asarray(time, dtype=float)
+    clock_wave = np.asarray(clock_wave, dtype=float)
+    peak = float(np.max(np.abs(clock_wave))) if clock_wave.size else 0.0
+    if peak <= 0 or not np.isfinite(peak):
+        raise MeasureError("the input clock never moves")
+    start = time[np.argmax(np.abs(clock_wave) >= 0.5 * peak)]
+    edges = crossings(time, clock_wave, 0.0)
+    edges = edges[edges > start]
+    if len(edges) < 40:
+        raise MeasureError(f"only {len(edges)} input edges")
+    intervals = np.diff(edges)
+    quarter = len(intervals) // 4
+    first = float(np.median(intervals[:quarter]))
+    second = float(np.median(intervals[-quarter:]))
+    if abs(first / second / LADDER - 1) > STEP_TOLERANCE:
+        raise MeasureError(f"the two parts run {first / second:.3f} apart, not {LADDER}")
+    away = np.flatnonzero(np.abs(intervals - first) > STEP_TOLERANCE * first)
+    if away.size == 0:
+        raise MeasureError("no change of input frequency")
+    change = edges[away[0]]
+    return (edges[0], change), (change, time[-1])
 
 
 def ratio_range(arguments):
@@ -185,11 +255,24 @@ def main(arguments):
     if not path.exists():
         raise MeasureError(f"{path} is missing")
     time, waves = read_columns(path)
-    figures, bad, missing = evaluate(time, waves, vdd, ratios)
-    if bad or missing:
-        print(f"wrong ratios {bad}, ratios not seen {missing}", file=sys.stderr)
-    for name, value in figures.items():
+
+    results = []
+    for index, (begin, end) in enumerate(split_parts(time, waves["ck"])):
+        inside = (time >= begin) & (time <= end)
+        part = {name: wave[inside] for name, wave in waves.items()}
+        figures, bad, missing = judge_part(time[inside], part, vdd, ratios)
+        if bad or missing:
+            print(f"part {index + 1}: wrong ratios {bad}, ratios not seen {missing}", file=sys.stderr)
+        results.append(figures)
+
+    margin, shortest = count_margin([(1e-9 / run["input_ghz"], run["count_errors"]) for run in results])
+    for name, value in results[0].items():
         print(f"{name} = {value:.6g}")
+    print(f"ladder_ghz = {results[1]['input_ghz']:.6g}")
+    print(f"ladder_count_errors = {results[1]['count_errors']}")
+    if shortest is not None:
+        print(f"counted_ghz = {1e-9 / shortest:.6g}")
+    print(f"roundtrip_margin_ps = {margin:.6g}")
     return 0
 
 

@@ -14,6 +14,9 @@ MIDDLE = 0.5
 FAR_LOW = 0.2
 FAR_HIGH = 0.8
 
+# Chain A runs at the top of the output range, chain B at the ring top
+MAIN_FREQUENCY = 3.2e9
+
 
 class MeasurementError(RuntimeError):
     pass
@@ -179,13 +182,50 @@ def stuck_low(time, clock, output, vdd, frequency):
 # ---------------------------------------------------------------------------
 # Bench run
 # ---------------------------------------------------------------------------
+def clock_start(time, clock, vdd, steady=8, tolerance=0.2):
+    """Start of the first run of steady periods that crosses both far levels.
+
+    The period is taken from the second half of the run. Power-up edges and
+    the settling of the AC-coupled buffer come before the start.
+    """
+    times, rising = crossings(time, clock, MIDDLE * vdd)
+    edges = times[rising]
+    if len(edges) < 2 * steady:
+        raise MeasurementError("the clock does not toggle")
+    intervals = np.diff(edges)
+    reference = float(np.median(intervals[len(intervals) // 2:]))
+    for index in range(len(intervals) - steady + 1):
+        window = (time >= edges[index]) & (time <= edges[index + steady])
+        regular = np.all(np.abs(intervals[index:index + steady] / reference - 1) < tolerance)
+        full = clock[window].min() < FAR_LOW * vdd and clock[window].max() > FAR_HIGH * vdd
+        if regular and full:
+            return edges[index]
+    raise MeasurementError("the clock never settles to a full swing")
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     waves = read_waves(folder / "gate_wave.data")
+
+    # Both chains start from zero with the supplies. Everything is judged from
+    # the moment both clocks first swing fully, which leaves out power-up (the
+    # start-up bench's case) and keeps every enable, disable and idle period.
+    start = max(clock_start(waves["time"], waves["v(cka)"], vdd),
+                clock_start(waves["time"], waves["v(ckb)"], vdd))
+    settled = waves["time"] >= start
+    waves = {name: wave[settled] for name, wave in waves.items()}
     time = waves["time"]
+    edges, rising = crossings(time, waves["v(ena)"], MIDDLE * vdd)
+    if not rising.any():
+        raise MeasurementError("enable never rises after the clocks start")
+
     period = period_of(time, waves["v(ringa_p)"])
-    fast_period = 1 / 4.6e9
+    fast_period = period_of(time, waves["v(ringb_p)"])
+    if abs(period * MAIN_FREQUENCY - 1) > 0.02:
+        raise MeasurementError(f"chain A runs at {1e-9 / period:.3f} GHz, not {MAIN_FREQUENCY * 1e-9} GHz")
+    if fast_period >= period:
+        raise MeasurementError("chain B, at the ring top, is not faster than chain A")
     output = waves["v(clk_outa)"]
 
     print(f"min_pulse_pct = {min_pulse_pct(time, output, vdd, period):.2f}")
@@ -195,7 +235,10 @@ def main():
     print(f"latency_cycles = {latency / period:.2f}")
     power = enabled_power(time, waves["v(ena)"], waves["i(vsupa)"], vdd, period)
     print(f"out_power_mw = {power * 1e3:.3f}")
+    print(f"main_ghz = {1e-9 / period:.4f}")
+    print(f"fast_ghz = {1e-9 / fast_period:.4f}")
     print(f"stuck_low_ok = {stuck_low(time, waves['v(ckb)'], waves['v(clk_outb)'], vdd, 1 / fast_period)}")
+    print(f"outbuf_duty_pct = {duty_pct(time, waves['v(ckb)'], vdd, fast_period):.2f}")
 
 
 if __name__ == "__main__":

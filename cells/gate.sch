@@ -65,13 +65,13 @@ T {squares the slow idle ramp} 640 -145 0 0 0.2 0.2 {}
 T {clock gate and driver} -100 60 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l34 sig_type=std_logic lab=gated_n}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l35 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l35 sig_type=std_logic lab=pass}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l36 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {ck next to the output for speed} 40 205 0 0 0.2 0.2 {}
+T {pass next to the output, so that ck only moves the stack node while the gate is closed} 40 205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 370 0 0 {name=MN2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 340 0 0 {name=l38 sig_type=std_logic lab=stack}
-C {devices/lab_pin.sym} -20 370 0 0 {name=l39 sig_type=std_logic lab=pass}
+C {devices/lab_pin.sym} -20 370 0 0 {name=l39 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {same as MN1, stacked} 40 325 0 0 0.2 0.2 {}
@@ -87,18 +87,18 @@ C {devices/lab_pin.sym} 340 150 0 0 {name=l47 sig_type=std_logic lab=pass}
 C {devices/lab_pin.sym} 380 120 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l49 sig_type=std_logic lab=vdd}
 T {same as MP1} 400 105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 150 0 0 {name=MP3 l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 150 0 0 {name=MP3 l=0.13u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 180 0 0 {name=l50 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 580 150 0 0 {name=l51 sig_type=std_logic lab=gated_n}
+C {devices/lab_pin.sym} 580 150 0 0 {name=l51 sig_type=std_logic lab=drv_n}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l53 sig_type=std_logic lab=vdd}
-T {100 fF in 30 ps, P/N set for 50 % duty} 640 105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN3 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {100 fF at the ring top} 640 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN3 l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l54 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l55 sig_type=std_logic lab=gated_n}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l55 sig_type=std_logic lab=drv_n}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {pull-down of the driver} 640 255 0 0 0.2 0.2 {}
+T {P/N 3:1, sets the duty cycle with MPA and MNB} 640 255 0 0 0.2 0.2 {}
 T {wire estimates} -380 500 0 0 0.4 0.4 {}
 C {devices/capa.sym} -340 620 0 0 {name=Cw1 m=1 value=2f}
 C {devices/lab_pin.sym} -340 590 0 0 {name=l58 sig_type=std_logic lab=sync1}
@@ -132,3 +132,37 @@ C {devices/capa.sym} 500 620 0 0 {name=Cw8 m=1 value=1f}
 C {devices/lab_pin.sym} 500 590 0 0 {name=l72 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 500 650 0 0 {name=l73 sig_type=std_logic lab=vss}
 T {wire estimate} 540 575 0 0 0.2 0.2 {}
+T {driver taper} 800 -40 0 0 0.4 0.4 {}
+T {The NAND pulls down through two devices in series, so its falling edge is the slow one. MPA and MNB
+are sized up against MNA and MPB to win that time back, which keeps the duty cycle within 45 to 55 %
+from 3.6 to 5.4 GHz at every corner.} 800 0 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 150 0 0 {name=MPA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 180 0 0 {name=l120 sig_type=std_logic lab=drv}
+C {devices/lab_pin.sym} 780 150 0 0 {name=l121 sig_type=std_logic lab=gated_n}
+C {devices/lab_pin.sym} 820 120 0 0 {name=l122 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l123 sig_type=std_logic lab=vdd}
+T {strong pull-up} 840 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MNA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 270 0 0 {name=l124 sig_type=std_logic lab=drv}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l125 sig_type=std_logic lab=gated_n}
+C {devices/lab_pin.sym} 820 330 0 0 {name=l126 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l127 sig_type=std_logic lab=vss}
+T {weak pull-down} 840 255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=MPB l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 180 0 0 {name=l128 sig_type=std_logic lab=drv_n}
+C {devices/lab_pin.sym} 980 150 0 0 {name=l129 sig_type=std_logic lab=drv}
+C {devices/lab_pin.sym} 1020 120 0 0 {name=l130 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 150 0 0 {name=l131 sig_type=std_logic lab=vdd}
+T {fan-out of three into MP3 and MN3} 1040 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 270 0 0 {name=l132 sig_type=std_logic lab=drv_n}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l133 sig_type=std_logic lab=drv}
+C {devices/lab_pin.sym} 1020 330 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 300 0 0 {name=l135 sig_type=std_logic lab=vss}
+T {P/N 2.5:1} 1040 255 0 0 0.2 0.2 {}
+C {devices/capa.sym} 620 620 0 0 {name=Cw9 m=1 value=1f}
+C {devices/lab_pin.sym} 620 590 0 0 {name=l136 sig_type=std_logic lab=drv}
+C {devices/lab_pin.sym} 620 650 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 740 620 0 0 {name=Cw10 m=1 value=2f}
+C {devices/lab_pin.sym} 740 590 0 0 {name=l138 sig_type=std_logic lab=drv_n}
+C {devices/lab_pin.sym} 740 650 0 0 {name=l139 sig_type=std_logic lab=vss}

@@ -146,8 +146,8 @@ def test_evaluate_synthetic_chain():
     assert figures["roundtrip_ps"] == pytest.approx(600, abs=2)
     assert figures["ck_to_div_ps"] == pytest.approx(480, abs=2)
     assert figures["div_pulse_ps"] == pytest.approx(2 * 217, abs=2)
-    assert figures["fmax_ok_ghz"] == pytest.approx(1 / 0.217, rel=1e-3)
-    assert figures["roundtrip_budget_ps"] == pytest.approx((2 * 217 - 60) / 1.2, abs=2)
+    assert figures["input_ghz"] == pytest.approx(1 / 0.217, rel=1e-3)
+    assert figures["setup_estimate_ps"] == pytest.approx(60, abs=2)
 
 
 def test_evaluate_flags_a_wrong_count():
@@ -175,6 +175,151 @@ def test_main_fails_without_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(post.MeasureError):
         post.main(["16", "23"])
+
+
+def two_part_chain(second_wrong_period=None):
+    """The synthetic chain, then the same chain again at 1.2 times the frequency."""
+    time, waves = synthetic_chain()
+    faster_time, faster = synthetic_chain(wrong_period=second_wrong_period)
+    faster_time = faster_time / post.LADDER
+    step = faster_time[1] - faster_time[0]
+    joined = np.concatenate([time, time[-1] + step + faster_time])
+    return joined, {name: np.concatenate([waves[name], faster[name]]) for name in waves}
+
+
+def write_run(path, time, waves):
+    columns = []
+    for name in post.COLUMNS:
+        columns += [time, waves[name]]
+    np.savetxt(path, np.column_stack(columns)[::2])
+
+
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_main_prints_the_margin_of_two_parts(tmp_path, monkeypatch, capsys):
+    time, waves = two_part_chain()
+    write_run(tmp_path / "divider.dat", time, waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["16", "23"]) == 0
+    printed = printed_figures(capsys)
+    assert float(printed["count_errors"]) == 0
+    assert float(printed["ladder_count_errors"]) == 0
+    assert float(printed["input_ghz"]) == pytest.approx(1 / 0.217, rel=1e-2)
+    assert float(printed["roundtrip_margin_ps"]) == pytest.approx(217 - 217 / 1.2, abs=1)
+    assert float(printed["counted_ghz"]) == pytest.approx(1.2 / 0.217, rel=1e-2)
+
+
+def test_main_gives_no_margin_when_the_faster_part_miscounts(tmp_path, monkeypatch, capsys):
+    time, waves = two_part_chain(second_wrong_period=6)
+    write_run(tmp_path / "divider.dat", time, waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["16", "23"]) == 0
+    printed = printed_figures(capsys)
+    assert float(printed["ladder_count_errors"]) == 1
+    assert float(printed["roundtrip_margin_ps"]) == pytest.approx(0, abs=0.5)
+
+
+def test_main_counts_a_stopped_chain_as_every_ratio_wrong(tmp_path, monkeypatch, capsys):
+    time, waves = two_part_chain()
+    faster = time > 330 * PERIOD
+    waves["div_clk"] = np.where(faster, 0.0, waves["div_clk"])
+    write_run(tmp_path / "divider.dat", time, waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["16", "23"]) == 0
+    printed = printed_figures(capsys)
+    assert float(printed["count_errors"]) == 0
+    assert float(printed["ladder_count_errors"]) == 8
+    assert float(printed["roundtrip_margin_ps"]) == pytest.approx(0, abs=0.5)
+
+
+def test_judge_part_without_div_clk_prints_only_the_count():
+    time, waves = synthetic_chain()
+    waves["div_clk"] = np.zeros_like(time)
+    figures, bad, missing = post.judge_part(time, waves, 1.2, range(24, 32))
+    assert figures["count_errors"] == 8 and missing == list(range(24, 32)) and not bad
+    assert figures["input_ghz"] == pytest.approx(1 / 0.217, rel=1e-3)
+    assert "div_pulse_ps" not in figures
+
+
+def test_main_fails_on_a_single_frequency(tmp_path, monkeypatch):
+    time, waves = synthetic_chain()
+    write_run(tmp_path / "divider.dat", time, waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(post.MeasureError):
+        post.main(["16", "23"])
+
+
+# ---------------------------------------------------------------------------
+# Parts of the run
+# ---------------------------------------------------------------------------
+def test_split_finds_the_change_of_frequency():
+    time, waves = two_part_chain()
+    (begin, change), (again, end) = post.split_parts(time, waves["ck"])
+    assert change == again
+    assert change == pytest.approx(329 * PERIOD + 50e-12, abs=PERIOD / 4)
+    assert begin == pytest.approx(50e-12, abs=5e-12) and end == time[-1]
+
+
+def test_split_waits_for_the_clock_to_start():
+    time, waves = two_part_chain()
+    quiet = time < 2e-9
+    clock = np.where(quiet, 1e-4 * np.sin(time * 1e11), waves["ck"])
+    (begin, _), _ = post.split_parts(time, clock)
+    assert begin >= 2e-9
+
+
+@pytest.mark.parametrize("scale", [1.0, 1.5])
+def test_split_rejects_a_wrong_step(scale):
+    time, waves = synthetic_chain()
+    second_time = time / scale
+    joined = np.concatenate([time, time[-1] + 1e-12 + second_time])
+    clock = np.concatenate([waves["ck"], waves["ck"]])
+    with pytest.raises(post.MeasureError):
+        post.split_parts(joined, clock)
+
+
+def test_split_rejects_a_still_clock():
+    time = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(post.MeasureError):
+        post.split_parts(time, np.zeros_like(time))
+
+
+# ---------------------------------------------------------------------------
+# Margin by count
+# ---------------------------------------------------------------------------
+def test_margin_takes_the_shortest_exact_period():
+    margin, shortest = post.count_margin([(200e-12, 0), (170e-12, 0)])
+    assert margin == pytest.approx(30.0) and shortest == pytest.approx(170e-12)
+
+
+@pytest.mark.parametrize("runs", [
+    [(200e-12, 0), (170e-12, 2)],
+    [(200e-12, 0), (170e-12, 1), (185e-12, 3)],
+])
+def test_margin_ignores_runs_that_miscount(runs):
+    margin, _ = post.count_margin(runs)
+    assert margin == pytest.approx(0.0)
+
+
+def test_margin_picks_the_worst_in_either_order():
+    first, _ = post.count_margin([(200e-12, 0), (180e-12, 0), (160e-12, 1)])
+    second, _ = post.count_margin([(200e-12, 0), (160e-12, 1), (180e-12, 0)])
+    assert first == pytest.approx(20.0) and second == pytest.approx(20.0)
+
+
+def test_margin_is_negative_when_nothing_counts():
+    margin, shortest = post.count_margin([(200e-12, 1), (170e-12, 4)])
+    assert shortest is None
+    assert margin == pytest.approx(-(post.LADDER - 1) * 200)
+    assert margin < 0
+
+
+@pytest.mark.parametrize("runs", [[], [(np.nan, 0)], [(-1e-12, 0), (1e-12, 0)]])
+def test_margin_rejects_garbled_runs(runs):
+    with pytest.raises(post.MeasureError):
+        post.count_margin(runs)
 
 
 @pytest.mark.parametrize("arguments", [[], ["16"], ["23", "16"], ["15", "20"]])

@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import gate_post  # noqa: E402
 
 VDD = 1.2
-PERIOD = 333e-12
+PERIOD = 1 / 3.2e9
 EDGE = 20e-12
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -141,3 +141,93 @@ def test_main_fails_without_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(gate_post.MeasurementError):
         gate_post.main()
+
+
+# ---------------------------------------------------------------------------
+# Whole bench on synthetic waveforms
+# ---------------------------------------------------------------------------
+def square_clock(time, period, start=0.0, high=VDD):
+    running = time >= start
+    return np.where(running & (((time - start) % period) < period / 2), high, 0.0)
+
+
+def write_bench(folder, fast_scale=1.3, bump=False, main_scale=1.0, power_up_bump=False):
+    """gate_wave.data of a clean enable burst, chain B settling for its first 2 ns."""
+    time = np.arange(0.0, 12e-9, 1e-12)
+    period = PERIOD / main_scale
+    enable = np.where((time > 3e-9) & (time < 3e-9 + 20 * period), VDD, 0.0)
+    start = 12 * period
+    clock_a = square_clock(time, period)
+    output_a = np.where((time >= start) & (time < start + 15 * period), clock_a, 0.0)
+    clock_b = square_clock(time, PERIOD / fast_scale, start=2e-9)
+    output_b = np.zeros_like(time)
+    if bump:
+        output_b[9000:9030] = 0.5
+    if power_up_bump:
+        output_a[500:530] = 0.5
+        output_b[500:530] = 0.5
+    columns = {
+        "time": time, "v(ringa_p)": 3.1 + 0.2 * clock_a / VDD, "v(ena)": enable, "v(cka)": clock_a,
+        "v(clk_outa)": output_a, "i(vsupa)": np.full(time.size, -1e-3),
+        "v(ringb_p)": 3.1 + 0.2 * clock_b / VDD, "v(ckb)": clock_b, "v(clk_outb)": output_b,
+    }
+    lines = [" ".join(columns)]
+    lines += [" ".join(f"{value:.6e}" for value in row) for row in zip(*columns.values())]
+    (folder / "gate_wave.data").write_text("\n".join(lines) + "\n")
+
+
+def bench_figures(tmp_path, monkeypatch, capsys, **options):
+    write_bench(tmp_path, **options)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    gate_post.main()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_main_on_a_clean_burst(tmp_path, monkeypatch, capsys):
+    figures = bench_figures(tmp_path, monkeypatch, capsys)
+    assert float(figures["min_pulse_pct"]) == pytest.approx(50.0, abs=1.0)
+    assert float(figures["duty_pct"]) == pytest.approx(50.0, abs=1.0)
+    assert float(figures["main_ghz"]) == pytest.approx(1e-9 / PERIOD, rel=0.01)
+    assert float(figures["fast_ghz"]) == pytest.approx(1.3e-9 / PERIOD, rel=0.01)
+    assert float(figures["stuck_low_ok"]) == 1
+    assert float(figures["outbuf_duty_pct"]) == pytest.approx(50.0, abs=1.0)
+
+
+def test_main_fails_the_stuck_low_check_on_a_bump(tmp_path, monkeypatch, capsys):
+    figures = bench_figures(tmp_path, monkeypatch, capsys, bump=True)
+    assert float(figures["stuck_low_ok"]) == 0
+
+
+@pytest.mark.parametrize("fast_scale", [1.0, 0.8])
+def test_main_rejects_chain_b_not_faster(tmp_path, monkeypatch, capsys, fast_scale):
+    with pytest.raises(gate_post.MeasurementError):
+        bench_figures(tmp_path, monkeypatch, capsys, fast_scale=fast_scale)
+
+
+@pytest.mark.parametrize("main_scale", [0.5, 1.05])
+def test_main_rejects_chain_a_off_the_output_top(tmp_path, monkeypatch, capsys, main_scale):
+    with pytest.raises(gate_post.MeasurementError):
+        bench_figures(tmp_path, monkeypatch, capsys, main_scale=main_scale)
+
+
+def test_main_leaves_out_power_up(tmp_path, monkeypatch, capsys):
+    figures = bench_figures(tmp_path, monkeypatch, capsys, power_up_bump=True)
+    assert float(figures["min_pulse_pct"]) == pytest.approx(50.0, abs=1.0)
+    assert float(figures["stuck_low_ok"]) == 1
+
+
+def test_clock_start_is_the_first_steady_full_swing():
+    time = np.arange(0.0, 8e-9, 1e-12)
+    clock = np.where(time < 1e-9, 0.6 * (time > 0.2e-9), square_clock(time, PERIOD, start=1.5e-9))
+    clock[(time > 0.4e-9) & (time < 0.45e-9)] = VDD
+    assert gate_post.clock_start(time, clock, VDD) == pytest.approx(1.5e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("level", [0.6, 1.2])
+def test_clock_start_needs_a_full_swing(level):
+    time = np.arange(0.0, 6e-9, 1e-12)
+    clock = 0.6 - 0.6 * np.cos(2 * np.pi * time / PERIOD) if level < 1 else np.full(time.size, level)
+    clock = 0.5 * clock + 0.3 if level < 1 else clock
+    with pytest.raises(gate_post.MeasurementError):
+        gate_post.clock_start(time, clock, VDD)
