@@ -1,20 +1,27 @@
-* drift: ring frequency over temperature and supply at fixed band and vctrl
+* drift: ring frequency over temperature and supply with the real bias
 * ---------------------------------------------------------------------------
-* drift.sp: ring drift against the tuning span left after band search
+* drift.sp: circuit of the drift runs, band 7 with the real bias block
 * ---------------------------------------------------------------------------
+* The runs are written by drift_post.py, which takes this deck's circuit
+* (every line above .control) and runs them in three ngspice batches at once.
 .include $ROOT/spice/ring.sp
 
 .param vc=1.55 band=7 supply={vdd33}
 
 * ---------------------------------------------------------------------------
-* Supplies and bias
+* Supply, bias block and its other loads
 * ---------------------------------------------------------------------------
-vsupply vdd33 0 {supply}
-vbiassupply vbias 0 {supply}
-iring   vbias ring_bias 50u
-ibuf    vbias buf_bias  50u
-iobuf   vbias obuf_bias 50u
-idum    vbias dum_bias  50u
+vsupply  vdd33 0 {supply}
+venable  bias_en 0 {supply}
+xbias    bias_en ring_bias buf_bias obuf_bias dum_bias div_bias lsd_bias lsu_bias lsp_bias cp_bias out_bias
++        vdd33 0 bias
+
+* Outputs that feed no block here end in a diode, as in the blocks that use them
+xdiv     div_bias div_bias 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xlsd     lsd_bias lsd_bias 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xlsu     lsu_bias lsu_bias 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xlsp     lsp_bias lsp_bias 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xcp      cp_bias  cp_bias  0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 
 * ---------------------------------------------------------------------------
 * Control voltage and band bits
@@ -38,93 +45,19 @@ cckp ckp 0 38f
 cckn ckn 0 38f
 cobp obp 0 8f
 cobn obn 0 8f
-
-* The output-path buffer drives outbuf, as in the top, so the bench also
-* carries the 1.2 V supply.
 vsup12  vdd 0 {vdd}
-ioutbuf vbias out_bias 50u
 xoutbuf obp obn clk_ring out_bias vdd33 vdd 0 outbuf
 cclk    clk_ring 0 5f
 
-* Source stepping alone fails at 125 C with this kick, so the default
-* gmin stepping is kept here.
-.ic v(xring.s1p)=3.3 v(xring.s1n)=3.0
+* The ring starts from its free operating point, balanced, and a 1 V edge
+* through 2 fF kicks it 20 ps into the run.
+vkick kick 0 pwl(0 0 20p 0 40p 1)
+ckick kick xring.s1p 2f
 
 .control
 set num_threads=1
-set wr_singlescale
-option method=trap
-
-* ---------------------------------------------------------------------------
-* Operating point of the calibration
-* ---------------------------------------------------------------------------
-* The band search runs at the corner's own supply and temperature, at vmid.
 op
-let v33 = v(vdd33)
-let vmid = 0.47*v33
-let vlow = 0.8
-let vhigh = v33 - 0.9
-set nominal = "$&v33"
-set vmid = "$&vmid"
-set vlow = "$&vlow"
-set vhigh = "$&vhigh"
-destroy all
-
-* Band 7 sits near 3 GHz. The time step is 1/50 of its shortest period.
-let tstep = 1/(50*3.5e9)
-let tstop = 12/3.0e9
-set tstep = "$&tstep"
-set tstop = "$&tstop"
-
-* ---------------------------------------------------------------------------
-* Tuning span left after band search
-* ---------------------------------------------------------------------------
-foreach k 0 1 2
-  set point = low
-  set vcv = $vlow
-  if $k = 1
-    set point = mid
-    set vcv = $vmid
-  end
-  if $k = 2
-    set point = high
-    set vcv = $vhigh
-  end
-  alterparam vc = $vcv
-  alterparam band = 7
-  reset
-  tran $tstep $tstop 0 $tstep
-  let vdiff = v(ckp) - v(ckn)
-  wrdata drift_span_{$point}.data vdiff v(vctrl)
-  destroy all
-end
-foreach b 6 8
-  alterparam vc = $vmid
-  alterparam band = $b
-  reset
-  tran $tstep $tstop 0 $tstep
-  let vdiff = v(ckp) - v(ckn)
-  wrdata drift_neighbour_b{$b}.data vdiff v(vctrl)
-  destroy all
-end
-
-* ---------------------------------------------------------------------------
-* Temperature and supply at fixed band and vctrl
-* ---------------------------------------------------------------------------
-foreach t -40 27 125
-  foreach s 0.95 1 1.05
-    let volts = $s*$nominal
-    set volts = "$&volts"
-    alterparam supply = $volts
-    alterparam vc = $vmid
-    alterparam band = 7
-    reset
-    option temp = $t
-    tran $tstep $tstop 0 $tstep
-    let vdiff = v(ckp) - v(ckn)
-    wrdata drift_t{$t}_s{$s}.data vdiff v(vctrl)
-    destroy all
-  end
-end
+let supply_ma = -1000*i(vsupply)
+echo "supply_ma = $&supply_ma"
 .endc
 .end

@@ -1,20 +1,34 @@
 * ring: tuning curves of the CML ring oscillator
 * ---------------------------------------------------------------------------
-* ring.sp: tuning curves of every band over the usable control range
+* ring.sp: supply current, vctrl load and the circuit of the tuning runs
 * ---------------------------------------------------------------------------
+* The tuning and swing runs are written by ring_post.py, which takes this
+* deck's circuit (every line above .control) and runs the bands in three
+* ngspice batches at once.
 .include $ROOT/spice/ring.sp
 
 .param vc=1.6 band=0
 
 * ---------------------------------------------------------------------------
-* Supplies and bias
+* Supplies and bias block
 * ---------------------------------------------------------------------------
-vsupply vdd33 0 {vdd33}
+* The bias block has its own source, so that vsupply carries the ring,
+* ring_ctrl and the buffers alone.
+vsupply   vdd33 0 {vdd33}
 vbiassupply vbias 0 {vdd33}
-iring   vbias ring_bias 50u
-ibuf    vbias buf_bias  50u
-iobuf   vbias obuf_bias 50u
-idum    vbias dum_bias  50u
+xbias     vbias ring_bias buf_bias obuf_bias dum_bias div_bias lsd_bias lsu_bias lsp_bias cp_bias out_bias
++         vbias 0 bias
+xdiv      div_bias div_bias 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xlsd      lsd_bias lsd_bias 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xlsu      lsu_bias lsu_bias 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xlsp      lsp_bias lsp_bias 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+xcp       cp_bias  cp_bias  0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+
+* Shunts that divert the buffers' bias to ground when the buffer current is
+* split off. They are open in every other run.
+rbufoff  buf_bias  0 1e12
+robufoff obuf_bias 0 1e12
+rdumoff  dum_bias  0 1e12
 
 * ---------------------------------------------------------------------------
 * Control voltage and band bits
@@ -46,42 +60,34 @@ cobn obn 0 8f
 * The output-path buffer drives outbuf, as in the top, so the bench also
 * carries the 1.2 V supply.
 vsup12  vdd 0 {vdd}
-ioutbuf vbias out_bias 50u
 xoutbuf obp obn clk_ring out_bias vdd33 vdd 0 outbuf
 cclk    clk_ring 0 5f
 
-.ic v(xring.s1p)=3.3 v(xring.s1n)=3.0
-
-* Gmin stepping fails against the start-up kick and costs seconds a run
-* before source stepping converges, so it is skipped. A kick on the buffer
-* output instead starts the ring in a faster small-signal mode that lasts
-* for tens of cycles.
-.options gminsteps=0
+* The ring starts from its free operating point, balanced, and a 1 V edge
+* through 2 fF kicks it 20 ps into each run.
+vkick kick 0 pwl(0 0 20p 0 40p 1)
+ckick kick xring.s1p 2f
 
 .control
 set num_threads=1
-set wr_singlescale
-option method=trap
 
 * ---------------------------------------------------------------------------
 * Supply current, buffers on and off
 * ---------------------------------------------------------------------------
 op
-let v33 = v(vdd33)
 let total = -i(vsupply)
-set supply = "$&v33"
 set total = "$&total"
-alter ibuf dc=0
-alter iobuf dc=0
-alter idum dc=0
+alter rbufoff r=1m
+alter robufoff r=1m
+alter rdumoff r=1m
 op
 let ring_ma = -1000*i(vsupply)
 let buf_ma = 1000*$total - ring_ma
 echo "ring_ma = $&ring_ma"
 echo "buf_ma = $&buf_ma"
-alter ibuf dc=50u
-alter iobuf dc=50u
-alter idum dc=50u
+alter rbufoff r=1e12
+alter robufoff r=1e12
+alter rdumoff r=1e12
 destroy all
 
 * ---------------------------------------------------------------------------
@@ -91,53 +97,5 @@ ac lin 1 10meg 10meg
 let vctrl_cin_ff = 1e15*imag(-i(vcontrol))/(2*pi*10e6*real(v(vctrl)))
 echo "vctrl_cin_ff = $&vctrl_cin_ff"
 destroy all
-
-* ---------------------------------------------------------------------------
-* Tuning curves
-* ---------------------------------------------------------------------------
-* The time step is 1/50 of the band's shortest expected period and the run
-* lasts 16 such periods, of which the post script drops the first third.
-foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let fguess = 4.6e9/(1 + 0.05*$b)
-  let tstep = 1/(50*fguess)
-  let tstop = 16/fguess
-  set tstep = "$&tstep"
-  set tstop = "$&tstop"
-  foreach k 0 1 2 3 4
-    let vcv = 0.8 + $k*($supply - 1.7)/4
-    set vcv = "$&vcv"
-    alterparam vc = $vcv
-    alterparam band = $b
-    reset
-    tran $tstep $tstop 0 $tstep
-    let vdiff = v(ckp) - v(ckn)
-    wrdata ring_b{$b}_v{$k}.data vdiff v(vctrl)
-    destroy all
-  end
-end
-
-* ---------------------------------------------------------------------------
-* Extremes of vctrl in the fastest and slowest bands
-* ---------------------------------------------------------------------------
-* These runs last 16 periods because vctrl = 0 slows the ring below its
-* usable range.
-foreach b 0 15
-  let fguess = 4.6e9/(1 + 0.05*$b)
-  let tstep = 1/(50*fguess)
-  let tstop = 16/fguess
-  set tstep = "$&tstep"
-  set tstop = "$&tstop"
-  foreach k 0 1
-    let vcv = $k*$supply
-    set vcv = "$&vcv"
-    alterparam vc = $vcv
-    alterparam band = $b
-    reset
-    tran $tstep $tstop 0 $tstep
-    let vdiff = v(ckp) - v(ckn)
-    wrdata ring_full_b{$b}_v{$k}.data vdiff v(vctrl)
-    destroy all
-  end
-end
 .endc
 .end

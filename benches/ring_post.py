@@ -1,12 +1,13 @@
 # ---------------------------------------------------------------------------
 # ring_post.py: ring tuning curves, band overlap and gain
 # ---------------------------------------------------------------------------
-"""Frequencies of the ring bench runs, the band figures and the curve plot.
+"""Tuning and swing runs of the ring bench, the band figures and the curve plot.
 
 Run with no argument after the ring deck (reads $SIGNOFF_DIR), or as
 `python3 benches/ring_post.py --plot CSV PNG` to draw the tuning curves.
 """
 
+import concurrent.futures
 import csv
 import math
 import os
@@ -15,10 +16,17 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import spicerun  # noqa: E402
+
 BANDS = 16
 POINTS = 5
-SKIP = 1 / 3
+SKIP = 0.5
 VMID_SHARE = 0.47
+WORKERS = 3
+FULL_SWING = 0.4
+DECAY = 0.9
 
 
 class MeasureError(ValueError):
@@ -56,18 +64,44 @@ def frequency(time, signal, skip=SKIP):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def oscillates(time, signal, skip=SKIP, min_swing=0.1):
-    """True when the run keeps crossing zero with a real swing to its end."""
+def late_swing(time, signal, periods=3):
+    """Peak-to-peak of the last whole periods, and of as many ending at 60 % of the run."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     edges = rising_crossings(time, signal)
-    start = time[0] + skip * (time[-1] - time[0])
-    tail = signal[time >= time[0] + (1 - skip) * (time[-1] - time[0])]
-    late = edges[edges >= start]
-    if late.size < 4 or np.ptp(tail) < min_swing:
+    if edges.size < 2 * periods + 2:
+        return 0.0, 0.0
+    period = float(np.median(np.diff(edges)))
+    end = time[-1]
+    middle = time[0] + 0.6 * (time[-1] - time[0])
+    late = signal[time >= end - periods * period]
+    early = signal[(time >= middle - periods * period) & (time <= middle)]
+    if late.size < 2 or early.size < 2:
+        raise MeasureError("run too short for the swing windows")
+    return float(np.ptp(late)), float(np.ptp(early))
+
+
+def oscillates(time, signal, ring, min_swing=FULL_SWING, decay=DECAY):
+    """True when the ring keeps full swing to the end of the run.
+
+    signal is the divider-path buffer output, ring the ring's own differential
+    node. Edges must run to the end, the buffer output over the last three
+    periods must reach min_swing, and neither signal may have fallen below
+    decay times its swing of three periods ending at 60 % of the run.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    edges = rising_crossings(time, signal)
+    start = time[0] + SKIP * (time[-1] - time[0])
+    late_edges = edges[edges >= start]
+    if late_edges.size < 4:
         return False
-    period = (late[-1] - late[0]) / (late.size - 1)
-    return time[-1] - late[-1] < 2 * period
+    period = (late_edges[-1] - late_edges[0]) / (late_edges.size - 1)
+    if time[-1] - late_edges[-1] > 2 * period:
+        return False
+    buffer_late, buffer_early = late_swing(time, signal)
+    ring_late, ring_early = late_swing(time, ring)
+    return buffer_late >= min_swing and buffer_late >= decay * buffer_early and ring_late >= decay * ring_early
 
 
 # ---------------------------------------------------------------------------
@@ -133,8 +167,12 @@ def value_at(points, volts_wanted):
 # ---------------------------------------------------------------------------
 # Bench files
 # ---------------------------------------------------------------------------
-def read_run(path):
-    """Time, differential output and mean vctrl of one wrdata file."""
+def read_run(path, ring=False):
+    """Time, differential output and mean vctrl of one wrdata file.
+
+    With ring=True the ring's own differential node (fourth column) is
+    returned as well.
+    """
     path = pathlib.Path(path)
     if not path.exists():
         raise MeasureError(f"{path} is missing")
@@ -142,8 +180,15 @@ def read_run(path):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path} is garbled: {error}") from error
-    if data.shape[0] < 10 or data.shape[1] < 3:
+    if data.shape[0] < 10 or data.shape[1] < (4 if ring else 3):
         raise MeasureError(f"{path} holds no usable waveform")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds non-finite values")
+    # ngspice repeats the last time point when the stop time falls between steps
+    repeated = np.nonzero(np.diff(data[:, 0]) == 0)[0] + 1
+    data = np.delete(data, repeated, axis=0)
+    if ring:
+        return data[:, 0], data[:, 1], float(np.mean(data[:, 2])), data[:, 3]
     return data[:, 0], data[:, 1], float(np.mean(data[:, 2]))
 
 
@@ -159,12 +204,19 @@ def collect(folder):
 
 
 def full_range(folder):
-    results = []
-    for band in (0, BANDS - 1):
-        for index in (0, 1):
-            time, signal, _ = read_run(folder / f"ring_full_b{band}_v{index}.data")
-            results.append(oscillates(time, signal))
-    return all(results)
+    """Swing judgement of every band at vctrl 0, the usable ends and vdd33.
+
+    Returns whether every run keeps full swing and the smallest late swing of
+    the buffer output.
+    """
+    passed, smallest = [], math.inf
+    for band in range(BANDS):
+        for name in (f"ring_full_b{band}_v0", f"ring_b{band}_v0", f"ring_b{band}_v{POINTS - 1}",
+                     f"ring_full_b{band}_v1"):
+            time, signal, _, ring = read_run(folder / f"{name}.data", ring=True)
+            passed.append(oscillates(time, signal, ring))
+            smallest = min(smallest, late_swing(time, signal)[0])
+    return all(passed), smallest
 
 
 def write_csv(bands, path, supply):
@@ -216,19 +268,112 @@ def plot(csv_path, png_path):
     figure.savefig(png_path)
 
 
+# ---------------------------------------------------------------------------
+# Tuning and swing runs
+# ---------------------------------------------------------------------------
+RUN_PLAN = """
+.control
+set num_threads=1
+set wr_singlescale
+option method=trap
+let supply = {supply}
+
+* Each band's top frequency is guessed from the corner's vdd33 (3.5, 4.7 and
+* 6.0 GHz for band 0 at slow, tt and fast) and kept above the measured one,
+* so every tuning run has at least 50 steps a cycle.
+foreach b {bands}
+  let fguess = 6.0e9*(1 - 1.27*(3.465 - supply))/(1 + 0.07*$b)
+  let tstep = 1/(50*fguess)
+  let tcoarse = 1/(25*fguess)
+  set tstep = "$&tstep"
+  set tcoarse = "$&tcoarse"
+
+* tuning points, 20 ns at the usable ends
+  foreach k 0 1 2 3 4
+    let vcv = 0.8 + $k*(supply - 1.7)/4
+    set vcv = "$&vcv"
+    set tstop = 16n
+    if $k = 0
+      set tstop = 20n
+    end
+    if $k = 4
+      set tstop = 20n
+    end
+    alterparam vc = $vcv
+    alterparam band = $b
+    reset
+    tran $tstep $tstop 0 $tstep
+    let vdiff = v(ckp) - v(ckn)
+    let vring = v(xring.s1p) - v(xring.s1n)
+    wrdata ring_b{{$b}}_v{{$k}}.data vdiff v(vctrl) vring
+    destroy all
+  end
+
+* swing alone at vctrl 0 and vdd33, 25 steps a cycle
+  foreach k 0 1
+    let vcv = $k*supply
+    set vcv = "$&vcv"
+    alterparam vc = $vcv
+    alterparam band = $b
+    reset
+    tran $tcoarse 20n 0 $tcoarse
+    let vdiff = v(ckp) - v(ckn)
+    let vring = v(xring.s1p) - v(xring.s1n)
+    wrdata ring_full_b{{$b}}_v{{$k}}.data vdiff v(vctrl) vring
+    destroy all
+  end
+end
+.endc
+.end
+"""
+
+
+def circuit(folder):
+    """The bench deck as signoff wrote it, up to its control section."""
+    lines = []
+    for line in (folder / "run.sp").read_text().splitlines():
+        if line.strip().lower().startswith(".control"):
+            return "\n".join(lines) + "\n"
+        lines.append(line)
+    raise MeasureError(f"no control section in {folder / 'run.sp'}")
+
+
+def run_bands(folder, supply):
+    """Every band's tuning and swing runs, in WORKERS ngspice batches at once.
+
+    The runs start from the free operating point of each band and vctrl; the
+    kick in the deck starts the ring. A 20 ns run at vctrl 0, 0.8 V,
+    vdd33 - 0.9 V and vdd33 shows a decaying swing, and the frequency comes
+    from its second half, which a 40 ns run confirmed within 0.04 % at -40 and 125 C.
+    """
+    text = circuit(folder)
+    batches = [list(range(worker, BANDS, WORKERS)) for worker in range(WORKERS)]
+    decks = [(text + RUN_PLAN.format(supply=supply, bands=" ".join(map(str, bands))), f"ring_batch{index}")
+             for index, bands in enumerate(batches)]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        for result in pool.map(lambda job: spicerun.run(job[0], job[1], folder), decks):
+            del result
+
+
 def main(argv):
     if len(argv) == 4 and argv[1] == "--plot":
         plot(argv[2], argv[3])
         return 0
-    if len(argv) != 1:
-        raise SystemExit("usage: ring_post.py [--plot CSV PNG]")
+    if len(argv) > 2 or (len(argv) == 2 and argv[1] != "--no-run"):
+        raise SystemExit("usage: ring_post.py [--no-run | --plot CSV PNG]")
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
     if not os.environ.get("SIGNOFF_DIR"):
         raise MeasureError("SIGNOFF_DIR is not set")
     if not os.environ.get("SIGNOFF_VDD33"):
         raise MeasureError("SIGNOFF_VDD33 is not set")
     supply = float(os.environ["SIGNOFF_VDD33"])
+    if "--no-run" not in argv:
+        try:
+            run_bands(folder, supply)
+        except spicerun.SpiceError as error:
+            raise MeasureError(str(error)) from error
     bands = collect(folder)
+    full, smallest = full_range(folder)
     write_csv(bands, folder / "ring_curves.csv", supply)
     slowest, fastest = bands[BANDS - 1], bands[0]
     figures = {
@@ -238,7 +383,8 @@ def main(argv):
         "kvco_top_mhz_per_v": mean_gain(fastest) / 1e6,
         "kvco_bottom_mhz_per_v": mean_gain(slowest) / 1e6,
         "linearity_pct": max(linearity_pct(points) for points in bands.values()),
-        "runs_full_range": 1 if full_range(folder) else 0,
+        "runs_full_range": 1 if full else 0,
+        "swing_min_mv": 1000 * smallest,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

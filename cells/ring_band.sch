@@ -15,13 +15,13 @@ C {devices/ipin.sym} -560 -280 0 0 {name=p_b0 lab=b0}
 C {devices/iopin.sym} -560 -250 0 0 {name=p_vss lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 -360 0 0 {name=C0
 model=cap_cmim
-w=10.7e-6
-l=10.7e-6
+w=9.2e-6
+l=9.2e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -390 0 0 {name=l_C0_c0 sig_type=std_logic lab=node}
 C {devices/lab_pin.sym} -200 -330 0 0 {name=l_C0_c1 sig_type=std_logic lab=vss}
-T {fixed load, sets the top band} -140 -320 0 0 0.25 0.25 {}
+T {fixed load, 127 fF, sets the top band} -140 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 120 -360 0 0 {name=C1
 model=cap_cmim
 w=1.15e-05
@@ -33,8 +33,8 @@ C {devices/lab_pin.sym} 120 -330 0 0 {name=l_C1_c1 sig_type=std_logic lab=n3}
 T {8 x unit} 180 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 -360 0 0 {name=M1
 l=0.45u
-w=16u
-ng=8
+w=32u
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 460 -390 0 0 {name=l_M1_D sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 420 -360 0 1 {name=l_M1_G sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 460 -330 0 0 {name=l_M1_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 -360 0 0 {name=l_M1_B sig_type=std_logic lab=vss}
-T {Ron C scaled with the bit} 500 -320 0 0 0.25 0.25 {}
+T {Ron C scaled with the bit, wide enough for ss at 125 C} 500 -320 0 0 0.25 0.25 {}
 C {devices/capa.sym} 760 -360 0 0 {name=Cw1
 m=1
 value=1f
@@ -62,8 +62,8 @@ C {devices/lab_pin.sym} 1080 -330 0 0 {name=l_C2_c1 sig_type=std_logic lab=n2}
 T {4 x unit} 1140 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -360 0 0 {name=M2
 l=0.45u
-w=8u
-ng=4
+w=16u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1420 -390 0 0 {name=l_M2_D sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1380 -360 0 1 {name=l_M2_G sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 1420 -330 0 0 {name=l_M2_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -360 0 0 {name=l_M2_B sig_type=std_logic lab=vss}
-T {Ron C scaled with the bit} 1460 -320 0 0 0.25 0.25 {}
+T {Ron C scaled with the bit, wide enough for ss at 125 C} 1460 -320 0 0 0.25 0.25 {}
 C {devices/capa.sym} -200 -100 0 0 {name=Cw2
 m=1
 value=1f
@@ -91,8 +91,8 @@ C {devices/lab_pin.sym} 120 -70 0 0 {name=l_C3_c1 sig_type=std_logic lab=n1}
 T {2 x unit} 180 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 -100 0 0 {name=M3
 l=0.45u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 460 -130 0 0 {name=l_M3_D sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l_M3_G sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 460 -70 0 0 {name=l_M3_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 -100 0 0 {name=l_M3_B sig_type=std_logic lab=vss}
-T {Ron C scaled with the bit} 500 -60 0 0 0.25 0.25 {}
+T {Ron C scaled with the bit, wide enough for ss at 125 C} 500 -60 0 0 0.25 0.25 {}
 C {devices/capa.sym} 760 -100 0 0 {name=Cw3
 m=1
 value=1f
@@ -120,8 +120,8 @@ C {devices/lab_pin.sym} 1080 -70 0 0 {name=l_C4_c1 sig_type=std_logic lab=n0}
 T {1 x unit} 1140 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -100 0 0 {name=M4
 l=0.45u
-w=2u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 1420 -130 0 0 {name=l_M4_D sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 1380 -100 0 1 {name=l_M4_G sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 1420 -70 0 0 {name=l_M4_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -100 0 0 {name=l_M4_B sig_type=std_logic lab=vss}
-T {Ron C scaled with the bit} 1460 -60 0 0 0.25 0.25 {}
+T {Ron C scaled with the bit, wide enough for ss at 125 C} 1460 -60 0 0 0.25 0.25 {}
 C {devices/capa.sym} -200 160 0 0 {name=Cw4
 m=1
 value=1f

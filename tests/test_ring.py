@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_ring.py: ring bench frequency, overlap and drift arithmetic
+# test_ring.py: ring bench frequency, swing, overlap and gain
 # ---------------------------------------------------------------------------
 import pathlib
 import sys
@@ -10,7 +10,6 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import drift_post  # noqa: E402
 import ring_post  # noqa: E402
 from ring_post import MeasureError  # noqa: E402
 
@@ -62,11 +61,55 @@ def test_garbled_input_raises():
         ring_post.read_run(CASES / "no_such_run.data")
 
 
-def test_oscillation_check():
-    time, signal = sine(2.0e9)
-    assert ring_post.oscillates(time, signal)
-    decayed = signal * np.exp(-time / 0.5e-9)
-    assert not ring_post.oscillates(time, decayed)
+def test_full_swing_passes_and_decay_fails():
+    time, signal = sine(2.0e9, cycles=40, amplitude=0.25)
+    ring = 0.6 * signal
+    assert ring_post.oscillates(time, signal, ring)
+    # a decaying ring node fails although the buffer output stays full
+    assert not ring_post.oscillates(time, signal, ring * np.exp(-time / 10e-9))
+    # so does a decaying buffer output that still ends above the bar
+    fading = 4 * signal * np.exp(-time / 20e-9)
+    assert ring_post.late_swing(time, fading)[0] > ring_post.FULL_SWING
+    assert not ring_post.oscillates(time, fading, ring)
+
+
+def test_small_swing_fails():
+    time, signal = sine(2.0e9, cycles=40, amplitude=0.25)
+    # 0.3 V peak to peak, under the 0.4 V bar, and 0.5 V over it
+    assert not ring_post.oscillates(time, 0.6 * signal, signal)
+    assert ring_post.oscillates(time, signal, signal)
+
+
+def test_stopped_ring_fails():
+    time, signal = sine(2.0e9, cycles=40)
+    stopped = np.where(time < 0.8 * time[-1], signal, 0.0)
+    assert not ring_post.oscillates(time, stopped, 2 * signal)
+
+
+def test_late_swing_known():
+    time, signal = sine(2.0e9, cycles=40)
+    growing = signal * (1 + time / time[-1])
+    late, early = ring_post.late_swing(time, growing)
+    assert late == pytest.approx(1.2, rel=0.03)
+    assert early == pytest.approx(0.96, rel=0.03)
+    assert late > early
+
+
+def test_read_run_ring_column():
+    path = CASES / "ring_four_columns.data"
+    time, signal, vctrl, ring = ring_post.read_run(path, ring=True)
+    assert vctrl == pytest.approx(1.5)
+    assert ring[0] == pytest.approx(0.6)
+    with pytest.raises(MeasureError):
+        ring_post.read_run(CASES / "ring_garbled.data", ring=True)
+
+
+def test_circuit_stops_at_control(tmp_path):
+    (tmp_path / "run.sp").write_text("* title\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    assert ring_post.circuit(tmp_path) == "* title\nv1 a 0 1\n"
+    (tmp_path / "run.sp").write_text("* title\nv1 a 0 1\n.end\n")
+    with pytest.raises(MeasureError):
+        ring_post.circuit(tmp_path)
 
 
 # ---------------------------------------------------------------------------
@@ -122,24 +165,34 @@ def test_curve_bad_input_raises():
 
 
 # ---------------------------------------------------------------------------
-# Drift against the span left
+# Run files and plan
 # ---------------------------------------------------------------------------
-def test_span_left_known():
-    # sides 0.30 and 0.20 GHz, larger step 0.20 GHz, so 0.10 GHz of 3.0 GHz
-    left = drift_post.span_left_pct(2.8e9, 3.0e9, 3.3e9, [3.15e9, 2.8e9])
-    assert left == pytest.approx(100 * 0.1 / 3.0)
-    assert drift_post.span_left_pct(2.8e9, 3.0e9, 3.3e9, [2.8e9, 3.15e9]) == pytest.approx(left)
+def test_repeated_last_point_is_dropped(tmp_path):
+    time, signal = sine(3.0e9, cycles=40)
+    rows = np.column_stack([time, signal, np.full_like(time, 1.5)])
+    rows = np.vstack([rows, rows[-1]])
+    path = tmp_path / "repeat.data"
+    np.savetxt(path, rows)
+    read_time, read_signal, _ = ring_post.read_run(path)
+    assert read_time.size == time.size
+    assert ring_post.frequency(read_time, read_signal) == pytest.approx(3.0e9, rel=1e-4)
 
 
-def test_drift_known():
-    assert drift_post.drift_pct([2.9e9, 3.1e9, 3.0e9], 3.0e9) == pytest.approx(100 * 0.2 / 3.0)
-    assert drift_post.drift_pct([3.1e9, 2.9e9], 3.0e9) == pytest.approx(100 * 0.2 / 3.0)
-
-
-def test_drift_bad_input_raises():
+def test_backwards_time_still_fails(tmp_path):
+    time, signal = sine(3.0e9, cycles=40)
+    rows = np.column_stack([time, signal, np.full_like(time, 1.5)])
+    rows[[100, 101]] = rows[[101, 100]]
+    path = tmp_path / "swapped.data"
+    np.savetxt(path, rows)
+    read_time, read_signal, _ = ring_post.read_run(path)
     with pytest.raises(MeasureError):
-        drift_post.span_left_pct(3.0e9, 2.9e9, 3.3e9, [3.1e9])
-    with pytest.raises(MeasureError):
-        drift_post.span_left_pct(2.8e9, 3.0e9, 3.3e9, [])
-    with pytest.raises(MeasureError):
-        drift_post.drift_pct([3.0e9], 3.0e9)
+        ring_post.frequency(read_time, read_signal)
+
+
+def test_run_plan_formats():
+    text = ring_post.RUN_PLAN.format(supply=3.135, bands="0 3 6")
+    assert "foreach b 0 3 6" in text
+    assert "let supply = 3.135" in text
+    assert "wrdata ring_b{$b}_v{$k}.data vdiff v(vctrl) vring" in text
+    assert "wrdata ring_full_b{$b}_v{$k}.data" in text
+    assert text.count("tran ") == 2

@@ -1,0 +1,180 @@
+# ---------------------------------------------------------------------------
+# test_drift.py: drift bench arithmetic and file handling
+# ---------------------------------------------------------------------------
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import drift_post  # noqa: E402
+from ring_post import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+GHZ = 1e9
+
+# Two conditions, each (low, mid, high); step 0.2 GHz
+NARROW = (2.80 * GHZ, 3.00 * GHZ, 3.30 * GHZ)
+SHIFTED = (2.85 * GHZ, 3.10 * GHZ, 3.35 * GHZ)
+STEP = 0.2 * GHZ
+
+
+# ---------------------------------------------------------------------------
+# Step, span and margin
+# ---------------------------------------------------------------------------
+def test_band_step_takes_larger_neighbour_both_orders():
+    assert drift_post.band_step(3.0 * GHZ, [3.15 * GHZ, 2.8 * GHZ]) == pytest.approx(0.2 * GHZ)
+    assert drift_post.band_step(3.0 * GHZ, [2.8 * GHZ, 3.15 * GHZ]) == pytest.approx(0.2 * GHZ)
+
+
+def test_span_left_known_both_orders():
+    # NARROW: min(0.3, 0.2) - 0.1 = 0.1 GHz of 3.0; SHIFTED: 0.15 of 3.1
+    forward = drift_post.span_left({"a": NARROW, "b": SHIFTED}, STEP)
+    backward = drift_post.span_left({"b": SHIFTED, "a": NARROW}, STEP)
+    assert forward == pytest.approx(100 * 0.1 / 3.0)
+    assert backward == pytest.approx(forward)
+
+
+def test_margin_known_both_orders():
+    # Calibrated in NARROW (mid 3.0), operated in SHIFTED (low 2.85):
+    # 3.0 - 0.1 - 2.85 = 0.05 GHz, the smallest room of all pairs.
+    forward = drift_post.margin({"a": NARROW, "b": SHIFTED}, STEP, 3.0 * GHZ)
+    backward = drift_post.margin({"b": SHIFTED, "a": NARROW}, STEP, 3.0 * GHZ)
+    assert forward == pytest.approx(100 * 0.05 / 3.0)
+    assert backward == pytest.approx(forward)
+
+
+def test_margin_catches_full_step_and_sign():
+    # A full step in place of half would give -0.05 GHz, not +0.05.
+    assert drift_post.margin({"a": NARROW, "b": SHIFTED}, 2 * STEP, 3.0 * GHZ) == pytest.approx(
+        100 * -0.05 / 3.0)
+    # Moving the operating range up by 0.2 GHz leaves the calibration short at the bottom.
+    raised = tuple(value + 0.2 * GHZ for value in SHIFTED)
+    assert drift_post.margin({"a": NARROW, "b": raised}, STEP, 3.0 * GHZ) < 0
+
+
+def test_spread_known_both_orders():
+    assert drift_post.spread_pct([2.9 * GHZ, 3.1 * GHZ, 3.0 * GHZ], 3.0 * GHZ) == pytest.approx(100 * 0.2 / 3.0)
+    assert drift_post.spread_pct([3.1 * GHZ, 2.9 * GHZ], 3.0 * GHZ) == pytest.approx(100 * 0.2 / 3.0)
+
+
+def test_bad_arithmetic_input_raises():
+    with pytest.raises(MeasureError):
+        drift_post.band_step(3.0 * GHZ, [])
+    with pytest.raises(MeasureError):
+        drift_post.span_left({"a": (3.0 * GHZ, 2.9 * GHZ, 3.3 * GHZ)}, STEP)
+    with pytest.raises(MeasureError):
+        drift_post.span_left({}, STEP)
+    with pytest.raises(MeasureError):
+        drift_post.margin({"a": NARROW}, STEP, 0)
+    with pytest.raises(MeasureError):
+        drift_post.spread_pct([3.0 * GHZ], 3.0 * GHZ)
+
+
+def test_corner_temperature():
+    assert drift_post.corner_temperature(3.3) == 27
+    assert drift_post.corner_temperature(3.135) == 125
+    assert drift_post.corner_temperature(3.465) == -40
+    with pytest.raises(MeasureError):
+        drift_post.corner_temperature(2.5)
+
+
+# ---------------------------------------------------------------------------
+# Whole post script on written runs
+# ---------------------------------------------------------------------------
+def write_sine(path, freq, vctrl=1.5, length=16e-9, steps=50):
+    time = np.arange(0, length, 1 / (freq * steps))
+    signal = 0.3 * np.sin(2 * np.pi * freq * time + 0.2)
+    np.savetxt(path, np.column_stack([time, signal, np.full_like(time, vctrl)]))
+
+
+def slow_corner_folder(folder, shift=0.0):
+    """Runs of the slow corner: every condition alike except hot at 3.465 V, moved up by shift."""
+    for temperature in (-40, 27, 125):
+        for supply in (3.135, 3.465):
+            offset = shift if temperature == 125 and supply == 3.465 else 0.0
+            for point, freq in (("low", 2.8e9), ("mid", 3.0e9), ("high", 3.3e9)):
+                write_sine(folder / f"drift_t{temperature}_s{supply}_{point}.data", freq + offset)
+    for supply in (3.135, 3.465):
+        offset = shift if supply == 3.465 else 0.0
+        write_sine(folder / f"drift_band6_s{supply}.data", 3.2e9 + offset)
+        write_sine(folder / f"drift_band8_s{supply}.data", 2.8e9 + offset)
+        write_sine(folder / f"drift_share_t125_s{supply}.data", 3.0e9 if supply == 3.135 else 3.06e9)
+
+
+def run_post(folder, supply="3.135"):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD33=supply)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "drift_post.py"), "--no-run"],
+                          env=env, capture_output=True, text=True)
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_post_known_answer(tmp_path):
+    slow_corner_folder(tmp_path, shift=0.05e9)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    # Step 0.2 GHz. Room at calibration is 0.1 GHz in every condition, least
+    # as a share in the shifted one (of 3.05). Calibrated elsewhere (mid 3.0)
+    # and operated there (low 2.85), 3.0 - 0.1 - 2.85 = 0.05 GHz is left.
+    assert values["step_pct"] == pytest.approx(100 * 0.2 / 3.0, rel=2e-3)
+    assert values["span_left_pct"] == pytest.approx(100 * 0.1 / 3.05, rel=2e-3)
+    assert values["margin_pct"] == pytest.approx(100 * 0.05 / 3.0, rel=5e-3)
+    assert values["drift_pct"] == pytest.approx(100 * (0.1 / 3.05 - 0.05 / 3.0), rel=1e-2)
+    assert values["supply_share_pct"] == pytest.approx(2.0, rel=5e-3)
+    assert values["temperature_share_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_post_missing_run_fails(tmp_path):
+    slow_corner_folder(tmp_path)
+    (tmp_path / "drift_t-40_s3.465_high.data").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+def test_post_garbled_run_fails(tmp_path):
+    slow_corner_folder(tmp_path)
+    (tmp_path / "drift_band6_s3.135.data").write_text((CASES / "drift_garbled.data").read_text())
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_post_unknown_corner_fails(tmp_path):
+    slow_corner_folder(tmp_path)
+    assert run_post(tmp_path, supply="2.5").returncode != 0
+    assert run_post(tmp_path, supply="").returncode != 0
+
+
+# ---------------------------------------------------------------------------
+# Run plan
+# ---------------------------------------------------------------------------
+def test_plan_typical_and_slow():
+    typical = drift_post.plan(3.3)
+    slow = drift_post.plan(3.135)
+    # grid 18, neighbours 4, shares 3 + 2 at tt and 2 elsewhere
+    assert len(typical) == 27
+    assert len(slow) == 24
+    stems = {run[0]: run for run in slow}
+    assert stems["drift_t125_s3.465_mid"][3] == pytest.approx(0.47 * 3.465)
+    assert stems["drift_t-40_s3.135_high"][3] == pytest.approx(3.135 - 0.9)
+    assert stems["drift_band8_s3.465"][1:] == (125, 3.465, pytest.approx(0.47 * 3.465), 8)
+    # the supply share holds vctrl at the corner's own vmid
+    assert stems["drift_share_t125_s3.465"][3] == pytest.approx(0.47 * 3.135)
+    assert len({run[0] for run in typical}) == len(typical)
+
+
+def test_batch_writes_every_run():
+    runs = drift_post.plan(3.465)[:2]
+    text = drift_post.batch(runs)
+    assert text.count("tran ") == 2
+    assert "option temp = -40" in text
+    assert f"wrdata {runs[1][0]}.data" in text
+    assert text.rstrip().endswith(".end")
