@@ -305,7 +305,8 @@ def pump_code(n, count_lo, count_hi, k=TRIM_K):
     spread = count_hi - count_lo
     if spread <= 0:
         raise ValueError(f"gain counts {count_lo} at vlo and {count_hi} at vhi give no ring gain")
-    return int(min(CODE_MAX, max(1, round(k * n / spread))))
+    # Halves round up, as the logic's trim does; Python's round() would go to even.
+    return int(min(CODE_MAX, max(1, math.floor(k * n / spread + 0.5))))
 
 
 def ladder(vdd33=VDD33):

@@ -113,6 +113,11 @@ def test_pump_code_rounds_and_clips():
     assert loop.pump_code(16, 0, 5000, k=54) == 1
 
 
+def test_pump_code_rounds_halves_up():
+    assert loop.pump_code(24.5, 0, 46) == 25
+    assert loop.pump_code(23.5, 0, 46) == 24
+
+
 @pytest.mark.parametrize("counts", [(152, 100), (100, 100)])
 def test_pump_code_rejects_no_gain(counts):
     with pytest.raises(ValueError):
