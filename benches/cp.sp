@@ -1,4 +1,4 @@
-cp: pump currents, matching and compliance
+cp: pump currents, matching, compliance and dump-node error
 * ---------------------------------------------------------------------------
 * cp.sp: charge pump currents against the held output voltage
 * ---------------------------------------------------------------------------
@@ -52,8 +52,8 @@ option method=trap
 set wr_singlescale
 set wr_vecnames
 
-* UP alone and DN alone, codes 14, 32 and 38
-foreach code 14 32 38
+* UP alone and DN alone, codes 14, 32, 38 and full scale
+foreach code 14 32 38 63
   if $code = 14
     alterparam b5 = 0
     alterparam b4 = 0
@@ -78,16 +78,26 @@ foreach code 14 32 38
     alterparam b1 = 1
     alterparam b0 = 0
   end
+  if $code = 63
+    alterparam b5 = 1
+    alterparam b4 = 1
+    alterparam b3 = 1
+    alterparam b2 = 1
+    alterparam b1 = 1
+    alterparam b0 = 1
+  end
   alterparam vup = 1
   alterparam vdn = 0
   reset
   dc vhold 0.3 3.0 0.05
-  wrdata cp_up_{$code}.txt i(vhold)
+  let dump_error = v(xdut.dump) - v(cpout)
+  wrdata cp_up_{$code}.txt i(vhold) dump_error
   alterparam vup = 0
   alterparam vdn = 1
   reset
   dc vhold 0.3 3.0 0.05
-  wrdata cp_dn_{$code}.txt i(vhold)
+  let dump_error = v(xdut.dump) - v(cpout)
+  wrdata cp_dn_{$code}.txt i(vhold) dump_error
 end
 
 .endc

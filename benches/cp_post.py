@@ -1,18 +1,19 @@
 # ---------------------------------------------------------------------------
-# cp_post.py: pump currents, matching, compliance and lock charge
+# cp_post.py: pump currents, dump node and charge law
 # ---------------------------------------------------------------------------
 import os
 import sys
 
 import numpy as np
 
-CODES       = (14, 32, 38)
-LOCK_CODES  = (15, 38)
+CODES       = (14, 32, 38, 63)
 MAIN_CODE   = 32
+UNIT_CODES  = (14, 38)
+FULL_SCALE  = 63
 USABLE_LOW  = 0.8
 HEADROOM    = 0.9
 COMPLIANCE  = 0.01
-REFERENCE   = 125e6
+LAW_LIMIT   = 1e4
 
 
 class MeasureError(RuntimeError):
@@ -32,6 +33,13 @@ def load(path, columns):
 # ---------------------------------------------------------------------------
 # Static currents
 # ---------------------------------------------------------------------------
+def usable(voltage, low, high):
+    inside = (voltage >= low - 1e-9) & (voltage <= high + 1e-9)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few points in the usable range")
+    return inside
+
+
 def current_at(voltage, current, target):
     if not voltage[0] <= target <= voltage[-1]:
         raise MeasureError(f"{target} V is outside the sweep")
@@ -40,13 +48,17 @@ def current_at(voltage, current, target):
 
 def worst_mismatch(voltage, up, down, low, high):
     """Largest |up - dn| over their mean within [low, high], in percent."""
-    inside = (voltage >= low - 1e-9) & (voltage <= high + 1e-9)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError("too few points in the usable range")
+    inside = usable(voltage, low, high)
     mean = 0.5 * (up[inside] + down[inside])
     if np.any(mean <= 0):
         raise MeasureError("pump current is not positive in the usable range")
     return float(np.max(np.abs(up[inside] - down[inside]) / mean) * 100)
+
+
+def worst_offset(voltage, offset, low, high):
+    """Largest |dump - cpout| within [low, high], in volts."""
+    inside = usable(voltage, low, high)
+    return float(np.max(np.abs(offset[inside])))
 
 
 def compliance(voltage, current, centre, tolerance=COMPLIANCE):
@@ -66,7 +78,7 @@ def compliance(voltage, current, centre, tolerance=COMPLIANCE):
 
 
 def summarize_static(sweeps, vdd33):
-    """sweeps: {(code, 'up' or 'dn'): (voltage, current into the held output)}."""
+    """sweeps: {(code, 'up' or 'dn'): (voltage, current into the held output, dump - cpout)}."""
     low, high = USABLE_LOW, vdd33 - HEADROOM
     centre = 0.5 * (low + high)
     figures = {}
@@ -74,8 +86,8 @@ def summarize_static(sweeps, vdd33):
     currents = {}
     for code in CODES:
         try:
-            voltage, up = sweeps[(code, "up")]
-            check, down = sweeps[(code, "dn")]
+            voltage, up, up_offset = sweeps[(code, "up")]
+            check, down, down_offset = sweeps[(code, "dn")]
         except KeyError as error:
             raise MeasureError(f"missing sweep {error}") from error
         if voltage.shape != check.shape or np.any(voltage != check):
@@ -90,8 +102,14 @@ def summarize_static(sweeps, vdd33):
             figures["i_dn_ua"] = currents[code][1] * 1e6
             figures["compliance_low_v"] = max(up_range[0], down_range[0])
             figures["compliance_high_v"] = min(up_range[1], down_range[1])
+        if code == FULL_SCALE:
+            # UP held: the buffer sources the DN current; DN held: it sinks UP.
+            figures["dump_source_mv"] = worst_offset(voltage, up_offset, low, high) * 1e3
+            figures["dump_sink_mv"] = worst_offset(voltage, down_offset, low, high) * 1e3
+            figures["dump_err_mv"] = max(figures["dump_source_mv"], figures["dump_sink_mv"])
+            figures["i_full_ua"] = currents[code][0] * 1e6
     figures["mismatch_pct"] = max(mismatch)
-    first, last = min(CODES), max(CODES)
+    first, last = UNIT_CODES
     step = [(currents[last][k] - currents[first][k]) / (last - first) for k in (0, 1)]
     figures["i_unit_ua"] = float(np.mean(step)) * 1e6
     for code in CODES:
@@ -100,32 +118,50 @@ def summarize_static(sweeps, vdd33):
 
 
 # ---------------------------------------------------------------------------
-# Lock-like charge
+# Charge law
 # ---------------------------------------------------------------------------
-def net_charge(time, current, period=1 / REFERENCE):
-    """Charge into the held output over the last whole period of the record."""
-    if time.size < 3 or np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not increasing")
-    stop = time[-1]
-    start = stop - period
-    if start < time[0]:
-        raise MeasureError("record is shorter than one period")
-    grid = np.linspace(start, stop, 20001)
-    values = np.interp(grid, time, current)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+def load_law(path):
+    """Code, phase errors (ps) and charges (fC) of cp_law.txt."""
+    data = load(path, 3)
+    codes = np.unique(data[:, 0])
+    if codes.size != 1:
+        raise MeasureError(f"{path}: more than one code")
+    error, charge = data[:, 1], data[:, 2]
+    if np.any(np.abs(charge) > LAW_LIMIT):
+        raise MeasureError(f"{path}: charge beyond {LAW_LIMIT:g} fC, a failed measure")
+    return int(codes[0]), error, charge
 
 
-def summarize_lock(records):
-    """records: {code: (time, current into the held output)}; worst keeps its sign."""
-    figures = {}
-    for code in LOCK_CODES:
-        if code not in records:
-            raise MeasureError(f"missing lock run at code {code}")
-        time, current = records[code]
-        figures[f"q_net{code}_fc"] = net_charge(time, current) * 1e15
-    charges = [figures[f"q_net{code}_fc"] for code in LOCK_CODES]
-    figures["q_net_fc"] = max(charges, key=abs)
-    return figures
+def summarize_law(error, charge):
+    """Mean slope, worst local slope against it, and the charge at zero error.
+
+    error in ps (div edge after ref edge positive), charge in fC onto the
+    filter. The local slope at each point is the least-squares slope of the
+    five points centred on it (80 ps at 20 ps steps), which holds the
+    simulator's scatter of about 0.1 fC a point to about 2 % at code 8.
+    """
+    error = np.asarray(error, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if error.size < 7 or error.shape != charge.shape:
+        raise MeasureError("need at least seven law points")
+    steps = np.diff(error)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-3 * np.mean(steps):
+        raise MeasureError("phase errors are not evenly spaced and increasing")
+    if not error[0] <= 0 <= error[-1]:
+        raise MeasureError("the sweep does not cross zero error")
+
+    slope = np.polyfit(error, charge, 1)[0]
+    if slope <= 0:
+        raise MeasureError("charge does not rise with phase error")
+    step = np.mean(steps)
+    local = (2 * (charge[4:] - charge[:-4]) + charge[3:-1] - charge[1:-3]) / (10 * step)
+    deviation = np.abs(local / slope - 1)
+    worst = int(np.argmax(deviation))
+    return {"slope_fc_ns": slope * 1e3,
+            "gain_dev_pct": float(deviation[worst] * 100),
+            "gain_dev_at_ps": float(error[worst + 2]),
+            "q_net_fc": float(np.interp(0.0, error, charge)),
+            "law_points": error.size}
 
 
 def main():
@@ -136,15 +172,13 @@ def main():
         sweeps = {}
         for code in CODES:
             for side in ("up", "dn"):
-                data = load(os.path.join(folder, f"cp_{side}_{code}.txt"), 2)
-                sweeps[(code, side)] = (data[:, 0], data[:, 1])
+                data = load(os.path.join(folder, f"cp_{side}_{code}.txt"), 3)
+                sweeps[(code, side)] = (data[:, 0], data[:, 1], data[:, 2])
         figures = summarize_static(sweeps, vdd33)
     elif mode == "lock":
-        records = {}
-        for code in LOCK_CODES:
-            data = load(os.path.join(folder, f"cp_lock_{code}.txt"), 3)
-            records[code] = (data[:, 0], data[:, 1])
-        figures = summarize_lock(records)
+        code, error, charge = load_law(os.path.join(folder, "cp_law.txt"))
+        figures = {"code": code}
+        figures.update(summarize_law(error, charge))
     else:
         raise MeasureError("usage: cp_post.py static|lock")
     for name, value in figures.items():

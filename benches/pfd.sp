@@ -23,9 +23,9 @@ xbdiv  div  divsrc  vdd 0  sg13g2_buf_1
 * ---------------------------------------------------------------------------
 xdut   ref div vdd up dn vdd 0  pfd
 
-* The pump's up and dn inputs are kit inv_1 gates inside cp.
-xlup   upb  up  vdd 0  sg13g2_inv_1
-xldn   dnb  dn  vdd 0  sg13g2_inv_1
+* The pump's up and dn inputs are kit inv_4 gates inside cp.
+xlup   upb  up  vdd 0  sg13g2_inv_4
+xldn   dnb  dn  vdd 0  sg13g2_inv_4
 
 .control
 set num_threads=1

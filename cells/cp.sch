@@ -290,10 +290,10 @@ C {devices/lab_pin.sym} 2500 600 0 0 {name=l185 sig_type=std_logic lab=dnob}
 C {devices/lab_pin.sym} 2540 630 0 1 {name=l186 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 2540 600 0 1 {name=l187 sig_type=std_logic lab=vss}
 T {DN onto the dump node} 2610 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2520 800 0 0 {name=CD model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2520 800 0 0 {name=CD model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 770 0 0 {name=l188 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 2520 830 0 0 {name=l189 sig_type=std_logic lab=vss}
-T {about 1 pF holds dump through a switch edge} 2610 780 0 0 0.2 0.2 {}
+T {5 pF holds dump within 0.1 V through a 1.5 ns pulse at full scale} 2610 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2940 0 0 0 {name=MA1 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 30 0 1 {name=l190 sig_type=std_logic lab=atail}
 C {devices/lab_pin.sym} 2920 0 0 0 {name=l191 sig_type=std_logic lab=pb}
@@ -324,18 +324,24 @@ C {devices/lab_pin.sym} 2920 800 0 0 {name=l207 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 2960 830 0 1 {name=l208 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2960 800 0 1 {name=l209 sig_type=std_logic lab=vss}
 T {mirror load} 3030 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2940 1000 0 0 {name=MA6 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 1000 0 0 {name=MA6 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 970 0 1 {name=l210 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 2920 1000 0 0 {name=l211 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 2960 1030 0 1 {name=l212 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2960 1000 0 1 {name=l213 sig_type=std_logic lab=vss}
-T {second stage, 10x the load for zero offset} 3030 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2940 1200 0 0 {name=MA7 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2960 1230 0 1 {name=l214 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 2920 1200 0 0 {name=l215 sig_type=std_logic lab=pb}
+T {sinks 0.1 to 2.1 times the pump current} 3030 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 1200 0 0 {name=MR1 l=0.5u w=110u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2960 1230 0 1 {name=l214 sig_type=std_logic lab=pr}
+C {devices/lab_pin.sym} 2920 1200 0 0 {name=l215 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 2960 1170 0 1 {name=l216 sig_type=std_logic lab=vdd33}
 C {devices/lab_pin.sym} 2960 1200 0 1 {name=l217 sig_type=std_logic lab=vdd33}
-T {100 uA second-stage load} 3030 1180 0 0 0.2 0.2 {}
+T {1.1 times the UP source, so MA6 always sinks} 3030 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 1800 0 0 {name=MR2 l=0.45u w=110u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2960 1830 0 1 {name=l930 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 2920 1800 0 0 {name=l931 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2960 1770 0 1 {name=l932 sig_type=std_logic lab=pr}
+C {devices/lab_pin.sym} 2960 1800 0 1 {name=l933 sig_type=std_logic lab=vdd33}
+T {cascode, as MP3} 3030 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2940 1400 0 0 {name=RA1 w=1u l=11.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2940 1370 0 0 {name=l218 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 2940 1430 0 0 {name=l219 sig_type=std_logic lab=az}
@@ -344,38 +350,38 @@ C {sg13g2_pr/cap_cmim.sym} 2940 1600 0 0 {name=CA1 model=cap_cmim w=30u l=30u m=
 C {devices/lab_pin.sym} 2940 1570 0 0 {name=l220 sig_type=std_logic lab=az}
 C {devices/lab_pin.sym} 2940 1630 0 0 {name=l221 sig_type=std_logic lab=dump}
 T {Miller capacitor 1.4 pF} 3030 1580 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3360 0 0 0 {name=XU1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 3360 0 0 0 {name=XU1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 3320 0 0 0 {name=l222 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 3400 0 0 1 {name=l223 sig_type=std_logic lab=upi}
-T {1.2 V input stage} 3450 -20 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3360 200 0 0 {name=XU2 VDD=vdd VSS=vss prefix=sg13g2_}
+T {1.2 V input stage, inv_4 for the 24 um gates} 3450 -20 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 3360 200 0 0 {name=XU2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 3320 200 0 0 {name=l224 sig_type=std_logic lab=upi}
 C {devices/lab_pin.sym} 3400 200 0 1 {name=l225 sig_type=std_logic lab=upii}
 T {complement for the latch} 3450 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3360 400 0 0 {name=MU1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 400 0 0 {name=MU1 l=0.45u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3380 370 0 1 {name=l226 sig_type=std_logic lab=uxb}
 C {devices/lab_pin.sym} 3340 400 0 0 {name=l227 sig_type=std_logic lab=upii}
 C {devices/lab_pin.sym} 3380 430 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 400 0 1 {name=l229 sig_type=std_logic lab=vss}
-T {pull-down at 1.2 V drive} 3450 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3360 600 0 0 {name=MU2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3x the PMOS current at 1.2 V drive, latch settles within 0.4 ns} 3450 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 600 0 0 {name=MU2 l=0.45u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3380 570 0 1 {name=l230 sig_type=std_logic lab=ux}
 C {devices/lab_pin.sym} 3340 600 0 0 {name=l231 sig_type=std_logic lab=upi}
 C {devices/lab_pin.sym} 3380 630 0 1 {name=l232 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 600 0 1 {name=l233 sig_type=std_logic lab=vss}
-T {pull-down at 1.2 V drive} 3450 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 800 0 0 {name=MU3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {as MU1} 3450 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 800 0 0 {name=MU3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3380 830 0 1 {name=l234 sig_type=std_logic lab=uxb}
 C {devices/lab_pin.sym} 3340 800 0 0 {name=l235 sig_type=std_logic lab=ux}
 C {devices/lab_pin.sym} 3380 770 0 1 {name=l236 sig_type=std_logic lab=vdd33}
 C {devices/lab_pin.sym} 3380 800 0 1 {name=l237 sig_type=std_logic lab=vdd33}
-T {weak cross-coupled load} 3450 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 1000 0 0 {name=MU4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cross-coupled load, 2 um so ux completes within the reset pulse} 3450 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 1000 0 0 {name=MU4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3380 1030 0 1 {name=l238 sig_type=std_logic lab=ux}
 C {devices/lab_pin.sym} 3340 1000 0 0 {name=l239 sig_type=std_logic lab=uxb}
 C {devices/lab_pin.sym} 3380 970 0 1 {name=l240 sig_type=std_logic lab=vdd33}
 C {devices/lab_pin.sym} 3380 1000 0 1 {name=l241 sig_type=std_logic lab=vdd33}
-T {weak cross-coupled load} 3450 980 0 0 0.2 0.2 {}
+T {as MU3} 3450 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3360 1200 0 0 {name=MU5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3380 1170 0 1 {name=l242 sig_type=std_logic lab=upx}
 C {devices/lab_pin.sym} 3340 1200 0 0 {name=l243 sig_type=std_logic lab=uxb}
@@ -412,33 +418,33 @@ C {devices/lab_pin.sym} 3340 2200 0 0 {name=l905 sig_type=std_logic lab=upob}
 C {devices/lab_pin.sym} 3380 2170 0 1 {name=l906 sig_type=std_logic lab=vdd33}
 C {devices/lab_pin.sym} 3380 2200 0 1 {name=l907 sig_type=std_logic lab=vdd33}
 T {switch driver} 3450 2180 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3780 0 0 0 {name=XD1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 3780 0 0 0 {name=XD1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 3740 0 0 0 {name=l258 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 3820 0 0 1 {name=l259 sig_type=std_logic lab=dni}
 T {1.2 V input stage, same as XU1} 3870 -20 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3780 200 0 0 {name=XD2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 3780 200 0 0 {name=XD2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 3740 200 0 0 {name=l260 sig_type=std_logic lab=dni}
 C {devices/lab_pin.sym} 3820 200 0 1 {name=l261 sig_type=std_logic lab=dnii}
 T {same as XU2} 3870 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3780 400 0 0 {name=MK1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3780 400 0 0 {name=MK1 l=0.45u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3800 370 0 1 {name=l262 sig_type=std_logic lab=dxb}
 C {devices/lab_pin.sym} 3760 400 0 0 {name=l263 sig_type=std_logic lab=dnii}
 C {devices/lab_pin.sym} 3800 430 0 1 {name=l264 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3800 400 0 1 {name=l265 sig_type=std_logic lab=vss}
 T {same as MU1} 3870 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3780 600 0 0 {name=MK2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3780 600 0 0 {name=MK2 l=0.45u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3800 570 0 1 {name=l266 sig_type=std_logic lab=dx}
 C {devices/lab_pin.sym} 3760 600 0 0 {name=l267 sig_type=std_logic lab=dni}
 C {devices/lab_pin.sym} 3800 630 0 1 {name=l268 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3800 600 0 1 {name=l269 sig_type=std_logic lab=vss}
 T {same as MU2} 3870 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3780 800 0 0 {name=MK3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3780 800 0 0 {name=MK3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3800 830 0 1 {name=l270 sig_type=std_logic lab=dxb}
 C {devices/lab_pin.sym} 3760 800 0 0 {name=l271 sig_type=std_logic lab=dx}
 C {devices/lab_pin.sym} 3800 770 0 1 {name=l272 sig_type=std_logic lab=vdd33}
 C {devices/lab_pin.sym} 3800 800 0 1 {name=l273 sig_type=std_logic lab=vdd33}
 T {same as MU3} 3870 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3780 1000 0 0 {name=MK4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3780 1000 0 0 {name=MK4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3800 1030 0 1 {name=l274 sig_type=std_logic lab=dx}
 C {devices/lab_pin.sym} 3760 1000 0 0 {name=l275 sig_type=std_logic lab=dxb}
 C {devices/lab_pin.sym} 3800 970 0 1 {name=l276 sig_type=std_logic lab=vdd33}
@@ -556,6 +562,10 @@ C {devices/capa.sym} 4200 4200 0 0 {name=Cw22 m=1 value=1f footprint=1206 device
 C {devices/lab_pin.sym} 4200 4170 0 0 {name=l908 sig_type=std_logic lab=upx}
 C {devices/lab_pin.sym} 4200 4230 0 0 {name=l909 sig_type=std_logic lab=vss}
 T {wire estimate} 4290 4180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4200 4400 0 0 {name=Cw23 m=1 value=3f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 4200 4370 0 0 {name=l934 sig_type=std_logic lab=pr}
+C {devices/lab_pin.sym} 4200 4430 0 0 {name=l935 sig_type=std_logic lab=vss}
+T {wire estimate} 4290 4380 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p0 lab=up}
 C {devices/ipin.sym} -300 30 0 0 {name=p1 lab=dn}
 C {devices/ipin.sym} -300 60 0 0 {name=p2 lab=en}

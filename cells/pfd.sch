@@ -18,9 +18,17 @@ C {devices/lab_pin.sym} 330 220 0 0 {name=l7 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 510 180 0 1 {name=l8 sig_type=std_logic lab=dnq}
 C {devices/lab_pin.sym} 510 200 0 1 {name=l9 sig_type=std_logic lab=dnqb}
 T {same flop as xup for matched delay} 510 180 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 840 600 0 0 {name=xiu VDD=vdd VSS=vss prefix=sg13g2_}
+C {devices/lab_pin.sym} 800 600 0 0 {name=l40 sig_type=std_logic lab=upq}
+C {devices/lab_pin.sym} 880 600 0 1 {name=l41 sig_type=std_logic lab=upr}
+T {keeps the NAND's Miller load off upq} 930 580 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 840 800 0 0 {name=xid VDD=vdd VSS=vss prefix=sg13g2_}
+C {devices/lab_pin.sym} 800 800 0 0 {name=l42 sig_type=std_logic lab=dnq}
+C {devices/lab_pin.sym} 880 800 0 1 {name=l43 sig_type=std_logic lab=dnr}
+T {same as xiu} 930 780 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 840 0 0 0 {name=xand VDD=vdd VSS=vss prefix=sg13g2_}
-C {devices/lab_pin.sym} 780 -20 0 0 {name=l10 sig_type=std_logic lab=upq}
-C {devices/lab_pin.sym} 780 20 0 0 {name=l11 sig_type=std_logic lab=dnq}
+C {devices/lab_pin.sym} 780 -20 0 0 {name=l10 sig_type=std_logic lab=upr}
+C {devices/lab_pin.sym} 780 20 0 0 {name=l11 sig_type=std_logic lab=dnr}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l12 sig_type=std_logic lab=both}
 T {low once both outputs are high} 930 -20 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 840 200 0 0 {name=xdly VDD=vdd VSS=vss prefix=sg13g2_}
@@ -60,6 +68,14 @@ C {devices/capa.sym} 1680 800 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="
 C {devices/lab_pin.sym} 1680 770 0 0 {name=l30 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 1680 830 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {wire estimate} 1770 780 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1680 1000 0 0 {name=Cw6 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1680 970 0 0 {name=l44 sig_type=std_logic lab=upr}
+C {devices/lab_pin.sym} 1680 1030 0 0 {name=l45 sig_type=std_logic lab=vss}
+T {wire estimate} 1770 980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1680 1200 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1680 1170 0 0 {name=l46 sig_type=std_logic lab=dnr}
+C {devices/lab_pin.sym} 1680 1230 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {wire estimate} 1770 1180 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p0 lab=ref}
 C {devices/ipin.sym} -300 30 0 0 {name=p1 lab=div}
 C {devices/ipin.sym} -300 60 0 0 {name=p2 lab=en}

@@ -103,15 +103,15 @@ def test_pfd_rejects_garbled_input():
 # ---------------------------------------------------------------------------
 # Charge pump
 # ---------------------------------------------------------------------------
-def pump_sweeps(up_scale=1.0, down_scale=1.0, droop_above=2.7):
+def pump_sweeps(up_scale=1.0, down_scale=1.0, droop_above=2.7, source_mv=3.0, sink_mv=2.0):
     voltage = np.arange(0.3, 3.0001, 0.05)
     sweeps = {}
     for code in cp_post.CODES:
         nominal = code * 6.25e-6
         up = nominal * up_scale * np.where(voltage > droop_above, 0.9, 1.0)
         down = nominal * down_scale * np.where(voltage < 0.475, 0.9, 1.0)
-        sweeps[(code, "up")] = (voltage, up)
-        sweeps[(code, "dn")] = (voltage.copy(), -down)
+        sweeps[(code, "up")] = (voltage, up, np.full(voltage.size, -source_mv * 1e-3))
+        sweeps[(code, "dn")] = (voltage.copy(), -down, np.full(voltage.size, sink_mv * 1e-3))
     return sweeps
 
 
@@ -119,6 +119,7 @@ def test_pump_currents_and_unit():
     figures = cp_post.summarize_static(pump_sweeps(), 3.3)
     assert figures["i_up_ua"] == pytest.approx(200)
     assert figures["i_dn_ua"] == pytest.approx(200)
+    assert figures["i_full_ua"] == pytest.approx(393.75)
     assert figures["i_unit_ua"] == pytest.approx(6.25)
     assert figures["mismatch_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["compliance_low_v"] == pytest.approx(0.5)
@@ -133,10 +134,31 @@ def test_mismatch_either_side(up_scale, down_scale):
 
 def test_mismatch_only_inside_usable_range():
     sweeps = pump_sweeps()
-    voltage, up = sweeps[(32, "up")]
-    sweeps[(32, "up")] = (voltage, np.where(voltage > 2.5, up * 1.5, up))
+    voltage, up, offset = sweeps[(32, "up")]
+    sweeps[(32, "up")] = (voltage, np.where(voltage > 2.5, up * 1.5, up), offset)
     assert cp_post.summarize_static(sweeps, 3.3)["mismatch_pct"] < 1e-9
     assert cp_post.summarize_static(sweeps, 3.465)["mismatch_pct"] > 10
+
+
+@pytest.mark.parametrize("source_mv, sink_mv", [(30.0, 4.0), (4.0, 30.0)])
+def test_dump_error_worse_direction(source_mv, sink_mv):
+    figures = cp_post.summarize_static(pump_sweeps(source_mv=source_mv, sink_mv=sink_mv), 3.3)
+    assert figures["dump_source_mv"] == pytest.approx(source_mv)
+    assert figures["dump_sink_mv"] == pytest.approx(sink_mv)
+    assert figures["dump_err_mv"] == pytest.approx(30.0)
+
+
+def test_dump_error_only_at_full_scale_and_in_range():
+    sweeps = pump_sweeps()
+    voltage, up, offset = sweeps[(63, "up")]
+    sweeps[(63, "up")] = (voltage, up, np.where(voltage < 0.75, -0.7, offset))
+    voltage, up, offset = sweeps[(14, "up")]
+    sweeps[(14, "up")] = (voltage, up, offset - 0.2)
+    assert cp_post.summarize_static(sweeps, 3.3)["dump_err_mv"] == pytest.approx(3.0)
+
+    voltage, up, offset = sweeps[(63, "up")]
+    sweeps[(63, "up")] = (voltage, up, np.where(voltage > 1.5, -0.06, offset))
+    assert cp_post.summarize_static(sweeps, 3.3)["dump_err_mv"] == pytest.approx(60.0)
 
 
 def test_pump_rejects_missing_or_garbled():
@@ -144,42 +166,92 @@ def test_pump_rejects_missing_or_garbled():
     del sweeps[(38, "dn")]
     with pytest.raises(cp_post.MeasureError):
         cp_post.summarize_static(sweeps, 3.3)
+    sweeps = pump_sweeps()
+    del sweeps[(63, "up")]
     with pytest.raises(cp_post.MeasureError):
-        cp_post.load(CASES / "pump_garbled_step.txt", 2)
-
-
-def test_net_charge_of_one_period():
-    time = np.linspace(0, 24e-9, 24001)
-    current = np.where((time % 8e-9) < 1e-9, 100e-6, -20e-6)
-    expected = 100e-6 * 1e-9 - 20e-6 * 7e-9
-    assert cp_post.net_charge(time, current) == pytest.approx(expected, rel=1e-3)
-    assert cp_post.net_charge(time, -current) == pytest.approx(-expected, rel=1e-3)
-    with pytest.raises(cp_post.MeasureError):
-        cp_post.net_charge(time[:100], current[:100])
-
-
-def lock_record(charge, period=8e-9):
-    time = np.linspace(0, 3 * period, 24001)
-    current = np.where((time % period) < 1e-9, charge / 1e-9, 0.0)
-    return time, current
-
-
-@pytest.mark.parametrize("first, second", [(-3e-15, 1e-15), (1e-15, -3e-15)])
-def test_lock_worst_code_keeps_sign(first, second):
-    records = {15: lock_record(first), 38: lock_record(second)}
-    figures = cp_post.summarize_lock(records)
-    assert figures["q_net15_fc"] == pytest.approx(first * 1e15, abs=0.05)
-    assert figures["q_net38_fc"] == pytest.approx(second * 1e15, abs=0.05)
-    assert figures["q_net_fc"] == pytest.approx(-3.0, abs=0.05)
-
-
-def test_lock_missing_code_or_file_fails(tmp_path):
-    with pytest.raises(cp_post.MeasureError):
-        cp_post.summarize_lock({15: lock_record(1e-15)})
-    with pytest.raises(cp_post.MeasureError):
-        cp_post.load(tmp_path / "cp_lock_38.txt", 3)
+        cp_post.summarize_static(sweeps, 3.3)
     with pytest.raises(cp_post.MeasureError):
         cp_post.load(CASES / "pump_garbled_step.txt", 3)
+
+
+# ---------------------------------------------------------------------------
+# Charge law
+# ---------------------------------------------------------------------------
+ERRORS = np.arange(-1500, 1500.1, 20.0)
+
+
+def test_law_of_ideal_pump():
+    charge = 0.25 * ERRORS + 1.5
+    figures = cp_post.summarize_law(ERRORS, charge)
+    assert figures["slope_fc_ns"] == pytest.approx(250)
+    assert figures["gain_dev_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["q_net_fc"] == pytest.approx(1.5)
+    assert figures["law_points"] == 151
+
+
+def test_law_slope_catches_factor_two():
+    figures = cp_post.summarize_law(ERRORS, 0.5 * ERRORS)
+    assert figures["slope_fc_ns"] == pytest.approx(500)
+
+
+def test_law_kink_at_lock_is_seen():
+    # 1.4 times the slope within +-100 ps, as the first cut had
+    charge = 0.25 * ERRORS + 0.1 * np.clip(ERRORS, -100, 100)
+    figures = cp_post.summarize_law(ERRORS, charge)
+    assert figures["gain_dev_pct"] > 30
+    assert abs(figures["gain_dev_at_ps"]) < 100
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_law_kink_at_either_end(side):
+    charge = 0.25 * ERRORS + 0.05 * np.maximum(side * ERRORS - 1200, 0) * side
+    figures = cp_post.summarize_law(ERRORS, charge)
+    assert figures["gain_dev_pct"] > 15
+    assert side * figures["gain_dev_at_ps"] > 1200
+
+
+def test_law_offset_keeps_sign_between_points():
+    charge = 0.25 * (ERRORS + 10)
+    assert cp_post.summarize_law(ERRORS, charge)["q_net_fc"] == pytest.approx(2.5)
+    assert cp_post.summarize_law(ERRORS, -charge[::-1])["q_net_fc"] == pytest.approx(-2.5)
+
+
+def test_law_with_swapped_sign_fails():
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.summarize_law(ERRORS, -0.25 * ERRORS)
+
+
+def test_law_rejects_bad_sweeps():
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.summarize_law(ERRORS[:3], ERRORS[:3])
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.summarize_law(ERRORS[::-1], 0.25 * ERRORS)
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.summarize_law(ERRORS[ERRORS > 0], 0.25 * ERRORS[ERRORS > 0])
+    uneven = ERRORS.copy()
+    uneven[40] += 5
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.summarize_law(uneven, 0.25 * uneven)
+
+
+def test_law_file_round_trip(tmp_path):
+    path = tmp_path / "cp_law.txt"
+    rows = "\n".join(f"40 {e:g} {0.25 * e:g}" for e in ERRORS)
+    path.write_text("code error_ps charge_fc\n" + rows + "\n")
+    code, error, charge = cp_post.load_law(path)
+    assert code == 40
+    assert cp_post.summarize_law(error, charge)["slope_fc_ns"] == pytest.approx(250)
+
+
+def test_law_file_missing_garbled_or_failed(tmp_path):
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.load_law(tmp_path / "cp_law.txt")
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.load_law(CASES / "pump_law_garbled.txt")
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.load_law(CASES / "pump_law_failed.txt")
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.load_law(CASES / "pump_law_two_codes.txt")
 
 
 # ---------------------------------------------------------------------------

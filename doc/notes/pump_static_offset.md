@@ -27,3 +27,5 @@ Bench cp_lock now runs codes 15 and 38 at zero phase error with the output held 
 The remainder is a fixed charge of about -6 fC (channel charge and gate feedthrough of MW1 and MW3, which do not cancel) plus a width term of about +30 ps times the pump current. Slowing the rise of upob (MU8 at 3 um) moves the width term, giving -1.6 fC at code 15 but +5.5 fC at code 38, so the width alone cannot bring both codes within 2 fC. A narrower UP switch (14 um) made code 15 worse (-3.8 fC). Both codes within 2 fC will need the fixed charge removed, for example with half-size dummy switches on cpout driven in antiphase.
 
 In bench loop at tt (`signoff sim signoff/loft.toml loop --corner tt`) the settling run now settles at a mean phase error of +21 ps (worst 16-cycle mean 34.6 ps against 78.9 ps before), and the transistor run fits 93.3 fC/ns times the error plus 2.9 fC, so it balances at -31 ps, against -107 ps before. The two runs differ in how div_clk reaches the PFD (the divider's own CMOS cell in the transistor run, sg13g2_buf_1 in the settling run), and the share of that in the remaining difference has not been measured.
+
+Bench cp_lock has since become a sweep of the whole charge law at codes 8 and 40 at every corner, described in the note on the kink in the pump law.
