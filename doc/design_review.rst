@@ -34,7 +34,7 @@ that test or run exists in the project now and what it showed.
      - bench lpf (phase margin from the lpf schematic's AC response);
        tests/test_filter_ac.py (model filter against ngspice AC of the
        schematic); model bench pm_min_deg at every corner
-     - Partly. Bench lpf gives 58.4 degrees at tt on the schematic, and the model filter matches the schematic AC run. The model bench is not built.
+     - Yes at tt and fast. Bench model fits the filter to an AC run of the lpf cell at the corner and gives a phase margin of 60.6 degrees at tt and 61.7 degrees at fast after trim, with half a reference period of delay. At slow the bench gives no figure, because the divider chain does not count there. Bench lpf runs at every corner and misses its fixed-current 55-degree row at slow (53.9 degrees).
    * - R2
      - Gain counts taken at N_int make the bandwidth after trim proportional to
        N_int, and counts of 20 to 25 edges add 8 to 10 % of error.
@@ -43,7 +43,7 @@ that test or run exists in the project now and what it showed.
        384 cycles for the gain.
      - unit tests of the trim arithmetic (tests/test_loop_model.py); logic
        around the model at N = 19.2, 24.3 and 25.6
-     - Partly. The trim arithmetic has unit tests. The logic is not built.
+     - Yes at tt and fast. Every calibration count in the logic runs at ratio 16 from a Gray-count snapshot on a reference edge, and bench logic checks the trim against hand-computed cases. Bench model, with the RTL's own trim around the fitted loop, gives 2.02 to 2.09 MHz at tt and 1.96 to 2.06 MHz at fast at N = 19.2, 24.3 and 25.6. No figure at slow.
    * - R3
      - The band plan leaves 3.198 GHz at the slow corner and 2.40 GHz at the
        fast one, with no margin.
@@ -52,7 +52,7 @@ that test or run exists in the project now and what it showed.
        overlap checked at the top band and over each corner's own usable range.
      - bench ring (fmin_ghz, fmax_ghz, overlap_pct) at every corner; crossings
        run outside CI
-     - Partly. Bench ring runs at every corner, checked at tt only.
+     - Yes. Bench ring covers 1.448 to 4.332 GHz at tt, 1.201 to 3.390 GHz at slow and 1.777 to 5.521 GHz at fast, with overlaps of 31.6, 27.0 and 39.5 %. The top band's gain is 403 MHz/V at fast, over its 350 MHz/V row.
    * - R4
      - A 4-step binary search at vmid can end a whole band step from vmid, so
        about 30 % of targets need vctrl below the 0.8 V floor.
@@ -60,7 +60,7 @@ that test or run exists in the project now and what it showed.
      - Count the neighbouring band after the search and keep the nearer one.
        Reject a band whose gain-count range does not contain the target.
      - logic around the model with target words across every band boundary
-     - No. The band search is not built.
+     - Yes at tt and fast. The band search keeps the nearer of the last band and its neighbour and rejects a band whose gain counts miss 24 N (bench logic, every neighbour path and both sides of all 15 boundaries). In bench model, targets 0.2 % either side of each band boundary lock with vctrl inside 0.8 V to vdd33 - 0.9 V.
    * - R5
      - Cell 1 allows one ring period for the returned modulus, 227 ps at the
        slow corner against about 340 ps through ls_down, cell 2 and ls_up.
@@ -70,7 +70,7 @@ that test or run exists in the project now and what it showed.
      - tests of model/divider_chain.py (all 16 ratios, every start phase);
        bench divider (count at all 16 ratios at 1.1 times the ring's top
        frequency, round-trip delay as a figure)
-     - Partly. The chain model counts exactly at every ratio and start state. The transistor chain counts all 16 ratios at 4.6 GHz at tt, but its round trip is 635 ps against a 310 ps budget, so the finding is still open.
+     - Partly. The divider benches now find the margin by count at 1.1 and 1.32 times the measured ring top: 0 ps at fast, -40.8 ps at tt (ratios 16 to 23) and -51.2 ps at slow, so the finding stays open. Round trip 616, 907 and 483 ps at tt, slow and fast.
    * - R6
      - The modulator moves divider edges by about 0.66 ns, so one reference
        period can hold two divider edges and a 2-edge watchdog raises ref_lost
@@ -79,7 +79,7 @@ that test or run exists in the project now and what it showed.
      - A token toggled on the falling edge of ref_clk, two empty divider
        periods in lock and four otherwise.
      - logic around the model in fractional lock at N = 19.2 and 25.6
-     - No. The watchdog is not built.
+     - Yes at tt and fast. The token is a two-bit Gray count on the falling edge of ref_clk. Bench logic runs 6,000 cycles of fractional lock at 19.2 and 25.6, and bench model runs 20,000 cycles at five words including the judged ratios, with no ref_lost, no loss of lock and no monitor flag.
    * - R7
      - With ref_clk stopped the ref-domain enables cannot fall, DN stays on and
        a stop request never closes the gate.
@@ -87,7 +87,7 @@ that test or run exists in the project now and what it showed.
      - ref_lost gates cp_en, pfd_en and out_en after the ref-domain flops.
      - logic around the model with the reference stopping mid-search and in
        lock; bench gate with the reference-loss event
-     - Partly. Bench gate disables at arbitrary phases. The logic is not built.
+     - Yes in the logic and the model. ref_lost gates cp_en, pfd_en and locked (and out_en with stop on reference loss) after the flops; bench logic and the cocotb cases of bench model stop the reference mid-search and in lock and see holdover and relock with out_en low until lock. The transistor reference-loss bench is not built.
    * - R8
      - A closed transistor loop of 3 us is estimated at 45 to 70 minutes of
        CPU, over the 30-minute run limit.
@@ -120,7 +120,7 @@ that test or run exists in the project now and what it showed.
      - bench loop, transistor run: each divider period over ten reference
        cycles equals the modulator's ratio sequence; the flow's pulse-width
        check on div_clk
-     - Partly. At tt every divider period of the ten-cycle transistor run equals the ratio in force (24 24 25 23 26 24 23 26 22 27). The flow is not built.
+     - Partly. At tt every divider period of the ten-cycle transistor run equals the ratio in force. The div_clk pulse is 433, 498 and 314 ps at tt, slow and fast; the flow is not built.
 
 2. Second reading
 =================
@@ -145,7 +145,7 @@ Nothing was simulated for them when they were found.
      - The span left after band selection must exceed the ring's drift over
        temperature and both supply limits.
      - bench drift (fixed band and vctrl over temperature and supply)
-     - Open. Bench drift gives a margin of -9.2 % at tt.
+     - Yes for band 7. Bench drift, with the real bias and ring_ctrl, calibration at one supply limit and operation at the other, gives margins of +0.87, +1.27 and +0.85 % at tt, slow and fast. The cocotb case that ramps the model from -40 to 125 C lost lock on the drift of the first cut.
    * - S2
      - On reference loss DN stays on long enough to pull vctrl to the rail,
        where the ring can latch, div_clk stops and the watchdog never fires.
@@ -154,7 +154,7 @@ Nothing was simulated for them when they were found.
        vctrl from 0 to vdd33.
      - bench ring (runs_full_range); transistor reference-loss bench with
        pump, filter, ring and divider
-     - Partly. Bench ring shows oscillation at vctrl 0 and vdd33 at tt. The reference-loss bench is not built.
+     - Partly. Bench ring shows full swing at vctrl 0, 0.8 V, vdd33 - 0.9 V and vdd33 in every band at every corner. The transistor reference-loss bench is not built.
    * - S3
      - A ring that sits 0.15 % off frequency passes four equal 64-cycle lock
        windows and the 512-cycle monitor window.
@@ -162,7 +162,7 @@ Nothing was simulated for them when they were found.
      - Keep a running difference of divider and reference edges from the
        moment lock is declared, and declare loss of lock at 2.
      - logic around the model with a 0.15 % offset
-     - No. The lock detector is not built. The rule is recorded with its pending item.
+     - Yes. The lock detector keeps a running difference from lock and declares loss of lock at 2; bench logic catches a ring 0.15 % off.
    * - S4
      - The plan has no layout task or analog configuration for the drawn CML
        2/3 cell, which sits in the tightest timing path.
@@ -200,7 +200,7 @@ slow where stated). The last column says what exists now.
        reached the PFD and that no pulse exceeds error plus reset plus 0.2 ns.
      - bench loop, settling run, at every corner; tests of the edge and pulse
        checks in tests/test_loopmeas.py, with a dropped edge
-     - Yes. The settling run of bench loop paired all 319 ref_clk and 319 div_clk edges at tt with no pulse over the limit, and locked (0.5 ppm, worst 16-cycle mean 34.6 ps, 8.8 % from the model). The checks have unit tests with a dropped, an extra and a late edge. Slow and fast are not closed.
+     - Yes. The settling run pairs every ref_clk and div_clk edge at tt, slow and fast with no pulse over the limit. It locks at tt (0.5 ppm, 34.6 ps) and slow (-35.2 ppm, 36.8 ps) and misses the phase rule at fast (134.6 ps) on the pump's charge at zero error.
    * - R13
      - pfd_en rose in the same step as a ref_clk edge, so the PFD swallowed
        that edge and started with 5 to 7 ns DN pulses.
@@ -208,7 +208,7 @@ slow where stated). The last column says what exists now.
      - pfd_en and the PFD reset are released at a ref_clk falling edge.
      - bench loop, settling and transistor runs; logic bench once the
        sequencer exists
-     - Yes in both runs of bench loop, which release pfd_en at a ref_clk falling edge. The sequencer is not built.
+     - Yes. Both runs of bench loop release pfd_en at a ref_clk falling edge, and bench logic checks that the sequencer changes pfd_en only on a falling edge.
    * - R14
      - ngspice finds no free operating point of the whole top, .nodeset from a
        rest run fails and .ic with uic fails at the first point.
@@ -217,7 +217,7 @@ slow where stated). The last column says what exists now.
        node, and the logic's ratio registers started at the first ratio.
      - bench loop, transistor run: count of each divider period and the sign
        of each correction
-     - Yes at tt. cml_div23 has bleeds on its off branches, the transistor run starts from a held state of rest runs and a fixed divider state, and counted all ten periods right with 8 of 8 corrections of the right sign. cmos_div23, ring_band and the idle filter keep nodes without a DC path, which the held start covers.
+     - Yes at tt and fast. The held start now also holds the ls_static latches and UP and DN, and the divider gets a rest run of its own whose VBIC thermal nodes settle, so the held operating point converges at every corner with no transient fallback. At slow the ten periods miscount on div_clk runts of the divider chain.
    * - R15
      - At the slow corner the tail of ls_down sits at 13 mV and carries 24 uA
        of 230 uA, so the divided clock never rises above 0.32 V.
@@ -225,7 +225,7 @@ slow where stated). The last column says what exists now.
      - Set the pair's gate level by a replica or self-biased stage, keeping
        0.25 V across the tail at slow.
      - bench divider at slow; a project row on the tail voltage
-     - No. Not repaired yet.
+     - No. ls_down's tail keeps 28, 15 and 59 mV at tt, slow and fast (row divider_ls_down_tail_v). A replica-stack level shift gave 0.254 V at slow but made the chain miscount at fast and was withdrawn.
    * - R16
      - ls_down puts 2.6 to 2.9 V on its thin-oxide gates while the bias is off.
      - major
@@ -239,7 +239,7 @@ slow where stated). The last column says what exists now.
      - major
      - Drive from cml_buf at 1.1 times that corner's ring top, at all corners.
      - benches divider, divider_high and gate at every corner
-     - No. Not repaired yet.
+     - Yes. Benches divider, divider_high and gate measure the ring's top in the same run, drive cell 1 from cml_buf with the ring's levels and edges at 1.1 times that top, and run at every corner. The chain miscounts at tt and slow, as listed.
    * - R18
      - The pump's charge law has a kink at the lock point, 1.39 times its
        outer slope.
@@ -247,26 +247,26 @@ slow where stated). The last column says what exists now.
      - Pump law in 20 ps steps at the trimmed codes, gain within 10 % of the
        mean slope; the model uses the measured law.
      - bench cp_lock at every corner
-     - No. Not repaired yet.
+     - Yes. The kink came from 32 to 39 ps of memory in the pump's shifter latches and from the NAND's load on the PFD flops. Faster latches and buffers between the flops and the NAND bring the largest local gain deviation to 5.2 % over +-1.5 ns (bench cp_lock, codes 8 and 40, every corner).
    * - R19
      - The dump buffer sources only 100 uA, so the DN sink enters triode with
        UP held.
      - major
      - A dump buffer that sources and sinks full scale within 50 mV.
      - bench cp, dump node against vctrl at full scale
-     - No. Not repaired yet.
+     - Yes. A replica pull-up that follows the code holds the dump node within 3.9 mV of vctrl at full scale, sourcing and sinking, at every corner (bench cp).
    * - R20
      - The ring drifts 14.5 % at a fixed band against 5.3 % of span left.
      - fatal
      - Remove drift at its cause, then widen the span.
      - bench drift with the real bias at every corner
-     - No. Bench drift still shows a margin of -9.2 % at tt.
+     - Yes for band 7 at every corner (bench drift, margins +0.87, +1.27 and +0.85 %). The cocotb temperature ramp lost lock with the first cut's drift and is listed.
    * - R21
      - The transistor run waited for the settling run's lock value.
      - major
      - The transistor run takes the lock voltage from the fitted tuning table.
      - CPU time of each run of bench loop
-     - Yes. Both runs start at once within bench loop, 488 s and 491 s of CPU at tt, 9 minutes of wall time for the bench.
+     - Yes. Both runs start at once within bench loop: 18.0, 13.1 and 19.8 min of CPU and 11.0, 8.4 and 14.0 min of wall time at tt, slow and fast.
    * - R22
      - A fixed 6.0 GHz bar for the drawn cell does not follow the loop's rule.
      - major
@@ -281,37 +281,117 @@ slow where stated). The last column says what exists now.
        skipped and each later one is compared with the ratio logged at its
        first edge.
      - bench loop, transistor run
-     - Yes at tt. Both ratio registers start at 24, the first period is skipped, and each later period is compared with the ratio in force logged at its first edge (the ratio loaded one edge earlier).
+     - Yes at every corner where the chain counts. Both ratio registers start at 24, the first period is skipped, and each later period is compared with the ratio logged at its first edge.
    * - R24
      - Drift judged at one supply misses the top of the usable range moving
        with the supply.
      - major
      - Calibrate at one supply limit and run at the other.
      - bench drift at every corner
-     - No. Not repaired yet.
+     - Yes. Bench drift calibrates at one vdd33 limit and runs at the other, in both directions, across -40 to 125 C.
    * - R25
      - The pump law over +-1 ns is narrower than the modulator's swing.
      - minor
      - Measure over +-1.5 ns.
      - bench cp_lock at every corner
-     - No. Not repaired yet.
+     - Yes. Bench cp_lock sweeps +-1.5 ns in 20 ps steps and holds the local gain within 5.2 % of the mean slope at every corner. The charge at zero error misses its +-5 fC row at tt (code 8) and fast.
    * - R26
      - With the real bias block the ring drifts 22 % over temperature.
      - fatal
      - A ring bias whose temperature coefficient cancels the core's, and a
        ground-referred converter.
      - bench drift with the real bias at every corner
-     - No. Not repaired yet.
+     - Yes. ring_ctrl's converter is referred to ground and the ring's tail and steering currents mix half of ib_ring with a VBE/R current inside ring_ctrl, so the pump's reference keeps its own law. Over temperature at tt the drift went from +22.3 % to -1.9 %, and over supply from -4.9 % to -1.2 %.
    * - R27
      - At slow band 15 stops oscillating inside the usable range.
      - fatal
      - Limit the steered share, judge oscillation by the swing at the end of
        a long run.
      - bench ring at every corner
-     - No. Not repaired yet.
+     - Yes. The band switches were twice too narrow and partly disconnected the band capacitors at ss and 125 C. With wider switches every band swings fully at vctrl 0, 0.8 V, vdd33 - 0.9 V and vdd33 at every corner (bench ring, 20 ns runs).
    * - R28
      - The ring bench measures the start-up mode and the thermal creep.
      - major
      - Measure after both have settled.
      - benches ring and drift
-     - No. Not repaired yet.
+     - Yes. Benches ring and drift measure over the second half of 16 or 20 ns runs, which 40 ns runs at -40 and 125 C confirm within 0.04 %.
+
+4. Corner runs
+==============
+
+Running every bench at tt, slow and fast showed the cases below. Each was
+found by a bench run named in the table, and each fix was checked by the same
+bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - C1
+     - The roster deck of bench loop, a transient of the placed top with its
+       supplies up, stops at its first time point in cml_div23 at slow, so
+       the bench gives no figure.
+     - major
+     - The roster deck holds both supplies at 0 V and runs an operating point.
+     - bench loop at slow
+     - Yes.
+   * - C2
+     - The ring fit of bench loop turned gmin stepping off, and every ring run
+       at 125 C ended in NaN at its operating point.
+     - major
+     - Gmin stepping stays on.
+     - bench loop at slow
+     - Yes.
+   * - C3
+     - The core's rest run took ngspice's transient operating point at fast
+       (15 bistable ls_static latches free at -40 C) and at slow (UP and DN
+       free).
+     - major
+     - The rest run holds each latch at its input level and UP and DN low,
+       and fails if a held node leaves its rail.
+     - bench loop transistor run at every corner; tests/test_loop_check.py
+     - Yes.
+   * - C4
+     - The model of the comparison used the nominal filter and pump unit at
+       every corner, giving a step error of 31.4 % at fast.
+     - major
+     - The filter elements come from an AC run of the lpf cell at the corner
+       and the unit current follows vdd33 and R1.
+     - bench loop step_error_pct 8.8, 9.0 and 12.8 % at tt, slow and fast
+     - Yes.
+   * - C5
+     - At fast the pump delivers about -10 fC a cycle at zero phase error
+       (the DN filter switch gives a fixed -12 fC), so the loop balances about
+       109 ps late, over the 100 ps lock rule.
+     - major
+     - Not found yet. Dummy switches moved the charge by under 1 fC.
+     - bench cp_lock (cp_lock_q_net_fc) and bench loop at fast
+     - No. Listed as pending.
+   * - C6
+     - At slow div_clk shows a runt of 0.7 V and then the full pulse 1.2 ns
+       later, so the PFD and the logic take two edges a period.
+     - fatal for lock at slow
+     - ls_down's tail must keep 0.25 V (R15).
+     - benches divider and divider_high at slow; bench loop transistor run
+     - No. Listed as pending.
+   * - C7
+     - A one-bit reference token read a divider period holding two falling
+       ref_clk edges as empty, and raised ref_lost with the divider 0.5 %
+       slow.
+     - major
+     - The token is a two-bit Gray count.
+     - bench logic (tb_monitor at -0.5 %)
+     - Yes.
+   * - C8
+     - A larger outbuf driver that fixed the output duty at slow stopped the
+       start-up bench at fast (timestep too small in ls_down).
+     - major
+     - The change was withdrawn; outbuf duty at slow stays open.
+     - bench startup at fast; bench gate at slow
+     - No. Listed as pending.
