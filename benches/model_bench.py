@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# model.py: loop model fitted at the corner, logic closed around it
+# model_bench.py: loop model fitted at the corner, logic closed around it
 # ---------------------------------------------------------------------------
 """Bench model: block runs at the corner, the fitted loop model, the cocotb
 cases of the logic around it and the fractional spur.

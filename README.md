@@ -88,7 +88,102 @@ The Python packages are listed in requirements.txt. Two commands cover the work:
 
 `bash .ci/run` installs the apt and pip packages and calls `make test`. Single benches run with `signoff sim signoff/loft.toml BENCH --corner tt`.
 
-## 4. Open items
+## 4. Calibration and supervision logic
+
+The logic top loft_logic (rtl/loft_logic.sv) holds the nested modulator and the ratio retiming together with the start-up sequencer, the band search with its neighbour check, the pump-current trim, the lock detector, the register block, the divider-edge monitor and the reference watchdog. Each part is one module in rtl/. Every calibration count is the difference of two samples of one Gray counter of div_clk edges, taken on reference edges, so each count is off by at most one edge.
+
+### 4.1 Sequence
+
+A write of CTRL with enable and start set begins the sequence, and a later write of start restarts it from the bias wait. The bias block is switched on and the filter is preset to vmid for 256 reference cycles. The band search then runs with the modulator off and p = 0 (ratio 16). It compares the div_clk count over 64 cycles with 4 N in four binary steps from band 8, counts the neighbour on the target's side of the last band tested and keeps whichever of the two counts is nearer 4 N. Each band step waits 4 cycles before its count opens.
+
+The gain measurement presets the filter to vlo, waits 94 cycles and counts for 384 cycles, then does the same at vhi. A band whose counts do not satisfy count_lo <= 24 N <= count_hi (with count_hi > count_lo) is rejected, and the next band towards the target is measured. A rejection in the opposite direction to an earlier one, or at band 0 or 15, ends in calibration failure. The trim sets cp_code = round(46 N / (count_hi - count_lo)), halves rounded up, clamped to 1..63, with N exact to its 20 fraction bits. The arithmetic takes 15 cycles and runs while the filter is preset back to vmid for 94 cycles. Loop closure then turns the preset off, turns the pump and the modulator on and, 4 cycles later, releases pfd_en on a falling ref_clk edge. Lock is declared after four consecutive 64-cycle windows in which the div_clk count equals 64. From band-search start to loop closure the sequence takes 1,394 reference cycles (11.2 us) when no band is rejected.
+
+After lock the detector keeps a running difference of divider and reference edges, cycle by cycle, and declares loss of lock when its magnitude reaches 2 (a ring 0.15 % off slips 2 edges within 1,400 cycles). The loop then stays closed and waits for four equal windows again, or, with CTRL automatic relock set, the sequence restarts from the band search after the filter has been preset to vmid for 94 cycles. out_en follows CTRL output enable only in the locked state, and stays low from any restart until lock is declared.
+
+A target outside every band, or a ring that gives no div_clk edge, ends in the failure state with cal_fail set, the pump, PFD and output gate off, the filter at vmid and the band parked at 0 (target above every band, or no edge) or 15 (target below every band).
+
+The following table gives the sequencer states, as read in STATUS[11:8].
+
+| Code | State | Preset | Duration (reference cycles) |
+|---|---|---|---|
+| 0 | idle | off | until enable and start |
+| 1 | bias wait | vmid | 256 |
+| 2 | band search | vmid | 4 steps of 4 + 64 |
+| 3 | neighbour check | vmid | 4 + 64 |
+| 4 | vlo preset | vlo | 94 |
+| 5 | vlo count | vlo | 384 |
+| 6 | vhi preset | vhi | 94 |
+| 7 | vhi count | vhi | 384 |
+| 8 | trim | vmid | 94 |
+| 9 | loop closure | off | 4 |
+| 10 | lock wait | off | 4 windows of 64 at least |
+| 11 | locked | off | until loss of lock or reference loss |
+| 12 | calibration failure | vmid | until start or disable |
+| 13 | restart | vmid | 94, and until ref_lost clears |
+
+### 4.2 Overrides
+
+With CAL band override set, the written band drives the band pin at once, the band search is skipped and the gain range check is not applied. With CAL pump code override set, the written code drives cp_code at once and the trim result is not used. The gain measurement runs in both cases, and CAL reports its gain count.
+
+### 4.3 Monitor
+
+The monitor evaluates a 512-cycle window of div_clk edges every 256 reference cycles, from the same Gray counter sampled on the falling edge of ref_clk, and MONITOR reads the last window count (512 in lock). It arms at the first lock after loop closure and disarms when the loop is opened. A window whose count differs from 512 by 2 or more, and whose two halves both ran armed, sets STATUS monitor failure. A 0.5 % error is flagged within 768 cycles plus the pipeline.
+
+### 4.4 Reference loss
+
+A two-bit Gray token advances on every falling edge of ref_clk. The watchdog samples it on div_clk and counts divider periods without a change, and raises ref_lost after two such periods while locked, or four otherwise. It runs on div_clk, so it sees a reference loss only while the ring runs. Because the compare is registered, ref_lost rises one divider edge later than the second empty period, about 21 ns (2.5 divider periods) after the first missing falling edge in lock. ref_lost gates cp_en, pfd_en and the locked pin after their flops, and gates out_en when CTRL stop on reference loss is set. Band, pump code and the ref-domain state hold while the reference is stopped, and the output keeps running (holdover) unless stop on reference loss is set. ref_lost clears after eight changes of the token are seen. When the reference returns, STATUS reference loss is set and the sequencer presets the filter to vmid for 94 cycles, waits for ref_lost to clear and restarts from the band search (or the vlo preset with a band override), with out_en low until lock. A loss during the bias wait restarts the bias wait instead.
+
+### 4.5 Ports
+
+The following table lists the ports of loft_logic.
+
+| Port | Dir | Width | Domain | Meaning |
+|---|---|---|---|---|
+| ref_clk | in | 1 | ref | 125 MHz reference |
+| div_clk | in | 1 | div | divider output (rising edge is the event) |
+| rst_n | in | 1 | async | reset, synchronised per domain |
+| bus_addr | in | 4 | ref | register address |
+| bus_wdata | in | 32 | ref | write data, taken on the rising ref_clk edge with bus_write high |
+| bus_write, bus_read | in | 1 | ref | access strobes |
+| bus_rdata | out | 32 | ref | read data of bus_addr (valid in the cycle after bus_read) |
+| p | out | 4 | div | divider ratio minus 16, loaded on the rising edge of div_clk (through loft_ratio) |
+| band | out | 4 | ref | ring band, 0 fastest, 15 slowest |
+| cp_code | out | 6 | ref | pump code, unit 6.25 uA |
+| preset_sel | out | 2 | ref | 0 vlo, 1 vmid, 2 vhi (ladder taps 0.30, 0.47, 0.64 of vdd33) |
+| preset_en | out | 1 | ref | preset switches drive the filter to the selected tap |
+| bias_en | out | 1 | ref | bias block on |
+| cp_en, pfd_en | out | 1 | ref, gated by ref_lost | pump and PFD enables; pfd_en changes only on the falling edge of ref_clk |
+| out_en | out | 1 | ref, gated by ref_lost | output gate enable |
+| locked, ref_lost, cal_fail | out | 1 | | status pins |
+
+### 4.6 Registers
+
+The following table gives the register map. Every register resets to 0 except FREQ, which resets to N_int = 24 and X = 0. Unmapped addresses read 0. The reset of the ref domain is released on the second rising ref_clk edge after rst_n rises, so a write before then is lost.
+
+| Addr | Name | Bits |
+|---|---|---|
+| 0x0 | CTRL | [0] enable, [1] start (write 1 starts calibration, reads 0), [2] output enable, [3] stop on reference loss, [4] automatic relock |
+| 0x1 | FREQ | [19:0] X (fraction word), [24:20] N_int (19 to 25, a written value outside is clamped) |
+| 0x2 | STATUS | [0] locked, [1] loss of lock (sticky), [2] reference loss (sticky), [3] calibration failure, [4] monitor failure (sticky), [11:8] sequencer state; sticky bits clear on a write of 1 |
+| 0x3 | CAL | [3:0] band, [9:4] pump code, [25:16] gain count (count_hi - count_lo), [30] band override, [31] pump code override (with an override set, the written band or code is used and that calibration step keeps it) |
+| 0x4 | MONITOR | [15:0] last window count of div_clk edges (512 in lock) |
+
+### 4.7 Verification
+
+Bench logic (benches/logic.py) runs the Icarus testbenches below, adds their failures to logic.failures and synthesises loft_logic with Yosys, where a latch also counts as a failure and the flip-flop count is printed as logic.logic_flops. The system testbenches close the logic around a behavioural ring and divider (tb/tb_ring.sv) with an ideal loop, not around the loop model.
+
+| Testbench | Checks |
+|---|---|
+| tb_sequencer | state order and durations, ratio 16 and preset during calibration, gain counts within one edge, pump code from the counts, pfd_en only on falling ref_clk edges, out_en low from a restart until lock |
+| tb_band_search | four targets covering each path of the neighbour check, targets either side of all 15 band boundaries, each count within one edge, a band rejected by its gain range, a gap between bands, targets above and below every band, no div_clk |
+| tb_trim | 20 hand-computed cases of the trim arithmetic with rounding and the 1..63 clamp |
+| tb_lock | lock after four windows, a dropped edge restarting the window count, fractional lock at N = 19.2 and 25.6 held for 6,000 cycles, a ring 0.15 % fast and slow, a ring 1 % off, automatic relock |
+| tb_monitor | exact ratio with no flag, +0.5 % and -0.5 % flagged within 1,024 cycles |
+| tb_watchdog | reference stopped in lock (holdover, stop on loss, stopped high), mid-search and in the bias wait, return and relock |
+| tb_registers | reset values, read timing, clamping, sticky bits, overrides |
+| tb_reset | no unknown output of the modulator, the ratio path and loft_logic after reset |
+
+## 5. Open items
 
 Every row and part of the specification that is not met or not built is listed, with its reason, in signoff/pending, which CI prints. The main ones are these:
 
