@@ -414,8 +414,13 @@ def node_capacitances(time_axis, c1node, cpout, vctrl, ref_edges, idle=IDLE):
     return c2, c3
 
 
-def judge(wave, log, vdd, cycles=CHECK_CYCLES):
-    """Count of each divider period and sign of each cycle's correction."""
+def judge(wave, log, vdd, cycles=CHECK_CYCLES, capacitances=None):
+    """Count of each divider period and sign of each cycle's correction.
+
+    capacitances, when given, are the cpout and vctrl node capacitances of
+    the filter measured at the corner; otherwise they are fitted from the
+    pump's idle windows.
+    """
     time_axis = wave["time"]
     level = vdd / 2
     ring = loopmeas.crossings(time_axis, wave["v(xtop.ckp)"] - wave["v(xtop.ckn)"], 0.0)
@@ -448,7 +453,10 @@ def judge(wave, log, vdd, cycles=CHECK_CYCLES):
     # so the node capacitances may not fit.  The run is then judged on its
     # counts alone, with no correction counted.
     try:
-        c2, c3 = node_capacitances(time_axis, c1node, cpout, vctrl, ref)
+        if capacitances is None:
+            c2, c3 = node_capacitances(time_axis, c1node, cpout, vctrl, ref)
+        else:
+            c2, c3 = capacitances
     except loopmeas.MeasureError:
         if count_errors == 0:
             raise
@@ -467,7 +475,7 @@ def bits(prefix, value, count):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(count)}
 
 
-def run(header, folder, corner, band, code, lock_vctrl, cycles=CHECK_CYCLES):
+def run(header, folder, corner, band, code, lock_vctrl, capacitances=None, cycles=CHECK_CYCLES):
     """Whole top on transistors from a held operating point in lock."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -486,7 +494,7 @@ def run(header, folder, corner, band, code, lock_vctrl, cycles=CHECK_CYCLES):
     cpu, log = loopdeck.run_ngspice(deck, folder, TIMEOUT)
     held_kept(log, deck)
     record = judge(loopdeck.read_table(folder / "loop_check.txt"), read_log(folder / "loop_check_logic.log"),
-                   corner.vdd, cycles)
+                   corner.vdd, cycles, capacitances)
     record.cpu_s = cpu
     record.rest_cpu_s = core_cpu + ring_cpu + divider_cpu
     record.transient_s = analysis_times(log)[1]

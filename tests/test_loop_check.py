@@ -312,6 +312,15 @@ def test_judge_a_clean_run():
     assert record.vctrl_c == pytest.approx(0.25e-12, rel=0.1)
 
 
+def test_judge_takes_given_node_capacitances():
+    wave, log = synthetic_run(ERRORS)
+    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, capacitances=(1.7e-12, 0.25e-12))
+    assert record.charges == pytest.approx(100e-6 * ERRORS, abs=0.5e-15)
+    assert (record.correction_right, record.correction_counted) == (5, 5)
+    doubled = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, capacitances=(3.4e-12, 0.5e-12))
+    assert not np.allclose(doubled.charges, record.charges, atol=5e-15)
+
+
 def test_judge_catches_a_wrong_logged_ratio():
     wave, log = synthetic_run(ERRORS)
     log.in_force[3] += 1

@@ -2,7 +2,7 @@
 
 ## 1. Failures
 
-The closed-loop bench locked at tt in its two-run form and failed at both extremes, as the following table shows. Each line comes from `signoff sim signoff/loft.toml loop --corner CORNER` on the cells of this worktree.
+The closed-loop bench locked at tt in its two-run form and failed at both extremes, as the following table shows. Each line comes from `signoff sim signoff/loft.toml loop --corner CORNER` on the cells of that time.
 
 | Corner | Run | Failure |
 |---|---|---|
