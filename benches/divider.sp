@@ -94,16 +94,15 @@ option method=trap
 * ---------------------------------------------------------------------------
 * Ring top
 * ---------------------------------------------------------------------------
-* From rest the ring starts after about 9 ns at tt and 13 ns at the slow
-* corner, once its emitters have settled, so eight periods are read after
-* 16 ns. The step limit of 6.5 ps gives about
+* From rest the ring starts after about 28 ns at tt, so eight periods are
+* read after 46 ns. The step limit of 6.5 ps gives about
 * 35 steps a period at the typical corner.
-tran 3p 19n 0 6.5p uic
+tran 3p 50n 0 6.5p uic
 let ring_out = v(rckp) - v(rckn)
-meas tran ring_start when ring_out=0 rise=1 td=16n
-meas tran ring_end when ring_out=0 rise=9 td=16n
-meas tran stage_high max v(xring.s1p) from=16n to=19n
-meas tran stage_low min v(xring.s1p) from=16n to=19n
+meas tran ring_start when ring_out=0 rise=1 td=46n
+meas tran ring_end when ring_out=0 rise=9 td=46n
+meas tran stage_high max v(xring.s1p) from=46n to=50n
+meas tran stage_low min v(xring.s1p) from=46n to=50n
 * A ring that has not reached 100 mV of swing has no top yet. The check
 * measure then finds nothing, which voids the run.
 let swing_short = 0.1 - (stage_high - stage_low)
@@ -114,7 +113,7 @@ end
 let ring_top_ghz = 8e-9 / (ring_end - ring_start)
 let level20 = stage_low + 0.2 * (stage_high - stage_low)
 let level80 = stage_low + 0.8 * (stage_high - stage_low)
-meas tran edge20 when v(xring.s1p)=$&level20 rise=1 td=16.5n
+meas tran edge20 when v(xring.s1p)=$&level20 rise=1 td=46.5n
 meas tran edge80 when v(xring.s1p)=$&level80 rise=1 td=$&edge20
 meas tran tail_low find v(xlslo.ts) at=10n
 meas tran tail_high find v(xlshi.ts) at=10n
@@ -128,7 +127,7 @@ echo "stage_edge_ps = $&stage_edge_ps"
 echo "test_ghz = $&test_ghz"
 set test_ghz = "$&test_ghz"
 set edge = "$&edge"
-meas tran supply find v(vring) at=16n
+meas tran supply find v(vring) at=46n
 let drop_high = supply - stage_high
 let drop_low = supply - stage_low
 set high = "$&drop_high"

@@ -32,9 +32,8 @@ iouta   vdd33  ib_outa  50u
 * Ring at its top: band 0, vctrl at vdd33
 * ---------------------------------------------------------------------------
 * The ring runs in the first transient only, with the loads of the ring
-* bench. From rest it starts after about 9 ns at tt and 13 ns at the slow
-* corner, once its emitters have settled, so eight periods are read after
-* 16 ns.
+* bench. From rest it starts after about 28 ns at tt, so eight periods are
+* read after 46 ns.
 iring    vdd33  ring_bias  50u
 iringbuf vdd33  rbuf_bias  50u
 iringob  vdd33  robuf_bias 50u
@@ -107,12 +106,12 @@ set wr_vecnames
 * ---------------------------------------------------------------------------
 * The step limit of 6.5 ps gives about 35 steps a period at the typical
 * corner.
-tran 3p 19n 0 6.5p uic
+tran 3p 50n 0 6.5p uic
 let ring_out = v(rckp) - v(rckn)
-meas tran ring_start when ring_out=0 rise=1 td=16n
-meas tran ring_end when ring_out=0 rise=9 td=16n
-meas tran stage_high max v(xring.s1p) from=16n to=19n
-meas tran stage_low min v(xring.s1p) from=16n to=19n
+meas tran ring_start when ring_out=0 rise=1 td=46n
+meas tran ring_end when ring_out=0 rise=9 td=46n
+meas tran stage_high max v(xring.s1p) from=46n to=50n
+meas tran stage_low min v(xring.s1p) from=46n to=50n
 * A ring that has not reached 100 mV of swing has no top yet. The check
 * measure then finds nothing, which voids the run.
 let swing_short = 0.1 - (stage_high - stage_low)
@@ -123,7 +122,7 @@ end
 let ring_top_ghz = 8e-9 / (ring_end - ring_start)
 let level20 = stage_low + 0.2 * (stage_high - stage_low)
 let level80 = stage_low + 0.8 * (stage_high - stage_low)
-meas tran edge20 when v(xring.s1p)=$&level20 rise=1 td=16.5n
+meas tran edge20 when v(xring.s1p)=$&level20 rise=1 td=46.5n
 meas tran edge80 when v(xring.s1p)=$&level80 rise=1 td=$&edge20
 let stage_edge_ps = (edge80 - edge20) * 1e12
 echo "ring_top_ghz = $&ring_top_ghz"
@@ -132,7 +131,7 @@ let main = ring_top_ghz * 1e9
 let edge = (edge80 - edge20) / 0.6
 set main = "$&main"
 set edge = "$&edge"
-meas tran supply find v(vdd33) at=16n
+meas tran supply find v(vdd33) at=46n
 let drop_high = supply - stage_high
 let drop_low = supply - stage_low
 set high = "$&drop_high"
