@@ -71,7 +71,7 @@ def command(args, folder, timeout=900):
 def compile_bench(name, folder):
     sources = [str(ROOT / path) for path in RTL[name]] + [str(ROOT / f"tb/tb_{name}.sv")]
     target = folder / f"tb_{name}.vvp"
-    command(["iverilog", "-g2012", "-Wall", "-o", str(target)] + sources, folder)
+    command(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "tb"), "-o", str(target)] + sources, folder)
     return target
 
 

@@ -395,3 +395,14 @@ bench.
      - The change was withdrawn; outbuf duty at slow stays open.
      - bench startup at fast; bench gate at slow
      - No. Listed as pending.
+   * - C9
+     - With the compensated ring_ctrl the ring's top at vctrl = vdd33 in band
+       0 is 5.24, 4.67 and 6.57 GHz at tt, slow and fast, against 4.33, 3.39
+       and 5.52 GHz at the top of the usable range, and the ring starts about
+       28 ns after rest. The divider and gate benches read the top after
+       16 ns and found no clock.
+     - major
+     - The benches read the top after 46 ns. The divider and the output path
+       must run at 1.1 times that top, or ring_ctrl must limit the top.
+     - benches divider, divider_high and gate at every corner
+     - No. outbuf does not toggle at that top at tt and slow.

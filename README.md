@@ -12,8 +12,8 @@ This release closes the calibration logic and runs every bench at the typical, s
                    |              |                    PRESET --+ band[3:0]   |
                    |              +-- div_clk <-- CMOS 2/3 x3 <-- LS <-- CML 2/3 <-- CML_BUF
                    |                                  p[3:1]     mod, p0 (LS up)
-                   +--> LOGIC: nested 1-3 modulator and ratio retiming (built);
-                        sequencer, band search, trim, lock detect, registers, monitor (not built)
+                   +--> LOGIC: nested 1-3 modulator, ratio retiming, sequencer, band search,
+                        trim, lock detect, registers, monitor, reference watchdog
  BIAS (beta multiplier) feeds every 3.3 V block.
 ```
 
@@ -21,58 +21,72 @@ The leaves are in cells/ (one xschem schematic each), the ring, the divider chai
 
 ## 2. Results
 
-The table below gives every row of the specification with the figure measured so far. Each figure names its run. "Schematic" means the transistor schematic with estimated wire loads, simulated by ngspice at the typical corner (tt, 1.2 V and 3.3 V, 27 C) unless stated otherwise. Nothing here comes from an extracted layout.
+The table below gives every row of the specification with its figure at tt, slow and fast. "Schematic" means the transistor schematic with estimated wire loads, simulated by ngspice. Nothing here comes from an extracted layout. Unless stated otherwise the figures come from `signoff run signoff/loft.toml` of commit edb6b31 in a fresh clone, a run that was stopped during its faults check; the ring and the divider changed after it, as the notes below the table say.
 
-| Row of the specification | Limit | Figure | Source and run |
+| Row of the specification | Limit | tt | slow | fast | Source and run |
+|---|---|---|---|---|---|
+| Lowest frequency, slowest band | at most 2.4 GHz | 1.448 GHz | 1.201 GHz | 1.777 GHz | schematic, bench ring |
+| Highest frequency, fastest band | at least 3.2 GHz | 4.332 GHz | 3.390 GHz | 5.521 GHz | schematic, bench ring |
+| Overlap of adjacent bands | at least 20 % | 31.6 % | 27.0 % | 39.5 % | schematic, bench ring |
+| Lock from band-search start | at most 20 us | 13.0 us | no figure | 12.7 us | model with the RTL in cocotb, bench model (run before the ring's last change) |
+| Bandwidth after trim | 1.5 to 2.5 MHz | 2.02 to 2.09 MHz | no figure | 1.96 to 2.06 MHz | model, bench model, as above |
+| Phase margin after trim | at least 50 deg | 60.6 deg | no figure | 61.7 deg | model, bench model, as above |
+| Integrated jitter, 3.0 GHz fractional | at most 25 ps rms | not measured | | | the jitter budget is not built |
+| Reference spur after trim | at most -35 dBc | not measured | | | bench spur not built |
+| Monitor detects a 0.5 % error | within 1,024 cycles | 564 cycles | no figure | 564 cycles | model with the RTL, bench model, as above |
+| Monitor never flags in lock | 0 flags | 0 | no figure | 0 | model with the RTL, bench model, as above |
+| Logic around the model | 0 failures | 3 | no figure | 3 | bench model, as above: the temperature ramp from -40 to 125 C lost lock with the ring's earlier drift |
+| Shortest output pulse on enable, disable or reference loss | at least 40 % | no figure | no figure | 42.3 % | schematic, bench gate at the ring's top (`signoff sim`, commit 6bd900c): outbuf does not toggle at 5.24 GHz (tt) and 4.67 GHz (slow) |
+| Power at 3.0 GHz | at most 40 mW | not measured | | | bench power does not run the ring yet (section 5) |
+| Closed transistor loop locks | locked | locked | not locked | not locked | schematic, bench loop in two runs (section 2.2) |
+| Model against transistors, phase step | within 20 % | 11.3 % | 9.0 % | 12.8 % | bench loop, settling run against the model; tt from the sign-off run, slow and fast from runs before the ring's and pump's last changes |
+| Modulator bit-exact against numpy at 314573 and 157287 | 0 mismatches | 0 | | | bench logic (Icarus against model/dsm.py) |
+| Modulator mean over a full cycle | exactly X/2^20 | 0 | | | bench logic |
+| Outputs unknown after reset | 0 | 0 | | | bench logic, Icarus reset test of the modulator, ratio path and loft_logic |
+| Logic testbenches | 0 failures | 0 | | | bench logic, seven self-checking Icarus testbenches (section 4.7) |
+| Modulator flip-flops (stretch at most 52) | reported | 52 | | | bench logic, Yosys |
+| In-band noise against a 20-bit MASH 1-1-1 (stretch at most 1 dB) | reported | +0.049 dB | | | bench logic, numpy model, DC to 2 MHz |
+| Flow slack and routing | no negative slack, 0 violations | not measured | | | the flow is not built |
+| Stretch: fractional spur | at most -45 dBc | -25.2 dBc | no figure | -31.7 dBc | model, bench model with the pump law measured at the trim code, as above |
+
+### 2.1 Block benches
+
+The block benches give these further figures on the schematic, from the same sign-off run.
+
+| Bench | Figure | tt | slow | fast |
+|---|---|---|---|---|
+| ring | top band gain (200 to 350 MHz/V) | 292.7 MHz/V | 209.1 MHz/V | 403.2 MHz/V |
+| ring | gain against the band's mean slope | 7.2 % | 8.9 % | 7.0 % |
+| ring | ring and ring_ctrl current, buffers | 3.29, 1.25 mA | 2.99, 1.42 mA | 3.77, 1.24 mA |
+| drift | band 7: span left, drift, margin | 1.87, 1.00, +0.87 % | 1.99, 0.72, +1.27 % | 1.82, 0.96, +0.85 % |
+| drift | temperature and supply shares | 1.86, 1.18 % | 1.65, 1.37 % | 1.89, 1.26 % |
+| cp | UP and DN at code 32 | 200.0, 199.4 uA | 167.4, 167.0 uA | 236.7, 235.8 uA |
+| cp | dump node against vctrl at full scale | 2.5 mV | 3.9 mV | 1.9 mV |
+| cp_lock | slope at codes 8 and 40 | 50.1, 249.4 fC/ns | 42.1, 209.0 fC/ns | 59.3, 294.4 fC/ns |
+| cp_lock | local gain against the mean slope over +-1.5 ns | 4.1, 1.1 % | 2.2, 1.2 % | 5.2, 2.1 % |
+| cp_lock | charge at zero phase error (+-5 fC) | -5.66, -3.08 fC | -2.92, +1.81 fC | -8.66, -8.06 fC |
+| pfd | reset pulse, gain | 606 ps, 1.000 | 855 ps, 1.001 | 438 ps, 1.000 |
+| preset | taps of vdd33, settling | 0.3006, 0.4705, 0.6402, 527 ns | 0.3023, 0.4721, 0.6400, 638 ns | 0.2996, 0.4700, 0.6404, 414 ns |
+| startup | largest thin-oxide gate voltage, filter hold | 1.214 V, 0.16 mV | 1.203 V, 0.19 mV | 1.260 V, 0.17 mV |
+| logic | failures, ratio margin | 0, 3.25 ns | | |
+
+The divider benches drive cell 1 through cml_buf at 1.1 times the ring's top, which each bench measures in the same run with band 0 and vctrl at vdd33. Before the ring's last change that top was 4.45, 3.55 and 5.62 GHz, and the chain miscounted at tt (1 error) and slow (4 errors). With the present ring the top is 5.24, 4.67 and 6.57 GHz (bench gate, commit 6bd900c), so the divider and the output path must now run much faster than the usable range's top (4.33 GHz at tt), and no divider figure has been taken at that top yet.
+
+### 2.2 Closed loop
+
+Bench loop fits the ring at the corner (band search at vmid with the neighbour check, then five points over the usable control range of the chosen band), extracts the filter's elements from an AC run of the lpf cell at the corner, sets the pump code by the trim law, and then runs its settling run and its transistor run in parallel, one ngspice thread each. The following table gives its figures.
+
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| Lowest frequency, slowest band | at most 2.4 GHz | 1.812 GHz | schematic, bench ring (`signoff sim signoff/loft.toml ring --corner tt`) |
-| Highest frequency, fastest band | at least 3.2 GHz | 4.276 GHz | schematic, bench ring at tt |
-| Overlap of adjacent bands | at least 20 % | 63.1 % | schematic, bench ring at tt (at the fast corner 2.077 to 5.377 GHz and 64.7 %; the slow corner does not simulate yet) |
-| Lock from band-search start | at most 20 us | not measured | model with logic, not built |
-| Bandwidth after trim | 1.5 to 2.5 MHz | 2.06 MHz at N = 24.3, band 7 | model with the ring gain of 354 MHz/V measured by bench loop at tt (trim code 15); the model bench over corners is not built |
-| Phase margin after trim | at least 50 deg | 60.9 deg at N = 24.3 | model, as above |
-| Integrated jitter, 3.0 GHz fractional | at most 25 ps rms | not measured | the jitter budget is not built |
-| Reference spur after trim | at most -35 dBc | not measured | bench spur not built |
-| Monitor detects a 0.5 % error | within 1,024 cycles | not measured | monitor not built |
-| Monitor never flags in lock | 0 flags | not measured | monitor not built |
-| Shortest output pulse on enable, disable or reference loss | at least 40 % | 49.4 % | schematic, bench gate at tt (42.2 % at the fast corner; runts at the slow corner) |
-| Power at 3.0 GHz | at most 40 mW | not measured | bench power does not run the ring yet (see section 4) |
-| Closed transistor loop locks at tt | locked | locked | schematic, bench loop in two runs (`signoff sim signoff/loft.toml loop --corner tt`): settling run 0.5 ppm, worst 16-cycle mean phase error 34.6 ps, settled 1.55 us after a 0.96 ns step, no lost edge; transistor run 10 of 10 periods counted right, 8 of 8 corrections of the right sign |
-| Closed transistor loop locks at every corner | locked | tt only | bench loop in CI: at fast the settling run misses the phase rule (124.6 ps) and the transistor run does not start; at slow no figure (section 4) |
-| Model against transistors, phase step | within 20 % | 8.8 % at tt | bench loop at tt: settling run (transistor PFD, pump, filter, bias; behavioural ring and divider) against the model from the same start; 31.4 % at fast, where the run does not lock; no figure at slow |
-| Modulator bit-exact against numpy at 314573 and 157287 | 0 mismatches | 0 | bench logic (Icarus against model/dsm.py) |
-| Modulator mean over a full cycle | exactly X/2^20 | error 0 over 2^20 cycles | bench logic |
-| Outputs unknown after reset | 0 | 0 | bench logic, Icarus reset test |
-| Modulator flip-flops (stretch at most 52) | reported | 52 | bench logic, Yosys |
-| In-band noise against a 20-bit MASH 1-1-1 (stretch at most 1 dB) | reported | +0.049 dB | bench logic, numpy model, DC to 2 MHz |
-| Logic bench around the model, flow slack and routing | 0 failures, no negative slack | not measured | calibration logic and flow not built |
-| Stretch: 15 ps rms jitter, -45 dBc fractional spur | | not measured | model bench not built |
+| band, pump code | 4, 21 | 4, 18 | 9, 13 |
+| settling run: lost edges, long pulses | 0, 0 | 0, 0 | 0, 0 |
+| settling run: frequency error, worst 16-cycle mean phase error | 14.5 ppm, 19.0 ps | -35.2 ppm, 36.8 ps | 1.4 ppm, 134.6 ps |
+| transistor run: periods right, corrections right | 10 of 10, 10 of 10 | 1 of 7 | 10 of 10, 9 of 10 |
+| CPU of the settling run | 592 s | 361 s | 482 s |
 
-The block benches give these further figures at tt on the schematic, each from `signoff sim signoff/loft.toml BENCH --corner tt`.
+The tt column comes from the sign-off run of commit edb6b31, whose transistor run was judged again with the filter's node capacitances from the corner's AC run (commit 92f784d) after the fit from the pump's idle windows gave -0.69 pF at vctrl with the present ring_ctrl. The slow and fast columns come from `signoff sim signoff/loft.toml loop --corner C` before the ring's and the pump's last changes. At fast the pump's charge at zero phase error (-10 fC a cycle) puts lock 109 ps late, and at slow div_clk shows runts because the divider chain does not count at 125 C.
 
-| Bench | Figures |
-|---|---|
-| divider, divider_high | every ratio 16 to 31 counts exactly at 4.6 GHz; modulus round trip 635.4 ps against a budget of 310 ps (design review R5 still open); div_clk pulse 440 ps |
-| pfd | reset pulse 552 ps, no dead zone, gain 1.004 |
-| cp | UP 200 uA and DN 199.4 uA at code 32, worst mismatch 0.57 % over 0.8 to 2.4 V |
-| cp_lock | net charge at zero phase error -3.10 fC at code 15 and +1.13 fC at code 38 (+37 fC at code 38 in the first cut) |
-| startup | largest thin-oxide gate voltage 1.214 V (1.204 V slow, 1.260 V fast), filter held within 0.18 mV of vmid while the bias starts, bias up in 0.41 us |
-| lpf | phase margin 58.4 deg at 2.46 MHz with 150 uA and 270 MHz/V, from the schematic's AC response (design review R1) |
-| preset | taps at 0.3006, 0.4705 and 0.6402 of vdd33, settling 527 ns |
-| bias | 50.25 uA on every output, start-up in 0.47 us |
-| drift | band 7 at vmid drifts 14.5 % over temperature and supply, against 5.3 % of span left (margin -9.2 %) |
-| logic | 0 failures, ratio register changes at least 3.25 ns from any div_clk edge |
-
-Bench loop fits the ring at the corner (band search at vmid with the neighbour check, then five points over the usable control range of the chosen band), sets the pump code by the trim law, and then runs its two runs in parallel, one ngspice thread each. The following table gives its cost at tt.
-
-| Run | Simulated | CPU |
-|---|---|---|
-| ring fit (9 ring runs) | 10 ns each | about 1 min |
-| settling run (set xtrtol=7) | 2.55 us | 488 s |
-| transistor run (held operating point and 95.5 ns at a 6.6 ps step) | 10 reference cycles | 491 s (transient 4.8 s a simulated nanosecond) |
-| whole bench | | 17.3 min of CPU, 9.0 min of wall time |
-
-At 4.8 s a simulated nanosecond a whole transistor loop of 2 to 3 us of settling would take 2.7 to 4.0 hours of CPU, so CI uses the two-run form and no full transistor loop has been run.
+At about 5 s of CPU a simulated nanosecond a whole transistor loop of 2 to 3 us of settling would take 2.7 to 4.0 hours of CPU, so CI uses the two-run form and no full transistor loop has been run.
 
 ## 3. Set-up
 
@@ -183,13 +197,20 @@ Bench logic (benches/logic.py) runs the Icarus testbenches below, adds their fai
 | tb_registers | reset values, read timing, clamping, sticky bits, overrides |
 | tb_reset | no unknown output of the modulator, the ratio path and loft_logic after reset |
 
+### 4.8 Logic around the loop model
+
+Bench model (benches/model_bench.py) measures at its corner the ring's tuning table in every band, the pump's unit current and charge law at the trim code, the filter (an AC run of the lpf cell), the preset taps and the divider's delay, fits the numpy loop model of model/events.py to them, and runs the cocotb tests of tb/cocotb around loft_logic in Icarus. The model gives div_clk from the ring phase and the ratio, and takes band, cp_code, the preset controls, the enables and p from the RTL. The cases are cold start to lock at N = 19.2, 24.3 and 25.6, bandwidth and phase margin after the RTL's own trim, the monitor on +0.5 % and -0.5 % errors with spread onsets, 20,000 cycles in lock at five words, targets on either side of each band boundary, a reference that stops mid-search and in lock, a target above every band, a ring that gives no count, relock after a ratio change and a temperature ramp from -40 to 125 C in lock. Every failed check counts in model.logic_failures.
+
 ## 5. Open items
 
 Every row and part of the specification that is not met or not built is listed, with its reason, in signoff/pending, which CI prints. The main ones are these:
 
-- The loop locks at tt only. At the fast corner the settling run misses the phase rule (worst 16-cycle mean 124.6 ps against 100 ps) and the transistor run's rest run of the core falls back on ngspice's transient operating point. At the slow corner the whole top fails its first time point in cml_div23, so bench loop gives no figure there. Power at 3.0 GHz is not measured, because bench power does not use the held start of the transistor run yet.
-- In the transistor run the ring runs 0.9 % slower at the lock voltage than the ring fit gives (doc/notes/loop_operating_point.md), and the pump's net charge at zero phase error (-3.1 fC at code 15) is larger than the 2 fC aimed at for both codes.
-- The modulus round trip of the divider is 635 ps against its 310 ps budget, and the fixed-band drift exceeds the span left after band selection.
-- The calibration logic, the monitor, reference-loss handling, the cocotb bench, the jitter budget, the drawn CML 2/3 cell, the flow, the four faults, the crossings run and the datasheet are not built.
+- The divider chain does not count at the slow corner. ls_down's tail keeps 15 to 60 mV where 0.25 V is needed (design review R15), and div_clk shows runts at 125 C, so bench model and the transistor run of bench loop give no figure or miscount there.
+- The ring's top at vctrl = vdd33 is 5.24, 4.67 and 6.57 GHz at tt, slow and fast, well above the usable range's top, and the divider and the output path have not been shown to run at 1.1 times it. outbuf does not toggle at that top at tt and slow.
+- The pump delivers about -10 fC a cycle at zero phase error at the fast corner (the DN filter switch), so the loop settles about 109 ps late there, over the 100 ps lock rule.
+- The top band's gain is 403 MHz/V at fast against its 350 MHz/V row, and the buffers draw 1.42 mA at slow against 1.3 mA.
+- The cocotb temperature ramp lost lock with the ring's earlier drift; bench model has not been run with the compensated ring_ctrl outside the last sign-off run.
+- Power at 3.0 GHz is not measured, because bench power does not use the held start of the transistor run yet.
+- The transistor reference-loss bench, the jitter budget, the spur bench, the drawn CML 2/3 cell, the flow, the second circuit and the layout faults, the crossings run and the datasheet are not built. The two faults that exist (a lock detector that compares each window with 63, and a pump DAC reference drawn as eight units) aim at model rows that give no figure at slow yet, so they are listed as pending.
 
 Design failures met on the way, with their cause and fix, are kept in doc/notes/. The review of the plan and the run or test that covers each finding are in doc/design_review.rst.
