@@ -56,15 +56,19 @@ cckp ckp 0 38f
 cckn ckn 0 38f
 cobp obp 0 38f
 cobn obn 0 38f
-.ic v(xring.s1p)={corner.vdd33} v(xring.s1n)={corner.vdd33 - 0.3}
-* gmin stepping stays on, because at the slow corner the plain Newton
-* start of the held operating point ends in NaN
+* A held start of s1p and s1n fails its operating point at the fast corner
+* with the ground-referred ring_ctrl, so the ring starts, as in the ring
+* bench, from its free operating point and a 2 fF kick 20 ps into the run.
+* Gmin stepping stays on, because at the slow corner the plain Newton start
+* ends in NaN.
+vkick kick 0 pwl(0 0 20p 0 40p 1)
+ckick kick xring.s1p 2f
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 10n 0 4p
+tran 2p 20n 0 4p
 wrdata {folder / tag}.txt v(ckp) v(ckn)
 .endc
 .end
@@ -72,7 +76,8 @@ wrdata {folder / tag}.txt v(ckp) v(ckn)
     spicerun.run(deck, tag, folder)
     table = loopdeck.read_table(folder / f"{tag}.txt")
     time, swing = table["time"], table["v(ckp)"] - table["v(ckn)"]
-    keep = time > 4e-9
+    # second half of the run, after the start-up mode and the creep
+    keep = time > 10e-9
     edges = loopmeas.crossings(time[keep], swing[keep], 0.0)
     if edges.size < 8 or np.ptp(swing[keep]) < 0.2:
         raise spicerun.SpiceError(f"ring at band {band}, vctrl {vctrl:.3f} V does not oscillate")
