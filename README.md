@@ -21,21 +21,21 @@ The leaves are in cells/ (one xschem schematic each), the ring, the divider chai
 
 ## 2. Results
 
-The table below gives every row of the specification with its figure at tt, slow and fast. "Schematic" means the transistor schematic with estimated wire loads, simulated by ngspice. Nothing here comes from an extracted layout. Unless stated otherwise the figures come from `signoff run signoff/loft.toml` of commit edb6b31 in a fresh clone, a run that was stopped during its faults check; the ring and the divider changed after it, as the notes below the table say.
+The table below gives every row of the specification with its figure at tt, slow and fast. "Schematic" means the transistor schematic with estimated wire loads, simulated by ngspice. Nothing here comes from an extracted layout. Unless stated otherwise the figures come from `signoff run signoff/loft.toml` of commit edb6b31 in a fresh clone, a run that was stopped during its faults check, and from a second such run of commit 6bd900c, stopped likewise.
 
 | Row of the specification | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
 | Lowest frequency, slowest band | at most 2.4 GHz | 1.448 GHz | 1.201 GHz | 1.777 GHz | schematic, bench ring |
 | Highest frequency, fastest band | at least 3.2 GHz | 4.332 GHz | 3.390 GHz | 5.521 GHz | schematic, bench ring |
 | Overlap of adjacent bands | at least 20 % | 31.6 % | 27.0 % | 39.5 % | schematic, bench ring |
-| Lock from band-search start | at most 20 us | 13.0 us | no figure | 12.7 us | model with the RTL in cocotb, bench model (run before the ring's last change) |
-| Bandwidth after trim | 1.5 to 2.5 MHz | 2.02 to 2.09 MHz | no figure | 1.96 to 2.06 MHz | model, bench model, as above |
+| Lock from band-search start | at most 20 us | 13.2 us | no figure | 12.7 us | model with the RTL in cocotb, bench model; tt from the sign-off run of commit 6bd900c, fast from a run before the pump's and ring's last changes |
+| Bandwidth after trim | 1.5 to 2.5 MHz | 1.96 to 2.09 MHz | no figure | 1.96 to 2.06 MHz | model, bench model, as above |
 | Phase margin after trim | at least 50 deg | 60.6 deg | no figure | 61.7 deg | model, bench model, as above |
 | Integrated jitter, 3.0 GHz fractional | at most 25 ps rms | not measured | | | the jitter budget is not built |
 | Reference spur after trim | at most -35 dBc | not measured | | | bench spur not built |
 | Monitor detects a 0.5 % error | within 1,024 cycles | 564 cycles | no figure | 564 cycles | model with the RTL, bench model, as above |
 | Monitor never flags in lock | 0 flags | 0 | no figure | 0 | model with the RTL, bench model, as above |
-| Logic around the model | 0 failures | 3 | no figure | 3 | bench model, as above: the temperature ramp from -40 to 125 C lost lock with the ring's earlier drift |
+| Logic around the model | 0 failures | 0 | no figure | 3 | bench model, as above; at fast, with the ring's earlier drift, the temperature ramp from -40 to 125 C lost lock |
 | Shortest output pulse on enable, disable or reference loss | at least 40 % | no figure | no figure | 42.3 % | schematic, bench gate at the ring's top (`signoff sim`, commit 6bd900c): outbuf does not toggle at 5.24 GHz (tt) and 4.67 GHz (slow) |
 | Power at 3.0 GHz | at most 40 mW | not measured | | | bench power does not run the ring yet (section 5) |
 | Closed transistor loop locks | locked | locked | not locked | not locked | schematic, bench loop in two runs (section 2.2) |
@@ -47,7 +47,7 @@ The table below gives every row of the specification with its figure at tt, slow
 | Modulator flip-flops (stretch at most 52) | reported | 52 | | | bench logic, Yosys |
 | In-band noise against a 20-bit MASH 1-1-1 (stretch at most 1 dB) | reported | +0.049 dB | | | bench logic, numpy model, DC to 2 MHz |
 | Flow slack and routing | no negative slack, 0 violations | not measured | | | the flow is not built |
-| Stretch: fractional spur | at most -45 dBc | -25.2 dBc | no figure | -31.7 dBc | model, bench model with the pump law measured at the trim code, as above |
+| Stretch: fractional spur | at most -45 dBc | -38.2 dBc | no figure | -31.7 dBc | model, bench model with the pump law measured at the trim code, as above |
 
 ### 2.1 Block benches
 
@@ -101,6 +101,8 @@ The Python packages are listed in requirements.txt. Two commands cover the work:
 | `make settle`, `make check` | the settling run or the transistor run of bench loop alone, at tt, for design work |
 
 `bash .ci/run` installs the apt and pip packages and calls `make test`. Single benches run with `signoff sim signoff/loft.toml BENCH --corner tt`.
+
+The whole CI run is over its 30-minute aim on 8 cores. In a fresh clone, the spec check of `signoff run` of commit edb6b31 took 30.5 minutes of wall time before the faults check began, and that run was stopped there. The longest single benches are ring at fast (2175 s of CPU, 849 s of wall time with three ngspice runs), cp_lock (about 25 minutes of CPU a corner for its two codes) and model at tt (1354 s of CPU, 1065 s of wall time inside the sign-off run). Each fault reruns bench model at every corner.
 
 ## 4. Calibration and supervision logic
 
