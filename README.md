@@ -39,7 +39,7 @@ The table below gives every row of the specification with its figure at tt, slow
 | Shortest output pulse on enable, disable or reference loss | at least 40 % | no figure | no figure | 42.3 % | schematic, bench gate at the ring's top (`signoff sim`, commit 6bd900c): outbuf does not toggle at 5.24 GHz (tt) and 4.67 GHz (slow) |
 | Power at 3.0 GHz | at most 40 mW | not measured | | | bench power does not run the ring yet (section 5) |
 | Closed transistor loop locks | locked | locked | not locked | not locked | schematic, bench loop in two runs (section 2.2) |
-| Model against transistors, phase step | within 20 % | 11.3 % | 9.0 % | 12.8 % | bench loop, settling run against the model; tt from the sign-off run, slow and fast from runs before the ring's and pump's last changes |
+| Model against transistors, phase step | within 20 % | 11.3 % | 9.6 % | 7.8 % | bench loop, settling run against the model; tt and slow from the sign-off run of commit 6bd900c, fast from `signoff sim` of the final cells (the row still gets no value at fast, because the transistor run fails there) |
 | Modulator bit-exact against numpy at 314573 and 157287 | 0 mismatches | 0 | | | bench logic (Icarus against model/dsm.py) |
 | Modulator mean over a full cycle | exactly X/2^20 | 0 | | | bench logic |
 | Outputs unknown after reset | 0 | 0 | | | bench logic, Icarus reset test of the modulator, ratio path and loft_logic |
@@ -78,13 +78,12 @@ Bench loop fits the ring at the corner (band search at vmid with the neighbour c
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band, pump code | 4, 21 | 4, 18 | 9, 13 |
+| band, pump code | 4, 21 | 4, 18 | 7, 18 |
 | settling run: lost edges, long pulses | 0, 0 | 0, 0 | 0, 0 |
-| settling run: frequency error, worst 16-cycle mean phase error | 14.5 ppm, 19.0 ps | -35.2 ppm, 36.8 ps | 1.4 ppm, 134.6 ps |
-| transistor run: periods right, corrections right | 10 of 10, 10 of 10 | 1 of 7 | 10 of 10, 9 of 10 |
-| CPU of the settling run | 592 s | 361 s | 482 s |
+| settling run: frequency error, worst 16-cycle mean phase error | 14.5 ppm, 19.0 ps | -35.2 ppm, 36.8 ps | 20.9 ppm, 33.0 ps |
+| transistor run: periods right, corrections right | 10 of 10, 10 of 10 | 11 count errors | no run (rest run falls back) |
 
-The tt column comes from the sign-off run of commit edb6b31, whose transistor run was judged again with the filter's node capacitances from the corner's AC run (commit 92f784d) after the fit from the pump's idle windows gave -0.69 pF at vctrl with the present ring_ctrl. The slow and fast columns come from `signoff sim signoff/loft.toml loop --corner C` before the ring's and the pump's last changes. At fast the pump's charge at zero phase error (-10 fC a cycle) puts lock 109 ps late, and at slow div_clk shows runts because the divider chain does not count at 125 C.
+The tt column comes from the sign-off run of commit 6bd900c (locked = 1), whose transistor run takes the filter's node capacitances from the corner's AC run, because the fit from the pump's idle windows gave -0.69 pF at vctrl with the present ring_ctrl. The slow settling run comes from a run before the ring's and the pump's last changes, and its transistor run from the sign-off run of commit 6bd900c, where div_clk shows runts because the divider chain does not count at 125 C. The fast column comes from `signoff sim signoff/loft.toml loop --corner fast` on the final cells: the settling run locks, and the transistor run stops because the core's rest run falls back on the transient operating point with the pump's and the PFD's new inner nodes free.
 
 At about 5 s of CPU a simulated nanosecond a whole transistor loop of 2 to 3 us of settling would take 2.7 to 4.0 hours of CPU, so CI uses the two-run form and no full transistor loop has been run.
 
