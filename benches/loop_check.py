@@ -171,8 +171,7 @@ def core_rest(header, folder, corner, band, code, lock_vctrl):
     body = f"""xcore   0 0 vctrl {loopdeck.levels(band, 4)} {loopdeck.levels(code, 6)}
 +       0 0 0 lhi lhi 0
 +       b3 b2 b1 b0 {' '.join(CORE_LOADS)} vdd33 vdd 0 loft_core
-{loads}.ic {' '.join(f'v({node})={lock_vctrl:.5f}' for node in FILTER)}
-.ic {' '.join(f'v({node})={volts:.4f}' for node, volts in logic.items())}"""
+{loads}{ic_line({node: lock_vctrl for node in FILTER})}{ic_line(logic)}"""
     state, cpu = rest(header, folder, "rest_core", body)
     check_filter(state, "xcore.xlpf.", lock_vctrl, "the core's rest run")
     check_logic(state, logic, "the core's rest run")
