@@ -114,15 +114,23 @@ FILTER         = ("vctrl", "xcore.cpout", "xcore.c1node")
 # the ls_static instance that shifts each
 FIXED_CONTROLS = {"xlscp": 1, "xlsps1": 0, "xlsps0": 0, "xlspe": 0, "xlsbe": 1}
 
+# PFD flops and the pump's shifter latches with pfd_en low and UP and DN off,
+# as bench cp_lock holds them
+PFD_REST  = {"upq": 0, "dnq": 0, "upr": 0, "dnr": 0, "both": 1, "bothd": 1, "rstb": 0}
+PUMP_REST = {"ux": 0, "uxb": 1, "upx": 0, "upob": 1, "upo": 0,
+             "dx": 0, "dxb": 1, "dno": 0, "dnob": 1}
+
 
 def logic_state(band, code, corner):
     """Held nodes of the core whose state follows from its controls.
 
-    These are x and xb of every ls_static latch, at its input's level, and
-    the PFD outputs, low while pfd_en is low.  With the latches free, gmin
-    and source stepping of the core fail at the fast corner, and with UP and
-    DN free they fail at the slow corner.  The transient fallback then drops
-    the held filter.
+    These are x and xb of every ls_static latch, at its input's level, the
+    PFD outputs, low while pfd_en is low, and the inner nodes of the PFD
+    flops and the pump's shifters in that state.  With the latches free,
+    gmin and source stepping of the core fail at the fast corner, with UP
+    and DN free they fail at the slow corner, and with the PFD and shifter
+    nodes free they fail at the fast corner again.  The transient fallback
+    then drops the held filter.
     """
     levels = {**{f"xlsb{bit}": (band >> bit) & 1 for bit in range(4)},
               **{f"xlsc{bit}": (code >> bit) & 1 for bit in range(6)}, **FIXED_CONTROLS}
@@ -131,6 +139,10 @@ def logic_state(band, code, corner):
         held[f"xcore.{instance}.x"] = corner.vdd33 if high else 0.0
         held[f"xcore.{instance}.xb"] = 0.0 if high else corner.vdd33
     held["xcore.up"] = held["xcore.dn"] = 0.0
+    for node, high in PFD_REST.items():
+        held[f"xcore.xpfd.{node}"] = corner.vdd if high else 0.0
+    for node, high in PUMP_REST.items():
+        held[f"xcore.xcp.{node}"] = corner.vdd33 if high else 0.0
     return held
 
 

@@ -21,6 +21,7 @@ import spicerun
 from loopdeck import F_REF, N_MEAN, PHASE_STEP
 
 sys.path.insert(0, str(loopdeck.ROOT))
+from model import blocks
 from model import loop as loop_model
 from model import pll_sim
 from model.filter import LoopFilter
@@ -171,36 +172,16 @@ def read_ac(path, count):
 
 
 def filter_elements(frequency, current, c1node, vctrl):
-    """R1, C1, C2, R3, C3 from the currents and node voltages at 1 V on cpout.
-
-    The pump current splits into the three capacitors, i = s (C2 + C1 v1 +
-    C3 v3), and R1 and R3 carry the currents of C1 and C3.  Each equation is
-    weighted by its own size, so that every frequency counts alike.
-    """
-    frequency = np.asarray(frequency, dtype=float)
+    """R1, C1, C2, R3, C3 from the current into cpout and the node voltages
+    at 1 V on cpout, by the model bench's fit of the same network."""
     current, c1node, vctrl = (np.asarray(a, dtype=complex) for a in (current, c1node, vctrl))
-    if not (frequency.shape == current.shape == c1node.shape == vctrl.shape) or frequency.size < 4:
-        raise spicerun.SpiceError("the filter response needs four or more frequencies of each vector")
-    s = 2j * np.pi * frequency
-    weight = 1 / np.abs(current)
-    columns = np.column_stack([s, s * c1node, s * vctrl]) * weight[:, None]
-    (c2, c1, c3), *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
-                                       np.concatenate([(current * weight).real, (current * weight).imag]),
-                                       rcond=None)
-
-    def conductance(node, capacitance):
-        drop, branch = 1 - node, s * capacitance * node
-        scale = 1 / np.abs(branch)
-        a = np.concatenate([(drop * scale).real, (drop * scale).imag])
-        b = np.concatenate([(branch * scale).real, (branch * scale).imag])
-        return float(a @ b / (a @ a))
-
-    if min(c1, c2, c3) <= 0:
-        raise spicerun.SpiceError(f"filter capacitances {c1:.3e}, {c2:.3e}, {c3:.3e} F are not all positive")
-    g1, g3 = conductance(c1node, c1), conductance(vctrl, c3)
-    if min(g1, g3) <= 0:
-        raise spicerun.SpiceError("a filter resistance is not positive")
-    return LoopFilter(1 / g1, float(c1), float(c2), 1 / g3, float(c3))
+    if not (current.shape == c1node.shape == vctrl.shape) or not np.all(current != 0):
+        raise spicerun.SpiceError("the filter response needs equal vectors and a current at every frequency")
+    try:
+        network, _ = blocks.fit_filter(frequency, 1 / current, c1node / current, vctrl / current)
+    except blocks.MeasureError as error:
+        raise spicerun.SpiceError(f"filter fit: {error}") from error
+    return network
 
 
 def unit_current(r1, vdd33):

@@ -112,7 +112,7 @@ def test_divider_state_holds_cml_and_cmos_levels():
 
 def test_logic_state_follows_band_code_and_controls():
     held = loop_check.logic_state(9, 13, TT)
-    assert len(held) == 2 * 15 + 2
+    assert len(held) == 2 * 15 + 2 + 7 + 9
     assert held["xcore.xlsb3.x"] == pytest.approx(3.3) and held["xcore.xlsb3.xb"] == 0.0
     assert held["xcore.xlsb2.x"] == 0.0 and held["xcore.xlsb2.xb"] == pytest.approx(3.3)
     assert held["xcore.xlsb0.x"] == pytest.approx(3.3)
@@ -120,6 +120,9 @@ def test_logic_state_follows_band_code_and_controls():
     assert held["xcore.xlsbe.x"] == pytest.approx(3.3) and held["xcore.xlscp.x"] == pytest.approx(3.3)
     assert held["xcore.xlspe.x"] == 0.0 and held["xcore.xlsps1.x"] == 0.0
     assert held["xcore.up"] == 0.0 and held["xcore.dn"] == 0.0
+    assert held["xcore.xpfd.rstb"] == 0.0 and held["xcore.xpfd.both"] == pytest.approx(1.2)
+    assert held["xcore.xcp.upob"] == pytest.approx(3.3) and held["xcore.xcp.upo"] == 0.0
+    assert held["xcore.xcp.dnob"] == pytest.approx(3.3) and held["xcore.xcp.dno"] == 0.0
 
     # Band and code bits are not swapped in order
     swapped = loop_check.logic_state(6, 44, TT)
