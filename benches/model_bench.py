@@ -47,8 +47,9 @@ LAW_RUNS       = ((-1.5e-9, 100e-12, 12), (-0.3e-9, 20e-12, 16), (0.02e-9, 20e-1
                   (0.4e-9, 100e-12, 12))
 LAW_FIRST_EDGE = 4e-9
 
-# Divider delay run
-DIVIDER_STOP   = 13e-9
+# Divider delay run. At fast the first div_clk edge comes 7.7 ns after the
+# ring starts, so two more periods at ratio 16 need 19 ns.
+DIVIDER_STOP   = 19e-9
 DIVIDER_START  = 5e-9
 
 RAMP_COLD      = -40.0
