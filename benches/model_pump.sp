@@ -67,8 +67,10 @@ xdut   up dn en code5 code4 code3 code2 code1 code0 cpout ib_cp vdd33 vdd 0  cp
 * The free operating point of the flops and the shifter latches fails at the
 * fast corner, so their rest state is held for the operating point only.
 .ic v(xpfd.upq)=0 v(xpfd.dnq)=0 v(xpfd.rstb)={vdd} v(xpfd.both)={vdd} v(xpfd.bothd)={vdd}
-.ic v(xdut.ux)=0 v(xdut.uxb)={vdd33} v(xdut.upx)=0 v(xdut.upob)={vdd33} v(xdut.upo)=0
-.ic v(xdut.dx)=0 v(xdut.dxb)={vdd33} v(xdut.dno)=0 v(xdut.dnob)={vdd33}
+.ic v(xdut.ux)=0 v(xdut.uxb)={vdd33} v(xdut.upx)=0 v(xdut.upy)={vdd33} v(xdut.upz)=0
+.ic v(xdut.upob)={vdd33} v(xdut.upo)=0
+.ic v(xdut.dx)=0 v(xdut.dxb)={vdd33} v(xdut.dnx)=0 v(xdut.dny)={vdd33}
+.ic v(xdut.dno)=0 v(xdut.dnob)={vdd33}
 
 * A 20 ps largest step keeps the charge of a cycle within about 1 fC.
 .options method=trap rshunt=1e12
