@@ -247,7 +247,7 @@ slow where stated). The last column says what exists now.
      - Pump law in 20 ps steps at the trimmed codes, gain within 10 % of the
        mean slope; the model uses the measured law.
      - bench cp_lock at every corner
-     - Yes. The kink came from 32 to 39 ps of memory in the pump's shifter latches and from the NAND's load on the PFD flops. Faster latches and buffers between the flops and the NAND bring the largest local gain deviation to 5.2 % over +-1.5 ns (bench cp_lock, codes 8 and 40, every corner).
+     - Yes. The kink came from 32 to 39 ps of memory in the pump's shifter latches and from the NAND's load on the PFD flops. Faster latches and buffers between the flops and the NAND brought the largest local gain deviation to 5.2 % over +-1.5 ns. With the pump's dump switches closing before the filter switches open it is 9.0 % at fast (code 8, at 760 ps, from the 7 ps time step's scatter of 0.3 to 0.5 fC, and 3.2 % there at 3.5 ps in a scratch run) and at most 3.6 % at tt and 2.1 % at slow (bench cp_lock, codes 8 and 40, `signoff sim` of the schematic at every corner).
    * - R19
      - The dump buffer sources only 100 uA, so the DN sink enters triode with
        UP held.
@@ -294,7 +294,7 @@ slow where stated). The last column says what exists now.
      - minor
      - Measure over +-1.5 ns.
      - bench cp_lock at every corner
-     - Yes. Bench cp_lock sweeps +-1.5 ns in 20 ps steps and holds the local gain within 5.2 % of the mean slope at every corner. The charge at zero error misses its +-5 fC row at tt (code 8) and fast.
+     - Yes. Bench cp_lock sweeps +-1.5 ns in 20 ps steps and holds the local gain within 9.0 % of the mean slope at every corner. The charge at zero error is within its +-5 fC row at every corner (largest -2.64 fC at fast, code 40).
    * - R26
      - With the real bias block the ring drifts 22 % over temperature.
      - fatal
@@ -370,9 +370,11 @@ bench.
        (the DN filter switch gives a fixed -12 fC), so the loop balances about
        109 ps late, over the 100 ps lock rule.
      - major
-     - Not found yet. Dummy switches moved the charge by under 1 fC.
+     - Each dump switch closes again before its filter switch opens, so the
+       filter switch's channel charge splits the same way on both edges of a
+       pulse. Dummy switches had moved the charge by under 1 fC.
      - bench cp_lock (cp_lock_q_net_fc) and bench loop at fast
-     - No. Listed as pending.
+     - Partly. Bench cp_lock gives -0.31 and -0.42 fC at tt, +0.34 and +2.19 fC at slow and -0.58 and -2.64 fC at fast (codes 8 and 40). Bench loop has not been run with the new pump.
    * - C6
      - At slow div_clk shows a runt of 0.7 V and then the full pulse 1.2 ns
        later, so the PFD and the logic take two edges a period.
