@@ -117,8 +117,8 @@ FIXED_CONTROLS = {"xlscp": 1, "xlsps1": 0, "xlsps0": 0, "xlspe": 0, "xlsbe": 1}
 # PFD flops and the pump's shifter latches with pfd_en low and UP and DN off,
 # as bench cp_lock holds them
 PFD_REST  = {"upq": 0, "dnq": 0, "upr": 0, "dnr": 0, "both": 1, "bothd": 1, "rstb": 0}
-PUMP_REST = {"ux": 0, "uxb": 1, "upx": 0, "upob": 1, "upo": 0,
-             "dx": 0, "dxb": 1, "dno": 0, "dnob": 1}
+PUMP_REST = {"ux": 0, "uxb": 1, "upx": 0, "upy": 1, "upz": 0, "upob": 1, "upo": 0,
+             "dx": 0, "dxb": 1, "dnx": 0, "dny": 1, "dno": 0, "dnob": 1}
 
 
 def logic_state(band, code, corner):

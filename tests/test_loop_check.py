@@ -112,7 +112,7 @@ def test_divider_state_holds_cml_and_cmos_levels():
 
 def test_logic_state_follows_band_code_and_controls():
     held = loop_check.logic_state(9, 13, TT)
-    assert len(held) == 2 * 15 + 2 + 7 + 9
+    assert len(held) == 2 * 15 + 2 + 7 + 13
     assert held["xcore.xlsb3.x"] == pytest.approx(3.3) and held["xcore.xlsb3.xb"] == 0.0
     assert held["xcore.xlsb2.x"] == 0.0 and held["xcore.xlsb2.xb"] == pytest.approx(3.3)
     assert held["xcore.xlsb0.x"] == pytest.approx(3.3)
