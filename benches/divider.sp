@@ -86,6 +86,8 @@ Rlsp     vdd33  lsp  1k
 Vlsn     vdd33  lsn  0.3
 xlslo    lsp lsn lslo_out ib_lslo vdd33 vdd 0 ls_down
 xlshi    lsp lsn lshi_out ib_lshi vdd33 vdd 0 ls_down
+* Their tails are read at 45 ns, because the replica that sets the sinks
+* takes some 30 ns to settle from the supply ramp.
 
 .control
 set num_threads=1
@@ -115,8 +117,8 @@ let level20 = stage_low + 0.2 * (stage_high - stage_low)
 let level80 = stage_low + 0.8 * (stage_high - stage_low)
 meas tran edge20 when v(xring.s1p)=$&level20 rise=1 td=46.5n
 meas tran edge80 when v(xring.s1p)=$&level80 rise=1 td=$&edge20
-meas tran tail_low find v(xlslo.ts) at=10n
-meas tran tail_high find v(xlshi.ts) at=10n
+meas tran tail_low find v(xlslo.ts) at=45n
+meas tran tail_high find v(xlshi.ts) at=45n
 let stage_edge_ps = (edge80 - edge20) * 1e12
 let stage_swing_mv = (stage_high - stage_low) * 1e3
 let test_ghz = 1.1 * ring_top_ghz

@@ -24,7 +24,6 @@ THIN_OXIDE = (
     ("ls_down M10", "v(xlsd.dp)",  "v(xlsd.yb)", "0",          "0"),
     ("ls_down M11", "v(xlsd.x2)",  "0",          "v(xlsd.gp)", "v(xlsd.gp)"),
     ("ls_down M12", "v(xlsd.x2)",  "0",          "v(xlsd.gn)", "v(xlsd.gn)"),
-    ("ls_down M13", "v(xlsd.ts)",  "v(xlsd.x2)", "0",          "0"),
     ("outbuf MP1p", "v(xobuf.ap)", "v(xobuf.bp)", "v(vdd)",    "v(vdd)"),
     ("outbuf MN1p", "v(xobuf.ap)", "v(xobuf.bp)", "0",         "0"),
     ("outbuf MP1n", "v(xobuf.an)", "v(xobuf.bn)", "v(vdd)",    "v(vdd)"),

@@ -225,14 +225,14 @@ slow where stated). The last column says what exists now.
      - Set the pair's gate level by a replica or self-biased stage, keeping
        0.25 V across the tail at slow.
      - bench divider at slow; a project row on the tail voltage
-     - No. ls_down's tail keeps 28, 15 and 59 mV at tt, slow and fast (row divider_ls_down_tail_v). A replica-stack level shift gave 0.254 V at slow but made the chain miscount at fast and was withdrawn.
+     - Partly. The sinks of ls_down now copy a replica of one input branch, so the gates sit at one VGS of a replica diode plus a fixed drop whatever vdd33, VBE, rppd and ibias. The tail keeps 0.28 V or more at every corner, in the chain and alone at 43 and 66 uA (bench divider on the schematic: 0.281 V at slow; 0.323 and 0.320 V at tt and fast with the cells alone read before they settle, 0.308 and 0.320 V once settled in scratch runs). The chain still does not count at 1.1 times the present ring top at any corner, and at slow and fast ls_down itself does not toggle at half that rate.
    * - R16
      - ls_down puts 2.6 to 2.9 V on its thin-oxide gates while the bias is off.
      - major
      - Clamp both gates while the bias is off.
      - bench startup from a supply ramp, largest thin-oxide gate voltage at
        every corner
-     - Yes. ls_down has a gate clamp that follows its tail current. Bench startup gives 1.214, 1.204 and 1.260 V at tt, slow and fast (limit 1.32 V), against 2.80 V for the first cut.
+     - Yes. ls_down has a gate clamp that follows its tail current. With the replica-set sinks of R15, bench startup gives 1.315, 1.283 and 1.288 V at tt, slow and fast (limit 1.32 V), against 2.80 V for the first cut.
    * - R17
      - The divider and gate benches run below the frequencies their rows name
        and drive cell 1 from a stiff source, at tt only.

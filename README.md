@@ -206,7 +206,7 @@ Bench model (benches/model_bench.py) measures at its corner the ring's tuning ta
 
 Every row and part of the specification that is not met or not built is listed, with its reason, in signoff/pending, which CI prints. The main ones are these:
 
-- The divider chain does not count at the slow corner. ls_down's tail keeps 15 to 60 mV where 0.25 V is needed (design review R15), and div_clk shows runts at 125 C, so bench model and the transistor run of bench loop give no figure or miscount there.
+- The divider chain does not count at 1.1 times the present ring top at any corner. ls_down's tail now keeps 0.28 V or more (design review R15), but at slow and fast ls_down does not toggle at half the test frequency, so bench model and the transistor run of bench loop give no figure or miscount at slow.
 - The ring's top at vctrl = vdd33 is 5.24, 4.67 and 6.57 GHz at tt, slow and fast, well above the usable range's top, and the divider and the output path have not been shown to run at 1.1 times it. outbuf does not toggle at that top at tt and slow.
 - The pump delivers about -10 fC a cycle at zero phase error at the fast corner (the DN filter switch), so the loop settles about 109 ps late there, over the 100 ps lock rule.
 - The top band's gain is 403 MHz/V at fast against its 350 MHz/V row, and the buffers draw 1.42 mA at slow against 1.3 mA.

@@ -33,3 +33,15 @@ The following table gives the figures of `signoff sim signoff/loft.toml startup 
 With the bias off the gates sit at 0.92, 0.93 and 0.89 V (tt, slow, fast). outbuf needs no clamp, because its first-stage gates are AC coupled and self-biased at about 0.6 V from vdd.
 
 With the bias running the cell is unchanged. gp, gn and ts keep their levels to 0.1 mV at every corner (gp 0.914, 0.580 and 1.081 V, ts 0.134, 0.014 and 0.290 V at tt, slow and fast), so the tail margin of design review R15 is neither better nor worse. The delay from a 2.3 GHz CML input to the output at tt grows from 191.8 to 192.7 ps (rising) and from 185.5 to 186.8 ps (falling). Bench divider at tt gives a round trip of 635.4 ps against 634.6 ps with the first-cut cell and the same cml_div23, with no count error. The clamp draws 1.4 uA from vdd.
+
+## 4. Change with the replica sinks
+
+The replica-set sinks of the tail headroom note (ls_down: tail in triode at the slow corner) raise ts to 0.28 to 0.4 V while the tail runs, where the thin-oxide M13 above (trip 0.32 to 0.35 V) already turned the clamp partly on. M13 is now an hv NMOS of 10/0.5 um that trips near 0.6 V, and M11 and M12 are 1 um wide, so that the clamp still catches the gates when the bias stops. The sinks now stop with the bias through M17 and M18, as fast as the tail, which remains the worst case. The following table gives the figures of `signoff sim signoff/loft.toml startup --corner C` (schematic) with this cell.
+
+| Corner | lv_gate_max_v | Worst device and event |
+|---|---|---|
+| tt | 1.315 V | M3, bias_en falling with the supplies up |
+| slow | 1.283 V | M3, bias_en falling with the supplies up |
+| fast | 1.288 V | M3, bias_en falling with the supplies up |
+
+M13 is no longer thin oxide, so it has left the device list of the bench's post script. With the bias off and the supplies up the gates sit at 0.82 to 0.86 V at tt.
