@@ -63,25 +63,25 @@ C {devices/lab_pin.sym} 560 -100 0 0 {name=l32 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 640 -100 0 0 {name=l33 sig_type=std_logic lab=hold_n}
 T {squares the slow idle ramp} 640 -145 0 0 0.2 0.2 {}
 T {clock gate and driver} -100 60 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN1 l=0.13u w=3.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l34 sig_type=std_logic lab=gated_n}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l35 sig_type=std_logic lab=pass}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l36 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {pass next to the output, so that ck only moves the stack node while the gate is closed} 40 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 370 0 0 {name=MN2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 370 0 0 {name=MN2 l=0.13u w=3.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 340 0 0 {name=l38 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} -20 370 0 0 {name=l39 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {same as MN1, stacked} 40 325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=MP1 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as MN1, stacked, wide enough for full swing at ss} 40 325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=MP1 l=0.13u w=3.75u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 180 0 0 {name=l42 sig_type=std_logic lab=gated_n}
 C {devices/lab_pin.sym} 180 150 0 0 {name=l43 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 220 120 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l45 sig_type=std_logic lab=vdd}
 T {sized for equal edges at gated_n} 240 105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 150 0 0 {name=MP2 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 150 0 0 {name=MP2 l=0.13u w=3.75u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 180 0 0 {name=l46 sig_type=std_logic lab=gated_n}
 C {devices/lab_pin.sym} 340 150 0 0 {name=l47 sig_type=std_logic lab=pass}
 C {devices/lab_pin.sym} 380 120 0 0 {name=l48 sig_type=std_logic lab=vdd}
@@ -134,9 +134,9 @@ C {devices/lab_pin.sym} 500 650 0 0 {name=l73 sig_type=std_logic lab=vss}
 T {wire estimate} 540 575 0 0 0.2 0.2 {}
 T {driver taper} 800 -40 0 0 0.4 0.4 {}
 T {The NAND pulls down through two devices in series, so its falling edge is the slow one. MPA and MNB
-are sized up against MNA and MPB to win that time back, which keeps the duty cycle within 45 to 55 %
-from 3.6 to 5.4 GHz at every corner.} 800 0 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 150 0 0 {name=MPA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+are sized up against MNA and MPB to win that time back. At 3.2 GHz and ss the duty cycle moves by
+about 7 points for 0.5 um of MPA.} 800 0 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 150 0 0 {name=MPA l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 180 0 0 {name=l120 sig_type=std_logic lab=drv}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l121 sig_type=std_logic lab=gated_n}
 C {devices/lab_pin.sym} 820 120 0 0 {name=l122 sig_type=std_logic lab=vdd}

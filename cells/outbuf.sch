@@ -35,13 +35,13 @@ C {sg13g2_pr/rppd.sym} 60 -250 0 0 {name=RP w=0.5e-6 l=40e-6 model=rppd body=vss
 C {devices/lab_pin.sym} 60 -280 0 0 {name=l18 sig_type=std_logic lab=ap}
 C {devices/lab_pin.sym} 60 -220 0 0 {name=l19 sig_type=std_logic lab=bp}
 T {20 kOhm bias feedback, corner below 0.5 GHz} 100 -295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -510 0 0 {name=MP2p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -510 0 0 {name=MP2p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -480 0 0 {name=l20 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 340 -510 0 0 {name=l21 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 380 -540 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -510 0 0 {name=l23 sig_type=std_logic lab=vdd}
-T {same P/N ratio, so the same trip point} 400 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -390 0 0 {name=MN2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as stage 1, full swing into the cross pair at the ring top at ss} 400 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -390 0 0 {name=MN2p l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -420 0 0 {name=l24 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 340 -390 0 0 {name=l25 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 380 -360 0 0 {name=l26 sig_type=std_logic lab=vss}
@@ -67,13 +67,13 @@ C {sg13g2_pr/rppd.sym} 60 150 0 0 {name=RN w=0.5e-6 l=40e-6 model=rppd body=vss 
 C {devices/lab_pin.sym} 60 120 0 0 {name=l38 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 60 180 0 0 {name=l39 sig_type=std_logic lab=bn}
 T {20 kOhm bias feedback, corner below 0.5 GHz} 100 105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -110 0 0 {name=MP2n l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -110 0 0 {name=MP2n l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -80 0 0 {name=l40 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 340 -110 0 0 {name=l41 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 380 -140 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -110 0 0 {name=l43 sig_type=std_logic lab=vdd}
 T {same P/N ratio, so the same trip point} 400 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 10 0 0 {name=MN2n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 10 0 0 {name=MN2n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -20 0 0 {name=l44 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 340 10 0 0 {name=l45 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 380 40 0 0 {name=l46 sig_type=std_logic lab=vss}
@@ -105,18 +105,18 @@ C {devices/lab_pin.sym} 620 40 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 10 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {mirror of MN3} 640 -35 0 0 0.2 0.2 {}
 T {output driver} 860 -660 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -510 0 0 {name=MP5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -510 0 0 {name=MP5 l=0.13u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -480 0 0 {name=l64 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 880 -510 0 0 {name=l65 sig_type=std_logic lab=cn}
+C {devices/lab_pin.sym} 880 -510 0 0 {name=l65 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 920 -540 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 -510 0 0 {name=l67 sig_type=std_logic lab=vdd}
-T {drives the gate clock pins, about 20 fF, full swing at 4.6 GHz} 940 -555 0 0 0.2 0.2 {}
+T {drives the gate clock pins, about 20 fF} 940 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -390 0 0 {name=MN5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -420 0 0 {name=l68 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 880 -390 0 0 {name=l69 sig_type=std_logic lab=cn}
+C {devices/lab_pin.sym} 880 -390 0 0 {name=l69 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 920 -360 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -390 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {P/N 2:1 as the stages before} 940 -435 0 0 0.2 0.2 {}
+T {P side, sized for 50 % duty at 3.2 GHz and at the ring top} 940 -435 0 0 0.2 0.2 {}
 T {bias termination} 860 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -50 0 0 {name=MN6 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -80 0 0 {name=l72 sig_type=std_logic lab=ibias}
@@ -149,3 +149,48 @@ C {devices/capa.sym} 260 420 0 0 {name=Cw6 m=1 value=2f}
 C {devices/lab_pin.sym} 260 390 0 0 {name=l86 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 260 450 0 0 {name=l87 sig_type=std_logic lab=vss}
 T {wire estimate} 300 375 0 0 0.2 0.2 {}
+T {driver stage} 1160 -660 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -510 0 0 {name=MP6p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -480 0 0 {name=l_MP6p_d sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 1180 -510 0 0 {name=l_MP6p_g sig_type=std_logic lab=cp}
+C {devices/lab_pin.sym} 1220 -540 0 0 {name=l_MP6p_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 -510 0 0 {name=l_MP6p_b sig_type=std_logic lab=vdd}
+T {equal loads on cp and cn} 1240 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -390 0 0 {name=MN6p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -420 0 0 {name=l_MN6p_d sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 1180 -390 0 0 {name=l_MN6p_g sig_type=std_logic lab=cp}
+C {devices/lab_pin.sym} 1220 -360 0 0 {name=l_MN6p_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -390 0 0 {name=l_MN6p_b sig_type=std_logic lab=vss}
+T {P/N 2:1} 1240 -435 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -110 0 0 {name=MP6n l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -80 0 0 {name=l_MP6n_d sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1180 -110 0 0 {name=l_MP6n_g sig_type=std_logic lab=cn}
+C {devices/lab_pin.sym} 1220 -140 0 0 {name=l_MP6n_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 -110 0 0 {name=l_MP6n_b sig_type=std_logic lab=vdd}
+T {same as MP6p} 1240 -155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 10 0 0 {name=MN6n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -20 0 0 {name=l_MN6n_d sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1180 10 0 0 {name=l_MN6n_g sig_type=std_logic lab=cn}
+C {devices/lab_pin.sym} 1220 40 0 0 {name=l_MN6n_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 10 0 0 {name=l_MN6n_b sig_type=std_logic lab=vss}
+T {same as MN6p} 1240 -35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -110 0 0 {name=MP7 l=0.13u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -80 0 0 {name=l_MP7_d sig_type=std_logic lab=dn_load}
+C {devices/lab_pin.sym} 1420 -110 0 0 {name=l_MP7_g sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1460 -140 0 0 {name=l_MP7_s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1460 -110 0 0 {name=l_MP7_b sig_type=std_logic lab=vdd}
+T {dummy of MP5, so dp and dn match} 1480 -155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 10 0 0 {name=MN7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -20 0 0 {name=l_MN7_d sig_type=std_logic lab=dn_load}
+C {devices/lab_pin.sym} 1420 10 0 0 {name=l_MN7_g sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1460 40 0 0 {name=l_MN7_s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1460 10 0 0 {name=l_MN7_b sig_type=std_logic lab=vss}
+T {dummy of MN5} 1480 -35 0 0 0.2 0.2 {}
+C {devices/capa.sym} 420 420 0 0 {name=Cw7 m=1 value=2f}
+C {devices/lab_pin.sym} 420 390 0 0 {name=l_Cw7_p sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 420 450 0 0 {name=l_Cw7_m sig_type=std_logic lab=vss}
+T {wire estimate} 460 375 0 0 0.2 0.2 {}
+C {devices/capa.sym} 540 420 0 0 {name=Cw8 m=1 value=2f}
+C {devices/lab_pin.sym} 540 390 0 0 {name=l_Cw8_p sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 540 450 0 0 {name=l_Cw8_m sig_type=std_logic lab=vss}
+T {wire estimate} 580 375 0 0 0.2 0.2 {}

@@ -138,3 +138,48 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} -200 130 0 0 {name=l_Cw4_p sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} -200 190 0 0 {name=l_Cw4_m sig_type=std_logic lab=vss}
 T {wire estimate} -140 200 0 0 0.25 0.25 {}
+T {off-state bleeds} -200 300 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} -200 400 0 0 {name=R1
+w=0.5e-6
+l=17e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} -200 370 0 0 {name=l_R1_P sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} -200 430 0 0 {name=l_R1_M sig_type=std_logic lab=vss}
+T {50 kOhm, defines the node when off} -140 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 120 400 0 0 {name=R2
+w=0.5e-6
+l=17e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 120 370 0 0 {name=l_R2_P sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 120 430 0 0 {name=l_R2_M sig_type=std_logic lab=vss}
+T {same as R1} 180 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 440 400 0 0 {name=R3
+w=0.5e-6
+l=17e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 440 370 0 0 {name=l_R3_P sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 440 430 0 0 {name=l_R3_M sig_type=std_logic lab=vss}
+T {same as R1} 500 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 760 400 0 0 {name=R4
+w=0.5e-6
+l=17e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 760 370 0 0 {name=l_R4_P sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} 760 430 0 0 {name=l_R4_M sig_type=std_logic lab=vss}
+T {same as R1} 820 440 0 0 0.25 0.25 {}

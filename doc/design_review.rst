@@ -392,9 +392,11 @@ bench.
      - A larger outbuf driver that fixed the output duty at slow stopped the
        start-up bench at fast (timestep too small in ls_down).
      - major
-     - The change was withdrawn; outbuf duty at slow stays open.
+     - The change was withdrawn. outbuf later got the same balanced driver
+       stage with a wider second stage, and bench startup at fast then ran
+       every case to the end (lv_gate_max_v 1.26 V).
      - bench startup at fast; bench gate at slow
-     - No. Listed as pending.
+     - Yes. Bench startup was rerun at fast only.
    * - C9
      - With the compensated ring_ctrl the ring's top at vctrl = vdd33 in band
        0 is 5.24, 4.67 and 6.57 GHz at tt, slow and fast, against 4.33, 3.39
@@ -402,7 +404,20 @@ bench.
        28 ns after rest. The divider and gate benches read the top after
        16 ns and found no clock.
      - major
-     - The benches read the top after 46 ns. The divider and the output path
-       must run at 1.1 times that top, or ring_ctrl must limit the top.
+     - The benches read the top after 46 ns. That is a start-up state (C10),
+       and ring_ctrl's steering floor already limits the settled top to 2.9
+       to 5.0 % above the usable range's top.
      - benches divider, divider_high and gate at every corner
-     - No. outbuf does not toggle at that top at tt and slow.
+     - Bench gate only. It reads the top after 136 ns (4.47, 3.52 and
+       5.65 GHz). The divider benches still read it after 46 ns.
+   * - C10
+     - At 46 ns from rest ring_ctrl's reference has not charged its mirror
+       gates (about 100 ns, 120 ns at slow), so x is near 0, and the off band
+       switches' capacitor nodes float at 2.85 to 2.96 V after the supply
+       ramp, against 0 V from the operating point. Band 0 from rest settled
+       3.5 to 4.2 % faster than from its operating point.
+     - major
+     - A 50 kOhm rhigh bleed on every band capacitor node; bench gate reads
+       the top after ring_ctrl has settled.
+     - bench gate at every corner; bench ring
+     - Yes.

@@ -25,9 +25,9 @@ The table below gives every row of the specification with its figure at tt, slow
 
 | Row of the specification | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
-| Lowest frequency, slowest band | at most 2.4 GHz | 1.448 GHz | 1.201 GHz | 1.777 GHz | schematic, bench ring |
-| Highest frequency, fastest band | at least 3.2 GHz | 4.332 GHz | 3.390 GHz | 5.521 GHz | schematic, bench ring |
-| Overlap of adjacent bands | at least 20 % | 31.6 % | 27.0 % | 39.5 % | schematic, bench ring |
+| Lowest frequency, slowest band | at most 2.4 GHz | 1.448 GHz | 1.201 GHz | 1.777 GHz | schematic, bench ring with the band bleeds (`signoff sim`, see section 2.1) |
+| Highest frequency, fastest band | at least 3.2 GHz | 4.322 GHz | 3.390 GHz | 5.506 GHz | schematic, bench ring with the band bleeds, as above |
+| Overlap of adjacent bands | at least 20 % | 32.5 % | 27.3 % | 39.5 % | schematic, bench ring; tt and slow with the band bleeds, fast from the sign-off run before them (40.4 % between bands 0 and 1 with them) |
 | Lock from band-search start | at most 20 us | 13.2 us | no figure | 12.7 us | model with the RTL in cocotb, bench model; tt from the sign-off run of commit 6bd900c, fast from a run before the pump's and ring's last changes |
 | Bandwidth after trim | 1.5 to 2.5 MHz | 1.96 to 2.09 MHz | no figure | 1.96 to 2.06 MHz | model, bench model, as above |
 | Phase margin after trim | at least 50 deg | 60.6 deg | no figure | 61.7 deg | model, bench model, as above |
@@ -36,7 +36,7 @@ The table below gives every row of the specification with its figure at tt, slow
 | Monitor detects a 0.5 % error | within 1,024 cycles | 564 cycles | no figure | 564 cycles | model with the RTL, bench model, as above |
 | Monitor never flags in lock | 0 flags | 0 | no figure | 0 | model with the RTL, bench model, as above |
 | Logic around the model | 0 failures | 0 | no figure | 3 | bench model, as above; at fast, with the ring's earlier drift, the temperature ramp from -40 to 125 C lost lock |
-| Shortest output pulse on enable, disable or reference loss | at least 40 % | no figure | no figure | 42.3 % | schematic, bench gate at the ring's top (`signoff sim`, commit 6bd900c): outbuf does not toggle at 5.24 GHz (tt) and 4.67 GHz (slow) |
+| Shortest output pulse on enable, disable or reference loss | at least 40 % | 0 | 46.2 % | 45.2 % | schematic, bench gate with the output stand-ins at the settled ring top (`signoff sim signoff/loft.toml gate --corner C` on the final cells): one runt at tt in an enable burst shorter than the enable latency (section 5) |
 | Power at 3.0 GHz | at most 40 mW | not measured | | | bench power does not run the ring yet (section 5) |
 | Closed transistor loop locks | locked | locked | not locked | not locked | schematic, bench loop in two runs (section 2.2) |
 | Model against transistors, phase step | within 20 % | 11.3 % | 9.6 % | 7.8 % | bench loop, settling run against the model; tt and slow from the sign-off run of commit 6bd900c, fast from `signoff sim` of the final cells (the row still gets no value at fast, because the transistor run fails there) |
@@ -51,15 +51,15 @@ The table below gives every row of the specification with its figure at tt, slow
 
 ### 2.1 Block benches
 
-The block benches give these further figures on the schematic, from the same sign-off run.
+The block benches give these further figures on the schematic, from the same sign-off run. The ring and drift rows come from `signoff sim signoff/loft.toml ring` and `... drift` with the band bleeds of ring_band (the note on the ring's top frequency). At tt the ring post was completed from its own run plan after the bench's time limit, and at fast only bands 0, 1 and 15 were run.
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
-| ring | top band gain (200 to 350 MHz/V) | 292.7 MHz/V | 209.1 MHz/V | 403.2 MHz/V |
-| ring | gain against the band's mean slope | 7.2 % | 8.9 % | 7.0 % |
+| ring | top band gain (200 to 350 MHz/V) | 291.6 MHz/V | 209.1 MHz/V | 400.8 MHz/V |
+| ring | gain against the band's mean slope | 7.2 % | 8.9 % | 7.0 % (bands 0, 1 and 15) |
 | ring | ring and ring_ctrl current, buffers | 3.29, 1.25 mA | 2.99, 1.42 mA | 3.77, 1.24 mA |
-| drift | band 7: span left, drift, margin | 1.87, 1.00, +0.87 % | 1.99, 0.72, +1.27 % | 1.82, 0.96, +0.85 % |
-| drift | temperature and supply shares | 1.86, 1.18 % | 1.65, 1.37 % | 1.89, 1.26 % |
+| drift | band 7: span left, drift, margin | 1.99, 0.92, +1.06 % | 2.12, 0.65, +1.47 % | 1.93, 0.87, +1.06 % |
+| drift | temperature and supply shares | 1.79, 1.18 % | 1.58, 1.36 % | 1.80, 1.25 % |
 | cp | UP and DN at code 32 | 200.0, 199.4 uA | 167.4, 167.0 uA | 236.7, 235.8 uA |
 | cp | dump node against vctrl at full scale | 2.5 mV | 3.9 mV | 1.9 mV |
 | cp_lock | slope at codes 8 and 40 | 50.1, 249.4 fC/ns | 42.1, 209.0 fC/ns | 59.3, 294.4 fC/ns |
@@ -70,7 +70,15 @@ The block benches give these further figures on the schematic, from the same sig
 | startup | largest thin-oxide gate voltage, filter hold | 1.214 V, 0.16 mV | 1.203 V, 0.19 mV | 1.260 V, 0.17 mV |
 | logic | failures, ratio margin | 0, 3.25 ns | | |
 
-The divider benches drive cell 1 through cml_buf at 1.1 times the ring's top, which each bench measures in the same run with band 0 and vctrl at vdd33. Before the ring's last change that top was 4.45, 3.55 and 5.62 GHz, and the chain miscounted at tt (1 error) and slow (4 errors). With the present ring the top is 5.24, 4.67 and 6.57 GHz (bench gate, commit 6bd900c), so the divider and the output path must now run much faster than the usable range's top (4.33 GHz at tt), and no divider figure has been taken at that top yet.
+The ring's top (band 0, vctrl at vdd33) is set by the steering floor of ring_ctrl, 2.9 to 5.0 % above the top of the usable range. Bench gate reads it after ring_ctrl's reference has settled, 136 ns from rest, and finds 4.469, 3.524 and 5.647 GHz at tt, slow and fast. The following table gives its figures with the final cells.
+
+| Bench | Figure | tt | slow | fast |
+|---|---|---|---|---|
+| gate | ring top | 4.469 GHz | 3.524 GHz | 5.647 GHz |
+| gate | clk_out duty at 3.2 GHz, outbuf duty at the ring top | 52.63, 47.90 % | 52.20, 47.32 % | 51.81, 48.38 % |
+| gate | stuck low at the ring top, enable latency | 1, 1.92 ns | 1, 3.28 ns | 1, 1.23 ns |
+
+The divider benches still read the top 46 to 50 ns from rest, before ring_ctrl's reference has settled and while the band capacitor nodes still float from the supply ramp, so they drive the chain at 1.1 times 5.24, 4.67 and 6.57 GHz. Before the ring's last change they read 4.45, 3.55 and 5.62 GHz there, and the chain miscounted at tt (1 error) and slow (4 errors).
 
 ### 2.2 Closed loop
 
@@ -207,7 +215,7 @@ Bench model (benches/model_bench.py) measures at its corner the ring's tuning ta
 Every row and part of the specification that is not met or not built is listed, with its reason, in signoff/pending, which CI prints. The main ones are these:
 
 - The divider chain does not count at the slow corner. ls_down's tail keeps 15 to 60 mV where 0.25 V is needed (design review R15), and div_clk shows runts at 125 C, so bench model and the transistor run of bench loop give no figure or miscount there.
-- The ring's top at vctrl = vdd33 is 5.24, 4.67 and 6.57 GHz at tt, slow and fast, well above the usable range's top, and the divider and the output path have not been shown to run at 1.1 times it. outbuf does not toggle at that top at tt and slow.
+- The output gate leaves one runt at tt in bench gate, inside an enable burst shorter than its enable latency. The divider benches still drive the chain at 1.1 times a ring top read during start-up (5.24, 4.67 and 6.57 GHz), against 4.47, 3.52 and 5.65 GHz once ring_ctrl has settled.
 - The pump delivers about -10 fC a cycle at zero phase error at the fast corner (the DN filter switch), so the loop settles about 109 ps late there, over the 100 ps lock rule.
 - The top band's gain is 403 MHz/V at fast against its 350 MHz/V row, and the buffers draw 1.42 mA at slow against 1.3 mA.
 - The cocotb temperature ramp lost lock with the ring's earlier drift; bench model has not been run with the compensated ring_ctrl outside the last sign-off run.
