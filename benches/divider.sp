@@ -96,15 +96,17 @@ option method=trap
 * ---------------------------------------------------------------------------
 * Ring top
 * ---------------------------------------------------------------------------
-* From rest the ring starts after about 28 ns at tt, so eight periods are
-* read after 46 ns. The step limit of 6.5 ps gives about
-* 35 steps a period at the typical corner.
-tran 3p 50n 0 6.5p uic
+* From rest the ring starts after about 28 ns at tt, but it runs up to a
+* third faster until ring_ctrl's reference has charged its mirror gates,
+* which takes about 100 ns (120 ns at slow). Eight periods are therefore
+* read after 136 ns, as in bench gate. The step limit of 6.5 ps gives
+* about 35 steps a period at the typical corner.
+tran 3p 140n 0 6.5p uic
 let ring_out = v(rckp) - v(rckn)
-meas tran ring_start when ring_out=0 rise=1 td=46n
-meas tran ring_end when ring_out=0 rise=9 td=46n
-meas tran stage_high max v(xring.s1p) from=46n to=50n
-meas tran stage_low min v(xring.s1p) from=46n to=50n
+meas tran ring_start when ring_out=0 rise=1 td=136n
+meas tran ring_end when ring_out=0 rise=9 td=136n
+meas tran stage_high max v(xring.s1p) from=136n to=140n
+meas tran stage_low min v(xring.s1p) from=136n to=140n
 * A ring that has not reached 100 mV of swing has no top yet. The check
 * measure then finds nothing, which voids the run.
 let swing_short = 0.1 - (stage_high - stage_low)
@@ -115,7 +117,7 @@ end
 let ring_top_ghz = 8e-9 / (ring_end - ring_start)
 let level20 = stage_low + 0.2 * (stage_high - stage_low)
 let level80 = stage_low + 0.8 * (stage_high - stage_low)
-meas tran edge20 when v(xring.s1p)=$&level20 rise=1 td=46.5n
+meas tran edge20 when v(xring.s1p)=$&level20 rise=1 td=136.5n
 meas tran edge80 when v(xring.s1p)=$&level80 rise=1 td=$&edge20
 meas tran tail_low find v(xlslo.ts) at=45n
 meas tran tail_high find v(xlshi.ts) at=45n
@@ -129,7 +131,7 @@ echo "stage_edge_ps = $&stage_edge_ps"
 echo "test_ghz = $&test_ghz"
 set test_ghz = "$&test_ghz"
 set edge = "$&edge"
-meas tran supply find v(vring) at=46n
+meas tran supply find v(vring) at=136n
 let drop_high = supply - stage_high
 let drop_low = supply - stage_low
 set high = "$&drop_high"
