@@ -147,7 +147,8 @@ destroy all
 * 207 input periods: the start or the change, a settling period and the
 * eight ratios. The source's 0-100 % edge is the stage's 20-80 % edge over
 * 0.6, at most 45 % of the period, and the step limit is 1/25 of the first
-* part's period.
+* part's period. The first part has 12.5 ns more, because the chain's first
+* div_clk edge waits some 10 ns for ls_down's replica to settle from zero.
 alter Iring dc=0
 alter Iringbuf dc=0
 alter Iringob dc=0
@@ -161,7 +162,7 @@ foreach part 1 2
     let edge = 0.45 * period
   end
   let width = period / 2 - edge
-  let finish = start + 2.5e-9 * (2 - $part) + 207 * period
+  let finish = start + 12.5e-9 * (2 - $part) + 207 * period
   alter @Vsrcp[pulse] = [ $high $low $&start $&edge $&edge $&width $&period ]
   alter @Vsrcn[pulse] = [ $low $high $&start $&edge $&edge $&width $&period ]
   if $part = 1

@@ -235,7 +235,9 @@ def split_parts(time, clock_wave):
     if away.size == 0:
         raise MeasureError("no change of input frequency")
     change = edges[away[0]]
-    return (edges[0], change), (change, time[-1])
+    # The second part ends at its last input edge, because a div_clk edge
+    # after it cannot be given its count.
+    return (edges[0], change), (change, edges[-1])
 
 
 def ratio_range(arguments):

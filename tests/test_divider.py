@@ -259,7 +259,8 @@ def test_split_finds_the_change_of_frequency():
     (begin, change), (again, end) = post.split_parts(time, waves["ck"])
     assert change == again
     assert change == pytest.approx(329 * PERIOD + 50e-12, abs=PERIOD / 4)
-    assert begin == pytest.approx(50e-12, abs=5e-12) and end == time[-1]
+    assert begin == pytest.approx(50e-12, abs=5e-12)
+    assert end == post.crossings(time, waves["ck"], 0.0)[-1] and end < time[-1]
 
 
 def test_split_waits_for_the_clock_to_start():
