@@ -40,7 +40,7 @@ The row stays at 1.417 mA at slow, the figure of bench ring on the committed cel
 
 ## 4. Top-band gain
 
-Each attempt below changes ring_ctrl only and was run at the slow and fast corners, and attempt 2b also at tt. The table gives the gain and band 0's frequency at vdd33 - 0.9 V.
+Each attempt below changes ring_ctrl only and was run at the slow and fast corners, and attempts 2b and 4 also at tt. The table gives the gain and band 0's frequency at vdd33 - 0.9 V.
 
 | Attempt | Gain at slow | Gain at fast | Fast to slow | Band 0 top, slow and fast |
 |---|---|---|---|---|
@@ -50,17 +50,28 @@ Each attempt below changes ring_ctrl only and was run at the slow and fast corne
 | 2a. R2 as rhigh, 0.5 by 28 um | 199.0 MHz/V | 346.6 MHz/V | 1.74 | 3.375, 5.403 GHz |
 | 2b. R2 as rhigh, 0.5 by 27.6 um | 201.7 MHz/V | 351.3 MHz/V | 1.74 | 3.379, 5.412 GHz |
 | 3. R2 as rppd, 0.5 by 172 um | 183.9 MHz/V | 352.8 MHz/V | 1.92 | 3.351, 5.415 GHz |
+| 4. R2 as rhigh, 0.5 by 28.2 um, tail sum 13 um on pbias and 26.7 um on vbe | 204.1 MHz/V | 344.3 MHz/V | 1.69 | 3.318, 5.399 GHz |
 
 Attempt 1 makes the tail sum of the cross pairs a VBE/R current with the same rppd as the converter, so the resistor's corner spread cancels from the steering share, and VBE, which is lower at 125 C, raises the share's slope at slow. The gain ratio drops to 1.60, and a uniform scale would fit the window. The tail sum at fast rises by about 10 %, so ring_ma reaches 4.135 mA at fast against 3.8 mA, and band 0's top at slow falls by 6 % to 3.183 GHz. Scaling the tail down to hold ring_ma would slow the ring further at slow and tt. The tail sum's 40 % share of beta-multiplier current is also what balances the core's temperature drift. It was withdrawn.
 
 Attempt 2 makes R2 of rhigh, whose negative temperature coefficient (about -2300 ppm/K) lowers the converter's resistance at 125 C and so partly cancels rppd's higher sheet resistance at the slow corner. The gain ratio drops to 1.74. At 28 um the gain misses the window by 1.0 MHz/V at slow, and at 27.6 um by 1.3 MHz/V at fast. With 27.6 um, tt gives 250.7 MHz/V with band 0 reaching 4.252 GHz (4.322 GHz on the committed cells). The temperature check at tt (band 7 at vmid) gives 2.3680, 2.3711 and 2.3859 GHz at -40, 27 and 125 C, a spread of 0.754 % against 1.791 % on the committed cells (0.716 % at 28 um), so the converter's falling resistance offsets part of the core's slow-down when hot.
 
-A length near 27.8 um would put both corners inside the window, but only with 200 to 200.9 MHz/V at slow, because a ratio of 1.742 leaves 0.45 % of the window's 1.75. That is smaller than the scatter that rhigh's mismatch (5 % relative sigma of sheet resistance in the kit, against 1.5 % for rppd) puts directly on the gain, and the band's top at tt falls by 1.6 %. It was withdrawn. The rhigh converter is the lead for a later change, together with a second step that narrows the ratio further (for example a small VBE/R share added to the tail sum, within ring_ma at fast).
+A length near 27.8 um would put both corners inside the window, but only with 200 to 200.9 MHz/V at slow, because a ratio of 1.742 leaves 0.45 % of the window's 1.75. That is smaller than the scatter that rhigh's mismatch (5 % relative sigma of sheet resistance in the kit, against 1.5 % for rppd) puts directly on the gain, and the band's top at tt falls by 1.6 %. It was withdrawn. Attempt 4 adds a second step that narrows the ratio further.
 
 Attempt 3 only scales the converter's slope. It brings fast to 352.8 MHz/V and slow to 183.9 MHz/V, so the ratio stays at 1.92. It shows that no single resistor value fits the window and was withdrawn.
+
+Attempt 4 joins the rhigh converter with a smaller share of beta-multiplier current in the tail sum (M23, M28 and M33 13 um, M24, M29 and M34 26.7 um), sized so that the tail sum at fast stays where it was and ring_ma with it (3.770 mA at fast). The tail sum then falls by about 5 % at slow, which raises the steering share's slope there. Both corners fit the window in the scratch decks, with 2.0 % to spare at slow and 1.6 % at fast, and tt gives 248.2 MHz/V with band 0 reaching 4.220 GHz. The temperature check of band 7 at vmid gives the spreads below, against the temperature share of bench drift on the committed cells.
+
+| Corner | Attempt 4, -40, 27 and 125 C | Spread | Committed cells |
+|---|---|---|---|
+| slow | 1.9628, 1.9441, 1.9180 GHz | 2.307 % | 1.582 % |
+| tt | 2.3689, 2.3512, 2.3246 GHz | 1.884 % | 1.791 % |
+| fast | 2.9337, 2.9237, 2.9044 GHz | 1.004 % | 1.799 % |
+
+Bench drift was then run at the slow corner with attempt 4 in the schematic (`signoff sim signoff/loft.toml drift --corner slow`, with the post's batches held at two, 475 s of CPU). It gives span_left_pct 1.137 (2.121 on the committed cells), temperature_share_pct 2.338, supply_share_pct 1.390, drift_pct 2.390 and margin_pct -1.252 (1.468). With less beta-multiplier current the tail sum falls when hot, so the core slows at 125 C, and the span left after band selection is also smaller. The drift row fails at slow. The cells were put back and the attempt withdrawn. Bench drift was not run at tt and fast, nor bench ring at any corner, with this attempt.
 
 The row stays at 400.8 MHz/V at fast (bench ring on the committed cells).
 
 ## 5. Not run
 
-Bench ring and bench drift were not run on any attempt, and no cell was changed. The locked rows range_low, range_high and band_overlap, the bands other than 0 and 7, the supply share of the drift, and the drift at the slow and fast corners were not checked for any attempt. For the gain attempts 1, 2, 2a and 3 the tt corner was not run, and the divider and gate benches were not run with the buffer attempts.
+Bench ring was not run on any attempt, and bench drift only on gain attempt 4 at slow. No cell is changed by this note. The locked rows range_low, range_high and band_overlap and the bands other than 0 and 7 were not checked for any attempt, and the supply share of the drift was checked only for gain attempt 4 at slow. For the gain attempts 1, 2, 2a and 3 the tt corner was not run, and the divider and gate benches were not run with the buffer attempts.
