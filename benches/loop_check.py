@@ -63,17 +63,18 @@ class CheckRecord:
 # ---------------------------------------------------------------------------
 # A state of the chain at ratio 24 with the ring clock high, taken from a
 # divider run. Cell 1 nodes are CML levels (1 high, 0 low, 300 mV swing),
-# cells 2 to 4 hold their dynamic latch nodes at CMOS levels. The ring starts
-# from rest, so the first divider period after the start is not judged.
+# cells 2 to 4 hold their dynamic latch nodes (the modulus latch l_m1 too)
+# at CMOS levels. The ring starts from rest, so the first divider period
+# after the start is not judged.
 DIVIDER_CML = {
     "an": 1, "ap": 0, "cn": 1, "cp": 0, "en": 1, "ep": 0, "sn": 1, "sp": 0, "rn": 1, "rp": 0,
     "rsn": 1, "rsp": 0, "ln": 1, "lp": 0, "pan": 1, "pap": 0,
 }
 DIVIDER_PORTS = {"out1p": 1, "out1n": 0, "mod1p": 0, "mod1n": 1}
 DIVIDER_CMOS = {
-    2: {"a_m1": 0, "a_s1": 0, "b_m1": 0, "b_s1": 1, "c_m1": 0, "c_s1": 1},
-    3: {"a_m1": 0, "a_s1": 1, "b_m1": 0, "b_s1": 1, "c_m1": 0, "c_s1": 1},
-    4: {"a_m1": 1, "a_s1": 1, "b_m1": 0, "b_s1": 1, "c_m1": 0, "c_s1": 1},
+    2: {"a_m1": 0, "a_s1": 0, "b_m1": 0, "b_s1": 1, "c_m1": 0, "c_s1": 1, "l_m1": 0},
+    3: {"a_m1": 0, "a_s1": 1, "b_m1": 0, "b_s1": 1, "c_m1": 0, "c_s1": 1, "l_m1": 0},
+    4: {"a_m1": 1, "a_s1": 1, "b_m1": 0, "b_s1": 1, "c_m1": 0, "c_s1": 1, "l_m1": 1},
 }
 CML_SWING = 0.3
 

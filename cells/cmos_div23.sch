@@ -44,12 +44,12 @@ C {devices/lab_pin.sym} -460 20 0 1 {name=l25 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} -340 0 0 0 {name=l26 sig_type=std_logic lab=dout}
 T {toggle unless swallowing} -355 12 0 0 0.16 0.16 {}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} -400 400 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} -460 380 0 1 {name=l27 sig_type=std_logic lab=modin}
+C {devices/lab_pin.sym} -460 380 0 1 {name=l27 sig_type=std_logic lab=modl}
 C {devices/lab_pin.sym} -460 420 0 1 {name=l28 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -340 400 0 0 {name=l29 sig_type=std_logic lab=dm}
-T {modulus on the out high edge} -355 412 0 0 0.16 0.16 {}
+T {modulus, held while out high} -355 412 0 0 0.16 0.16 {}
 C {sg13g2_stdcells/sg13g2_and3_1.sym} -400 800 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} -460 760 0 1 {name=l30 sig_type=std_logic lab=modin}
+C {devices/lab_pin.sym} -460 760 0 1 {name=l30 sig_type=std_logic lab=modl}
 C {devices/lab_pin.sym} -460 800 0 1 {name=l31 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -460 840 0 1 {name=l32 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} -340 800 0 0 {name=l33 sig_type=std_logic lab=ds}
@@ -266,3 +266,67 @@ C {devices/capa.sym} 300 1100 0 0 {name=Cw8 m=1 value=3f footprint=1206 device="
 C {devices/lab_pin.sym} 300 1070 0 0 {name=l162 sig_type=std_logic lab=modout}
 C {devices/lab_pin.sym} 300 1130 0 0 {name=l163 sig_type=std_logic lab=vss}
 T {wire estimate, to the previous cell} 345 1112 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -60 0 0 {name=Md1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l201 sig_type=std_logic lab=outb}
+C {devices/lab_pin.sym} 980 -60 0 1 {name=l202 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1020 -90 0 0 {name=l203 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 -60 0 0 {name=l204 sig_type=std_logic lab=vdd}
+T {latch phase, light load on out} 1045 -48 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=Md1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l205 sig_type=std_logic lab=outb}
+C {devices/lab_pin.sym} 980 60 0 1 {name=l206 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1020 90 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 60 0 0 {name=l208 sig_type=std_logic lab=vss}
+T {latch phase, light load on out} 1045 72 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 60 0 0 {name=Md2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1170 30 0 0 {name=l209 sig_type=std_logic lab=l_m1}
+C {devices/lab_pin.sym} 1130 60 0 1 {name=l210 sig_type=std_logic lab=outb}
+C {devices/lab_pin.sym} 1170 90 0 0 {name=l211 sig_type=std_logic lab=modin}
+C {devices/lab_pin.sym} 1170 60 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {modin latch, open while out low} 1195 72 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -60 0 0 {name=Md2p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1170 -30 0 0 {name=l213 sig_type=std_logic lab=l_m1}
+C {devices/lab_pin.sym} 1130 -60 0 1 {name=l214 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1170 -90 0 0 {name=l215 sig_type=std_logic lab=modin}
+C {devices/lab_pin.sym} 1170 -60 0 0 {name=l216 sig_type=std_logic lab=vdd}
+T {modin latch, open while out low} 1195 -48 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -60 0 0 {name=Md3p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -30 0 0 {name=l217 sig_type=std_logic lab=l_m2}
+C {devices/lab_pin.sym} 1280 -60 0 1 {name=l218 sig_type=std_logic lab=l_m1}
+C {devices/lab_pin.sym} 1320 -90 0 0 {name=l219 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 -60 0 0 {name=l220 sig_type=std_logic lab=vdd}
+T {latch store} 1345 -48 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 60 0 0 {name=Md3n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 30 0 0 {name=l221 sig_type=std_logic lab=l_m2}
+C {devices/lab_pin.sym} 1280 60 0 1 {name=l222 sig_type=std_logic lab=l_m1}
+C {devices/lab_pin.sym} 1320 90 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 60 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {latch store} 1345 72 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -60 0 0 {name=Md4p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1470 -30 0 0 {name=l225 sig_type=std_logic lab=modl}
+C {devices/lab_pin.sym} 1430 -60 0 1 {name=l226 sig_type=std_logic lab=l_m2}
+C {devices/lab_pin.sym} 1470 -90 0 0 {name=l227 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1470 -60 0 0 {name=l228 sig_type=std_logic lab=vdd}
+T {drives the two AND inputs} 1495 -48 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 60 0 0 {name=Md4n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1470 30 0 0 {name=l229 sig_type=std_logic lab=modl}
+C {devices/lab_pin.sym} 1430 60 0 1 {name=l230 sig_type=std_logic lab=l_m2}
+C {devices/lab_pin.sym} 1470 90 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1470 60 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {drives the two AND inputs} 1495 72 0 0 0.16 0.16 {}
+C {devices/capa.sym} 1000 300 0 0 {name=Cwd0 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1000 270 0 0 {name=l233 sig_type=std_logic lab=outb}
+C {devices/lab_pin.sym} 1000 330 0 0 {name=l234 sig_type=std_logic lab=vss}
+T {wire estimate} 1045 312 0 0 0.16 0.16 {}
+C {devices/capa.sym} 1100 300 0 0 {name=Cwd1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1100 270 0 0 {name=l235 sig_type=std_logic lab=l_m1}
+C {devices/lab_pin.sym} 1100 330 0 0 {name=l236 sig_type=std_logic lab=vss}
+T {wire estimate} 1145 312 0 0 0.16 0.16 {}
+C {devices/capa.sym} 1200 300 0 0 {name=Cwd2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1200 270 0 0 {name=l237 sig_type=std_logic lab=l_m2}
+C {devices/lab_pin.sym} 1200 330 0 0 {name=l238 sig_type=std_logic lab=vss}
+T {wire estimate} 1245 312 0 0 0.16 0.16 {}
+C {devices/capa.sym} 1300 300 0 0 {name=Cwd3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1300 270 0 0 {name=l239 sig_type=std_logic lab=modl}
+C {devices/lab_pin.sym} 1300 330 0 0 {name=l240 sig_type=std_logic lab=vss}
+T {wire estimate} 1345 312 0 0 0.16 0.16 {}

@@ -101,13 +101,14 @@ def test_filter_check_takes_a_held_filter_and_refuses_a_lost_one():
 
 def test_divider_state_holds_cml_and_cmos_levels():
     held = loop_check.divider_state(TT)
-    assert len(held) == 38
+    assert len(held) == 41
     assert held["xtop.xdiv.xcell1.an"] == pytest.approx(3.3)
     assert held["xtop.xdiv.xcell1.ap"] == pytest.approx(3.0)
     assert held["xtop.xdiv.out1p"] == pytest.approx(3.3)
     assert held["xtop.xdiv.mod1p"] == pytest.approx(3.0)
     assert held["xtop.xdiv.xcell4.a_m1"] == pytest.approx(1.2)
     assert held["xtop.xdiv.xcell2.a_m1"] == 0.0
+    assert held["xtop.xdiv.xcell4.l_m1"] == pytest.approx(1.2)
 
 
 def test_logic_state_follows_band_code_and_controls():
