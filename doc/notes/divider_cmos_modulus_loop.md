@@ -18,7 +18,16 @@ The following table gives the highest ck2 frequency at which cells 2 to 4 count 
 
 | Cell | Ratio 8 | Ratio 15 |
 |---|---|---|
-| Before | 1.40 GHz (miscounts at 1.50 GHz, 2 and 6) | not run |
+| Before | 1.40 GHz (2 and 6 at 1.50 GHz, exact again at 1.55 and 1.60 GHz) | not run |
 | After | 2.20 GHz or more | 2.00 GHz (16 at 2.20 GHz) |
 
 The lock point at slow puts ck2 at about 1.55 GHz, and 1.1 times the settled ring top (3.52 GHz) puts it at 1.94 GHz.
+
+The following table gives the figures of the full chain with the latched modulus at the slow corner (schematic).
+
+| Run | Condition | Figure |
+|---|---|---|
+| Bench model's divider deck, 33 ns | ring at 3.10 GHz, ratio 16 | 16, 16, 16, 16 ring edges a div_clk period |
+| `signoff sim signoff/loft.toml divider --corner slow` | 3.877 GHz, 1.1 times the 3.524 GHz top | 3 count errors (ratio 19 wrong, 16 and 23 not seen), margin -51.6 ps, div_clk pulse 522.8 ps |
+
+The error at 1.1 times the top was not traced to a cell. The cells alone count ratio 15 at 2.00 GHz and the test puts ck2 at 1.94 GHz, so either cell 1 or the small margin of cells 2 to 4 at ratio 19 is the cause. The divider bench at tt was stopped in its ring part to free a core, and the divider bench at fast and divider_high at slow were not run after this change, so a hold race of the new latch at fast is not excluded by a run.
