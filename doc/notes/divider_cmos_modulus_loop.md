@@ -30,4 +30,4 @@ The following table gives the figures of the full chain with the latched modulus
 | Bench model's divider deck, 33 ns | ring at 3.10 GHz, ratio 16 | 16, 16, 16, 16 ring edges a div_clk period |
 | `signoff sim signoff/loft.toml divider --corner slow` | 3.877 GHz, 1.1 times the 3.524 GHz top | 3 count errors (ratio 19 wrong, 16 and 23 not seen), margin -51.6 ps, div_clk pulse 522.8 ps |
 
-The error at 1.1 times the top was not traced to a cell. The cells alone count ratio 15 at 2.00 GHz and the test puts ck2 at 1.94 GHz, so either cell 1 or the small margin of cells 2 to 4 at ratio 19 is the cause. The divider bench at tt was stopped in its ring part to free a core, and the divider bench at fast and divider_high at slow were not run after this change, so a hold race of the new latch at fast is not excluded by a run.
+The error at 1.1 times the top was not traced to a cell. The cells alone count ratio 15 at 2.00 GHz and the test puts ck2 at 1.94 GHz, so either cell 1 or the small margin of cells 2 to 4 at ratio 19 is the cause. The divider bench at tt was stopped in its ring part to free a core, and the divider bench at fast and divider_high at slow were not run after this change, Only the cells alone were run at the other corners (the same scratch deck): they count ratios 8 and 15 exactly at 2.0 GHz at tt and at 1.0 and 2.5 GHz at fast, 30 to 45 ck2 cycles a run.
