@@ -29,10 +29,24 @@ C {devices/lab_pin.sym} 390 -500 0 0 {name=l15 sig_type=std_logic lab=sync2_n}
 T {second stage, a full cycle to resolve} 340 -545 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dllrq_1.sym} 600 -500 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 510 -500 0 0 {name=l16 sig_type=std_logic lab=sync2}
-C {devices/lab_pin.sym} 510 -520 0 0 {name=l17 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 510 -520 0 0 {name=l17 sig_type=std_logic lab=ck_n}
 C {devices/lab_pin.sym} 510 -480 0 0 {name=l18 sig_type=std_logic lab=hold_n}
 C {devices/lab_pin.sym} 690 -520 0 0 {name=l19 sig_type=std_logic lab=pass}
-T {open while ck is low} 640 -545 0 0 0.2 0.2 {}
+T {open while ck is high} 640 -545 0 0 0.2 0.2 {}
+T {The latch opens one inverter after ck rises. Its 200 to 250 ps from gate to pass is longer than
+half a period at 3.2 GHz, so pass moves in the low phase of ck and the NAND never sees it change.
+Opened by ck itself, the same delay put pass inside the next high phase.} 510 -660 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -560 0 0 {name=MPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch clock, as light on ck as the latch was} 840 -605 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 -530 0 0 {name=l300 sig_type=std_logic lab=ck_n}
+C {devices/lab_pin.sym} 780 -560 0 0 {name=l301 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 820 -590 0 0 {name=l302 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 -560 0 0 {name=l303 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -440 0 0 {name=MNC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -470 0 0 {name=l304 sig_type=std_logic lab=ck_n}
+C {devices/lab_pin.sym} 780 -440 0 0 {name=l305 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 820 -410 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 -440 0 0 {name=l307 sig_type=std_logic lab=vss}
 T {idle timer} -100 -300 0 0 0.4 0.4 {}
 T {hold_n clears the synchroniser only after en has stayed low for about 4 ns, when it
 is already empty at any clock above 1 GHz, so the clear never cuts a pulse. It keeps
@@ -166,3 +180,6 @@ C {devices/lab_pin.sym} 620 650 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 740 620 0 0 {name=Cw10 m=1 value=2f}
 C {devices/lab_pin.sym} 740 590 0 0 {name=l138 sig_type=std_logic lab=drv_n}
 C {devices/lab_pin.sym} 740 650 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 860 620 0 0 {name=Cw11 m=1 value=1f}
+C {devices/lab_pin.sym} 860 590 0 0 {name=l308 sig_type=std_logic lab=ck_n}
+C {devices/lab_pin.sym} 860 650 0 0 {name=l309 sig_type=std_logic lab=vss}

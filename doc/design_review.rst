@@ -423,3 +423,15 @@ bench.
        the top after ring_ctrl has settled.
      - bench gate at every corner; bench ring
      - Yes.
+   * - C11
+     - The gate's kit latch needs 180 to 250 ps from its clock or input to
+       pass, more than the 156 ps low phase at 3.2 GHz, so pass moved while
+       ck was high at every enable and disable. Bench gate at tt found a runt
+       in the last enable burst.
+     - major
+     - The latch is clocked by an inverted ck, so it opens with sync2
+       settled and its delay puts pass in the low phase that follows.
+     - bench gate at every corner; enable phase swept in a scratch deck at tt
+     - Yes at tt and fast. At slow the latch misses its first open phase on
+       a disable and pass still falls inside a high phase (gated_n dips to
+       0.54 to 0.59 V in a scratch run), which the bench does not see.
