@@ -36,7 +36,7 @@ With this outbuf, `signoff sim signoff/loft.toml startup --corner fast` stops at
 
 ### 6.1 Cause
 
-A scratch deck of chain A alone (cml_buf, outbuf and gate from the ring stand-in, 100 fF on clk_out, the bench's ten enable edges, 35 ns at a 2 ps step) saves the gate's inner nodes. Its stand-ins repeat the stage levels and edges of bench gate's ring runs (56 and 233 mV below vdd33 with an 84 ps edge at tt, 63 and 205 mV with 102 ps at slow, 60 and 260 mV with 80 ps at fast, the last estimated). The figures of this section come from that deck on the schematic and are judged by the functions of the bench's post script from the moment ck first settles. With the committed gate it gives 41.47 % at tt, with the shortest pulse in the same place as the bench (31.82 ns) but no runt, so the deck is a little kinder than the bench.
+A scratch deck of chain A alone (cml_buf, outbuf and gate from the ring stand-in, 100 fF on clk_out, the bench's ten enable edges, 35 ns at a 2 ps step) saves the gate's inner nodes. Its stand-ins repeat the stage levels and edges of bench gate's ring runs (56 and 233 mV below vdd33 with an 84 ps edge at tt, 63 and 205 mV with 102 ps at slow, 60 and 260 mV with 80 ps at fast, the last estimated). The figures of this section come from that deck on the schematic and are judged by the functions of the bench's post script from the moment ck first settles. With the previous gate (latch opened by ck) it gives 41.47 % at tt, with the shortest pulse in the same place as the bench (31.82 ns) but no runt, so the deck is a little kinder than the bench.
 
 The kit latch (sg13g2_dllrq_1) opens while ck is low and drives pass, that is, the NAND's MN1 and MP2 (7.5 um of gate). Its delay from GATE_N to pass is 180 to 200 ps at tt, and from D to pass about 240 ps, both longer than the 156 ps low phase at 3.2 GHz. pass therefore never moves in the phase in which the latch is open. The following table gives where pass moves at tt, relative to the rising edge of ck before it.
 
@@ -48,7 +48,7 @@ The kit latch (sg13g2_dllrq_1) opens while ck is low and drives pass, that is, t
 | enable at 14.03 ns | 227 ps (low phase) | none |
 | enable at 31.64 ns | 26 ps | first pulse cut to 41.5 % (a runt in the bench) |
 
-The hazard is therefore not a matter of a short burst. Every enable and every disable moves pass while ck is high, and the bench sees a runt only when sync2 settles late enough in a low phase (75 ps before the rising ck at 31.23 ns) that the latch misses that phase and passes the level just after the next rise. How deep the cut is depends on where sync2 settles, and that depends on the enable's phase, so ten fixed edges find the worst case by chance. The third synchroniser flop tried in "Top frequency of the ring" (section 5) only moved sync2 to another phase. At slow the committed gate moves pass 79 to 80 ps into a high phase at every disable, where gated_n dips to 0.43 to 0.45 V, and the driver taper keeps that dip off clk_out, which is why that corner passes.
+The hazard is therefore not a matter of a short burst. Every enable and every disable moves pass while ck is high, and the bench sees a runt only when sync2 settles late enough in a low phase (75 ps before the rising ck at 31.23 ns) that the latch misses that phase and passes the level just after the next rise. How deep the cut is depends on where sync2 settles, and that depends on the enable's phase, so ten fixed edges find the worst case by chance. The third synchroniser flop tried in "Top frequency of the ring" (section 5) only moved sync2 to another phase. At slow the previous gate moves pass 79 to 80 ps into a high phase at every disable, where gated_n dips to 0.43 to 0.45 V, and the driver taper keeps that dip off clk_out, which is why that corner passes.
 
 ### 6.2 Fix
 
@@ -60,7 +60,7 @@ The latch is now clocked by ck_n from a 1/0.5 um inverter, so it opens about 30 
 | slow | 43.67 | 47.87 | 52 to 102 ps | 251 to 257 ps |
 | fast | 46.36 | 53.63 | 37 ps | 311 to 312 ps (at the next falling ck) |
 
-These runs were made before the 1 fF wire estimate on ck_n was added. With it, pass moves 122 to 123 ps (rising) and 91 ps (falling) after the falling ck at tt. At tt every edge moves pass at the same point of the cycle to 1 ps, so the result no longer depends on the enable's phase there. A sweep at tt moved all ten enable edges by 52, 104, 156, 208 and 260 ps (with the unshifted run, one period in six steps) and gave 45.15 to 45.16 % with no runt and the same two points for pass at every edge. At slow the latch is open for only about 110 ps (ck_n swings fully, but ck's high phase is short) and does not complete a falling pass in its first open phase. pass then falls 83 to 89 ps into the next high phase, as with the committed gate, and gated_n dips to 0.54 to 0.59 V, which the runt test of the post script does not see on clk_out. The slow corner is therefore met by the metric but keeps the disable hazard of the committed gate. A gate that is free of it at slow needs a latch that writes and reaches pass within one low phase there.
+These runs were made before the 1 fF wire estimate on ck_n was added. With it, pass moves 122 to 123 ps (rising) and 91 ps (falling) after the falling ck at tt. At tt every edge moves pass at the same point of the cycle to 1 ps, so the result no longer depends on the enable's phase there. A sweep at tt moved all ten enable edges by 52, 104, 156, 208 and 260 ps (with the unshifted run, one period in six steps) and gave 45.15 to 45.16 % with no runt and the same two points for pass at every edge. At slow the latch is open for only about 110 ps (ck_n swings fully, but ck's high phase is short) and does not complete a falling pass in its first open phase. pass then falls 83 to 89 ps into the next high phase, as with the previous gate, and gated_n dips to 0.54 to 0.59 V, which the runt test of the post script does not see on clk_out. The slow corner is therefore met by the metric but keeps the disable hazard of the previous gate. A gate that is free of it at slow needs a latch that writes and reaches pass within one low phase there.
 
 ### 6.3 Attempts withdrawn
 
