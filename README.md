@@ -2,7 +2,7 @@
 
 LOFT is a fractional-N clock generator IP for system-on-chip clocking on IHP SG13G2. It makes 2.4 to 3.2 GHz from a 125 MHz reference in steps of 119.2 Hz (125 MHz / 2^20). A three-stage npn13G2 CML ring oscillator with a 4-bit switched-capacitor band is locked by a tri-state PFD, a current-steered charge pump and a third-order passive filter. A Vaucher chain of one CML and three CMOS 2/3 cells divides by 16 to 31, and a nested 1-3 delta-sigma modulator (a first-order accumulator on the 6 LSBs whose carry enters a MASH 1-1-1 on the 14 MSBs) dithers it. The CML core runs at 3.3 V and the CMOS at 1.2 V.
 
-This release closes the calibration logic and runs every bench at the typical, slow and fast corners. Every analog leaf is an xschem schematic with its own testbench, and the logic (modulator, sequencer, band search, trim, lock detector, registers, monitor and reference watchdog) is synthesisable SystemVerilog. Bench model fits a numpy loop model to block runs at each corner and closes the RTL around it in cocotb. Bench loop shows lock in the two-run form of the specification: a settling run with transistor bias, controls, PFD, pump, filter and preset around a behavioural ring and divider, and ten reference cycles of the whole top on transistors started in lock. The loop locks at tt. At slow the divider chain does not count, and at fast the pump's charge at zero phase error puts the lock point over the 100 ps rule (section 5).
+This release closes the calibration logic and runs every bench at the typical, slow and fast corners. Every analog leaf is an xschem schematic with its own testbench, and the logic (modulator, sequencer, band search, trim, lock detector, registers, monitor and reference watchdog) is synthesisable SystemVerilog. Bench model fits a numpy loop model to block runs at each corner and closes the RTL around it in cocotb. Bench loop shows lock in the two-run form of the specification: a settling run with transistor bias, controls, PFD, pump, filter and preset around a behavioural ring and divider, and ten reference cycles of the whole top on transistors started in lock. The loop locks at tt and fast. At slow the settling run locks, and the transistor run of the cells before the CMOS 2/3 cells took their modulus through a latch miscounted on a timing race in those cells, which the latch removes (section 2.2). The sign-off run of the final cells had not finished when this text was written, so the slow-corner loop and model figures of those cells are not given here.
 
 ## 1. Block diagram
 
@@ -28,18 +28,18 @@ The table below gives every row of the specification with its figure at tt, slow
 | Lowest frequency, slowest band | at most 2.4 GHz | 1.448 GHz | 1.201 GHz | 1.777 GHz | schematic, bench ring with the band bleeds (`signoff sim`, see section 2.1) |
 | Highest frequency, fastest band | at least 3.2 GHz | 4.322 GHz | 3.390 GHz | 5.506 GHz | schematic, bench ring with the band bleeds, as above |
 | Overlap of adjacent bands | at least 20 % | 32.5 % | 27.3 % | 39.5 % | schematic, bench ring; tt and slow with the band bleeds, fast from the sign-off run before them (40.4 % between bands 0 and 1 with them) |
-| Lock from band-search start | at most 20 us | 13.2 us | no figure | 12.7 us | model with the RTL in cocotb, bench model; tt from the sign-off run of commit 6bd900c, fast from a run before the pump's and ring's last changes |
-| Bandwidth after trim | 1.5 to 2.5 MHz | 1.96 to 2.09 MHz | no figure | 1.96 to 2.06 MHz | model, bench model, as above |
-| Phase margin after trim | at least 50 deg | 60.6 deg | no figure | 61.7 deg | model, bench model, as above |
+| Lock from band-search start | at most 20 us | 13.2 us | no figure | 12.88 us | model with the RTL in cocotb, bench model; tt from the sign-off run of commit 6bd900c, fast from `signoff sim signoff/loft.toml model --corner fast` of commit 04c545e, before the pump's switch order; no figure at slow before the latched modulus (the divider deck gave 4 and 12 ring edges a period) |
+| Bandwidth after trim | 1.5 to 2.5 MHz | 1.96 to 2.09 MHz | no figure | 2.08 to 2.11 MHz | model, bench model, as above |
+| Phase margin after trim | at least 50 deg | 60.6 deg | no figure | 61.6 deg | model, bench model, as above |
 | Integrated jitter, 3.0 GHz fractional | at most 25 ps rms | not measured | | | the jitter budget is not built |
 | Reference spur after trim | at most -35 dBc | not measured | | | bench spur not built |
 | Monitor detects a 0.5 % error | within 1,024 cycles | 564 cycles | no figure | 564 cycles | model with the RTL, bench model, as above |
 | Monitor never flags in lock | 0 flags | 0 | no figure | 0 | model with the RTL, bench model, as above |
-| Logic around the model | 0 failures | 0 | no figure | 3 | bench model, as above; at fast, with the ring's earlier drift, the temperature ramp from -40 to 125 C lost lock |
-| Shortest output pulse on enable, disable or reference loss | at least 40 % | 0 | 46.2 % | 45.2 % | schematic, bench gate with the output stand-ins at the settled ring top (`signoff sim signoff/loft.toml gate --corner C` on the final cells): one runt at tt in an enable burst shorter than the enable latency (section 5) |
+| Logic around the model | 0 failures | 0 | no figure | 0 | bench model, as above, the temperature ramp from -40 to 125 C included |
+| Shortest output pulse on enable, disable or reference loss | at least 40 % | 47.3 % | 45.5 % | 48.2 % | schematic, bench gate with the output stand-ins at the settled ring top, `signoff sim signoff/loft.toml gate --corner C` with the gate's latch on the inverted clock |
 | Power at 3.0 GHz | at most 40 mW | not measured | | | bench power does not run the ring yet (section 5) |
-| Closed transistor loop locks | locked | locked | not locked | not locked | schematic, bench loop in two runs (section 2.2) |
-| Model against transistors, phase step | within 20 % | 11.3 % | 9.6 % | 7.8 % | bench loop, settling run against the model; tt and slow from the sign-off run of commit 6bd900c, fast from `signoff sim` of the final cells (the row still gets no value at fast, because the transistor run fails there) |
+| Closed transistor loop locks | locked | locked | not locked | locked | schematic, bench loop in two runs (section 2.2); slow before the latched modulus |
+| Model against transistors, phase step | within 20 % | 11.3 % | 10.9 % | 7.3 % | bench loop, settling run against the model; tt from the sign-off run of commit 6bd900c, slow from `signoff sim signoff/loft.toml loop --corner slow` of commit 21fe936 and fast from the same command at fast of commit 02d2aac (section 2.2) |
 | Modulator bit-exact against numpy at 314573 and 157287 | 0 mismatches | 0 | | | bench logic (Icarus against model/dsm.py) |
 | Modulator mean over a full cycle | exactly X/2^20 | 0 | | | bench logic |
 | Outputs unknown after reset | 0 | 0 | | | bench logic, Icarus reset test of the modulator, ratio path and loft_logic |
@@ -47,11 +47,11 @@ The table below gives every row of the specification with its figure at tt, slow
 | Modulator flip-flops (stretch at most 52) | reported | 52 | | | bench logic, Yosys |
 | In-band noise against a 20-bit MASH 1-1-1 (stretch at most 1 dB) | reported | +0.049 dB | | | bench logic, numpy model, DC to 2 MHz |
 | Flow slack and routing | no negative slack, 0 violations | not measured | | | the flow is not built |
-| Stretch: fractional spur | at most -45 dBc | -38.2 dBc | no figure | -31.7 dBc | model, bench model with the pump law measured at the trim code, as above |
+| Stretch: fractional spur | at most -45 dBc | -38.2 dBc | no figure | -36.1 dBc | model, bench model with the pump law measured at the trim code, as above |
 
 ### 2.1 Block benches
 
-The block benches give these further figures on the schematic, from the same sign-off run. The ring and drift rows come from `signoff sim signoff/loft.toml ring` and `... drift` with the band bleeds of ring_band (the note on the ring's top frequency). At tt the ring post was completed from its own run plan after the bench's time limit, and at fast only bands 0, 1 and 15 were run.
+The block benches give these further figures on the schematic. The ring and drift rows come from `signoff sim signoff/loft.toml ring` and `... drift` with the band bleeds of ring_band (the note on the ring's top frequency). At tt the ring post was completed from its own run plan after the bench's time limit, and at fast only bands 0, 1 and 15 were run. The cp_lock rows come from `signoff sim signoff/loft.toml cp_lock --corner C` with the pump's present switch order, and the other rows from the sign-off run named in section 2.
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
@@ -62,23 +62,23 @@ The block benches give these further figures on the schematic, from the same sig
 | drift | temperature and supply shares | 1.79, 1.18 % | 1.58, 1.36 % | 1.80, 1.25 % |
 | cp | UP and DN at code 32 | 200.0, 199.4 uA | 167.4, 167.0 uA | 236.7, 235.8 uA |
 | cp | dump node against vctrl at full scale | 2.5 mV | 3.9 mV | 1.9 mV |
-| cp_lock | slope at codes 8 and 40 | 50.1, 249.4 fC/ns | 42.1, 209.0 fC/ns | 59.3, 294.4 fC/ns |
-| cp_lock | local gain against the mean slope over +-1.5 ns | 4.1, 1.1 % | 2.2, 1.2 % | 5.2, 2.1 % |
-| cp_lock | charge at zero phase error (+-5 fC) | -5.66, -3.08 fC | -2.92, +1.81 fC | -8.66, -8.06 fC |
+| cp_lock | local gain against the mean slope over +-1.5 ns, codes 8 and 40 | 3.6, 1.5 % | 2.1, 1.5 % | 9.0, 2.1 % |
+| cp_lock | charge at zero phase error, codes 8 and 40 (+-5 fC) | -0.31, -0.42 fC | +0.34, +2.19 fC | -0.58, -2.64 fC |
 | pfd | reset pulse, gain | 606 ps, 1.000 | 855 ps, 1.001 | 438 ps, 1.000 |
 | preset | taps of vdd33, settling | 0.3006, 0.4705, 0.6402, 527 ns | 0.3023, 0.4721, 0.6400, 638 ns | 0.2996, 0.4700, 0.6404, 414 ns |
 | startup | largest thin-oxide gate voltage, filter hold | 1.214 V, 0.16 mV | 1.203 V, 0.19 mV | 1.260 V, 0.17 mV |
 | logic | failures, ratio margin | 0, 3.25 ns | | |
 
-The ring's top (band 0, vctrl at vdd33) is set by the steering floor of ring_ctrl, 2.9 to 5.0 % above the top of the usable range. Bench gate reads it after ring_ctrl's reference has settled, 136 ns from rest, and finds 4.469, 3.524 and 5.647 GHz at tt, slow and fast. The following table gives its figures with the final cells.
+The ring's top (band 0, vctrl at vdd33) is set by the steering floor of ring_ctrl, 2.9 to 5.0 % above the top of the usable range. Bench gate reads it after ring_ctrl's reference has settled, 136 ns from rest, and finds 4.469, 3.524 and 5.647 GHz at tt, slow and fast. The following table gives the figures of `signoff sim signoff/loft.toml gate --corner C` with the gate's latch on the inverted clock (the slow latency from the stopped sign-off run of commit d4139f1, whose gate run at slow finished).
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
 | gate | ring top | 4.469 GHz | 3.524 GHz | 5.647 GHz |
-| gate | clk_out duty at 3.2 GHz, outbuf duty at the ring top | 52.63, 47.90 % | 52.20, 47.32 % | 51.81, 48.38 % |
-| gate | stuck low at the ring top, enable latency | 1, 1.92 ns | 1, 3.28 ns | 1, 1.23 ns |
+| gate | shortest pulse on enable or disable | 47.32 % | 45.48 % | 48.17 % |
+| gate | clk_out duty at 3.2 GHz, outbuf duty at the ring top | 52.63, 47.78 % | 51.97, 47.16 % | 51.81, 48.30 % |
+| gate | stuck low at the ring top, enable latency | 1 | 1, 3.59 ns | 1 |
 
-The divider benches still read the top 46 to 50 ns from rest, before ring_ctrl's reference has settled and while the band capacitor nodes still float from the supply ramp, so they drive the chain at 1.1 times 5.24, 4.67 and 6.57 GHz. Before the ring's last change they read 4.45, 3.55 and 5.62 GHz there, and the chain miscounted at tt (1 error) and slow (4 errors).
+The divider benches read the top after 136 ns as well and drive the chain at 1.1 times it (4.92, 3.88 and 6.21 GHz). With the CMOS 2/3 cells taking their modulus through a latch, `signoff sim signoff/loft.toml divider --corner slow` gives 3 miscounted ratios of 8 at 3.877 GHz and a div_clk pulse of 523 ps, and ls_down's tail keeps 0.281 V there. With the earlier CMOS cells the same bench counted ratios 16 to 23 exactly at slow, but those cells miscounted ratio 16 near 3.1 GHz (ck2 at 1.5 GHz), inside the loop's range. The divider benches at tt and fast and divider_high have not been run on the final cells.
 
 ### 2.2 Closed loop
 
@@ -88,10 +88,10 @@ Bench loop fits the ring at the corner (band search at vmid with the neighbour c
 |---|---|---|---|
 | band, pump code | 4, 21 | 4, 18 | 7, 18 |
 | settling run: lost edges, long pulses | 0, 0 | 0, 0 | 0, 0 |
-| settling run: frequency error, worst 16-cycle mean phase error | 14.5 ppm, 19.0 ps | -35.2 ppm, 36.8 ps | 20.9 ppm, 33.0 ps |
-| transistor run: periods right, corrections right | 10 of 10, 10 of 10 | 11 count errors | no run (rest run falls back) |
+| settling run: frequency error, worst 16-cycle mean phase error | 14.5 ppm, 19.0 ps | 25.0 ppm, 44.0 ps | 4.7 ppm, 38.8 ps |
+| transistor run: count errors in the judged periods, corrections right | 0 of 10, 10 of 10 | 10 of 14, 8 of 10 | 0 of 10, 10 of 10 |
 
-The tt column comes from the sign-off run of commit 6bd900c (locked = 1), whose transistor run takes the filter's node capacitances from the corner's AC run, because the fit from the pump's idle windows gave -0.69 pF at vctrl with the present ring_ctrl. The slow settling run comes from a run before the ring's and the pump's last changes, and its transistor run from the sign-off run of commit 6bd900c, where div_clk shows runts because the divider chain does not count at 125 C. The fast column comes from `signoff sim signoff/loft.toml loop --corner fast` on the final cells: the settling run locks, and the transistor run stops because the core's rest run falls back on the transient operating point with the pump's and the PFD's new inner nodes free.
+The tt column comes from the sign-off run of commit 6bd900c (locked = 1), whose transistor run takes the filter's node capacitances from the corner's AC run. The slow column comes from `signoff sim signoff/loft.toml loop --corner slow` of commit 21fe936 (the replica-set ls_down, before the CMOS 2/3 cells took their modulus through a latch). Its transistor run counted 24 4 20 4 24 4 ring cycles, the double div_clk pulse of the modulus race in cell 2 that the note on the divider's modulus loop describes. The fast column comes from the same command at fast of commit 02d2aac, with the pump's present switch order: the core's rest run now holds the PFD flops and the pump's shifter nodes, and both runs lock. The transistor run at fast cost 1256 s of CPU (13.3 s a simulated nanosecond) and the settling run about 800 s.
 
 At about 5 s of CPU a simulated nanosecond a whole transistor loop of 2 to 3 us of settling would take 2.7 to 4.0 hours of CPU, so CI uses the two-run form and no full transistor loop has been run.
 
@@ -109,7 +109,7 @@ The Python packages are listed in requirements.txt. Two commands cover the work:
 
 `bash .ci/run` installs the apt and pip packages and calls `make test`. Single benches run with `signoff sim signoff/loft.toml BENCH --corner tt`.
 
-The whole CI run is over its 30-minute aim on 8 cores. In a fresh clone, the spec check of `signoff run` of commit edb6b31 took 30.5 minutes of wall time before the faults check began, and that run was stopped there. The longest single benches are ring at fast (2175 s of CPU, 849 s of wall time with three ngspice runs), cp_lock (about 25 minutes of CPU a corner for its two codes) and model at tt (1354 s of CPU, 1065 s of wall time inside the sign-off run). Each fault reruns bench model at every corner.
+The whole CI run is far over its 30-minute aim on 8 cores. The last complete run (the landing run of commit d0cb55f) took 3643 s. A run of commit d4139f1 in a fresh clone was stopped after 31 minutes, because bench ring at tt and fast, bench model at every corner and bench gate at tt reached the 30-minute time-out while sharing the cores (about 20 ngspice runs at once). The heavy benches now have time-outs of 60 to 120 minutes, and the run of the final cells is longer than an hour. On an idle machine the longest single benches are model (43 minutes of CPU at fast, 19 minutes of wall time), ring (about 36 minutes of CPU at fast) and cp_lock (40 minutes of CPU at slow). Each fault reruns bench model at every corner.
 
 ## 4. Calibration and supervision logic
 
@@ -214,12 +214,10 @@ Bench model (benches/model_bench.py) measures at its corner the ring's tuning ta
 
 Every row and part of the specification that is not met or not built is listed, with its reason, in signoff/pending, which CI prints. The main ones are these:
 
-- The divider chain does not count at 1.1 times the present ring top at any corner. ls_down's tail now keeps 0.28 V or more (design review R15), but at slow and fast ls_down does not toggle at half the test frequency, so bench model and the transistor run of bench loop give no figure or miscount at slow.
-- The output gate leaves one runt at tt in bench gate, inside an enable burst shorter than its enable latency. The divider benches still drive the chain at 1.1 times a ring top read during start-up (5.24, 4.67 and 6.57 GHz), against 4.47, 3.52 and 5.65 GHz once ring_ctrl has settled.
-- The pump delivers about -10 fC a cycle at zero phase error at the fast corner (the DN filter switch), so the loop settles about 109 ps late there, over the 100 ps lock rule.
-- The top band's gain is 403 MHz/V at fast against its 350 MHz/V row, and the buffers draw 1.42 mA at slow against 1.3 mA.
-- The cocotb temperature ramp lost lock with the ring's earlier drift; bench model has not been run with the compensated ring_ctrl outside the last sign-off run.
+- The divider chain does not count every ratio at 1.1 times the settled ring top at slow (3 of 8 ratios wrong at 3.877 GHz with the latched modulus), and its div_clk pulse was 360 ps at tt against 400 ps before the latch. The divider benches at tt and fast and divider_high have not been run on the final cells.
+- The filter's margin at the fixed 150 uA of its own row is 53.9 degrees at slow, where that current puts the crossover at 2.66 MHz. Three attempts each break another rule of the filter.
+- The top band's gain is 401 MHz/V at fast against its 350 MHz/V row, and the buffers draw 1.42 mA at slow against 1.3 mA. Three or more attempts of each are recorded.
 - Power at 3.0 GHz is not measured, because bench power does not use the held start of the transistor run yet.
-- The transistor reference-loss bench, the jitter budget, the spur bench, the drawn CML 2/3 cell, the flow, the second circuit and the layout faults, the crossings run and the datasheet are not built. The two faults that exist (a lock detector that compares each window with 63, and a pump DAC reference drawn as eight units) aim at model rows that give no figure at slow yet, so they are listed as pending.
+- The transistor reference-loss bench, the jitter budget, the spur bench, the drawn CML 2/3 cell, the flow, the second circuit and the layout faults, the crossings run and the datasheet are not built.
 
 Design failures met on the way, with their cause and fix, are kept in doc/notes/. The review of the plan and the run or test that covers each finding are in doc/design_review.rst.
