@@ -200,7 +200,7 @@ slow where stated). The last column says what exists now.
        reached the PFD and that no pulse exceeds error plus reset plus 0.2 ns.
      - bench loop, settling run, at every corner; tests of the edge and pulse
        checks in tests/test_loopmeas.py, with a dropped edge
-     - Yes. The settling run pairs every ref_clk and div_clk edge at tt, slow and fast with no pulse over the limit. It locks at tt (0.5 ppm, 34.6 ps) and slow (-35.2 ppm, 36.8 ps) and misses the phase rule at fast (134.6 ps) on the pump's charge at zero error.
+     - Yes. The settling run pairs every ref_clk and div_clk edge at tt, slow and fast with no pulse over the limit. It locks at tt (14.5 ppm, 19.0 ps, sign-off run of commit 6bd900c), at slow (25.0 ppm, 44.0 ps, `signoff sim` of commit 21fe936) and at fast (4.7 ppm, 38.8 ps, `signoff sim` of commit 02d2aac, with the pump's present switch order).
    * - R13
      - pfd_en rose in the same step as a ref_clk edge, so the PFD swallowed
        that edge and started with 5 to 7 ns DN pulses.
@@ -374,14 +374,17 @@ bench.
        filter switch's channel charge splits the same way on both edges of a
        pulse. Dummy switches had moved the charge by under 1 fC.
      - bench cp_lock (cp_lock_q_net_fc) and bench loop at fast
-     - Partly. Bench cp_lock gives -0.31 and -0.42 fC at tt, +0.34 and +2.19 fC at slow and -0.58 and -2.64 fC at fast (codes 8 and 40). Bench loop has not been run with the new pump.
+     - Yes. Bench cp_lock gives -0.31 and -0.42 fC at tt, +0.34 and +2.19 fC at slow and -0.58 and -2.64 fC at fast (codes 8 and 40). Bench loop at fast with the new pump (`signoff sim`, commit 02d2aac) settles at 4.7 ppm with a worst 16-cycle mean phase error of 38.8 ps and locks.
    * - C6
      - At slow div_clk shows a runt of 0.7 V and then the full pulse 1.2 ns
        later, so the PFD and the logic take two edges a period.
      - fatal for lock at slow
-     - ls_down's tail must keep 0.25 V (R15).
-     - benches divider and divider_high at slow; bench loop transistor run
-     - No. Listed as pending.
+     - ls_down's tail must keep 0.25 V (R15), and the CMOS 2/3 cells take
+       their modulus through a latch held while out is high, so that the
+       next cell leaves the one-period timing loop.
+     - benches divider and divider_high at slow; bench model's divider deck;
+       bench loop transistor run
+     - Partly. With the replica-set ls_down alone, bench loop at slow (`signoff sim`, commit 21fe936) still counted 24 4 20 4 ring cycles a period, and bench model's divider deck gave 4 and 12 at 3.10 GHz: cell 2's modout fired twice because mod3 fell only 64 ps before the next ck2 edge. With the latch that deck counts 16 in every period at slow. Bench loop at slow has not been run on the final cells.
    * - C7
      - A one-bit reference token read a divider period holding two falling
        ref_clk edges as empty, and raised ref_lost with the divider 0.5 %
