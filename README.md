@@ -2,7 +2,7 @@
 
 LOFT is a fractional-N clock generator IP for system-on-chip clocking on IHP SG13G2. It makes 2.4 to 3.2 GHz from a 125 MHz reference in steps of 119.2 Hz (125 MHz / 2^20). A three-stage npn13G2 CML ring oscillator with a 4-bit switched-capacitor band is locked by a tri-state PFD, a current-steered charge pump and a third-order passive filter. A Vaucher chain of one CML and three CMOS 2/3 cells divides by 16 to 31, and a nested 1-3 delta-sigma modulator (a first-order accumulator on the 6 LSBs whose carry enters a MASH 1-1-1 on the 14 MSBs) dithers it. The CML core runs at 3.3 V and the CMOS at 1.2 V.
 
-This release closes the calibration logic and runs every bench at the typical, slow and fast corners. Every analog leaf is an xschem schematic with its own testbench, and the logic (modulator, sequencer, band search, trim, lock detector, registers, monitor and reference watchdog) is synthesisable SystemVerilog. Bench model fits a numpy loop model to block runs at each corner and closes the RTL around it in cocotb. Bench loop shows lock in the two-run form of the specification: a settling run with transistor bias, controls, PFD, pump, filter and preset around a behavioural ring and divider, and ten reference cycles of the whole top on transistors started in lock. The loop locks at tt and fast. At slow the settling run locks, and the transistor run of the cells before the CMOS 2/3 cells took their modulus through a latch miscounted on a timing race in those cells, which the latch removes (section 2.2). The sign-off run of the final cells had not finished when this text was written, so the slow-corner loop and model figures of those cells are not given here.
+This release closes the calibration logic and runs every bench at the typical, slow and fast corners. Every analog leaf is an xschem schematic with its own testbench, and the logic (modulator, sequencer, band search, trim, lock detector, registers, monitor and reference watchdog) is synthesisable SystemVerilog. Bench model fits a numpy loop model to block runs at each corner and closes the RTL around it in cocotb. Bench loop shows lock in the two-run form of the specification: a settling run with transistor bias, controls, PFD, pump, filter and preset around a behavioural ring and divider, and ten reference cycles of the whole top on transistors started in lock. The loop locks at tt, slow and fast (section 2.2). At slow the model's temperature ramp takes vctrl past the usable range, because band 1 drifts 6.8 % over temperature there (section 5).
 
 ## 1. Block diagram
 
@@ -28,18 +28,18 @@ The table below gives every row of the specification with its figure at tt, slow
 | Lowest frequency, slowest band | at most 2.4 GHz | 1.448 GHz | 1.201 GHz | 1.777 GHz | schematic, bench ring with the band bleeds (`signoff sim`, see section 2.1) |
 | Highest frequency, fastest band | at least 3.2 GHz | 4.322 GHz | 3.390 GHz | 5.506 GHz | schematic, bench ring with the band bleeds, as above |
 | Overlap of adjacent bands | at least 20 % | 32.5 % | 27.3 % | 39.5 % | schematic, bench ring; tt and slow with the band bleeds, fast from the sign-off run before them (40.4 % between bands 0 and 1 with them) |
-| Lock from band-search start | at most 20 us | 13.2 us | no figure | 12.88 us | model with the RTL in cocotb, bench model; tt from the sign-off run of commit 6bd900c, fast from `signoff sim signoff/loft.toml model --corner fast` of commit 04c545e, before the pump's switch order; no figure at slow before the latched modulus (the divider deck gave 4 and 12 ring edges a period) |
-| Bandwidth after trim | 1.5 to 2.5 MHz | 1.96 to 2.09 MHz | no figure | 2.08 to 2.11 MHz | model, bench model, as above |
-| Phase margin after trim | at least 50 deg | 60.6 deg | no figure | 61.6 deg | model, bench model, as above |
+| Lock from band-search start | at most 20 us | 13.2 us | 12.70 us | 12.88 us | model with the RTL in cocotb, bench model; tt from the sign-off run of commit 6bd900c, slow from `signoff sim signoff/loft.toml model --corner slow` of commit 3ca376e, fast from the same command at fast of commit 04c545e, before the pump's switch order |
+| Bandwidth after trim | 1.5 to 2.5 MHz | 1.96 to 2.09 MHz | 1.91 to 2.06 MHz | 2.08 to 2.11 MHz | model, bench model, as above |
+| Phase margin after trim | at least 50 deg | 60.6 deg | 58.9 deg | 61.6 deg | model, bench model, as above |
 | Integrated jitter, 3.0 GHz fractional | at most 25 ps rms | not measured | | | the jitter budget is not built |
 | Reference spur after trim | at most -35 dBc | not measured | | | bench spur not built |
-| Monitor detects a 0.5 % error | within 1,024 cycles | 564 cycles | no figure | 564 cycles | model with the RTL, bench model, as above |
-| Monitor never flags in lock | 0 flags | 0 | no figure | 0 | model with the RTL, bench model, as above |
-| Logic around the model | 0 failures | 0 | no figure | 0 | bench model, as above, the temperature ramp from -40 to 125 C included |
+| Monitor detects a 0.5 % error | within 1,024 cycles | 564 cycles | 564 cycles | 564 cycles | model with the RTL, bench model, as above |
+| Monitor never flags in lock | 0 flags | 0 | 0 | 0 | model with the RTL, bench model, as above |
+| Logic around the model | 0 failures | 0 | 1 | 0 | bench model, as above; at slow the temperature ramp from -40 to 125 C takes vctrl from 1.698 to 2.597 V, past the usable range |
 | Shortest output pulse on enable, disable or reference loss | at least 40 % | 47.3 % | 45.5 % | 48.2 % | schematic, bench gate with the output stand-ins at the settled ring top, `signoff sim signoff/loft.toml gate --corner C` with the gate's latch on the inverted clock |
 | Power at 3.0 GHz | at most 40 mW | not measured | | | bench power does not run the ring yet (section 5) |
-| Closed transistor loop locks | locked | locked | not locked | locked | schematic, bench loop in two runs (section 2.2); slow before the latched modulus |
-| Model against transistors, phase step | within 20 % | 11.3 % | 10.9 % | 7.3 % | bench loop, settling run against the model; tt from the sign-off run of commit 6bd900c, slow from `signoff sim signoff/loft.toml loop --corner slow` of commit 21fe936 and fast from the same command at fast of commit 02d2aac (section 2.2) |
+| Closed transistor loop locks | locked | locked | locked | locked | schematic, bench loop in two runs (section 2.2) |
+| Model against transistors, phase step | within 20 % | 11.3 % | 11.1 % | 7.3 % | bench loop, settling run against the model; tt from the sign-off run of commit 6bd900c, slow from `signoff sim signoff/loft.toml loop --corner slow` of commit 3ca376e and fast from the same command at fast of commit 02d2aac (section 2.2) |
 | Modulator bit-exact against numpy at 314573 and 157287 | 0 mismatches | 0 | | | bench logic (Icarus against model/dsm.py) |
 | Modulator mean over a full cycle | exactly X/2^20 | 0 | | | bench logic |
 | Outputs unknown after reset | 0 | 0 | | | bench logic, Icarus reset test of the modulator, ratio path and loft_logic |
@@ -47,7 +47,7 @@ The table below gives every row of the specification with its figure at tt, slow
 | Modulator flip-flops (stretch at most 52) | reported | 52 | | | bench logic, Yosys |
 | In-band noise against a 20-bit MASH 1-1-1 (stretch at most 1 dB) | reported | +0.049 dB | | | bench logic, numpy model, DC to 2 MHz |
 | Flow slack and routing | no negative slack, 0 violations | not measured | | | the flow is not built |
-| Stretch: fractional spur | at most -45 dBc | -38.2 dBc | no figure | -36.1 dBc | model, bench model with the pump law measured at the trim code, as above |
+| Stretch: fractional spur | at most -45 dBc | -38.2 dBc | -41.1 dBc | -36.1 dBc | model, bench model with the pump law measured at the trim code, as above |
 
 ### 2.1 Block benches
 
@@ -86,12 +86,12 @@ Bench loop fits the ring at the corner (band search at vmid with the neighbour c
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band, pump code | 4, 21 | 4, 18 | 7, 18 |
+| band, pump code | 4, 21 | 1, 24 | 7, 18 |
 | settling run: lost edges, long pulses | 0, 0 | 0, 0 | 0, 0 |
-| settling run: frequency error, worst 16-cycle mean phase error | 14.5 ppm, 19.0 ps | 25.0 ppm, 44.0 ps | 4.7 ppm, 38.8 ps |
-| transistor run: count errors in the judged periods, corrections right | 0 of 10, 10 of 10 | 10 of 14, 8 of 10 | 0 of 10, 10 of 10 |
+| settling run: frequency error, worst 16-cycle mean phase error | 14.5 ppm, 19.0 ps | 28.6 ppm, 43.4 ps | 4.7 ppm, 38.8 ps |
+| transistor run: count errors in the judged periods, corrections right | 0 of 10, 10 of 10 | 0 of 9, 10 of 10 | 0 of 10, 10 of 10 |
 
-The tt column comes from the sign-off run of commit 6bd900c (locked = 1), whose transistor run takes the filter's node capacitances from the corner's AC run. The slow column comes from `signoff sim signoff/loft.toml loop --corner slow` of commit 21fe936 (the replica-set ls_down, before the CMOS 2/3 cells took their modulus through a latch). Its transistor run counted 24 4 20 4 24 4 ring cycles, the double div_clk pulse of the modulus race in cell 2 that the note on the divider's modulus loop describes. The fast column comes from the same command at fast of commit 02d2aac, with the pump's present switch order: the core's rest run now holds the PFD flops and the pump's shifter nodes, and both runs lock. The transistor run at fast cost 1256 s of CPU (13.3 s a simulated nanosecond) and the settling run about 800 s.
+The tt column comes from the sign-off run of commit 6bd900c (locked = 1), whose transistor run takes the filter's node capacitances from the corner's AC run. The slow column comes from `signoff sim signoff/loft.toml loop --corner slow` of commit 3ca376e, the final cells. Before the CMOS 2/3 cells took their modulus through a latch, the same run (commit 21fe936) counted 24 4 20 4 ring cycles a period, the double div_clk pulse of the modulus race in cell 2 that the note on the divider's modulus loop describes. The fast column comes from the same command at fast of commit 02d2aac, with the pump's present switch order: the core's rest run now holds the PFD flops and the pump's shifter nodes, and both runs lock. The transistor run at fast cost 1256 s of CPU (13.3 s a simulated nanosecond) and the settling run about 800 s.
 
 At about 5 s of CPU a simulated nanosecond a whole transistor loop of 2 to 3 us of settling would take 2.7 to 4.0 hours of CPU, so CI uses the two-run form and no full transistor loop has been run.
 
@@ -214,6 +214,7 @@ Bench model (benches/model_bench.py) measures at its corner the ring's tuning ta
 
 Every row and part of the specification that is not met or not built is listed, with its reason, in signoff/pending, which CI prints. The main ones are these:
 
+- At slow the cocotb temperature ramp at N = 24.3 (band 1) takes vctrl from 1.698 to 2.597 V, past the usable range's top of 2.235 V. Bench model's drift decks give band 1 a drift of 6.8 % over -40 to 125 C at slow, while bench drift judges band 7 only.
 - The divider chain does not count every ratio at 1.1 times the settled ring top at slow (3 of 8 ratios wrong at 3.877 GHz with the latched modulus), and its div_clk pulse was 360 ps at tt against 400 ps before the latch. The divider benches at tt and fast and divider_high have not been run on the final cells.
 - The filter's margin at the fixed 150 uA of its own row is 53.9 degrees at slow, where that current puts the crossover at 2.66 MHz. Three attempts each break another rule of the filter.
 - The top band's gain is 401 MHz/V at fast against its 350 MHz/V row, and the buffers draw 1.42 mA at slow against 1.3 mA. Three or more attempts of each are recorded.
