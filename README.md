@@ -28,7 +28,7 @@ The table below gives every row of the specification with its figure at tt, slow
 | Lowest frequency, slowest band | at most 2.4 GHz | 1.448 GHz | 1.201 GHz | 1.777 GHz | schematic, bench ring with the band bleeds (`signoff sim`, see section 2.1) |
 | Highest frequency, fastest band | at least 3.2 GHz | 4.322 GHz | 3.390 GHz | 5.506 GHz | schematic, bench ring with the band bleeds, as above |
 | Overlap of adjacent bands | at least 20 % | 32.5 % | 27.3 % | 39.5 % | schematic, bench ring; tt and slow with the band bleeds, fast from the sign-off run before them (40.4 % between bands 0 and 1 with them) |
-| Lock from band-search start | at most 20 us | 13.2 us | 12.70 us | 12.88 us | model with the RTL in cocotb, bench model; tt from the sign-off run of commit 6bd900c, slow from `signoff sim signoff/loft.toml model --corner slow` of commit 3ca376e, fast from the same command at fast of commit 04c545e, before the pump's switch order |
+| Lock from band-search start | at most 20 us | 13.2 us | 12.70 us | 12.88 us | model with the RTL in cocotb, bench model; tt from the sign-off run of commit 6bd900c, slow from `signoff sim signoff/loft.toml model --corner slow` of commit ad4c941, fast from the same command at fast of commit 04c545e, before the pump's switch order |
 | Bandwidth after trim | 1.5 to 2.5 MHz | 1.96 to 2.09 MHz | 1.91 to 2.06 MHz | 2.08 to 2.11 MHz | model, bench model, as above |
 | Phase margin after trim | at least 50 deg | 60.6 deg | 58.9 deg | 61.6 deg | model, bench model, as above |
 | Integrated jitter, 3.0 GHz fractional | at most 25 ps rms | not measured | | | the jitter budget is not built |
@@ -39,7 +39,7 @@ The table below gives every row of the specification with its figure at tt, slow
 | Shortest output pulse on enable, disable or reference loss | at least 40 % | 47.3 % | 45.5 % | 48.2 % | schematic, bench gate with the output stand-ins at the settled ring top, `signoff sim signoff/loft.toml gate --corner C` with the gate's latch on the inverted clock |
 | Power at 3.0 GHz | at most 40 mW | not measured | | | bench power does not run the ring yet (section 5) |
 | Closed transistor loop locks | locked | locked | locked | locked | schematic, bench loop in two runs (section 2.2) |
-| Model against transistors, phase step | within 20 % | 11.3 % | 11.1 % | 7.3 % | bench loop, settling run against the model; tt from the sign-off run of commit 6bd900c, slow from `signoff sim signoff/loft.toml loop --corner slow` of commit 3ca376e and fast from the same command at fast of commit 02d2aac (section 2.2) |
+| Model against transistors, phase step | within 20 % | 11.3 % | 11.1 % | 7.3 % | bench loop, settling run against the model; tt from the sign-off run of commit 6bd900c, slow from `signoff sim signoff/loft.toml loop --corner slow` of commit ad4c941 and fast from the same command at fast of commit 02d2aac (section 2.2) |
 | Modulator bit-exact against numpy at 314573 and 157287 | 0 mismatches | 0 | | | bench logic (Icarus against model/dsm.py) |
 | Modulator mean over a full cycle | exactly X/2^20 | 0 | | | bench logic |
 | Outputs unknown after reset | 0 | 0 | | | bench logic, Icarus reset test of the modulator, ratio path and loft_logic |
@@ -91,7 +91,7 @@ Bench loop fits the ring at the corner (band search at vmid with the neighbour c
 | settling run: frequency error, worst 16-cycle mean phase error | 14.5 ppm, 19.0 ps | 28.6 ppm, 43.4 ps | 4.7 ppm, 38.8 ps |
 | transistor run: count errors in the judged periods, corrections right | 0 of 10, 10 of 10 | 0 of 9, 10 of 10 | 0 of 10, 10 of 10 |
 
-The tt column comes from the sign-off run of commit 6bd900c (locked = 1), whose transistor run takes the filter's node capacitances from the corner's AC run. The slow column comes from `signoff sim signoff/loft.toml loop --corner slow` of commit 3ca376e, the final cells. Before the CMOS 2/3 cells took their modulus through a latch, the same run (commit 21fe936) counted 24 4 20 4 ring cycles a period, the double div_clk pulse of the modulus race in cell 2 that the note on the divider's modulus loop describes. The fast column comes from the same command at fast of commit 02d2aac, with the pump's present switch order: the core's rest run now holds the PFD flops and the pump's shifter nodes, and both runs lock. The transistor run at fast cost 1256 s of CPU (13.3 s a simulated nanosecond) and the settling run about 800 s.
+The tt column comes from the sign-off run of commit 6bd900c (locked = 1), whose transistor run takes the filter's node capacitances from the corner's AC run. The slow column comes from `signoff sim signoff/loft.toml loop --corner slow` of commit ad4c941, the final cells. Before the CMOS 2/3 cells took their modulus through a latch, the same run (commit 21fe936) counted 24 4 20 4 ring cycles a period, the double div_clk pulse of the modulus race in cell 2 that the note on the divider's modulus loop describes. The fast column comes from the same command at fast of commit 02d2aac, with the pump's present switch order: the core's rest run now holds the PFD flops and the pump's shifter nodes, and both runs lock. The transistor run at fast cost 1256 s of CPU (13.3 s a simulated nanosecond) and the settling run about 800 s.
 
 At about 5 s of CPU a simulated nanosecond a whole transistor loop of 2 to 3 us of settling would take 2.7 to 4.0 hours of CPU, so CI uses the two-run form and no full transistor loop has been run.
 
