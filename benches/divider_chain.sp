@@ -63,6 +63,8 @@ Cdiv  div_clk  0  10f
 .endif
 
 .control
+
+* Ring out, chain in
 let test_ghz = 1.1 * $ring_top
 echo "stage_swing_mv = $swing_mv"
 echo "test_ghz = $&test_ghz"
@@ -71,6 +73,9 @@ destroy all
 alterparam ring_run=0
 reset
 option method=trap
+* Only what the post and the tail measure read is kept. The save list sits
+* among the stops, so delete all clears it too, after the run has set up its
+* vectors.
 save ckp ckn div_clk p3 p2 p1 p0 xdiv.out1p xdiv.out1n xdiv.modp xdiv.modn xdiv.ck2 xdiv.xdown.ts
 
 * ---------------------------------------------------------------------------

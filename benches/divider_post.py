@@ -128,11 +128,19 @@ def pulse_widths(rising, falling):
     return falling[index[valid]] - rising[valid]
 
 
+def counted_edges(divider_edges, clock_edges):
+    """div_clk edges up to the last input edge, since a later one cannot be given its count."""
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    if len(clock_edges) == 0:
+        return divider_edges[:0]
+    return divider_edges[divider_edges <= clock_edges[-1]]
+
+
 def evaluate(time, waves, vdd, ratios):
     """Every figure of the bench from the waveforms."""
     half = vdd / 2
     clock = crossings(time, waves["ck"], 0.0)
-    divider = crossings(time, waves["div_clk"], half)
+    divider = counted_edges(crossings(time, waves["div_clk"], half), clock)
     divider_fall = crossings(time, waves["div_clk"], half, rising=False)
     out1 = crossings(time, waves["out1"], 0.0)
     modulus = crossings(time, waves["mod"], 0.0)
@@ -174,10 +182,10 @@ def judge_part(time, waves, vdd, ratios):
     A chain that stops dividing has miscounted every ratio of the part, so the
     count is judged and the timing figures, which need div_clk, are left out.
     """
-    divider = crossings(time, waves["div_clk"], vdd / 2)
+    clock = crossings(time, waves["ck"], 0.0)
+    divider = counted_edges(crossings(time, waves["div_clk"], vdd / 2), clock)
     if len(divider) >= SETTLE_PERIODS + 4:
         return evaluate(time, waves, vdd, ratios)
-    clock = crossings(time, waves["ck"], 0.0)
     if len(clock) < 10:
         raise MeasureError(f"only {len(clock)} input edges in a part")
     figures = {

@@ -82,6 +82,8 @@ cloadb clk_outb 0 100f
 .endif
 
 .control
+
+* Ring out, chains in
 destroy all
 alterparam ring_run=0
 reset

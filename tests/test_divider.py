@@ -156,6 +156,23 @@ def test_evaluate_flags_a_wrong_count():
     assert figures["count_errors"] == 1 and bad == [18]
 
 
+def test_evaluate_leaves_out_a_div_clk_edge_after_the_last_input_edge():
+    time, waves = synthetic_chain()
+    whole, _, _ = post.evaluate(time, waves, 1.2, range(16, 24))
+    last = post.crossings(time, waves["div_clk"], 0.6)[-1]
+    kept = time < last + 20e-12
+    cut = {name: wave[kept] for name, wave in waves.items()}
+    assert post.crossings(time[kept], cut["ck"], 0.0)[-1] < last
+    figures, bad, missing = post.evaluate(time[kept], cut, 1.2, range(16, 24))
+    assert figures["periods_judged"] == whole["periods_judged"] - 1
+    assert not bad and missing == [23] and figures["count_errors"] == 1
+
+
+def test_counted_edges_keeps_edges_up_to_the_last_input_edge():
+    assert list(post.counted_edges([1.0, 2.0, 3.5], [0.5, 1.5, 2.5, 3.0])) == [1.0, 2.0]
+    assert list(post.counted_edges([1.0, 2.0], [])) == []
+
+
 def test_evaluate_without_edges_raises():
     time, waves = synthetic_chain()
     waves["div_clk"] = np.zeros_like(time)
