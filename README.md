@@ -69,7 +69,7 @@ The block benches give these further figures on the schematic. The ring and drif
 | startup | largest thin-oxide gate voltage, filter hold | 1.316 V, 0.16 mV | 1.283 V (before the gate and CMOS cell changes) | 1.288 V, 0.17 mV |
 | logic | failures, ratio margin | 0, 3.25 ns | | |
 
-The ring's top (band 0, vctrl at vdd33) is set by the steering floor of ring_ctrl, 2.9 to 5.0 % above the top of the usable range. Bench gate reads it after ring_ctrl's reference has settled, 136 ns from rest, and finds 4.469, 3.524 and 5.647 GHz at tt, slow and fast. The following table gives the figures of `signoff sim signoff/loft.toml gate --corner C` with the gate's latch on the inverted clock (the slow latency from the stopped sign-off run of commit d4139f1, whose gate run at slow finished).
+The ring's top (band 0, vctrl at vdd33) is set by the steering floor of ring_ctrl, 2.9 to 5.0 % above the top of the usable range. The benches gate, divider and divider_high read it from the ring's operating point (Top frequency of the ring, section 9) and find 4.469, 3.521 and 5.653 GHz at tt, slow and fast. The following table gives the figures of `signoff sim signoff/loft.toml gate --corner C` with the gate's latch on the inverted clock and the earlier read, 136 ns from rest (the slow latency from the stopped sign-off run of commit d4139f1, whose gate run at slow finished).
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ The ring's top (band 0, vctrl at vdd33) is set by the steering floor of ring_ctr
 | gate | clk_out duty at 3.2 GHz, outbuf duty at the ring top | 52.63, 47.78 % | 51.97, 47.16 % | 51.81, 48.30 % |
 | gate | stuck low at the ring top, enable latency | 1 | 1, 3.59 ns | 1 |
 
-The divider benches read the top after 136 ns as well and drive the chain at 1.1 times it (4.92, 3.88 and 6.21 GHz). With the CMOS 2/3 cells taking their modulus through a latch, `signoff sim signoff/loft.toml divider --corner slow` gives 3 miscounted ratios of 8 at 3.877 GHz and a div_clk pulse of 523 ps, and ls_down's tail keeps 0.281 V there. With the earlier CMOS cells the same bench counted ratios 16 to 23 exactly at slow, but those cells miscounted ratio 16 near 3.1 GHz (ck2 at 1.5 GHz), inside the loop's range. On the final cells bench divider counts ratios 16 to 23 exactly at tt (4.916 GHz, div_clk pulse 436 ps) and fast (6.21 GHz, 347 ps against the row's 400 ps), and divider_high miscounts 2 of 8 at slow. divider_high has not been run at tt and fast on the final cells.
+The divider benches drive the chain at 1.1 times the top (4.92, 3.88 and 6.21 GHz with the earlier read). With the CMOS 2/3 cells taking their modulus through a latch, `signoff sim signoff/loft.toml divider --corner slow` gives 3 miscounted ratios of 8 at 3.877 GHz and a div_clk pulse of 523 ps, and ls_down's tail keeps 0.281 V there. With the earlier CMOS cells the same bench counted ratios 16 to 23 exactly at slow, but those cells miscounted ratio 16 near 3.1 GHz (ck2 at 1.5 GHz), inside the loop's range. On the final cells bench divider counts ratios 16 to 23 exactly at tt (4.916 GHz, div_clk pulse 436 ps) and fast (6.21 GHz, 347 ps against the row's 400 ps), and divider_high miscounts 2 of 8 at slow. With the read from the operating point, divider_high counts ratios 24 to 31 exactly at tt and slow and divider miscounts ratio 19 at slow (Top frequency of the ring, section 9). divider_high has not been run at fast on the final cells.
 
 ### 2.2 Closed loop
 

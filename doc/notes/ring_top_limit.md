@@ -108,3 +108,35 @@ The top band's gain stays at 400.8 MHz/V at fast against 350, with 209.1 MHz/V a
 ## 8. Not run
 
 The divider benches still read the ring's top 46 to 50 ns from rest and were not changed or run. Bench ring at fast was run for bands 0, 1 and 15 only. Bench startup was run again at fast only, and bench gate with the third synchroniser flop at tt only.
+
+## 9. Read from the operating point
+
+The benches gate, divider and divider_high now share one ring-top block. The ring runs alone from its free operating point, a 1 V edge through 2 fF starts it, and eight periods are read after 10 ns. The chain of each bench then starts from zero in the same ngspice process with the ring taken out of the circuit (a parameter, alterparam and reset), so that neither run carries the other's devices. The read agrees with the 136 ns read from rest within 0.14 %, and the swing has settled after 8 ns at every corner.
+
+Trapezoidal integration makes the ring run slow by about the square of the step, so the block limits the step to 3 ps. The following table gives scratch runs of the ring alone from its operating point (schematic).
+
+| Step limit | tt | slow | fast |
+|---|---|---|---|
+| 6.5 ps | 4.4585 GHz | 3.5161 GHz | 5.6281 GHz |
+| 4.5 ps | 4.4649 GHz | | |
+| 3 ps | 4.4687 GHz | | 5.6526 GHz |
+
+The benches give the figures below (schematic), against the 136 ns read of the same commands before the change.
+
+| Command | Ring top | Before | CPU time | Before |
+|---|---|---|---|---|
+| `signoff sim signoff/loft.toml gate --corner tt` | 4.4687 GHz | 4.469 GHz | 180 s | 668 s |
+| `signoff sim signoff/loft.toml gate --corner slow` | 3.5208 GHz | 3.524 GHz | 135 s | 556 s |
+| `signoff sim signoff/loft.toml divider --corner tt` | 4.4687 GHz | 4.4693 GHz | 452 s | about 25 min |
+| `signoff sim signoff/loft.toml divider --corner fast` | 5.6526 GHz | 5.6449 GHz | 594 s | about 31 min |
+| `signoff sim signoff/loft.toml divider --corner slow` | 3.5208 GHz | | 422 s | |
+| `signoff sim signoff/loft.toml divider_high --corner tt` | 4.4687 GHz | | 590 s | |
+| `signoff sim signoff/loft.toml divider_high --corner slow` | 3.5208 GHz | 3.5242 GHz | 540 s | about 23 min |
+
+The earlier CPU times of bench gate are those of section 5, on an earlier outbuf and gate. At slow, bench gate's min_pulse_pct moved from 45.48 to 46.18 with the new read. A scratch run of the new deck with the old stand-in (3.524 GHz, levels and edge of the 136 ns read) gave 45.48 again, and one with the old levels and edge but chain B at 3.5208 GHz gave 46.18. Chain B has no electrical path to chain A, so the shortest pulse of chain A moves by about 2 ps with the time steps that chain B's edges set, and the figure carries that much numerical noise at this step limit.
+
+At slow the chain counts at its limit, so its count follows the test frequency closely. Bench divider_high at slow gave count_errors 0 and roundtrip_margin_ps 0 with the new read (3.8729 GHz), against 2 and -51.6 ps with the old one (3.8767 GHz). A scratch run of the new deck with the old stand-in gave 2 and -51.6 ps again, and every other figure of that run equals the old one, so the chain run itself is unchanged. Bench divider at slow miscounts ratio 19 with the new read (count_errors 1, roundtrip_margin_ps -51.6 ps). The ring alone from its operating point at slow reads 3.5208, 3.5215 and 3.5218 GHz at step limits of 3, 2 and 1.5 ps, so the settled top is near 3.522 GHz and the 136 ns read (3.5242 GHz) was still 0.06 % fast.
+
+The first run of bench divider at slow stopped in its post, because a div_clk edge fell after the last input edge of the first part, in the period before the change of frequency. The post now leaves such an edge out, as the end of the second part already did.
+
+Bench gate and bench divider_high were not run at fast. Bench divider at slow has no earlier run on the current cells to compare with.
