@@ -135,7 +135,7 @@ The benches give the figures below (schematic), against the 136 ns read of the s
 
 The earlier CPU times of bench gate are those of section 5, on an earlier outbuf and gate. At slow, bench gate's min_pulse_pct moved from 45.48 to 46.18 with the new read. A scratch run of the new deck with the old stand-in (3.524 GHz, levels and edge of the 136 ns read) gave 45.48 again, and one with the old levels and edge but chain B at 3.5208 GHz gave 46.18. Chain B has no electrical path to chain A, so the shortest pulse of chain A moves by about 2 ps with the time steps that chain B's edges set, and the figure carries that much numerical noise at this step limit.
 
-At slow the chain counts at its limit, so its count follows the test frequency closely. Bench divider_high at slow gave count_errors 0 and roundtrip_margin_ps 0 with the new read (3.8729 GHz), against 2 and -51.6 ps with the old one (3.8767 GHz). A scratch run of the new deck with the old stand-in gave 2 and -51.6 ps again, and every other figure of that run equals the old one, so the chain run itself is unchanged. Bench divider at slow miscounts ratio 19 with the new read (count_errors 1, roundtrip_margin_ps -51.6 ps). The ring alone from its operating point at slow reads 3.5208, 3.5215 and 3.5218 GHz at step limits of 3, 2 and 1.5 ps, so the settled top is near 3.522 GHz and the 136 ns read (3.5242 GHz) was still 0.06 % fast.
+At slow the chain counts at its limit, so its count follows the test frequency closely. Bench divider_high at slow gave count_errors 0 and roundtrip_margin_ps 0 with the new read (3.8729 GHz), against 2 and -51.6 ps with the old one (3.8767 GHz). A scratch run of the new deck with the old stand-in gave 2 and -51.6 ps again, and every other figure of that run equals the old one, so the chain run itself is unchanged. Bench divider at slow miscounts ratio 19 with the new read (count_errors 1, roundtrip_margin_ps -51.6 ps). The ring alone from its operating point at slow reads 3.5208, 3.5215 and 3.5218 GHz at step limits of 3, 2 and 1.5 ps, so the settled top is near 3.522 GHz and the 136 ns read (3.5242 GHz) was still 0.06 % fast. A scratch run of bench divider_high's deck with the stand-in of the 1.5 ps read (3.8740 GHz) also counted exactly, so no step limit brings the old count back.
 
 The first run of bench divider at slow stopped in its post, because a div_clk edge fell after the last input edge of the first part, in the period before the change of frequency. The post now leaves such an edge out, as the end of the second part already did.
 
