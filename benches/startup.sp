@@ -83,16 +83,22 @@ cclk    clk_ring 0  10f
 * Step control is tighter than the default, which stops the joint ramp
 * with "timestep too small" in an ls_static latch that flips as vdd
 * passes 0.6 V. The 1 TOhm shunt on every node is needed as well: without
-* it the joint ramp stops at 9.35 us at tt in an ls_down follower.
+* it the joint ramp stops at 9.35 us at tt in an ls_down follower. KLU
+* gives the same waveforms about a tenth faster.
 .options method=trap trtol=1 reltol=1e-4 rshunt=1e12
+.option klu
 
+* Every case ends once the bias current and the gates have settled, which
+* takes 0.5 us after each bias_en edge at tt and fast. A larger maximum
+* step (20 ns) stops the joint ramp at 5.4 us with "timestep too small".
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * together: both supplies over 10 us, bias_en and cp_en high out of reset
-tran 5n 14u 0 5n uic
+save v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) vmring#branch v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
+tran 5n 12u 0 5n uic
 wrdata startup_together.txt v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) i(vmring) v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
 
 * vdd33 first: vdd follows, bias_en rises after reset, then off and on again
@@ -102,12 +108,13 @@ alterparam s12a = 6u
 alterparam s12b = 11u
 alterparam ben1 = 13u
 alterparam ben2 = 13.001u
-alterparam ben3 = 16u
-alterparam ben4 = 16.001u
-alterparam ben5 = 18u
-alterparam ben6 = 18.001u
+alterparam ben3 = 14.5u
+alterparam ben4 = 14.501u
+alterparam ben5 = 15.5u
+alterparam ben6 = 15.501u
 reset
-tran 5n 21u 0 5n uic
+save v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) vmring#branch v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
+tran 5n 17u 0 5n uic
 wrdata startup_vdd33_first.txt v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) i(vmring) v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
 
 * vdd first: vdd33 follows, bias_en rises after reset, pump off
@@ -123,7 +130,8 @@ alterparam ben5 = 101u
 alterparam ben6 = 101.001u
 alterparam cpen = 0
 reset
-tran 5n 17u 0 5n uic
+save v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) vmring#branch v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
+tran 5n 14.5u 0 5n uic
 wrdata startup_vdd_first.txt v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) i(vmring) v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
 .endc
 .end
