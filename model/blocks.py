@@ -168,15 +168,18 @@ class PumpLaw:
             raise MeasureError("pump law errors must rise")
         if not (self.unit > 0 and math.isfinite(self.unit)):
             raise MeasureError("pump unit current must be positive")
-        if self.slope <= 0:
+        # The loop model asks for the slope at every step, so it is fitted once.
+        slope = float(np.polyfit(errors, charges, 1)[0])
+        if slope <= 0:
             raise MeasureError("pump charge falls as the divider edge comes later")
         object.__setattr__(self, "errors", tuple(errors.tolist()))
         object.__setattr__(self, "charges", tuple(charges.tolist()))
+        object.__setattr__(self, "_slope", slope)
 
     @property
     def slope(self):
         """Least-squares mean slope of charge against error (A)."""
-        return float(np.polyfit(self.errors, self.charges, 1)[0])
+        return self._slope
 
     def current(self, code):
         """Mean pump current at a code (A)."""

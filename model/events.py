@@ -273,6 +273,8 @@ class LoopModel:
         self.ring_scale = 1.0
         self.ring_dead = False
         self.forced_frequency = None
+        self._scale_key = None
+        self._scale = 1.0
 
         self.up = False
         self.down = False
@@ -339,7 +341,11 @@ class LoopModel:
         if self.forced_frequency is not None:
             return self.forced_frequency, 0.0
         ring = self.blocks.ring
-        scale = self.ring_scale * ring.factor(self.temperature) / ring.factor(ring.temperature)
+        key = (self.ring_scale, self.temperature)
+        if key != self._scale_key:
+            self._scale_key = key
+            self._scale = self.ring_scale * ring.factor(self.temperature) / ring.factor(ring.temperature)
+        scale = self._scale
         frequency, slope = ring.segment(self.band, v)
         return frequency * scale, slope * scale
 

@@ -181,6 +181,20 @@ def test_divider_counts_ring_cycles_with_its_delay():
     assert np.diff(arrivals) == pytest.approx([20 / 3.2e9, 20 / 3.2e9], rel=1e-9)
 
 
+def test_ring_follows_a_temperature_or_scale_change_in_a_run():
+    model = events.LoopModel(make_blocks())
+    model.set_controls(bias_en=True, band=3)
+    at_corner, _ = model.ring_frequency(2.0)
+    model.temperature = -40.0
+    cold, _ = model.ring_frequency(2.0)
+    model.ring_scale = 0.5
+    scaled, _ = model.ring_frequency(2.0)
+    model.temperature = 27.0
+    assert cold == pytest.approx(at_corner * 1.02)
+    assert scaled == pytest.approx(at_corner * 0.51)
+    assert model.ring_frequency(2.0)[0] == pytest.approx(at_corner * 0.5)
+
+
 def test_ratio_after_its_period_fails():
     model = events.LoopModel(make_blocks())
     model.set_controls(bias_en=True)
