@@ -82,6 +82,8 @@ class RingTables:
         object.__setattr__(self, "hertz", tuple(tuple(row) for row in table.tolist()))
         object.__setattr__(self, "drift", tuple(points))
         object.__setattr__(self, "_live", tuple(live))
+        object.__setattr__(self, "_floor", tuple(0.5 * min(row[first:last + 1])
+                                                 for row, (first, last) in zip(self.hertz, live)))
 
     @property
     def bands(self):
@@ -114,7 +116,7 @@ class RingTables:
         k = min(max(bisect.bisect_right(volts, v) - 1, first), last - 1)
         slope = (row[k + 1] - row[k]) / (volts[k + 1] - volts[k])
         frequency = row[k] + slope * (v - volts[k])
-        floor = 0.5 * min(row[first:last + 1])
+        floor = self._floor[band]
         if frequency < floor:
             return floor, 0.0
         return frequency, slope
@@ -417,8 +419,9 @@ class LoopModel:
         modes, area = [], 0.0
         for k, rate in enumerate(network.rates):
             z = rate * h
-            modes.append(math.exp(z) * z0[k] + h * phi1(z) * w[k])
-            area += network.to_vctrl[k] * (h * phi1(z) * z0[k] + h * h * phi2(z) * w[k])
+            first = phi1(z)
+            modes.append(math.exp(z) * z0[k] + h * first * w[k])
+            area += network.to_vctrl[k] * (h * first * z0[k] + h * h * phi2(z) * w[k])
         return modes, area
 
     def _step(self, network, b, h):
