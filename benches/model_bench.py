@@ -32,7 +32,10 @@ COCOTB_TIMEOUT = 900
 COCOTB_WORKERS = 4
 BENCHES        = loopdeck.ROOT / "benches"
 
-# Usable control range and the ring runs
+# Usable control range and the ring runs. The table runs keep the guessed
+# time step and the window from 6.5 ns, because band 1's gain count at vlo
+# sits 0.03 % in frequency above its step at slow, and the trim code moves
+# with it.
 VCTRL_FLOOR    = 0.8
 VCTRL_HEADROOM = 0.9
 RING_STOP      = 11e-9
@@ -41,8 +44,14 @@ CHECK_STOP     = 30e-9
 CHECK_WINDOW   = 20e-9
 STEPS_A_CYCLE  = 50
 
+# The divider run takes its time step from the measured vmid frequency of
+# its band, whose top point runs up to 9 % above vmid.
+STEP_MARGIN    = 1.1
+
 # Pump law: 20 ps steps within 0.3 ns of zero, 100 ps steps out to 1.5 ns.
-# Each run starts one step early, and that first cycle is dropped.
+# Each run starts one step early, and that first cycle is dropped. A cycle's
+# charge still carries up to 1 fC from a large error step before it, and the
+# spur of each word moves with the outer points, so they keep 100 ps steps.
 LAW_RUNS       = ((-1.5e-9, 100e-12, 12), (-0.3e-9, 20e-12, 16), (0.02e-9, 20e-12, 15),
                   (0.4e-9, 100e-12, 12))
 LAW_FIRST_EDGE = 4e-9
@@ -81,6 +90,7 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
         target = loopdeck.fill_deck(BENCHES / deck, parameters, self.header, folder / deck)
         cpu, _ = loopdeck.run_ngspice(target, folder, SPICE_TIMEOUT)
+        (folder / "cpu_s.txt").write_text(f"{cpu:.2f}\n")
         with self.lock:
             self.cpu += cpu
         return folder
@@ -177,9 +187,9 @@ def measure_blocks(runner, corner):
 
     filter_job = runner.submit("lpf", "model_lpf.sp", dict(vbias=f"{vmid:.4f}"))
     unit_job = runner.submit("unit", "model_unit.sp", dict(codea=16, codeb=48, vhold=f"{vmid:.4f}"))
+    divider_step = 1 / (STEPS_A_CYCLE * STEP_MARGIN * hertz[law_band, vmid_index])
     divider_job = runner.submit("divider", "model_divider.sp",
-                                dict(band=law_band, vc=f"{vmid:.4f}",
-                                     tstep=f"{1 / (STEPS_A_CYCLE * ring_guess(law_band)):.4g}",
+                                dict(band=law_band, vc=f"{vmid:.4f}", tstep=f"{divider_step:.4g}",
                                      tstop=f"{DIVIDER_STOP:.4g}"))
     for band in range(16):
         submit_points(band, range(len(points)))
