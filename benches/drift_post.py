@@ -20,10 +20,13 @@ VMID_SHARE = 0.47
 WORKERS = 3
 
 # Band 7 sits mid-plan (2.3 to 2.7 GHz at tt, up to 3.1 GHz at fast). The
-# step is 1/50 of a 3.5 GHz period, and each run lasts 16 ns, of which
-# frequency() uses the second half.
+# step is 1/50 of a 3.5 GHz period, and frequency() reads the second half of
+# each run. Runs last 7 ns, which at tt moves every figure by 0.025 or less
+# against 16 ns runs. At slow the ring can take 8 ns to settle from the kick,
+# so the runs keep 16 ns there.
 TIME_STEP = 1 / (50 * 3.5e9)
-STOP = "16n"
+STOP = "7n"
+SLOW_STOP = "16n"
 
 
 # ---------------------------------------------------------------------------
@@ -124,12 +127,12 @@ def plan(nominal):
     return runs
 
 
-def batch(runs):
+def batch(runs, stop=STOP):
     lines = [".control", "set num_threads=1", "set wr_singlescale", "option method=trap"]
     for stem, temperature, supply, vctrl, band in runs:
         lines += [f"alterparam supply = {supply}", f"alterparam vc = {vctrl:.6f}", f"alterparam band = {band}",
                   "reset", f"option temp = {temperature}",
-                  f"tran {TIME_STEP:.6e} {STOP} 0 {TIME_STEP:.6e}",
+                  f"tran {TIME_STEP:.6e} {stop} 0 {TIME_STEP:.6e}",
                   "let vdiff = v(ckp) - v(ckn)", f"wrdata {stem}.data vdiff v(vctrl)", "destroy all"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
@@ -137,7 +140,8 @@ def batch(runs):
 def run_all(folder, nominal):
     text = circuit(folder)
     runs = plan(nominal)
-    decks = [(text + batch(runs[worker::WORKERS]), f"drift_batch{worker}") for worker in range(WORKERS)]
+    stop = SLOW_STOP if corner_temperature(nominal) == 125 else STOP
+    decks = [(text + batch(runs[worker::WORKERS], stop), f"drift_batch{worker}") for worker in range(WORKERS)]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         list(pool.map(lambda job: spicerun.run(job[0], job[1], folder), decks))
 

@@ -178,3 +178,15 @@ def test_batch_writes_every_run():
     assert "option temp = -40" in text
     assert f"wrdata {runs[1][0]}.data" in text
     assert text.rstrip().endswith(".end")
+    assert f"{drift_post.STOP} 0" in text
+
+
+def test_slow_corner_keeps_long_runs(tmp_path, monkeypatch):
+    (tmp_path / "run.sp").write_text("* title\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    decks = []
+    monkeypatch.setattr(drift_post.spicerun, "run", lambda deck, name, folder: decks.append(deck))
+    drift_post.run_all(tmp_path, 3.135)
+    assert decks and all(f"{drift_post.SLOW_STOP} 0" in deck for deck in decks)
+    decks.clear()
+    drift_post.run_all(tmp_path, 3.465)
+    assert decks and all(f"{drift_post.STOP} 0" in deck and "16n" not in deck for deck in decks)

@@ -190,9 +190,62 @@ def test_backwards_time_still_fails(tmp_path):
 
 
 def test_run_plan_formats():
-    text = ring_post.RUN_PLAN.format(supply=3.135, bands="0 3 6")
+    text = ring_post.RUN_PLAN.format(supply=3.3, tune_stop=ring_post.tuning_stop(3.3), bands="0 3 6")
     assert "foreach b 0 3 6" in text
-    assert "let supply = 3.135" in text
+    assert "let supply = 3.3" in text
     assert "wrdata ring_b{$b}_v{$k}.data vdiff v(vctrl) vring" in text
     assert "wrdata ring_full_b{$b}_v{$k}.data" in text
+    assert "tran $tstep 8n 0 $tstep" in text
+    assert "tran $tcoarse 20n 0 $tcoarse" in text
     assert text.count("tran ") == 2
+
+
+def test_tuning_stop_by_corner():
+    assert ring_post.tuning_stop(3.3) == "8n"
+    assert ring_post.tuning_stop(3.465) == "8n"
+    assert ring_post.tuning_stop(3.135) == "16n"
+
+
+# ---------------------------------------------------------------------------
+# Swing over the whole range
+# ---------------------------------------------------------------------------
+def write_swing_runs(folder, amplitudes):
+    """Four 20 ns swing runs for every band, with the given buffer amplitudes."""
+    time, signal = sine(2.0e9, cycles=40, steps=25)
+    for band in range(ring_post.BANDS):
+        for index in range(ring_post.SWING_POINTS):
+            scale = amplitudes.get((band, index), 0.3) / 0.3
+            rows = np.column_stack([time, scale * signal, np.zeros_like(time), 0.6 * signal])
+            np.savetxt(folder / f"ring_full_b{band}_v{index}.data", rows)
+
+
+def test_full_range_known_answer(tmp_path):
+    write_swing_runs(tmp_path, {(3, 2): 0.24})
+    full, smallest = ring_post.full_range(tmp_path)
+    assert full
+    assert smallest == pytest.approx(0.48, rel=0.01)
+
+
+def test_full_range_smallest_both_orders(tmp_path):
+    write_swing_runs(tmp_path, {(0, 0): 0.23, (15, 3): 0.24})
+    assert ring_post.full_range(tmp_path)[1] == pytest.approx(0.46, rel=0.01)
+    write_swing_runs(tmp_path, {(0, 0): 0.24, (15, 3): 0.23})
+    assert ring_post.full_range(tmp_path)[1] == pytest.approx(0.46, rel=0.01)
+
+
+def test_full_range_small_swing_fails(tmp_path):
+    # 0.3 V peak to peak at vdd33 - 0.9 V in band 9, under the 0.4 V bar
+    write_swing_runs(tmp_path, {(9, 2): 0.15})
+    full, smallest = ring_post.full_range(tmp_path)
+    assert not full
+    assert smallest == pytest.approx(0.3, rel=0.01)
+
+
+def test_full_range_bad_runs_fail(tmp_path):
+    write_swing_runs(tmp_path, {})
+    (tmp_path / "ring_full_b5_v1.data").write_text((CASES / "ring_garbled.data").read_text())
+    with pytest.raises(MeasureError):
+        ring_post.full_range(tmp_path)
+    (tmp_path / "ring_full_b5_v1.data").unlink()
+    with pytest.raises(MeasureError):
+        ring_post.full_range(tmp_path)
