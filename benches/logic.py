@@ -8,6 +8,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -23,6 +24,8 @@ WORDS  = (314573, 157287)
 F_REF  = 125e6
 BAND   = 2e6
 TOOLS  = ("iverilog", "vvp", "yosys")
+
+CPU_LIMIT = 900
 
 LOGIC = [f"rtl/loft_{name}.sv" for name in (
     "dsm", "ratio", "reset_sync", "sync", "edge_count", "watchdog", "monitor", "lock_detect",
@@ -61,8 +64,13 @@ def require_tools():
         raise BenchError(f"missing tools: {', '.join(missing)}")
 
 
-def command(args, folder, timeout=900):
-    result = subprocess.run(args, cwd=folder, capture_output=True, text=True, timeout=timeout)
+def cpu_limit():
+    """Stop a tool after CPU_LIMIT s of its own CPU time, whatever the load."""
+    resource.setrlimit(resource.RLIMIT_CPU, (CPU_LIMIT, CPU_LIMIT + 5))
+
+
+def command(args, folder):
+    result = subprocess.run(args, cwd=folder, capture_output=True, text=True, preexec_fn=cpu_limit)
     if result.returncode != 0:
         raise BenchError(f"{args[0]} failed ({result.returncode}): {result.stderr.strip()[:400]}")
     return result.stdout
@@ -307,7 +315,7 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
     try:
         figures = run(folder.resolve(), args.plot)
-    except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, ValueError, OSError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

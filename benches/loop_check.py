@@ -15,8 +15,8 @@ CHECK_CYCLES = 10
 DECK         = ROOT / "benches" / "loop_check.sp"
 SOURCES      = [ROOT / "benches" / "loop" / "loop_check.sv", ROOT / "rtl" / "loft_dsm.sv",
                 ROOT / "rtl" / "loft_ratio.sv"]
-TIMEOUT      = 1500
-REST_TIMEOUT = 600
+CPU_LIMIT      = 4000
+REST_CPU_LIMIT = 600
 
 # Filter capacitors (LOFT architecture, section 6) for the net charge. C2
 # and C3 only start the fit of the cpout and vctrl node capacitances, which
@@ -249,7 +249,7 @@ def ic_line(held):
 def rest(header, folder, name, body, powered=True):
     path = folder / f"{name}.sp"
     path.write_text(rest_deck(name.replace("_", " "), header, body, f"{name}.raw", powered))
-    cpu, log = loopdeck.run_ngspice(path, folder, REST_TIMEOUT)
+    cpu, log = loopdeck.run_ngspice(path, folder, REST_CPU_LIMIT)
     held_kept(log, path)
     names, data = read_ascii_raw(folder / f"{name}.raw")
     return state_of(names, data[0]), cpu
@@ -503,7 +503,7 @@ def run(header, folder, corner, band, code, lock_vctrl, capacitances=None, cycle
     parameters["cycles"] = str(cycles)
     deck = loopdeck.fill_deck(DECK, parameters, header, folder / "loop_check.sp",
                               {"HOLD": held_state(core, ring, divider, corner)})
-    cpu, log = loopdeck.run_ngspice(deck, folder, TIMEOUT)
+    cpu, log = loopdeck.run_ngspice(deck, folder, CPU_LIMIT)
     held_kept(log, deck)
     record = judge(loopdeck.read_table(folder / "loop_check.txt"), read_log(folder / "loop_check_logic.log"),
                    corner.vdd, cycles, capacitances)

@@ -15,7 +15,7 @@ SOURCES     = [ROOT / "benches" / "loop" / "loop_behav.sv", ROOT / "benches" / "
                ROOT / "rtl" / "loft_dsm.sv", ROOT / "rtl" / "loft_ratio.sv"]
 SETTLE_TIME = 2.5e-6
 CHAIN_DELAY = 150e-12
-TIMEOUT     = 1500
+CPU_LIMIT   = 3000
 
 # The div_clk path (dac_bridge edge and kit buffer) reaches the PFD about
 # 50 ps after the ref_clk path (kit buffer), so the aim is that much earlier.
@@ -121,7 +121,7 @@ def run(header, folder, corner, band, code, table, taps, settle_time=SETTLE_TIME
     loopdeck.compile_logic(folder, "loop_behav", SOURCES, {"N_INT": N_INT, "X": WORD, "AIM": f"{aim_ps:.1f}"})
     deck = loopdeck.fill_deck(DECK, deck_parameters(band, code, table, taps, settle_time), header,
                               folder / "loop_settle.sp")
-    cpu, _ = loopdeck.run_ngspice(deck, folder, TIMEOUT)
+    cpu, _ = loopdeck.run_ngspice(deck, folder, CPU_LIMIT)
     record = measure(loopdeck.read_table(folder / "loop_settle.txt"), logic_log(folder / "loop_behav.log"),
                      corner.vdd)
     record.cpu_s = cpu

@@ -6,7 +6,6 @@ import os
 import pathlib
 import re
 import subprocess
-import time
 
 import numpy as np
 
@@ -109,23 +108,18 @@ def read_table(path):
 # ---------------------------------------------------------------------------
 # ngspice runs with their own CPU time
 # ---------------------------------------------------------------------------
-def run_ngspice(deck, folder, timeout):
-    """ngspice in batch mode; returns its own CPU time and its log."""
+def run_ngspice(deck, folder, cpu_seconds):
+    """ngspice in batch mode, stopped after cpu_seconds of its own CPU time;
+    returns that CPU time and its log."""
     deck, folder = pathlib.Path(deck), pathlib.Path(folder)
     log_path = folder / f"{deck.stem}.log"
     with open(log_path, "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
-                                   stderr=subprocess.STDOUT)
-    started = time.monotonic()
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            break
-        if time.monotonic() - started > timeout:
-            process.kill()
-            os.wait4(process.pid, 0)
-            raise spicerun.SpiceError(f"{deck} ran over {timeout} s")
-        time.sleep(0.5)
+                                   stderr=subprocess.STDOUT, preexec_fn=spicerun.cpu_limit(cpu_seconds))
+    _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    if spicerun.over_cpu(code):
+        raise spicerun.SpiceError(f"{deck} ran over {cpu_seconds} s of CPU")
     log = log_path.read_text()
-    spicerun.check_log(log, deck, os.waitstatus_to_exitcode(status))
+    spicerun.check_log(log, deck, code)
     return usage.ru_utime + usage.ru_stime, log

@@ -26,11 +26,11 @@ sys.path.insert(0, str(loopdeck.ROOT))
 from model import blocks as measure
 from model import events, loop, spur
 
-WORKERS        = 3
-SPICE_TIMEOUT  = 400
-COCOTB_TIMEOUT = 900
-COCOTB_WORKERS = 4
-BENCHES        = loopdeck.ROOT / "benches"
+WORKERS          = 3
+SPICE_CPU_LIMIT  = 900
+COCOTB_CPU_LIMIT = 1800
+COCOTB_WORKERS   = 4
+BENCHES          = loopdeck.ROOT / "benches"
 
 # Usable control range and the ring runs. The table runs keep the guessed
 # time step and the window from 6.5 ns, because band 1's gain count at vlo
@@ -89,7 +89,7 @@ class Runner:
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         target = loopdeck.fill_deck(BENCHES / deck, parameters, self.header, folder / deck)
-        cpu, _ = loopdeck.run_ngspice(target, folder, SPICE_TIMEOUT)
+        cpu, _ = loopdeck.run_ngspice(target, folder, SPICE_CPU_LIMIT)
         (folder / "cpu_s.txt").write_text(f"{cpu:.2f}\n")
         with self.lock:
             self.cpu += cpu
@@ -293,7 +293,8 @@ def run_cocotb(folder, blocks_path):
     command = [sys.executable, str(loopdeck.ROOT / "tb" / "cocotb" / "run.py"), "--blocks", str(blocks_path),
                "--out", str(folder / "cocotb"), "--workers", str(COCOTB_WORKERS)]
     with open(folder / "cocotb.log", "w") as log:
-        process = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=COCOTB_TIMEOUT)
+        process = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT,
+                                 preexec_fn=spicerun.cpu_limit(COCOTB_CPU_LIMIT))
     summary = folder / "cocotb" / "summary.json"
     if not summary.exists():
         raise RuntimeError(f"the cocotb cases wrote no summary (exit {process.returncode}); see {folder / 'cocotb.log'}")
@@ -346,6 +347,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SpiceError, measure.MeasureError, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (spicerun.SpiceError, measure.MeasureError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -46,7 +46,9 @@ cdiv    div_pfd 0 5f
 
 ikick   0 xring.s1p pulse(0 200u 100p 20p 20p 100p 1)
 
-.options method=trap rshunt=1e12
+* At fast (-40 C) the operating point of ls_down's replica loop is not found
+* with the default gmin of 1 pS. 10 pS across each junction solves it.
+.options method=trap rshunt=1e12 gmin=1e-11
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

@@ -5,6 +5,8 @@
 
 import os
 import pathlib
+import resource
+import signal
 import subprocess
 
 import numpy as np
@@ -40,15 +42,33 @@ def header(folder=None):
     raise SpiceError(f"no cells include in {folder / 'run.sp'}")
 
 
-def run(deck, name, folder=None, timeout=1800):
+def cpu_limit(seconds):
+    """preexec_fn that stops the child after this much CPU time of its own.
+
+    The limit counts work, not wall time, so a bench keeps its limits on a
+    loaded machine where a dozen runs share the cores.
+    """
+    def apply():
+        resource.setrlimit(resource.RLIMIT_CPU, (int(seconds), int(seconds) + 5))
+    return apply
+
+
+def over_cpu(returncode):
+    """True for the exit of a child that the CPU limit stopped."""
+    return returncode in (-signal.SIGXCPU, -signal.SIGKILL)
+
+
+def run(deck, name, folder=None, cpu_seconds=3600):
     """Run one batch deck in the bench folder; fail on any ngspice error."""
     folder = pathlib.Path(folder) if folder else run_folder()
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
-                            capture_output=True, text=True, timeout=timeout)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                            preexec_fn=cpu_limit(cpu_seconds))
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
+    if over_cpu(result.returncode):
+        raise SpiceError(f"{path} ran over {cpu_seconds} s of CPU")
     check_log(log, path, result.returncode)
     return log
 

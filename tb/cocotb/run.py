@@ -7,6 +7,8 @@ import json
 import math
 import os
 import pathlib
+import resource
+import signal
 import subprocess
 import sys
 
@@ -20,7 +22,12 @@ CASES = (
     "reference_stops_in_search", "reference_stops_in_lock", "calibration_out_of_range",
     "calibration_no_count",
 )
-CASE_TIMEOUT = 800
+CASE_CPU_LIMIT = 800
+
+
+def cpu_limit():
+    """Stop a case after CASE_CPU_LIMIT s of its own CPU time, whatever the load."""
+    resource.setrlimit(resource.RLIMIT_CPU, (CASE_CPU_LIMIT, CASE_CPU_LIMIT + 5))
 
 
 def sources():
@@ -119,14 +126,14 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
         jobs = {name: pool.submit(subprocess.run, [sys.executable, str(HERE / "run.py"), "--single", name,
                                                    "--blocks", str(args.blocks.resolve()), "--out", str(out)],
-                                  capture_output=True, text=True, timeout=CASE_TIMEOUT)
+                                  capture_output=True, text=True, preexec_fn=cpu_limit)
                 for name in cases}
         for name, job in jobs.items():
-            try:
-                result = job.result()
-                (out / f"{name}.log").write_text(result.stdout + result.stderr)
-            except subprocess.TimeoutExpired:
-                (out / f"{name}.log").write_text(f"{name} ran over {CASE_TIMEOUT} s\n")
+            result = job.result()
+            text = result.stdout + result.stderr
+            if result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+                text += f"{name} ran over {CASE_CPU_LIMIT} s of CPU\n"
+            (out / f"{name}.log").write_text(text)
 
     records = {}
     for path in sorted((out / "records").glob("*.json")):

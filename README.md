@@ -109,7 +109,19 @@ The Python packages are listed in requirements.txt. Two commands cover the work:
 
 `bash .ci/run` installs the apt and pip packages and calls `make test`. Single benches run with `signoff sim signoff/loft.toml BENCH --corner tt`.
 
-The whole CI run is far over its 30-minute aim on 8 cores. The last complete run (the landing run of commit d0cb55f) took 3643 s. A run of commit d4139f1 in a fresh clone was stopped after 31 minutes, because bench ring at tt and fast, bench model at every corner and bench gate at tt reached the 30-minute time-out while sharing the cores (about 20 ngspice runs at once). The heavy benches now have time-outs of 60 to 120 minutes, and the run of the final cells is longer than an hour. On an idle machine the longest single benches are model (43 minutes of CPU at fast, 19 minutes of wall time), ring (about 36 minutes of CPU at fast) and cp_lock (40 minutes of CPU at slow). Each fault reruns bench model at every corner.
+The whole CI run is over its 30-minute aim on 8 cores. The sign-off run of commit 80ea889 did not finish within the landing run's 7200 s. The benches were then made cheaper without changing what they measure, and the table below gives the CPU time of single `signoff sim` runs on an idle machine before and after (schematic).
+
+| Bench | Corner | Before | After | Change |
+|---|---|---|---|---|
+| ring | tt / fast | 2620 / 3011 s | 1595 / 2440 s | tuning runs of 8 ns at tt and fast, swing judged in coarse runs |
+| drift | tt / fast | 672 / 441 s | 309 / 268 s | runs of 7 ns at tt and fast |
+| divider | tt / fast | about 1500 / 1850 s | 452 / 594 s | ring top read from the ring's operating point, chain run without the ring |
+| divider_high | slow | about 1380 s | 540 s | as divider |
+| gate | tt / slow | 668 / 556 s | 180 / 135 s | as divider |
+| startup | tt / fast | about 870 s | 316 / 331 s | waits ended after settling |
+| model | slow | 2194 s | 1926 s | loop model steps three times faster |
+
+cp_lock (about 46 minutes of CPU a corner for both codes) and loop (about 35) are unchanged, and the fault aimed at the model's rows reruns bench model at every corner. The lock-window fault is caught by the logic bench's row. Every ngspice, Icarus and cocotb run inside a bench is now stopped by a limit on its own CPU time rather than on wall time. In the run of commit 40613ca, stopped after 70 minutes, wall-time limits of 1500 and 1800 s had stopped the loop runs and a ring batch while about twenty runs shared the cores.
 
 ## 4. Calibration and supervision logic
 

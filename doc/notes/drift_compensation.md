@@ -51,3 +51,19 @@ Bench drift runs band 7 at vctrl 0.8 V, vmid (0.47 of the calibration supply) an
 The first cut, with ideal 50 uA bias currents and a margin judged at one supply, left 5.3 % of span against 14.5 % of drift (margin -9.2 % at tt). Note that the span left is smaller now, because the fine span of band 7 is 13 % rather than 16 % and its step to the neighbours is 7 %.
 
 Only band 7 is judged. The top bands have the smallest overlap (31.6 % between bands 0 and 1 at tt and 27 % at the slow corner, against 46 % between bands 7 and 8 at tt), so their span left is smaller and their margin has not been measured.
+
+## 4. Top bands at the slow corner
+
+At slow the loop runs 3.04 GHz (N = 24.3) in band 1, and bench model's temperature ramp at that ratio (lock at -40 C, then a ramp to 125 C) fails: vctrl moves from 1.698 to 2.597 V, past the usable range's top of 2.235 V. The drift depends strongly on the band. The table below gives each band's frequency at vctrl 1.584 V at -40 and 125 C, from scratch runs of bench model's ring deck at slow (11 ns from the operating point, read from 6.5 ns, schematic). "Fixed 57.7 uA" replaces the bias block's four ring outputs by ideal currents at their 125 C value, so only the core and ring_ctrl move.
+
+| Band | Bias | -40 C | 125 C | Cold to hot | Period change |
+|---|---|---|---|---|---|
+| 1 | bias block | 3.2435 GHz | 3.0369 GHz | -6.37 % | +21.0 ps |
+| 4 | bias block | 2.5051 GHz | 2.4333 GHz | -2.87 % | +11.8 ps |
+| 7 | bias block | 2.0217 GHz | 1.9897 GHz | -1.58 % | +8.0 ps |
+| 1 | fixed 57.7 uA | 3.2554 GHz | 3.0367 GHz | -6.72 % | +22.1 ps |
+| 7 | fixed 57.7 uA | 2.0260 GHz | 1.9896 GHz | -1.80 % | +9.0 ps |
+
+The bias block's outputs rise from 37.3 to 57.8 uA over the same range (operating point of the same deck), but they reach the ring only through the mix of section 2 and take back 0.35 % at band 1. The period grows by more in band 1 than in band 7, so the part of the period that does not scale with the band capacitors slows when hot, while the capacitors' own part speeds up, as the band switches' on-resistance rises. The mix was set to cancel band 7, where the two parts nearly balance. A band 1 span of about 10 % of its frequency (about 209 MHz/V over 1.435 V at slow) cannot hold 6.4 % from either end once the band search has centred the lock point.
+
+No fix has been tried yet. Bench drift judges band 7 alone, so its margin does not show this.
