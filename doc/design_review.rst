@@ -438,3 +438,48 @@ bench.
      - Yes at tt and fast. At slow the latch misses its first open phase on
        a disable and pass still falls inside a high phase (gated_n dips to
        0.54 to 0.59 V in a scratch run), which the bench does not see.
+   * - C12
+     - At slow the loop runs 3.04 GHz in band 1, whose frequency at a fixed
+       vctrl falls 6.4 % from -40 to 125 C against 1.6 % in band 7. Bench
+       model's temperature ramp at N = 24.3 leaves the usable range (vctrl
+       1.698 to 2.597 V). The part of the period that does not scale with
+       the band capacitors slows when hot, and the mix in ring_ctrl was set
+       to cancel band 7 only.
+     - fatal
+     - Not fixed yet. The drift must be cancelled in the top bands as well
+       (note on the ring's drift, section 4), and bench drift must judge
+       the top bands too.
+     - bench model at slow; scratch runs of its ring deck at slow
+     - No.
+   * - C13
+     - ring_ctrl's tuning path (follower, sense and steer mirrors, itune
+       diodes) lags the control voltage by 8.4 degrees at 2 MHz at tt, 10.6
+       at slow and 6.9 at fast (band 7, vctrl 1.55 V, AC run at the ring's
+       rest operating point). The loop model and the settling run take the
+       ring as static, so pm_min_deg (58.9 degrees at slow) leaves this lag
+       out and the margin at slow is about 48 degrees, under the 50 of the
+       specification.
+     - fatal
+     - Not fixed yet. The mirror nodes of ring_ctrl must be made faster
+       (about 3 degrees at 2.5 MHz), and the loop model must take the
+       measured tuning response at the corner.
+     - AC scratch runs of bench ring's circuit at each corner
+     - No.
+   * - C14
+     - Bench model's divider deck finds no operating point at fast (-40 C)
+       once ls_down copies a replica branch, so the bench gives no figure
+       there.
+     - major
+     - The deck sets gmin to 10 pS. The divider delay at tt is unchanged
+       (183.4 ps).
+     - bench model at fast
+     - Yes.
+   * - C15
+     - The benches' own ngspice, Icarus and cocotb runs had wall-time
+       limits (400 to 1800 s). In a whole sign-off run about twenty runs
+       share eight cores, so the loop runs and a ring batch were stopped
+       although they had not hung.
+     - major
+     - Each run is stopped by a limit on its own CPU time instead.
+     - test_spicerun.py; the sign-off run
+     - Yes.
