@@ -35,9 +35,10 @@ KICK = 0.02
 LOG_WINDOW = 0.2e-9
 
 # First reference edge. The held divider state gives its first div_clk edge
-# about 17 ring cycles after the start (5.57 ns at tt), and the later ones a
-# reference period apart, so the loop starts near zero phase error.
-FIRST_EDGE = 5.46e-9
+# 29 ring cycles after the start (9.81 ns at tt, 9.90 at slow, 9.64 at fast),
+# and the later ones a reference period apart, so the loop starts near zero
+# phase error.
+FIRST_EDGE = 9.70e-9
 
 
 @dataclasses.dataclass

@@ -38,7 +38,7 @@ LOFT closed loop on transistors, ten reference cycles from lock
 * reference, enable and run length
 .param tref   = 8n
 .param tedge  = 80p
-.param tfirst = 5.46n
+.param tfirst = 9.70n
 .param cycles = 10
 .param tstep  = 6.6p
 

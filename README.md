@@ -88,10 +88,12 @@ Bench loop fits the ring at the corner (band search at vmid with the neighbour c
 |---|---|---|---|
 | band, pump code | 4, 21 | 1, 24 | 7, 18 |
 | settling run: lost edges, long pulses | 0, 0 | 0, 0 | 0, 0 |
-| settling run: frequency error, worst 16-cycle mean phase error | 14.5 ppm, 19.0 ps | 28.6 ppm, 43.4 ps | 4.7 ppm, 38.8 ps |
-| transistor run: count errors in the judged periods, corrections right | 0 of 10, 10 of 10 | 0 of 9, 10 of 10 | 0 of 10, 10 of 10 |
+| settling run: frequency error, worst 16-cycle mean phase error | 27.3 ppm, 26.8 ps | 28.6 ppm, 43.4 ps | 8.1 ppm, 36.5 ps |
+| step_error_pct (model_agreement) | 13.2 | 11.1 | 7.5 |
+| transistor run: count errors in the judged periods, corrections right | 0 of 10, 10 of 10 | 0 of 9, 10 of 10 | 0 of 10, 9 of 10 |
+| locked | 1 | 1 | 0 |
 
-The tt column comes from the sign-off run of commit 6bd900c (locked = 1), whose transistor run takes the filter's node capacitances from the corner's AC run. The slow column comes from `signoff sim signoff/loft.toml loop --corner slow` of commit ad4c941, the final cells. Before the CMOS 2/3 cells took their modulus through a latch, the same run (commit 21fe936) counted 24 4 20 4 ring cycles a period, the double div_clk pulse of the modulus race in cell 2 that the note on the divider's modulus loop describes. The fast column comes from the same command at fast of commit 02d2aac, with the pump's present switch order: the core's rest run now holds the PFD flops and the pump's shifter nodes, and both runs lock. The transistor run at fast cost 1256 s of CPU (13.3 s a simulated nanosecond) and the settling run about 800 s.
+All three columns are from the final cells. The tt and fast columns come from `signoff sim signoff/loft.toml loop --corner tt` and `--corner fast` after the transistor run's first reference edge was moved to 9.70 ns, because with the latched modulus the held divider state gives its first div_clk edge 29 ring cycles after the start (17 before). The slow column comes from the sign-off run of commit 455de63, where the first reference edge was still at 5.46 ns, so the run started about 4 ns from lock and pulled in. At fast the cycle at -37 ps of phase error carries +13 fC, while the other nine cycles follow about 0.13 fC/ps with +10 to +15 fC at zero error, so one correction has the wrong sign. The source of that offset is not found yet. The transistor run at fast cost 1389 s of CPU and the settling run 1037 s.
 
 At about 5 s of CPU a simulated nanosecond a whole transistor loop of 2 to 3 us of settling would take 2.7 to 4.0 hours of CPU, so CI uses the two-run form and no full transistor loop has been run.
 
@@ -121,7 +123,7 @@ The whole CI run is over its 30-minute aim on 8 cores. The sign-off run of commi
 | startup | tt / fast | about 870 s | 316 / 331 s | waits ended after settling |
 | model | slow | 2194 s | 1926 s | loop model steps three times faster |
 
-cp_lock (about 46 minutes of CPU a corner for both codes) and loop (about 35) are unchanged, and the fault aimed at the model's rows reruns bench model at every corner. The lock-window fault is caught by the logic bench's row. Every ngspice, Icarus and cocotb run inside a bench is now stopped by a limit on its own CPU time rather than on wall time. In the run of commit 40613ca, stopped after 70 minutes, wall-time limits of 1500 and 1800 s had stopped the loop runs and a ring batch while about twenty runs shared the cores.
+cp_lock (about 46 minutes of CPU a corner for both codes) and loop (about 35) are unchanged, and the fault aimed at the model's rows reruns bench model at every corner. The lock-window fault is caught by the logic bench's row. Every ngspice, Icarus and cocotb run inside a bench is now stopped by a limit on its own CPU time rather than on wall time. In the run of commit 40613ca, stopped after 70 minutes, wall-time limits of 1500 and 1800 s had stopped the loop runs and a ring batch while about twenty runs shared the cores. `.ci/run` of commit 455de63 in a fresh clone with an empty HOME took 5742 s on 8 cores (663 minutes of CPU), of which the spec check took 4376 s and the faults check 1264 s.
 
 ## 4. Calibration and supervision logic
 
