@@ -8,7 +8,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -17,8 +16,10 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import dsm  # noqa: E402
+import spicerun  # noqa: E402
 
 WORDS  = (314573, 157287)
 F_REF  = 125e6
@@ -64,13 +65,9 @@ def require_tools():
         raise BenchError(f"missing tools: {', '.join(missing)}")
 
 
-def cpu_limit():
-    """Stop a tool after CPU_LIMIT s of its own CPU time, whatever the load."""
-    resource.setrlimit(resource.RLIMIT_CPU, (CPU_LIMIT, CPU_LIMIT + 5))
-
-
 def command(args, folder):
-    result = subprocess.run(args, cwd=folder, capture_output=True, text=True, preexec_fn=cpu_limit)
+    result = subprocess.run(args, cwd=folder, capture_output=True, text=True,
+                            preexec_fn=spicerun.cpu_limit(CPU_LIMIT))
     if result.returncode != 0:
         raise BenchError(f"{args[0]} failed ({result.returncode}): {result.stderr.strip()[:400]}")
     return result.stdout
