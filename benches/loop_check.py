@@ -373,23 +373,28 @@ def analysis_times(log):
 # ---------------------------------------------------------------------------
 # Measurements
 # ---------------------------------------------------------------------------
-def ring_counts(ring_edges, div_edges):
+def ring_counts(ring_edges, div_edges, end):
     """Ring cycles in each divider period.
 
     A div_clk edge follows its ring edge by a fixed chain delay, which can put
     it within a few picoseconds of another ring edge. The period bounds are
     therefore moved back to midway between ring edges before counting.
+    ring_edges holds every ring edge up to end, the end of the saved waves,
+    so a period is countable when its bounds lie between the first ring edge
+    and end; a div_clk edge may follow the last ring edge by its chain delay.
     """
     ring = np.asarray(ring_edges, dtype=float)
     div = np.asarray(div_edges, dtype=float)
     if ring.size < 3 or div.size < 2:
         raise loopmeas.MeasureError("too few ring or divider edges to count")
-    if div[0] <= ring[0] or div[-1] > ring[-1]:
+    if div[0] <= ring[0] or div[-1] > end:
         raise loopmeas.MeasureError("divider edges outside the ring's edges")
     index = np.searchsorted(ring, div, side="right") - 1
     cycle = np.median(np.diff(ring))
     lag = np.median(div - ring[index])
     bounds = div - lag + cycle / 2
+    if bounds[-1] > end:
+        raise loopmeas.MeasureError("the last divider period ends past the saved waves")
     return loopmeas.counts_between(ring, bounds)
 
 
@@ -451,7 +456,7 @@ def judge(wave, log, vdd, cycles=CHECK_CYCLES, capacitances=None):
         raise spicerun.SpiceError("the logged ratios do not follow the ratio register")
 
     # The first period follows the ring's start and is not judged
-    counts = ring_counts(ring, div)[1:]
+    counts = ring_counts(ring, div, time_axis[-1])[1:]
     ratios = log.in_force[pair][1:-1]
     count_errors = int(np.sum(counts != ratios))
 

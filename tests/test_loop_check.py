@@ -204,7 +204,7 @@ def edges_of(ratios, lag, jitter=None):
 def test_ring_counts_give_the_ratio_sequence(lag):
     jitter = np.resize([0.004, -0.004], RATIOS.size + 1)
     ring, div = edges_of(RATIOS, lag, jitter)
-    assert list(loop_check.ring_counts(ring, div)) == list(RATIOS)
+    assert list(loop_check.ring_counts(ring, div, ring[-1])) == list(RATIOS)
 
 
 def test_ring_counts_hold_where_plain_counts_slip():
@@ -212,17 +212,32 @@ def test_ring_counts_hold_where_plain_counts_slip():
     ring, div = edges_of(RATIOS, 0.998, jitter)
     plain = loopmeas.counts_between(ring, div)
     assert list(plain) != list(RATIOS)
-    assert list(loop_check.ring_counts(ring, div)) == list(RATIOS)
+    assert list(loop_check.ring_counts(ring, div, ring[-1])) == list(RATIOS)
 
 
 def test_ring_counts_reject_too_few_or_outlying_edges():
     ring, div = edges_of(RATIOS, 0.5)
     with pytest.raises(loopmeas.MeasureError):
-        loop_check.ring_counts(ring[:2], div)
+        loop_check.ring_counts(ring[:2], div, ring[-1])
     with pytest.raises(loopmeas.MeasureError):
-        loop_check.ring_counts(ring, np.concatenate([[ring[0] - 1e-9], div]))
+        loop_check.ring_counts(ring, np.concatenate([[ring[0] - 1e-9], div]), ring[-1])
     with pytest.raises(loopmeas.MeasureError):
-        loop_check.ring_counts(ring, np.concatenate([div, [ring[-1] + 1e-9]]))
+        loop_check.ring_counts(ring, np.concatenate([div, [ring[-1] + 1e-9]]), ring[-1])
+
+
+@pytest.mark.parametrize("lag", [0.12, 0.3])
+def test_ring_counts_take_a_last_divider_edge_after_the_last_ring_edge(lag):
+    # The waves end 0.75 of a ring cycle after the last divider's ring edge:
+    # its div_clk edge follows the last ring edge, and its period is whole.
+    ring, div = edges_of(RATIOS, lag)
+    last = np.searchsorted(ring, div[-1]) - 1
+    end = ring[last] + 0.75 / RING
+    kept = ring[ring <= end]
+    assert div[-1] > kept[-1]
+    assert list(loop_check.ring_counts(kept, div, end)) == list(RATIOS)
+    # Waves that end before the period's bound leave it uncounted
+    with pytest.raises(loopmeas.MeasureError):
+        loop_check.ring_counts(kept, div, ring[last] + 0.45 / RING)
 
 
 def test_net_charges_of_known_steps():
