@@ -435,9 +435,10 @@ def node_capacitances(time_axis, c1node, cpout, vctrl, ref_edges, idle=IDLE):
 def judge(wave, log, vdd, cycles=CHECK_CYCLES, capacitances=None):
     """Count of each divider period and sign of each cycle's correction.
 
-    capacitances, when given, are the cpout and vctrl node capacitances of
-    the filter measured at the corner; otherwise they are fitted from the
-    pump's idle windows.
+    capacitances, when given, are C1 and the cpout and vctrl node
+    capacitances of the filter measured at the corner; otherwise the node
+    capacitances are fitted from the pump's idle windows against the
+    nominal C1.
     """
     time_axis = wave["time"]
     level = vdd / 2
@@ -472,15 +473,16 @@ def judge(wave, log, vdd, cycles=CHECK_CYCLES, capacitances=None):
     # counts alone, with no correction counted.
     try:
         if capacitances is None:
+            c1 = C1
             c2, c3 = node_capacitances(time_axis, c1node, cpout, vctrl, ref)
         else:
-            c2, c3 = capacitances
+            c1, c2, c3 = capacitances
     except loopmeas.MeasureError:
         if count_errors == 0:
             raise
         return CheckRecord(int(counts.size), count_errors, counts, 0, 0, 0.0, float(time_axis[-1]),
                            ratios, errors)
-    charges = net_charges(time_axis, C1 * c1node + c2 * cpout + c3 * vctrl, ref, period)
+    charges = net_charges(time_axis, c1 * c1node + c2 * cpout + c3 * vctrl, ref, period)
     right, counted = loopmeas.correction_signs(errors, charges)
     return CheckRecord(int(counts.size), count_errors, counts, right, counted, 0.0, float(time_axis[-1]),
                        ratios, errors, charges, cpout_c=c2, vctrl_c=c3)

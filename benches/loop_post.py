@@ -253,9 +253,10 @@ def main(mode):
                                          (volts, hertz), taps)
         if mode in ("both", "transistor"):
             # The idle-window fit of the node capacitances gave -0.69 pF at
-            # vctrl with the ground-referred ring_ctrl, so the AC values serve.
+            # vctrl with the ground-referred ring_ctrl, so the corner's AC
+            # values serve, C1 with them (43 pF at fast, 53 pF at slow).
             runs["check"] = pool.submit(loop_check.run, header, folder / "check", corner, band, code,
-                                        lock_vctrl, (loop_filter.c2, loop_filter.c3))
+                                        lock_vctrl, (loop_filter.c1, loop_filter.c2, loop_filter.c3))
     failures = [name for name, job in runs.items() if job.exception() is not None]
     results = {name: job.result() for name, job in runs.items() if name not in failures}
 

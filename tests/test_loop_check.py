@@ -270,20 +270,20 @@ def test_node_capacitances_of_a_known_filter():
 # ---------------------------------------------------------------------------
 # Judging a synthetic run
 # ---------------------------------------------------------------------------
-def filter_response(time_axis, current, c2=1.7e-12, c3=0.25e-12, r1=10e3, r3=20e3, start=1.65):
+def filter_response(time_axis, current, c1=loop_check.C1, c2=1.7e-12, c3=0.25e-12, r1=10e3, r3=20e3, start=1.65):
     """c1node, cpout and vctrl of the loop filter driven by a pump current."""
     v1, v2, v3 = (np.full(time_axis.size, start) for _ in range(3))
     step = time_axis[1] - time_axis[0]
     for k in range(1, time_axis.size):
         i1 = (v2[k - 1] - v1[k - 1]) / r1
         i3 = (v2[k - 1] - v3[k - 1]) / r3
-        v1[k] = v1[k - 1] + step * i1 / loop_check.C1
+        v1[k] = v1[k - 1] + step * i1 / c1
         v2[k] = v2[k - 1] + step * (current[k - 1] - i1 - i3) / c2
         v3[k] = v3[k - 1] + step * i3 / c3
     return v1, v2, v3
 
 
-def synthetic_run(errors, gain=100e-6, lag=0.7, ratios=RATIOS):
+def synthetic_run(errors, gain=100e-6, lag=0.7, ratios=RATIOS, c1=loop_check.C1):
     """Waves and logic log of a run whose divider edges follow ratios exactly.
 
     Reference edge k comes errors[k] before the divider edge of period k + 1,
@@ -305,7 +305,7 @@ def synthetic_run(errors, gain=100e-6, lag=0.7, ratios=RATIOS):
     current = np.zeros_like(time_axis)
     for at, error in zip(ref, errors):
         current += gain * error / 100e-12 * pulses([at + abs(error) + 0.2e-9], 100e-12 - 30e-12) * 100 / 70
-    c1node, cpout, vctrl = filter_response(time_axis, current)
+    c1node, cpout, vctrl = filter_response(time_axis, current, c1)
     wave = {"time": time_axis, "v(xtop.ckp)": 3.15 + swing / 2, "v(xtop.ckn)": 3.15 - swing / 2,
             "v(div_clk)": 1.2 * pulses(div - 15e-12, 0.7e-9), "v(ref_clk)": 1.2 * pulses(ref - 15e-12, 4e-9),
             "v(pfd_en)": 1.2 * np.clip((time_axis - enable) / 50e-12, 0, 1),
@@ -333,11 +333,23 @@ def test_judge_a_clean_run():
 
 def test_judge_takes_given_node_capacitances():
     wave, log = synthetic_run(ERRORS)
-    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, capacitances=(1.7e-12, 0.25e-12))
+    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, capacitances=(loop_check.C1, 1.7e-12, 0.25e-12))
     assert record.charges == pytest.approx(100e-6 * ERRORS, abs=0.5e-15)
     assert (record.correction_right, record.correction_counted) == (5, 5)
-    doubled = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, capacitances=(3.4e-12, 0.5e-12))
+    doubled = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size,
+                               capacitances=(loop_check.C1, 3.4e-12, 0.5e-12))
     assert not np.allclose(doubled.charges, record.charges, atol=5e-15)
+
+
+def test_judge_takes_the_corners_c1():
+    # A filter with 10 % less C1 than nominal, as at the fast corner
+    wave, log = synthetic_run(ERRORS, c1=0.9 * loop_check.C1)
+    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size,
+                              capacitances=(0.9 * loop_check.C1, 1.7e-12, 0.25e-12))
+    assert record.charges == pytest.approx(100e-6 * ERRORS, abs=0.5e-15)
+    nominal = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size,
+                               capacitances=(loop_check.C1, 1.7e-12, 0.25e-12))
+    assert not np.allclose(nominal.charges, record.charges, atol=2e-15)
 
 
 def test_judge_catches_a_wrong_logged_ratio():
