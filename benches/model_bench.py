@@ -24,7 +24,7 @@ import spicerun
 
 sys.path.insert(0, str(loopdeck.ROOT))
 from model import blocks as measure
-from model import events, loop, spur
+from model import events, loop, spur, tuning
 
 WORKERS          = 3
 SPICE_CPU_LIMIT  = 900
@@ -210,6 +210,8 @@ def measure_blocks(runner, corner):
     drift_jobs = {t: ring_run(runner, f"drift_{t:+.0f}", ramp_band, ramp_volts, t)
                   for t in (RAMP_COLD, RAMP_HOT) if abs(t - temperature) > 1}
     drift_jobs[temperature] = ring_run(runner, "drift_corner", ramp_band, ramp_volts, temperature)
+    tuning_job = runner.submit("tuning", "model_tuning.sp", dict(band=ramp_band, vc=f"{ramp_volts:.4f}",
+                                                                  tdie=temperature))
     check_job = ring_run(runner, "ring_long", law_band, vmid, temperature, stop=CHECK_STOP)
 
     # filter, preset, pump unit and divider
@@ -241,12 +243,34 @@ def measure_blocks(runner, corner):
     long_hertz = ring_result(check_job, CHECK_WINDOW)
     window_error = (tables.frequency(law_band, vmid) / long_hertz - 1) * 100
 
-    found = events.LoopBlocks(tables, law, network, preset, delay, vdd33)
+    response, tuning_figures = tuning_response(tuning_job.result() / "tuning.txt")
+
+    found = events.LoopBlocks(tables, law, network, preset, delay, vdd33, tuning=response)
     figures = dict(filter_misfit=misfit, window_error_pct=window_error, ramp_band=ramp_band,
+                   tuning=tuning_figures,
                    divider_error=divider_error,
                    min_swing=min(swings), stopped_points=int(np.count_nonzero(hertz == 0)),
                    ramp_vctrl=ramp_volts, trims=trims)
     return found, figures
+
+
+def tuning_response(path):
+    """H_tune of the path that lags more, steered (itune) or fixed (ifix).
+
+    The two tails move in opposite directions and the ring frequency follows
+    both, so its own response lies between theirs. The model takes the later
+    one, which bounds the loop's phase margin from below.
+    """
+    data = measure.read_table(path, 5)
+    frequency = data[:, 0]
+    paths = dict(steered=data[:, 1] + 1j * data[:, 2], fixed=data[:, 3] + 1j * data[:, 4])
+    figures, fits = {}, []
+    for name, response in paths.items():
+        figures[name] = tuning.lag_deg(frequency, response)
+        fits.append(tuning.fit_response(frequency, response))
+    response, misfit = max(fits, key=lambda fit: fit[0].lag_deg())
+    figures["misfit"] = misfit
+    return response, figures
 
 
 def print_blocks(found, figures):
@@ -284,6 +308,12 @@ def print_blocks(found, figures):
     print(f"preset_r_switch_ohm = {found.preset.r_switch:.1f}")
     if figures["divider_error"] is None:
         print(f"divider_delay_ps = {found.delay * 1e12:.1f}")
+    print(f"tuning_steered_lag_2mhz_deg = {figures['tuning']['steered']:.3f}")
+    print(f"tuning_fixed_lag_2mhz_deg = {figures['tuning']['fixed']:.3f}")
+    print(f"tuning_pole_mhz = {found.tuning.pole / 1e6:.3f}")
+    print(f"tuning_delay_ns = {found.tuning.delay * 1e9:.3f}")
+    print(f"tuning_lag_2mhz_deg = {found.tuning.lag_deg(2e6):.3f}")
+    print(f"tuning_fit_misfit_deg = {figures['tuning']['misfit']:.3f}")
 
 
 # ---------------------------------------------------------------------------
@@ -299,6 +329,39 @@ def run_cocotb(folder, blocks_path):
     if not summary.exists():
         raise RuntimeError(f"the cocotb cases wrote no summary (exit {process.returncode}); see {folder / 'cocotb.log'}")
     return json.loads(summary.read_text())
+
+
+def judged_margins(found, summary):
+    """The cocotb figures, with bandwidth and margin at each judged ratio
+    taken again with H_tune at the ring gain and pump code of lock_judged.
+
+    The cases compute them with a static ring, whose figures stay as
+    bw_min_static_mhz, bw_max_static_mhz and pm_min_static_deg.
+    """
+    figures = dict(summary["figures"])
+    rows = summary.get("records", {}).get("lock_judged", {}).get("figures", {})
+    tags = [f"n{n:g}".replace(".", "p") for n in loop.JUDGED_RATIOS]
+    if "pm_min_deg" not in figures or not all(tag in rows for tag in tags):
+        return figures
+
+    for name, static in (("bw_min_mhz", "bw_min_static_mhz"), ("bw_max_mhz", "bw_max_static_mhz"),
+                         ("pm_min_deg", "pm_min_static_deg")):
+        figures[static] = figures[name]
+    bandwidths, margins = [], []
+    for n, tag in zip(loop.JUDGED_RATIOS, tags):
+        row = rows[tag]
+        params = loop.LoopParameters(kv=row["kv_mhz_per_v"] * 1e6, icp=found.pump.current(row["code"]),
+                                     unit_current=found.pump.unit, filter=found.filter, f_ref=found.f_ref,
+                                     tuning=found.tuning)
+        bandwidths.append(loop.bandwidth(params, n))
+        margins.append(loop.phase_margin(params, n))
+        figures[f"{tag}_bw_mhz"] = f"{bandwidths[-1] / 1e6:.4g}"
+        figures[f"{tag}_pm_deg"] = f"{margins[-1]:.4g}"
+        figures[f"{tag}_cl3db_mhz"] = f"{loop.closed_loop_3db(params, n) / 1e6:.4g}"
+    figures["bw_min_mhz"] = f"{min(bandwidths) / 1e6:.4f}"
+    figures["bw_max_mhz"] = f"{max(bandwidths) / 1e6:.4f}"
+    figures["pm_min_deg"] = f"{min(margins):.2f}"
+    return figures
 
 
 def main():
@@ -331,7 +394,7 @@ def main():
         print(f"spur_{row['tag']}_mhz = {row['frequency'] / 1e6:.4f}")
     print(f"frac_spur_dbc = {worst_spur:.2f}")
 
-    for name, value in summary["figures"].items():
+    for name, value in judged_margins(found, summary).items():
         print(f"{name} = {value}")
     for line in summary["failures"]:
         print(f"failed: {line}", file=sys.stderr)

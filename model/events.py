@@ -5,7 +5,9 @@
 
 Between two events every input is constant, so the filter node voltages
 follow x(h) = exp(A h) x0 + h phi1(A h) b exactly, with b from the pump
-current and the preset tap. The ring frequency is linear in v(vctrl) along
+current and the preset tap. The states of ring_ctrl's tuning response
+follow v(vctrl) in the same network, and the ring sees their output v(tune),
+which equals v(vctrl) at DC. The ring frequency is linear in v(tune) along
 one segment of its tuning table, so the ring phase is the integral of
 f(v0) + K (v(t) - v0), which is exact on that segment. Times are in
 seconds, ring phase in ring cycles.
@@ -20,12 +22,14 @@ import bisect
 import collections
 import dataclasses
 import math
+import operator
 
 import numpy as np
 
 from model import loop
 from model.blocks import MeasureError, PresetSource, PumpLaw
 from model.filter import LoopFilter
+from model.tuning import TuningResponse
 
 F_REF        = 125e6
 RATIO_BASE   = 16
@@ -39,6 +43,9 @@ MAX_STEP     = 1e-9
 
 # Pump compliance: the pump stops sourcing or sinking this close to a rail
 PUMP_HEADROOM = 0.15
+
+# Largest condition number of the modal vectors
+MAX_CONDITION = 1e8
 
 
 # ---------------------------------------------------------------------------
@@ -157,6 +164,7 @@ class LoopBlocks:
     delay: float
     vdd33: float
     f_ref: float = F_REF
+    tuning: TuningResponse = TuningResponse()
 
     def to_dict(self):
         return dict(
@@ -167,7 +175,7 @@ class LoopBlocks:
             filter=dataclasses.asdict(self.filter),
             preset=dict(taps=list(self.preset.taps), r_ladder=self.preset.r_ladder,
                         r_switch=self.preset.r_switch),
-            delay=self.delay, vdd33=self.vdd33, f_ref=self.f_ref)
+            delay=self.delay, vdd33=self.vdd33, f_ref=self.f_ref, tuning=self.tuning.to_dict())
 
     @classmethod
     def from_dict(cls, data):
@@ -176,7 +184,8 @@ class LoopBlocks:
                        filter=LoopFilter(**data["filter"]),
                        preset=PresetSource(tuple(data["preset"]["taps"]), data["preset"]["r_ladder"],
                                            data["preset"]["r_switch"]),
-                       delay=float(data["delay"]), vdd33=float(data["vdd33"]), f_ref=float(data["f_ref"]))
+                       delay=float(data["delay"]), vdd33=float(data["vdd33"]), f_ref=float(data["f_ref"]),
+                       tuning=TuningResponse.from_dict(data["tuning"]))
         except (KeyError, TypeError) as error:
             raise MeasureError(f"loop blocks incomplete or garbled: {error}") from error
 
@@ -199,20 +208,29 @@ def phi2(z):
 
 
 class _Network:
-    """dx/dt = A x + b in modal form, x = (v(c1node), v(cpout), v(vctrl))."""
+    """dx/dt = A x + b in modal form, x = (v(c1node), v(cpout), v(vctrl),
+    tuning states), with v(tune) = ring_row x."""
 
-    def __init__(self, a):
+    def __init__(self, a, ring_row):
         rates, vectors = np.linalg.eig(a)
         if np.max(np.abs(rates.imag)) > 1e-6 * np.max(np.abs(rates.real)):
             raise MeasureError("filter network has complex modes")
+        # A tuning pole that falls on a filter pole leaves no modal form.
+        if np.linalg.cond(vectors.real) > MAX_CONDITION:
+            raise MeasureError(f"filter and tuning modes nearly coincide: {np.sort(rates.real)}")
+        self.size = len(rates)
         self.rates = rates.real.tolist()
         self.vectors = vectors.real.tolist()
         self.inverse = np.linalg.inv(vectors.real).tolist()
-        self.to_vctrl = self.vectors[2]
+        self.to_ring = (np.asarray(ring_row) @ vectors.real).tolist()
 
-    @staticmethod
-    def _apply(matrix, vector):
-        return [row[0] * vector[0] + row[1] * vector[1] + row[2] * vector[2] for row in matrix]
+    def _apply(self, matrix, vector):
+        if self.size == 3:
+            return [row[0] * vector[0] + row[1] * vector[1] + row[2] * vector[2] for row in matrix]
+        if self.size == 5:
+            v0, v1, v2, v3, v4 = vector
+            return [row[0] * v0 + row[1] * v1 + row[2] * v2 + row[3] * v3 + row[4] * v4 for row in matrix]
+        return [sum(map(operator.mul, row, vector)) for row in matrix]
 
     def modes(self, x):
         return self._apply(self.inverse, x)
@@ -239,8 +257,15 @@ class LoopModel:
     def __init__(self, blocks, temperature=None):
         self.blocks = blocks
         network = blocks.filter
-        a, b, _ = network.state_space()
-        self.pump_input = b.tolist()
+        a_filter, b, _ = network.state_space()
+        a_tune, b_tune, c_tune, d_tune = blocks.tuning.state_space()
+        size = 3 + a_tune.shape[0]
+        a = np.zeros((size, size))
+        a[:3, :3] = a_filter
+        a[3:, 2] = b_tune
+        a[3:, 3:] = a_tune
+        ring_row = [0.0, 0.0, d_tune, *c_tune]
+        self.pump_input = b.tolist() + [0.0] * (size - 3)
 
         g_switch = 1 / blocks.preset.r_switch
         g_ladder = 1 / blocks.preset.r_ladder
@@ -252,11 +277,13 @@ class LoopModel:
         preset[1, 0] += shared / network.c2
         preset[1, 1] += (shared - g_switch) / network.c2
         feed = g_switch * g_ladder / total
-        self.tap_input = [feed / network.c1, feed / network.c2, 0.0]
-        self.networks = {False: _Network(a), True: _Network(preset)}
+        self.tap_input = [feed / network.c1, feed / network.c2] + [0.0] * (size - 2)
+        self.networks = {False: _Network(a, ring_row), True: _Network(preset, ring_row)}
+        self.ring_row = ring_row
+        self.size = size
 
         self.t = 0.0
-        self.x = [0.0, 0.0, 0.0]
+        self.x = [0.0] * size
         self.phase = 0.0
         self.period_start = 0.0
         self.target = float(RATIO_BASE)
@@ -300,6 +327,11 @@ class LoopModel:
     @property
     def cpout(self):
         return self.x[1]
+
+    @property
+    def tune(self):
+        """v(tune), the control voltage as the ring's tail currents follow it"""
+        return sum(map(operator.mul, self.ring_row, self.x))
 
     def set_controls(self, band=None, code=None, preset_sel=None, preset_en=None, bias_en=None,
                      cp_en=None, pfd_en=None):
@@ -410,25 +442,25 @@ class LoopModel:
         b = [current * value for value in self.pump_input]
         if self.preset_en:
             tap = self.blocks.preset.taps[min(self.preset_sel, 2)]
-            b = [b[k] + tap * self.tap_input[k] for k in range(3)]
+            b = [b[k] + tap * self.tap_input[k] for k in range(self.size)]
         return self.networks[self.preset_en], b
 
     @staticmethod
     def _solve(network, z0, w, h):
-        """Modes after h, and the integral of v(vctrl) over h."""
+        """Modes after h, and the integral of v(tune) over h."""
         modes, area = [], 0.0
         for k, rate in enumerate(network.rates):
             z = rate * h
             first = phi1(z)
             modes.append(math.exp(z) * z0[k] + h * first * w[k])
-            area += network.to_vctrl[k] * (h * first * z0[k] + h * h * phi2(z) * w[k])
+            area += network.to_ring[k] * (h * first * z0[k] + h * h * phi2(z) * w[k])
         return modes, area
 
     def _step(self, network, b, h):
         """Node voltages and ring phase after h, with constant inputs."""
         z0, w = network.modes(self.x), network.drive(b)
         modes, area = self._solve(network, z0, w, h)
-        v0 = self.x[2]
+        v0 = self.tune
         frequency, slope = self.ring_frequency(v0)
         return network.nodes(modes), self.phase + frequency * h + slope * (area - v0 * h), (z0, w, v0,
                                                                                          frequency, slope)
@@ -440,7 +472,7 @@ class LoopModel:
 
         def advance(tau):
             modes, area = self._solve(network, z0, w, tau)
-            v = sum(network.to_vctrl[k] * modes[k] for k in range(3))
+            v = sum(map(operator.mul, network.to_ring, modes))
             return frequency * tau + slope * (area - v0 * tau), frequency + slope * (v - v0)
 
         low, high = 0.0, h
@@ -527,7 +559,7 @@ def run_locked(blocks, band, code, ratios, vctrl, cycles, temperature=None):
     """
     model = LoopModel(blocks, temperature)
     model.set_controls(band=band, code=code, bias_en=True, cp_en=True, pfd_en=True, preset_en=False)
-    model.x = [vctrl, vctrl, vctrl]
+    model.x = [vctrl] * model.size
     period = 1 / blocks.f_ref
     frequency, _ = model.ring_frequency(vctrl)
     model.target = frequency * (period - blocks.delay)

@@ -5,9 +5,10 @@
 
 Open-loop gain, with phase in radians and the ring gain Kv in Hz/V:
 
-    G(s) = Icp/(2 pi) * Z(s) * 2 pi Kv / s * 1/N * exp(-s T_ref/2)
+    G(s) = Icp/(2 pi) * Z(s) * 2 pi Kv / s * H_tune(s) * 1/N * exp(-s T_ref/2)
 
-Z(s) is v(vctrl)/i(pump) of the loop filter.  The phase error is
+Z(s) is v(vctrl)/i(pump) of the loop filter, and H_tune(s) is ring_ctrl's
+response from v(vctrl) to the ring's tail currents, 1 at DC.  The phase error is
 theta_ref - theta_div, and the functions that return it in time convert it to
 seconds of reference period, so that a positive error means a late divider
 edge, which the pump answers with UP.
@@ -24,6 +25,7 @@ from scipy import linalg, optimize, signal
 
 from model import pll_sim
 from model.filter import LoopFilter
+from model.tuning import TuningResponse
 
 # ---------------------------------------------------------------------------
 # Frequency plan and pump
@@ -78,6 +80,8 @@ class LoopParameters:
     filter        R1, C1, C2, R3, C3 (bench lpf, the schematic values)
     f_ref         reference frequency, Hz
     delay         sampling delay, s (half a reference period unless given)
+    tuning        H_tune, pole and delay (bench model, AC run of the ring;
+                  static unless given)
     """
 
     kv: float = 270e6
@@ -88,6 +92,7 @@ class LoopParameters:
     filter: LoopFilter = dataclasses.field(default_factory=LoopFilter)
     f_ref: float = F_REF
     delay: float = None
+    tuning: TuningResponse = TuningResponse()
 
     def __post_init__(self):
         for name in ("kv", "icp", "unit_current", "f_ref"):
@@ -98,6 +103,8 @@ class LoopParameters:
             raise ValueError(f"mismatch must be a fraction below 1, got {self.mismatch!r}")
         if not isinstance(self.filter, LoopFilter):
             raise TypeError(f"filter must be a LoopFilter, got {self.filter!r}")
+        if not isinstance(self.tuning, TuningResponse):
+            raise TypeError(f"tuning must be a TuningResponse, got {self.tuning!r}")
         if self.delay is None:
             object.__setattr__(self, "delay", 0.5 / self.f_ref)
         object.__setattr__(self, "delay", _number("delay", self.delay, positive=False))
@@ -164,7 +171,8 @@ def open_loop_gain(params, n, f):
     f = np.asarray(f, dtype=float)
     s = 2j * np.pi * f
     z = params.filter.impedance(f)
-    return params.icp * params.kv * z / (s * n) * np.exp(-s * params.delay)
+    vco = params.kv / s * params.tuning.response(f)
+    return params.icp * z * vco / n * np.exp(-s * params.delay)
 
 
 def open_loop_phase(params, n, f):
@@ -177,7 +185,7 @@ def open_loop_phase(params, n, f):
         phase = phase + np.angle(s - zero)
     for pole in np.roots(den):
         phase = phase - np.angle(s - pole)
-    phase = phase - omega * params.delay
+    phase = phase + params.tuning.phase(f) - omega * params.delay
     return np.degrees(phase)
 
 
@@ -232,33 +240,40 @@ def _closed_loop_run(params, n, reference_phase, duration, substeps):
         lag = 0
     num, den = params.filter.polynomials()
     a_filter, b_filter, c_filter, d_filter = signal.tf2ss(num, den)
-    order = a_filter.shape[0]
+    a_tune, b_tune, c_tune, d_tune = params.tuning.state_space()
+    order, tune_order = a_filter.shape[0], a_tune.shape[0]
+    size = order + tune_order + 1
+    tune = slice(order, order + tune_order)
 
-    # Filter states, then the divider phase
+    # Filter states, the tuning states, then the divider phase
     ring = 2 * np.pi * params.kv / n
-    a = np.zeros((order + 1, order + 1))
+    a = np.zeros((size, size))
     a[:order, :order] = a_filter
-    a[order, :order] = ring * c_filter[0]
-    b = np.zeros(order + 1)
+    a[tune, :order] = np.outer(b_tune, c_filter[0])
+    a[tune, tune] = a_tune
+    a[-1, :order] = ring * d_tune * c_filter[0]
+    a[-1, tune] = ring * c_tune
+    b = np.zeros(size)
     b[:order] = b_filter[:, 0]
-    b[order] = ring * d_filter[0, 0]
+    b[tune] = b_tune * d_filter[0, 0]
+    b[-1] = ring * d_tune * d_filter[0, 0]
     b *= params.icp / (2 * np.pi)
 
     # Zero-order hold
-    block = np.zeros((order + 2, order + 2))
-    block[:order + 1, :order + 1] = a
-    block[:order + 1, order + 1] = b
+    block = np.zeros((size + 1, size + 1))
+    block[:size, :size] = a
+    block[:size, size] = b
     exact = linalg.expm(block * step)
-    phi, gamma = exact[:order + 1, :order + 1], exact[:order + 1, order + 1]
+    phi, gamma = exact[:size, :size], exact[:size, size]
 
     count = int(round(duration / step)) + 1
     t = np.arange(count) * step
     theta_ref = np.asarray(reference_phase(t), dtype=float)
     error = np.zeros(count)
     vctrl = np.zeros(count)
-    state = np.zeros(order + 1)
+    state = np.zeros(size)
     for k in range(count):
-        error[k] = theta_ref[k] - state[order]
+        error[k] = theta_ref[k] - state[-1]
         drive = error[k - lag] if k >= lag else 0.0
         vctrl[k] = c_filter[0] @ state[:order] + d_filter[0, 0] * drive * params.icp / (2 * np.pi)
         state = phi @ state + gamma * drive
