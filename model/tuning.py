@@ -7,7 +7,7 @@
 
 It is 1 at DC, so the ring's tuning table stays the static gain. Time-domain
 runs replace the delay by its first-order Pade all-pass, whose phase is
-within 0.05 degree of the delay's up to 5 MHz for delays up to 6 ns.
+within 0.06 degree of the delay's up to 5 MHz for delays up to 7 ns.
 """
 
 import dataclasses

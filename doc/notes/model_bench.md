@@ -18,10 +18,11 @@ The following table lists the runs of one corner.
 | model_unit.sp | UP current at codes 16 and 48 | unit current, which scales the law to other codes |
 | model_lpf.sp | AC run of lpf with the ring_ctrl gate load | R1, C1, C2, R3, C3 fitted to v(cpout), v(c1node) and v(vctrl) |
 | model_divider.sp | ring, bias and divider chain at ratio 16 | ring edge to div_clk delay |
+| model_tuning.sp | AC run of the ring at rest, band and vctrl of lock at N = 24.3 | ring_ctrl's tuning response H_tune, one pole and a delay |
 
 ## 3. Loop model
 
-The model (model/events.py) advances from event to event. Between events the pump current and the preset are constant, so the filter node voltages follow the exact solution of the third-order network, with the preset added as a Thevenin source (ladder resistance to a common point, one switch resistance to cpout and one to c1node). The ring frequency is linear in v(vctrl) along each table segment and is scaled by the drift factor at the model temperature, so the ring phase is integrated exactly. A divider period ends when the ring phase reaches its ratio in ring cycles, div_clk rises one chain delay later, and the ratio of that period is the one that the logic loads on that edge. The tri-state PFD drives the pump at its mean current between the two edges, and the rest of the measured charge (offset and kink) goes in while the PFD resets. cp_en, pfd_en and bias_en gate the pump, the PFD and the ring. A table point where the ring has no real swing is kept as a stopped point, and the ring is taken to stop halfway between it and the nearest running point, so that a loop which drives vctrl there loses its divider edges.
+The model (model/events.py) advances from event to event. Between events the pump current and the preset are constant, so the filter node voltages follow the exact solution of the third-order network, with the preset added as a Thevenin source (ladder resistance to a common point, one switch resistance to cpout and one to c1node). The ring follows v(vctrl) through ring_ctrl's tuning response H_tune, a pole and a delay whose states are added to the network, with the delay as its first-order Pade all-pass. The ring frequency is linear in that tuned voltage along each table segment and is scaled by the drift factor at the model temperature, so the ring phase is integrated exactly. A divider period ends when the ring phase reaches its ratio in ring cycles, div_clk rises one chain delay later, and the ratio of that period is the one that the logic loads on that edge. The tri-state PFD drives the pump at its mean current between the two edges, and the rest of the measured charge (offset and kink) goes in while the PFD resets. cp_en, pfd_en and bias_en gate the pump, the PFD and the ring. A table point where the ring has no real swing is kept as a stopped point, and the ring is taken to stop halfway between it and the nearest running point, so that a loop which drives vctrl there loses its divider edges.
 
 ## 4. Logic cases
 
@@ -29,7 +30,7 @@ The following table lists the cocotb cases (tb/cocotb/test_loft.py). Each runs i
 
 | Case | Checks and figures |
 |---|---|
-| lock_judged | cold start at N = 19.2, 24.3 and 25.6; lock time from band-search start to within 100 ppm; unity-gain frequency and phase margin at the band, code and vctrl reached, with half a reference period of delay |
+| lock_judged | cold start at N = 19.2, 24.3 and 25.6; lock time from band-search start to within 100 ppm; unity-gain frequency and phase margin at the band, code and vctrl reached, with half a reference period of delay (the bench takes them again with H_tune, section 6) |
 | monitor_fast, monitor_slow | +0.5 % and -0.5 % divider frequency error from 8 onsets 32 cycles apart; cycles to the STATUS monitor flag |
 | quiet_judged, quiet_middle, quiet_integer | 20,000 cycles in lock at 19.2, 25.6, 24.3, 24 + 314573/2^20 and 22; every monitor flag, ref_lost and loss of lock counts as a false flag |
 | bands_even, bands_odd | targets 0.2 % either side of each band boundary at vmid within 19.2 to 25.6; vctrl within 0.8 V to vdd33 - 0.9 V after lock |
@@ -46,23 +47,25 @@ The nested modulator sequence drives the fitted loop with the measured pump law 
 
 ## 6. Limits of the model
 
-The slow settling of ring_ctrl after a vctrl step (several nanoseconds) is not modelled. The drift factor is measured at one band and vctrl and applied to every band. The preset's switch resistance is its small-signal value at the tap. The pump law at codes other than the measured one adds the unit current times the code difference to its slope.
+H_tune is measured at rest at one band and vctrl and applied to every band. Of the steered and the fixed tail the model takes the one that lags more, because the weight of each in the ring frequency is not measured. The cocotb cases compute bandwidth and phase margin with a static ring, so the bench takes them again with H_tune at the ring gain and pump code that each judged ratio reached, and prints the static figures as bw_min_static_mhz, bw_max_static_mhz and pm_min_static_deg. The drift factor is measured at one band and vctrl and applied to every band. The preset's switch resistance is its small-signal value at the tap. The pump law at codes other than the measured one adds the unit current times the code difference to its slope.
 
 ## 7. Results
 
-The following table gives the figures of `signoff sim signoff/loft.toml model --corner CORNER` on the schematics, with three ngspice runs at a time. At the slow corner the divider chain counts 3 ring edges between div_clk edges at ratio 16, so the bench stops after the block runs and gives no model figure there.
+The following table gives the figures of `signoff sim signoff/loft.toml model --corner CORNER` on the schematics, with three ngspice runs at a time, after the model took ring_ctrl's tuning response (note "ring_ctrl tuning response in the loop model", which also gives the static figures of the same runs).
 
-| Figure | tt | fast | slow |
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| lock_time_us | 13.03 | 12.74 | none |
-| bw_min_mhz, bw_max_mhz | 2.021, 2.095 | 1.958, 2.055 | none |
-| pm_min_deg | 60.61 | 61.73 | none |
-| monitor_detect_cycles | 564 | 564 | none |
-| monitor_false_flags | 0 | 0 | none |
-| logic_failures | 3 (temperature_ramp) | 3 (temperature_ramp) | none |
-| frac_spur_dbc | -25.16 | -31.66 | none |
-| pump_law_local_gain_pct | 58.9 | 41.6 | 200.7 |
-| ring_drift_m40c_pct, ring_drift_p125c_pct | -6.2, +16.0 | 0, +28.5 | -15.2, 0 |
-| bench_cpu_s, bench_wall_s | 1002, 496 | 1037, 450 | about 390 s of wall time to the divider run |
+| lock_time_us | 13.216 | 13.032 | 12.928 |
+| bw_min_mhz, bw_max_mhz | 1.9409, 2.0757 | 1.8226, 1.9748 | 2.0746, 2.0970 |
+| pm_min_deg | 50.43 | 47.67 | 53.13 |
+| pm_min_static_deg | 60.65 | 59.41 | 61.59 |
+| tuning_lag_2mhz_deg | 9.90 | 11.98 | 8.09 |
+| monitor_detect_cycles | 564 | 564 | 564 |
+| monitor_false_flags | 0 | 0 | 0 |
+| logic_failures | 0 | 1 (temperature_ramp) | 0 |
+| frac_spur_dbc | -40.37 | -42.94 | -38.62 |
+| pump_law_local_gain_pct | 16.69 | 6.39 | 29.38 |
+| ring_drift_m40c_pct, ring_drift_p125c_pct | +1.306, -1.991 | +6.803, 0 | 0, -1.990 |
+| bench_cpu_s, bench_wall_s | 2227, 1006 | 2022, 827 | 2513, 1200 |
 
-The three failures at tt and fast are the temperature ramp: the ring, calibrated at -40 C, runs 22 % (tt) and 28 % (fast) faster at 125 C at the same band and vctrl, so the loop drives vctrl down to 0.12 V and loses lock. The fractional spur is set by the pump law. With the same slope and no offset or kink, the worst word at tt (24 + 1/1024, 122 kHz) gives -46.2 dBc instead of -25.2 dBc.
+The phase margin at the slow corner is under the specification's 50 degrees, because ring_ctrl's tuning path lags by 12 degrees at the crossover there. The failure at slow is the temperature ramp. The loop at N = 24.3 runs in band 1, whose frequency at a fixed vctrl falls far more from -40 to 125 C than band 7's, and vctrl rises from 1.698 to 2.597 V, past the usable range's top of 2.235 V. The wall times are those of a machine shared with other runs.
