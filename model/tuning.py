@@ -26,6 +26,7 @@ CHECK_BAND      = (0.5e6, 5e6)
 PHASE_LIMIT_DEG = 0.5
 REFERENCE_MAX   = 20e3
 MIN_POINTS      = 8
+POLE_MAX        = 1e9
 LAG_FREQUENCY   = 2e6
 
 
@@ -154,7 +155,7 @@ def fit_response(frequency, response):
 
     # first guess of the pole from the phase near 1 MHz
     near = int(np.argmin(np.abs(np.log(frequency / 1e6))))
-    guess = frequency[near] / math.tan(min(-phase[near], 1.4))
+    guess = min(max(frequency[near] / math.tan(min(-phase[near], 1.4)), 1e4), 1e10)
 
     def form(x):
         return TuningResponse(math.exp(x[0]), x[1] * 1e-9 if len(x) > 1 else 0.0)
@@ -172,6 +173,10 @@ def fit_response(frequency, response):
         candidate = form(result.x)
         error = float(np.max(np.abs(np.degrees(phase - candidate.phase(frequency))[check])))
         if error <= PHASE_LIMIT_DEG:
+            # A pole this high means the run did not see ring_ctrl at all.
+            if candidate.pole > POLE_MAX:
+                raise MeasureError(f"tuning response fits a pole at {candidate.pole:.3g} Hz, above "
+                                   f"{POLE_MAX:.3g} Hz")
             return candidate, error
         best = min(best, error)
     raise MeasureError(f"neither one pole nor a pole and a delay fits the tuning response within "

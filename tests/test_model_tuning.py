@@ -66,6 +66,11 @@ def test_measured_lag_at_2_mhz():
     assert tuning.lag_deg(SWEEP, measured()) == pytest.approx(expected, abs=0.05)
 
 
+def test_a_barely_lagging_response_fails_the_fit():
+    with pytest.raises(MeasureError, match="above"):
+        tuning.fit_response(SWEEP, np.exp(-1e-9j * np.arctan(SWEEP / 1e6)))
+
+
 def test_two_poles_apart_fit_neither_form():
     response = 1 / ((1 + 1j * SWEEP / 1e6) * (1 + 1j * SWEEP / 3e6))
     with pytest.raises(MeasureError, match="neither"):
