@@ -331,39 +331,6 @@ def run_cocotb(folder, blocks_path):
     return json.loads(summary.read_text())
 
 
-def judged_margins(found, summary):
-    """The cocotb figures, with bandwidth and margin at each judged ratio
-    taken again with H_tune at the ring gain and pump code of lock_judged.
-
-    The cases compute them with a static ring, whose figures stay as
-    bw_min_static_mhz, bw_max_static_mhz and pm_min_static_deg.
-    """
-    figures = dict(summary["figures"])
-    rows = summary.get("records", {}).get("lock_judged", {}).get("figures", {})
-    tags = [f"n{n:g}".replace(".", "p") for n in loop.JUDGED_RATIOS]
-    if "pm_min_deg" not in figures or not all(tag in rows for tag in tags):
-        return figures
-
-    for name, static in (("bw_min_mhz", "bw_min_static_mhz"), ("bw_max_mhz", "bw_max_static_mhz"),
-                         ("pm_min_deg", "pm_min_static_deg")):
-        figures[static] = figures[name]
-    bandwidths, margins = [], []
-    for n, tag in zip(loop.JUDGED_RATIOS, tags):
-        row = rows[tag]
-        params = loop.LoopParameters(kv=row["kv_mhz_per_v"] * 1e6, icp=found.pump.current(row["code"]),
-                                     unit_current=found.pump.unit, filter=found.filter, f_ref=found.f_ref,
-                                     tuning=found.tuning)
-        bandwidths.append(loop.bandwidth(params, n))
-        margins.append(loop.phase_margin(params, n))
-        figures[f"{tag}_bw_mhz"] = f"{bandwidths[-1] / 1e6:.4g}"
-        figures[f"{tag}_pm_deg"] = f"{margins[-1]:.4g}"
-        figures[f"{tag}_cl3db_mhz"] = f"{loop.closed_loop_3db(params, n) / 1e6:.4g}"
-    figures["bw_min_mhz"] = f"{min(bandwidths) / 1e6:.4f}"
-    figures["bw_max_mhz"] = f"{max(bandwidths) / 1e6:.4f}"
-    figures["pm_min_deg"] = f"{min(margins):.2f}"
-    return figures
-
-
 def main():
     started = time.monotonic()
     folder = spicerun.run_folder()
@@ -394,7 +361,7 @@ def main():
         print(f"spur_{row['tag']}_mhz = {row['frequency'] / 1e6:.4f}")
     print(f"frac_spur_dbc = {worst_spur:.2f}")
 
-    for name, value in judged_margins(found, summary).items():
+    for name, value in summary["figures"].items():
         print(f"{name} = {value}")
     for line in summary["failures"]:
         print(f"failed: {line}", file=sys.stderr)

@@ -215,33 +215,3 @@ def test_blocks_keep_their_tuning():
     data["tuning"] = dict(pole="fast", delay=0.0)
     with pytest.raises(MeasureError):
         events.LoopBlocks.from_dict(data)
-
-
-# ---------------------------------------------------------------------------
-# Bandwidth and margin of the judged ratios
-# ---------------------------------------------------------------------------
-def judged_summary(kv):
-    rows = {tag: dict(kv_mhz_per_v=value, code=38)
-            for tag, value in zip(("n19p2", "n24p3", "n25p6"), kv)}
-    figures = dict(pm_min_deg="60.00", bw_min_mhz="2.0000", bw_max_mhz="2.1000", lock_time_us="12.000")
-    return dict(figures=figures, records=dict(lock_judged=dict(figures=rows)))
-
-
-def test_judged_margins_take_the_lag_and_the_worst_ratio():
-    found = dataclasses.replace(make_blocks(), tuning=TuningResponse(POLE, DELAY))
-    margins = {}
-    for kv in ((200.0, 260.0, 320.0), (320.0, 260.0, 200.0)):
-        figures = model_bench.judged_margins(found, judged_summary(kv))
-        ratios = [float(figures[f"{tag}_pm_deg"]) for tag in ("n19p2", "n24p3", "n25p6")]
-        assert float(figures["pm_min_deg"]) == pytest.approx(min(ratios), abs=0.01)
-        assert figures["pm_min_static_deg"] == "60.00"
-        assert figures["lock_time_us"] == "12.000"
-        margins[kv] = ratios
-    assert margins[(200.0, 260.0, 320.0)] != margins[(320.0, 260.0, 200.0)]
-
-
-def test_judged_margins_leave_an_unlocked_summary_alone():
-    found = make_blocks()
-    summary = judged_summary((200.0, 260.0, 320.0))
-    del summary["records"]["lock_judged"]["figures"]["n24p3"]
-    assert model_bench.judged_margins(found, summary) == summary["figures"]

@@ -178,7 +178,8 @@ def loop_figures(bench, n):
     scale = ring.factor(model.temperature) / ring.factor(ring.temperature)
     kv = ring.segment(bench.pins.band, vctrl)[1] * scale
     params = loop.LoopParameters(kv=kv, icp=BLOCKS.pump.current(bench.pins.cp_code),
-                                 unit_current=BLOCKS.pump.unit, filter=BLOCKS.filter, f_ref=F_REF)
+                                 unit_current=BLOCKS.pump.unit, filter=BLOCKS.filter, f_ref=F_REF,
+                                 tuning=BLOCKS.tuning)
     return loop.bandwidth(params, n), loop.phase_margin(params, n), loop.closed_loop_3db(params, n), kv
 
 

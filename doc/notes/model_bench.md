@@ -30,7 +30,7 @@ The following table lists the cocotb cases (tb/cocotb/test_loft.py). Each runs i
 
 | Case | Checks and figures |
 |---|---|
-| lock_judged | cold start at N = 19.2, 24.3 and 25.6; lock time from band-search start to within 100 ppm; unity-gain frequency and phase margin at the band, code and vctrl reached, with half a reference period of delay (the bench takes them again with H_tune, section 6) |
+| lock_judged | cold start at N = 19.2, 24.3 and 25.6; lock time from band-search start to within 100 ppm; unity-gain frequency and phase margin at the band, code and vctrl reached, with half a reference period of delay (with H_tune) |
 | monitor_fast, monitor_slow | +0.5 % and -0.5 % divider frequency error from 8 onsets 32 cycles apart; cycles to the STATUS monitor flag |
 | quiet_judged, quiet_middle, quiet_integer | 20,000 cycles in lock at 19.2, 25.6, 24.3, 24 + 314573/2^20 and 22; every monitor flag, ref_lost and loss of lock counts as a false flag |
 | bands_even, bands_odd | targets 0.2 % either side of each band boundary at vmid within 19.2 to 25.6; vctrl within 0.8 V to vdd33 - 0.9 V after lock |
@@ -47,7 +47,7 @@ The nested modulator sequence drives the fitted loop with the measured pump law 
 
 ## 6. Limits of the model
 
-H_tune is measured at rest at one band and vctrl and applied to every band. Of the steered and the fixed tail the model takes the one that lags more, because the weight of each in the ring frequency is not measured. The cocotb cases compute bandwidth and phase margin with a static ring, so the bench takes them again with H_tune at the ring gain and pump code that each judged ratio reached, and prints the static figures as bw_min_static_mhz, bw_max_static_mhz and pm_min_static_deg. The drift factor is measured at one band and vctrl and applied to every band. The preset's switch resistance is its small-signal value at the tap. The pump law at codes other than the measured one adds the unit current times the code difference to its slope.
+H_tune is measured at rest at one band and vctrl and applied to every band. Of the steered and the fixed tail the model takes the one that lags more, because the weight of each in the ring frequency is not measured. The drift factor is measured at one band and vctrl and applied to every band. The preset's switch resistance is its small-signal value at the tap. The pump law at codes other than the measured one adds the unit current times the code difference to its slope.
 
 ## 7. Results
 
@@ -58,7 +58,7 @@ The following table gives the figures of `signoff sim signoff/loft.toml model --
 | lock_time_us | 13.216 | 13.032 | 12.928 |
 | bw_min_mhz, bw_max_mhz | 1.9409, 2.0757 | 1.8226, 1.9748 | 2.0746, 2.0970 |
 | pm_min_deg | 50.43 | 47.67 | 53.13 |
-| pm_min_static_deg | 60.65 | 59.41 | 61.59 |
+| pm_min_deg with a static ring (same blocks, H_tune = 1) | 60.65 | 59.41 | 61.59 |
 | tuning_lag_2mhz_deg | 9.90 | 11.98 | 8.09 |
 | monitor_detect_cycles | 564 | 564 | 564 |
 | monitor_false_flags | 0 | 0 | 0 |

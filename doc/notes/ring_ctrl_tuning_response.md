@@ -25,7 +25,7 @@ The following table gives the measured response from the schematic, from `signof
 
 ## 3. Loop model
 
-The open-loop gain and phase carry H_tune exactly. The time-domain runs (the phase and frequency steps of the linear model, and the event model that the cocotb cases and the fractional spur use) add the pole and the delay as states of the filter network, with the delay as its first-order Pade all-pass, and the ring follows their output. The cocotb cases compute bandwidth and phase margin with a static ring, so the bench takes them again with H_tune at the ring gain and pump code that each judged ratio reached.
+The open-loop gain and phase carry H_tune exactly. The time-domain runs (the phase and frequency steps of the linear model, and the event model that the cocotb cases and the fractional spur use) add the pole and the delay as states of the filter network, with the delay as its first-order Pade all-pass, and the ring follows their output. The cocotb cases compute bandwidth and phase margin with H_tune at the ring gain and pump code that each judged ratio reached.
 
 ## 4. Results
 
