@@ -14,35 +14,35 @@ C {devices/opin.sym} -900 -480 0 0 {name=p4 lab=out}
 C {devices/opin.sym} -900 -440 0 0 {name=p5 lab=modout}
 C {devices/iopin.sym} -900 -400 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -900 -360 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -460 0 0 {name=Mk1p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -460 0 0 {name=Mk1p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -430 0 0 {name=l8 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} -420 -460 0 1 {name=l9 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} -380 -490 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -380 -460 0 0 {name=l11 sig_type=std_logic lab=vdd}
-T {local clock, three flops} -355 -448 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -340 0 0 {name=Mk1n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {local clock, drives the wider toggle flop} -355 -448 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -340 0 0 {name=Mk1n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -370 0 0 {name=l12 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} -420 -340 0 1 {name=l13 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} -380 -310 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -380 -340 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {local clock, three flops} -355 -328 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -250 -460 0 0 {name=Mk2p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {local clock, drives the wider toggle flop} -355 -328 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 -460 0 0 {name=Mk2p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -230 -430 0 0 {name=l16 sig_type=std_logic lab=cki}
 C {devices/lab_pin.sym} -270 -460 0 1 {name=l17 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} -230 -490 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -230 -460 0 0 {name=l19 sig_type=std_logic lab=vdd}
-T {second phase} -205 -448 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -250 -340 0 0 {name=Mk2n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second phase, as strong as ckb} -205 -448 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 -340 0 0 {name=Mk2n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -230 -370 0 0 {name=l20 sig_type=std_logic lab=cki}
 C {devices/lab_pin.sym} -270 -340 0 1 {name=l21 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} -230 -310 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -230 -340 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {second phase} -205 -328 0 0 0.16 0.16 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} -400 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
+T {second phase, as strong as ckb} -205 -328 0 0 0.16 0.16 {}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} -400 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -460 -20 0 1 {name=l24 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -460 20 0 1 {name=l25 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} -340 0 0 0 {name=l26 sig_type=std_logic lab=dout}
-T {toggle unless swallowing} -355 12 0 0 0.16 0.16 {}
+T {toggle unless swallowing, x2 for the toggle loop} -355 12 0 0 0.16 0.16 {}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} -400 400 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -460 380 0 1 {name=l27 sig_type=std_logic lab=modl}
 C {devices/lab_pin.sym} -460 420 0 1 {name=l28 sig_type=std_logic lab=out}
@@ -54,54 +54,54 @@ C {devices/lab_pin.sym} -460 800 0 1 {name=l31 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -460 840 0 1 {name=l32 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} -340 800 0 0 {name=l33 sig_type=std_logic lab=ds}
 T {p sampled where modout rises} -355 812 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Ma1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Ma1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l34 sig_type=std_logic lab=a_m1}
 C {devices/lab_pin.sym} -20 60 0 1 {name=l35 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l36 sig_type=std_logic lab=dout}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {master, open while ck low} 45 72 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=Ma1p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master, 1 um for the toggle loop at slow} 45 72 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=Ma1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l38 sig_type=std_logic lab=a_m1}
 C {devices/lab_pin.sym} -20 -60 0 1 {name=l39 sig_type=std_logic lab=cki}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l40 sig_type=std_logic lab=dout}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l41 sig_type=std_logic lab=vdd}
-T {master, open while ck low} 45 -48 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -60 0 0 {name=Ma2p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master, 1 um for the toggle loop at slow} 45 -48 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -60 0 0 {name=Ma2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -30 0 0 {name=l42 sig_type=std_logic lab=a_m2}
 C {devices/lab_pin.sym} 130 -60 0 1 {name=l43 sig_type=std_logic lab=a_m1}
 C {devices/lab_pin.sym} 170 -90 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 170 -60 0 0 {name=l45 sig_type=std_logic lab=vdd}
-T {master store} 195 -48 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 60 0 0 {name=Ma2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master store, drives the 1 um slave} 195 -48 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 60 0 0 {name=Ma2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 30 0 0 {name=l46 sig_type=std_logic lab=a_m2}
 C {devices/lab_pin.sym} 130 60 0 1 {name=l47 sig_type=std_logic lab=a_m1}
 C {devices/lab_pin.sym} 170 90 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 170 60 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {master store} 195 72 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=Ma3n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master store, drives the 1 um slave} 195 72 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=Ma3n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l50 sig_type=std_logic lab=a_s1}
 C {devices/lab_pin.sym} 280 60 0 1 {name=l51 sig_type=std_logic lab=cki}
 C {devices/lab_pin.sym} 320 90 0 0 {name=l52 sig_type=std_logic lab=a_m2}
 C {devices/lab_pin.sym} 320 60 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {slave, open while ck high} 345 72 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=Ma3p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slave, 1 um for the toggle loop at slow} 345 72 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=Ma3p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l54 sig_type=std_logic lab=a_s1}
 C {devices/lab_pin.sym} 280 -60 0 1 {name=l55 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 320 -90 0 0 {name=l56 sig_type=std_logic lab=a_m2}
 C {devices/lab_pin.sym} 320 -60 0 0 {name=l57 sig_type=std_logic lab=vdd}
-T {slave, open while ck high} 345 -48 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 -60 0 0 {name=Ma4p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slave, 1 um for the toggle loop at slow} 345 -48 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -60 0 0 {name=Ma4p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 470 -30 0 0 {name=l58 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 430 -60 0 1 {name=l59 sig_type=std_logic lab=a_s1}
 C {devices/lab_pin.sym} 470 -90 0 0 {name=l60 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 470 -60 0 0 {name=l61 sig_type=std_logic lab=vdd}
-T {output drive} 495 -48 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 60 0 0 {name=Ma4n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output drive, ck to out at slow} 495 -48 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 60 0 0 {name=Ma4n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 470 30 0 0 {name=l62 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 430 60 0 1 {name=l63 sig_type=std_logic lab=a_s1}
 C {devices/lab_pin.sym} 470 90 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 60 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {output drive} 495 72 0 0 0.16 0.16 {}
+T {output drive, ck to out at slow} 495 72 0 0 0.16 0.16 {}
 C {devices/capa.sym} 600 0 0 0 {name=Cwa0 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l66 sig_type=std_logic lab=a_m1}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l67 sig_type=std_logic lab=vss}

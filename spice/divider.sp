@@ -8,13 +8,20 @@ xcell1  ckp ckn modp modn p0p p0n out1p out1n mod1p mod1n ib_div vdd33 vss cml_d
 
 * crossing to 1.2 V and back
 xdown   out1p out1n ck2 ib_lsd vdd33 vdd vss ls_down
-xupmod  div_clk modp modn ib_lsu vdd33 vdd vss ls_up
+xupmod  mod2 modp modn ib_lsu vdd33 vdd vss ls_up
 xupp0   p0 p0p p0n ib_lsp vdd33 vdd vss ls_up
 
 * cells 2 to 4; cell 4 sees a constant modulus
-xcell2  ck2 mod3 p1 out2 div_clk vdd vss cmos_div23
+xcell2  ck2 mod3 p1 out2 mod2 vdd vss cmos_div23
 xcell3  out2 mod4 p2 out3 mod3 vdd vss cmos_div23
 xcell4  out3 vdd p3 out4 mod4 vdd vss cmos_div23
+
+* div_clk stretch
+* mod2 is one ck2 period wide, two ring periods, which is under 400 ps at
+* fast. OR-ing it with a copy delayed by less than that period widens div_clk
+* without a state of its own, while cell 1 keeps the narrow modulus.
+xstretch mod2d   mod2 vdd vss sg13g2_dlygate4sd2_1
+xdivor   div_clk mod2 mod2d vdd vss sg13g2_or2_2
 
 * routing between the cells
 Cw1     out1p   vss  8f
@@ -26,4 +33,5 @@ Cw6     div_clk vss  5f
 Cw7     mod1p   vss  2f
 Cw8     mod1n   vss  2f
 Cw9     out4    vss  2f
+Cw10    mod2    vss  3f
 .ends divider
