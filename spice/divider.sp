@@ -17,9 +17,9 @@ xcell3  out2 mod4 p2 out3 mod3 vdd vss cmos_div23
 xcell4  out3 vdd p3 out4 mod4 vdd vss cmos_div23
 
 * div_clk stretch
-* mod2 is one ck2 period wide, two ring periods, which is under 400 ps at
-* fast. OR-ing it with a copy delayed by less than that period widens div_clk
-* without a state of its own, while cell 1 keeps the narrow modulus.
+* mod2 is one ck2 period wide (two ring periods, about 350 ps at fast), and
+* cell 1 needs it that narrow. div_clk ORs it with a delayed copy, which must
+* rise before mod2 falls at every corner, or div_clk splits in two.
 xstretch mod2d   mod2 vdd vss sg13g2_dlygate4sd2_1
 xdivor   div_clk mod2 mod2d vdd vss sg13g2_or2_2
 
