@@ -14,10 +14,15 @@ from ring_post import MeasureError, circuit, frequency, read_run  # noqa: E402
 TEMPERATURES = (-40, 27, 125)
 SUPPLIES = (3.135, 3.465)
 POINTS = ("low", "mid", "high")
-NEIGHBOURS = (6, 8)
 BAND = 7
+BANDS = 16
 VMID_SHARE = 0.47
 WORKERS = 3
+
+# The loop's bands are the ones whose vmid frequency at the corner's own
+# temperature and supply lies nearest N f_ref, as the band search keeps them.
+REFERENCE = 125e6
+LOOP_RATIOS = (24, 25)
 
 # Band 7 sits mid-plan (2.3 to 2.7 GHz at tt, up to 3.1 GHz at fast). The
 # step is 1/50 of a 3.5 GHz period, and frequency() reads the second half of
@@ -86,6 +91,30 @@ def spread_pct(frequencies, reference):
     return 100 * (max(frequencies) - min(frequencies)) / reference
 
 
+def nearest_band(frequencies, target):
+    """Band whose vmid frequency lies nearest the target, as the band search ends."""
+    if not frequencies or target <= 0:
+        raise MeasureError("band choice needs vmid frequencies and a positive target")
+    if any(value <= 0 for value in frequencies.values()):
+        raise MeasureError("band choice needs positive vmid frequencies")
+    return min(frequencies, key=lambda band: (abs(frequencies[band] - target), band))
+
+
+def loop_bands(frequencies):
+    """Band 7 and every band that the loop keeps for N of 24 to 25."""
+    chosen = {nearest_band(frequencies, ratio * REFERENCE) for ratio in LOOP_RATIOS}
+    return sorted(chosen | {BAND})
+
+
+def neighbours(band):
+    return [other for other in (band - 1, band + 1) if 0 <= other < BANDS]
+
+
+def prefix(band):
+    """File stem prefix of a band's runs; band 7 keeps the bench's first names."""
+    return "drift" if band == BAND else f"drift_b{band}"
+
+
 def corner_temperature(supply):
     """The corner's own temperature, from its vdd33 as the locked corners set them."""
     if abs(supply - 3.3) < 0.01:
@@ -100,24 +129,39 @@ def corner_temperature(supply):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def plan(nominal):
-    """(file stem, temperature, supply, vctrl, band) of every run at a corner.
+def selection_plan(nominal):
+    """vmid runs of every band at the corner's own temperature and supply."""
+    hot_cold = corner_temperature(nominal)
+    return [(f"drift_select{band}", hot_cold, nominal, VMID_SHARE * nominal, band) for band in range(BANDS)]
 
-    Band 7 runs at vctrl 0.8 V, vmid and vdd33 - 0.9 V at both supply limits
+
+def band_plan(nominal, band):
+    """Grid and neighbour runs of one band.
+
+    The band runs at vctrl 0.8 V, vmid and vdd33 - 0.9 V at both supply limits
     and three temperatures, where vmid is 0.47 of the supply as the preset
     ladder gives it. The neighbours run at vmid at the corner temperature.
-    The shares run at the corner's own vmid: over temperature at its supply,
-    over supply at its temperature. Runs already in the grid are not repeated.
     """
     hot_cold = corner_temperature(nominal)
     runs = []
     for temperature in TEMPERATURES:
         for supply in SUPPLIES:
             for point, vctrl in zip(POINTS, (0.8, VMID_SHARE * supply, supply - 0.9)):
-                runs.append((f"drift_t{temperature}_s{supply}_{point}", temperature, supply, vctrl, BAND))
+                runs.append((f"{prefix(band)}_t{temperature}_s{supply}_{point}", temperature, supply, vctrl, band))
     for supply in SUPPLIES:
-        for band in NEIGHBOURS:
-            runs.append((f"drift_band{band}_s{supply}", hot_cold, supply, VMID_SHARE * supply, band))
+        for other in neighbours(band):
+            runs.append((f"{prefix(band)}_band{other}_s{supply}", hot_cold, supply, VMID_SHARE * supply, other))
+    return runs
+
+
+def plan(nominal):
+    """(file stem, temperature, supply, vctrl, band) of band 7's runs at a corner.
+
+    The shares run at the corner's own vmid: over temperature at its supply,
+    over supply at its temperature. Runs already in the grid are not repeated.
+    """
+    hot_cold = corner_temperature(nominal)
+    runs = band_plan(nominal, BAND)
     if abs(nominal - 3.3) < 0.01:
         for temperature in TEMPERATURES:
             runs.append((f"drift_share_t{temperature}_s{nominal:g}", temperature, nominal,
@@ -137,13 +181,66 @@ def batch(runs, stop=STOP):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def run_all(folder, nominal):
+def run_batches(folder, runs, stop, name):
     text = circuit(folder)
-    runs = plan(nominal)
-    stop = SLOW_STOP if corner_temperature(nominal) == 125 else STOP
-    decks = [(text + batch(runs[worker::WORKERS], stop), f"drift_batch{worker}") for worker in range(WORKERS)]
+    decks = [(text + batch(runs[worker::WORKERS], stop), f"{name}{worker}")
+             for worker in range(WORKERS) if runs[worker::WORKERS]]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         list(pool.map(lambda job: spicerun.run(job[0], job[1], folder), decks))
+
+
+def run_all(folder, nominal):
+    """Band 7 and the band choice first, then the grids of the loop's bands."""
+    stop = SLOW_STOP if corner_temperature(nominal) == 125 else STOP
+    run_batches(folder, plan(nominal) + selection_plan(nominal), stop, "drift_batch")
+    extra = [run for band in loop_bands(select(folder, nominal)) if band != BAND
+             for run in band_plan(nominal, band)]
+    if extra:
+        run_batches(folder, extra, stop, "drift_bands")
+
+
+# ---------------------------------------------------------------------------
+# Measurements
+# ---------------------------------------------------------------------------
+def measure(folder, name):
+    time, signal, _ = read_run(folder / name)
+    return frequency(time, signal)
+
+
+def select(folder, nominal):
+    """vmid frequency of every band at the corner, from the selection runs."""
+    return {band: measure(folder, f"{stem}.data") for stem, _, _, _, band in selection_plan(nominal)}
+
+
+def judge_band(folder, nominal, band, reference=None):
+    """Span left, step, temperature share and margin of one band.
+
+    Step and margin are shares of the reference, by default the band's vmid
+    frequency at the corner temperature and the supply limit nearer nominal.
+    """
+    hot_cold = corner_temperature(nominal)
+    key = min(SUPPLIES, key=lambda supply: abs(supply - nominal))
+    edges = {}
+    for temperature in TEMPERATURES:
+        for supply in SUPPLIES:
+            edges[(temperature, supply)] = tuple(
+                measure(folder, f"{prefix(band)}_t{temperature}_s{supply}_{point}.data") for point in POINTS)
+    steps = []
+    for supply in SUPPLIES:
+        mid = edges[(hot_cold, supply)][1]
+        steps.append(band_step(mid, [measure(folder, f"{prefix(band)}_band{other}_s{supply}.data")
+                                     for other in neighbours(band)]))
+    step = max(steps)
+    at_corner = reference if reference else edges[(hot_cold, key)][1]
+    left = span_left(edges, step)
+    worst = margin(edges, step, at_corner)
+    return {
+        "span_left_pct": left,
+        "step_pct": 100 * step / at_corner,
+        "temperature_share_pct": spread_pct([edges[(t, key)][1] for t in TEMPERATURES], at_corner),
+        "drift_pct": left - worst,
+        "margin_pct": worst,
+    }
 
 
 # ---------------------------------------------------------------------------
@@ -162,44 +259,41 @@ def main():
         except spicerun.SpiceError as error:
             raise MeasureError(str(error)) from error
 
-    def measure(name):
-        time, signal, _ = read_run(folder / name)
-        return frequency(time, signal)
-
-    edges = {}
-    for temperature in TEMPERATURES:
-        for supply in SUPPLIES:
-            edges[(temperature, supply)] = tuple(
-                measure(f"drift_t{temperature}_s{supply}_{point}.data") for point in POINTS)
-    steps = []
-    for supply in SUPPLIES:
-        mid = edges[(hot_cold, supply)][1]
-        steps.append(band_step(mid, [measure(f"drift_band{band}_s{supply}.data") for band in NEIGHBOURS]))
-    step = max(steps)
-
-    typical = abs(nominal - 3.3) < 0.01
-    if typical:
-        by_temperature = [measure(f"drift_share_t{t}_s{nominal:g}.data") for t in TEMPERATURES]
+    # Band 7 with the shares of temperature and supply
+    by_temperature = None
+    if abs(nominal - 3.3) < 0.01:
+        by_temperature = [measure(folder, f"drift_share_t{t}_s{nominal:g}.data") for t in TEMPERATURES]
         at_corner = by_temperature[TEMPERATURES.index(hot_cold)]
         by_supply = [at_corner]
     else:
         key = min(SUPPLIES, key=lambda supply: abs(supply - nominal))
-        by_temperature = [edges[(t, key)][1] for t in TEMPERATURES]
-        at_corner = edges[(hot_cold, key)][1]
+        at_corner = measure(folder, f"drift_t{hot_cold}_s{key}_mid.data")
         by_supply = []
-    by_supply += [measure(f"drift_share_t{hot_cold}_s{supply}.data") for supply in SUPPLIES]
+    by_supply += [measure(folder, f"drift_share_t{hot_cold}_s{supply}.data") for supply in SUPPLIES]
+    judged = {BAND: judge_band(folder, nominal, BAND, at_corner)}
+    if by_temperature:
+        judged[BAND]["temperature_share_pct"] = spread_pct(by_temperature, at_corner)
 
-    left = span_left(edges, step)
-    worst = margin(edges, step, at_corner)
+    # The loop's bands at N of 24 and 25
+    vmid = select(folder, nominal)
+    chosen = {ratio: nearest_band(vmid, ratio * REFERENCE) for ratio in LOOP_RATIOS}
+    for band in loop_bands(vmid):
+        if band not in judged:
+            judged[band] = judge_band(folder, nominal, band)
 
     figures = {
-        "span_left_pct": left,
-        "step_pct": 100 * step / at_corner,
-        "temperature_share_pct": spread_pct(by_temperature, at_corner),
+        "span_left_pct": judged[BAND]["span_left_pct"],
+        "step_pct": judged[BAND]["step_pct"],
+        "temperature_share_pct": judged[BAND]["temperature_share_pct"],
         "supply_share_pct": spread_pct(by_supply, at_corner),
-        "drift_pct": left - worst,
-        "margin_pct": worst,
+        "drift_pct": judged[BAND]["drift_pct"],
     }
+    for ratio, band in chosen.items():
+        figures[f"band_n{ratio}"] = band
+    for band, values in sorted(judged.items()):
+        for name in ("margin_pct", "drift_pct", "temperature_share_pct"):
+            figures[f"band{band}_{name}"] = values[name]
+    figures["margin_pct"] = min(values["margin_pct"] for values in judged.values())
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

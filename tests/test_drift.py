@@ -76,6 +76,39 @@ def test_bad_arithmetic_input_raises():
         drift_post.spread_pct([3.0 * GHZ], 3.0 * GHZ)
 
 
+def test_nearest_band_known_both_orders():
+    vmid = {0: 3.40 * GHZ, 1: 3.10 * GHZ, 2: 2.85 * GHZ}
+    assert drift_post.nearest_band(vmid, 3.0 * GHZ) == 1
+    assert drift_post.nearest_band(dict(reversed(list(vmid.items()))), 3.0 * GHZ) == 1
+    # 3.125 GHz lies 0.025 from band 1 and 0.275 from band 0
+    assert drift_post.nearest_band(vmid, 3.125 * GHZ) == 1
+    assert drift_post.nearest_band(vmid, 3.3 * GHZ) == 0
+
+
+def test_loop_bands_keep_band_7_and_the_loop_choice():
+    # N = 24 (3.0 GHz) nearest band 2, N = 25 (3.125 GHz) nearest band 1
+    vmid = {band: (3.45 - 0.25 * band) * GHZ for band in range(12)}
+    assert drift_post.loop_bands(vmid) == [1, 2, 7]
+    # a factor of 2 in the reference would pick band 0 or band 8
+    assert drift_post.nearest_band(vmid, 2 * 24 * drift_post.REFERENCE) == 0
+    assert drift_post.nearest_band(vmid, 24 * drift_post.REFERENCE / 2) == 8
+
+
+def test_band_choice_bad_input_raises():
+    with pytest.raises(MeasureError):
+        drift_post.nearest_band({}, 3.0 * GHZ)
+    with pytest.raises(MeasureError):
+        drift_post.nearest_band({0: 3.0 * GHZ, 1: -1.0}, 3.0 * GHZ)
+    with pytest.raises(MeasureError):
+        drift_post.nearest_band({0: 3.0 * GHZ}, 0)
+
+
+def test_neighbours_at_the_ends():
+    assert drift_post.neighbours(0) == [1]
+    assert drift_post.neighbours(7) == [6, 8]
+    assert drift_post.neighbours(15) == [14]
+
+
 def test_corner_temperature():
     assert drift_post.corner_temperature(3.3) == 27
     assert drift_post.corner_temperature(3.135) == 125
@@ -93,18 +126,35 @@ def write_sine(path, freq, vctrl=1.5, length=16e-9, steps=50):
     np.savetxt(path, np.column_stack([time, signal, np.full_like(time, vctrl)]))
 
 
-def slow_corner_folder(folder, shift=0.0):
-    """Runs of the slow corner: every condition alike except hot at 3.465 V, moved up by shift."""
+def band_folder(folder, band, scale=1.0, shift=0.0, hot_cold=125):
+    """Grid and neighbour runs of one band, every condition alike except hot_cold at 3.465 V.
+
+    scale multiplies every frequency, and shift moves that one condition up.
+    """
+    stem = drift_post.prefix(band)
     for temperature in (-40, 27, 125):
         for supply in (3.135, 3.465):
-            offset = shift if temperature == 125 and supply == 3.465 else 0.0
+            offset = shift if temperature == hot_cold and supply == 3.465 else 0.0
             for point, freq in (("low", 2.8e9), ("mid", 3.0e9), ("high", 3.3e9)):
-                write_sine(folder / f"drift_t{temperature}_s{supply}_{point}.data", freq + offset)
+                write_sine(folder / f"{stem}_t{temperature}_s{supply}_{point}.data", scale * freq + offset)
     for supply in (3.135, 3.465):
         offset = shift if supply == 3.465 else 0.0
-        write_sine(folder / f"drift_band6_s{supply}.data", 3.2e9 + offset)
-        write_sine(folder / f"drift_band8_s{supply}.data", 2.8e9 + offset)
+        for other in drift_post.neighbours(band):
+            freq = 3.2e9 if other < band else 2.8e9
+            write_sine(folder / f"{stem}_band{other}_s{supply}.data", scale * freq + offset)
+
+
+def selection_folder(folder, vmid, supply=3.135):
+    for band, freq in vmid.items():
+        write_sine(folder / f"drift_select{band}.data", freq)
+
+
+def slow_corner_folder(folder, shift=0.0):
+    """Runs of the slow corner with band 7 nearest both loop targets."""
+    band_folder(folder, 7, shift=shift)
+    for supply in (3.135, 3.465):
         write_sine(folder / f"drift_share_t125_s{supply}.data", 3.0e9 if supply == 3.135 else 3.06e9)
+    selection_folder(folder, {band: 3.05e9 + 0.25e9 * (7 - band) for band in range(16)})
 
 
 def run_post(folder, supply="3.135"):
@@ -133,6 +183,54 @@ def test_post_known_answer(tmp_path):
     assert values["temperature_share_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
+def test_post_judges_the_loop_band(tmp_path):
+    # Band 1 (3.07 GHz at vmid) is nearest 3.0 and 3.125 GHz. Its calibration room is the same
+    # 0.1 GHz, but its hot condition at 3.465 V sits 0.08 GHz higher, so it
+    # keeps 0.02 GHz of 3.0 against band 7's 0.05 GHz.
+    slow_corner_folder(tmp_path, shift=0.05e9)
+    selection_folder(tmp_path, {band: 3.07e9 - 0.15e9 * (band - 1) for band in range(16)})
+    band_folder(tmp_path, 1, shift=0.08e9)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["band_n24"] == 1
+    assert values["band_n25"] == 1
+    assert values["band7_margin_pct"] == pytest.approx(100 * 0.05 / 3.0, rel=5e-3)
+    assert values["band1_margin_pct"] == pytest.approx(100 * 0.02 / 3.0, rel=1e-2)
+    assert values["margin_pct"] == pytest.approx(values["band1_margin_pct"])
+    # band 7's own figures stay as they were
+    assert values["span_left_pct"] == pytest.approx(100 * 0.1 / 3.05, rel=2e-3)
+    assert values["step_pct"] == pytest.approx(100 * 0.2 / 3.0, rel=2e-3)
+
+
+def test_post_worst_band_in_either_order(tmp_path):
+    # The loop's band keeps more room than band 7 here, so band 7 sets the margin.
+    slow_corner_folder(tmp_path, shift=0.08e9)
+    selection_folder(tmp_path, {band: 3.07e9 - 0.15e9 * (band - 1) for band in range(16)})
+    band_folder(tmp_path, 1, shift=0.05e9)
+    values = figures(run_post(tmp_path).stdout)
+    assert values["margin_pct"] == pytest.approx(values["band7_margin_pct"])
+    assert values["band7_margin_pct"] < values["band1_margin_pct"]
+
+
+def test_post_missing_loop_band_run_fails(tmp_path):
+    slow_corner_folder(tmp_path)
+    selection_folder(tmp_path, {band: 3.07e9 - 0.15e9 * (band - 1) for band in range(16)})
+    band_folder(tmp_path, 1)
+    (tmp_path / "drift_b1_t-40_s3.135_low.data").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+def test_post_missing_selection_run_fails(tmp_path):
+    slow_corner_folder(tmp_path)
+    (tmp_path / "drift_select0.data").unlink()
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
 def test_post_missing_run_fails(tmp_path):
     slow_corner_folder(tmp_path)
     (tmp_path / "drift_t-40_s3.465_high.data").unlink()
@@ -156,6 +254,19 @@ def test_post_unknown_corner_fails(tmp_path):
 # ---------------------------------------------------------------------------
 # Run plan
 # ---------------------------------------------------------------------------
+def test_band_plan_and_selection():
+    runs = drift_post.band_plan(3.135, 1)
+    # grid 18, neighbours 0 and 2 at both supplies
+    assert len(runs) == 22
+    stems = {run[0]: run for run in runs}
+    assert stems["drift_b1_t-40_s3.465_high"][1:] == (-40, 3.465, pytest.approx(3.465 - 0.9), 1)
+    assert stems["drift_b1_band0_s3.135"][1:] == (125, 3.135, pytest.approx(0.47 * 3.135), 0)
+    assert len(drift_post.band_plan(3.465, 0)) == 20
+    selection = drift_post.selection_plan(3.3)
+    assert [run[4] for run in selection] == list(range(16))
+    assert all(run[1:4] == (27, 3.3, pytest.approx(0.47 * 3.3)) for run in selection)
+
+
 def test_plan_typical_and_slow():
     typical = drift_post.plan(3.3)
     slow = drift_post.plan(3.135)
@@ -185,8 +296,22 @@ def test_slow_corner_keeps_long_runs(tmp_path, monkeypatch):
     (tmp_path / "run.sp").write_text("* title\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
     decks = []
     monkeypatch.setattr(drift_post.spicerun, "run", lambda deck, name, folder: decks.append(deck))
+    monkeypatch.setattr(drift_post, "select", lambda folder, nominal: {7: 3.0e9, 1: 3.1e9})
     drift_post.run_all(tmp_path, 3.135)
     assert decks and all(f"{drift_post.SLOW_STOP} 0" in deck for deck in decks)
     decks.clear()
     drift_post.run_all(tmp_path, 3.465)
     assert decks and all(f"{drift_post.STOP} 0" in deck and "16n" not in deck for deck in decks)
+
+
+def test_run_all_adds_the_loop_bands(tmp_path, monkeypatch):
+    (tmp_path / "run.sp").write_text("* title\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    decks = []
+    monkeypatch.setattr(drift_post.spicerun, "run", lambda deck, name, folder: decks.append((name, deck)))
+    monkeypatch.setattr(drift_post, "select", lambda folder, nominal: {7: 3.0e9, 1: 3.1e9})
+    drift_post.run_all(tmp_path, 3.135)
+    text = "".join(deck for _, deck in decks)
+    assert text.count("tran ") == 24 + 16 + 22
+    assert "wrdata drift_select15.data" in text
+    assert "wrdata drift_b1_t125_s3.465_mid.data" in text
+    assert any(name.startswith("drift_bands") for name, _ in decks)
