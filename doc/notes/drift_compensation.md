@@ -143,7 +143,7 @@ Attempt 9 sits between attempts 6 and 8. Band 0 at the top of the usable range a
 | runs_full_range, swing_min_mv | 1, not listed | 1, 547.5 |
 | ring_ma, buf_ma | 2.99, 1.42 | 2.987, 1.417 |
 
-Every band keeps full swing at slow, and the linearity comes within 0.15 % of its 10 % row. The top of the usable range rises by 4.1 %. If the ring's top at vdd33 rises by the same share, the divider benches at slow, which drive the chain at 1.1 times that top, would have to count at about 4.03 GHz rather than 3.87 GHz. That is an estimate, and the divider benches were not run.
+Every band keeps full swing at slow, and the linearity comes within 0.15 % of its 10 % row. The top of the usable range rises by 4.1 %. If the ring's top at vdd33 rises by the same share, the divider benches at slow, which drive the chain at 1.1 times that top, would have to count at about 4.03 GHz rather than 3.87 GHz. That is an estimate, and the divider benches were not run. Bench ring at fast with attempt 9 (`signoff sim signoff/loft.toml ring --corner fast`, schematic) keeps full swing in every band (swing_min_mv 473.7), with fmin_ghz 1.729, fmax_ghz 5.441, overlap_pct 43.1 and linearity_pct 7.356, but the top band's gain rises to 447.2 MHz/V against 400.8 MHz/V on the committed cells and its 350 MHz/V row. Attempt 9 was withdrawn for that reason.
 
 Bench drift at slow with attempt 9 in the cells (`signoff sim signoff/loft.toml drift --corner slow`, schematic) gives the figures below.
 
@@ -156,7 +156,7 @@ Bench drift at slow with attempt 9 in the cells (`signoff sim signoff/loft.toml 
 | band 7 margin | 1.468 % | 2.263 % |
 | margin_pct (worst judged band) | -7.725 % | -0.432 % |
 
-The best figure of bench drift is that of attempt 9 (margin -0.432 % at slow, band 1). Neither attempt was run through bench ring at tt or fast, which would judge the band plan, the overlap, the gain and the swing at vdd33 there, or through bench model, whose temperature ramp judges the loop. The top band's gain at fast is the row that a lossy C0 makes worse, so a fix of this kind needs the gain at fast lowered in ring_ctrl at the same time.
+The best figure of bench drift is that of attempt 9 (margin -0.432 % at slow, band 1). Bench ring was not run at tt for either attempt, nor at slow or fast for attempt 8, and bench drift was not run at tt or fast for either. Bench model, whose temperature ramp judges the loop, was not run. The top band's gain at fast is the row that a lossy C0 makes worse, so a fix of this kind needs the gain at fast lowered in ring_ctrl at the same time.
 
 ## 7. Bench drift on the loop's bands
 
