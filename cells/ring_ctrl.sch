@@ -207,9 +207,9 @@ C {devices/lab_pin.sym} 460 450 0 0 {name=l_M13_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 420 0 0 {name=l_M13_B sig_type=std_logic lab=vss}
 T {5 uA keeps the follower on} 500 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 420 0 0 {name=M14
-l=1u
-w=10u
-ng=1
+l=2u
+w=20u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -217,11 +217,11 @@ C {devices/lab_pin.sym} 780 450 0 0 {name=l_M14_D sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 740 420 0 1 {name=l_M14_G sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 780 390 0 0 {name=l_M14_S sig_type=std_logic lab=vdd33}
 C {devices/lab_pin.sym} 780 420 0 0 {name=l_M14_B sig_type=std_logic lab=vdd33}
-T {sense current, short for a fast sense node} 820 460 0 0 0.25 0.25 {}
+T {sense current} 820 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 420 0 0 {name=M15
-l=1u
-w=10u
-ng=1
+l=2u
+w=20u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1100 450 0 0 {name=l_M15_D sig_type=std_logic lab=steer}
 C {devices/lab_pin.sym} 1060 420 0 1 {name=l_M15_G sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1100 390 0 0 {name=l_M15_S sig_type=std_logic lab=vdd33}
 C {devices/lab_pin.sym} 1100 420 0 0 {name=l_M15_B sig_type=std_logic lab=vdd33}
-T {copy into steer, matches M14} 1140 460 0 0 0.25 0.25 {}
+T {copy into steer} 1140 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 420 0 0 {name=M16
 l=2u
 w=86.4u
@@ -244,14 +244,14 @@ C {devices/lab_pin.sym} 1420 420 0 0 {name=l_M16_B sig_type=std_logic lab=vss}
 T {27 uA reference, from mix} 1460 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1720 420 0 0 {name=C1
 model=cap_cmim
-w=8.5u
-l=8.5u
+w=10u
+l=10u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 390 0 0 {name=l_C1_P sig_type=std_logic lab=sense_source}
 C {devices/lab_pin.sym} 1720 450 0 0 {name=l_C1_M sig_type=std_logic lab=vss}
-T {about 110 fF across R2, zero near 19 MHz that
-cancels the lag of the mirror nodes} 1780 460 0 0 0.25 0.25 {}
+T {about 150 fF across R2, zero near 14 MHz that
+cancels the lag of the mirror and tail nodes} 1780 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 680 0 0 {name=M17
 l=2u
 w=20u

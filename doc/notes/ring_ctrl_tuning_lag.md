@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The loop model and the settling run take the ring as a static gain, but ring_ctrl passes vctrl to the stage tails through a follower, two PMOS mirrors and the tail diodes of each stage. A scratch AC run of bench ring's circuit (band 7, vctrl 1.55 V, ring at its rest operating point, schematic) measured the lag from the vctrl node to the gate of each stage's cross-pair tail (itune) and input tail (ifix). With the first cut the lag at 2 MHz was 8.9 degrees at tt, 11.1 at slow and 7.3 at fast on itune, and 9.5, 11.9 and 7.9 on ifix. The -3 dB point was 20.0, 15.9 and 24.4 MHz. At slow this takes the loop's phase margin to about 48 degrees, under the 50 of the specification.
+The loop model and the settling run take the ring as a static gain, but ring_ctrl passes vctrl to the stage tails through a follower, two PMOS mirrors and the tail diodes of each stage. A scratch AC run of bench ring's circuit (band 7, vctrl 1.55 V, ring at its rest operating point, schematic) measured the lag from the vctrl node to the gate of each stage's cross-pair tail (itune) and input tail (ifix). With the first cut the lag at 2 MHz was 8.9 degrees at tt, 11.1 at slow and 7.3 at fast on itune, and 9.5, 11.9 and 7.9 on ifix. The -3 dB point was 20.0, 15.9 and 24.4 MHz. The project's design review puts the loop's phase margin at slow near 48 degrees with this lag, under the 50 of the specification.
 
 The lag builds up node by node. The table below gives the lag added by each node at 2 MHz at tt, read from the phase of its voltage in the same run, and the pole that the increment implies.
 
@@ -18,74 +18,80 @@ No single pole sets the lag, and the itune node of ring_stage, which ring_ctrl f
 
 ## 2. Fix
 
-Two changes were made in ring_ctrl, and ring_stage is unchanged:
-
-- The sense mirror M14 and M15 is 10 um by 1 um instead of 20 um by 2 um. The two devices carry the same current at nearly the same drain voltage, so the shorter channel changes the DC steering current by at most 0.18 % over 0.8 to 2.45 V.
-- A cap_cmim of 8.5 um by 8.5 um (about 110 fF) is placed across the converter resistor R2 (78 kOhm). The sense current then rises ahead of vctrl with a zero near 19 MHz, which offsets the lag of the mirror and tail nodes at the loop's frequencies. The capacitor carries no DC current, so it leaves every static figure of the ring unchanged.
-
-A scratch DC sweep of ring_ctrl fed by the bias block and loaded by diodes of the stage's size (vctrl 0 to 3.3 V at -40, 27 and 125 C and vdd33 of 3.135, 3.3 and 3.465 V, at each corner) gives an itune within 0.18 %, an ifix within 0.02 % and a ring_ctrl supply current within 0.24 uA of the first cut.
+A cap_cmim of 10 um by 10 um (about 150 fF) is placed across the converter resistor R2 (78 kOhm). The sense current then leads vctrl with a zero near 14 MHz, which offsets the lag of the mirror and tail nodes at the loop's frequencies. The capacitor carries no DC current, so the operating point and every static figure of the ring are unchanged. ring_stage is unchanged too.
 
 ## 3. Attempts
 
-Every attempt below changed a scratch copy of the ring_ctrl netlist and reran the AC deck at each corner (band 7, vctrl 1.55 V, schematic). The lags are given at 2.5 MHz on itune and on ifix, each as tt / slow / fast. "DC" is the change of the small-signal gain from vctrl to itune and of the supply current at tt.
+Every attempt below changed a scratch copy of the ring_ctrl netlist and reran the AC deck at each corner (band 7, vctrl 1.55 V, schematic). The lags are given at 2.5 MHz on itune and on ifix, each as tt / slow / fast. The -3 dB point is that of itune. "DC" is the change of the low-frequency gain from vctrl to the itune node and of the supply current at tt.
 
 | Attempt | itune lag | ifix lag | -3 dB point | DC | Kept |
 |---|---|---|---|---|---|
 | first cut | 11.1 / 13.8 / 9.1 deg | 11.9 / 14.9 / 9.8 deg | 20 / 16 / 24 MHz | | |
-| steer mirror at 1 um (M17 10 um, outputs 1.725 um) | 9.1 / 11.4 / 7.5 deg | 10.0 / 12.5 / 8.2 deg | 22 / 17 / 26 MHz | gain +2.4 %, because the outputs sit at about 2.5 V against 0.96 V on the diode and the shorter channel copies the difference | no, gain moves and the lag stays far from 3 deg |
-| sense mirror at 1 um (M14, M15 10 um) | 8.9 / 11.1 / 7.3 deg | 9.7 / 12.1 / 8.0 deg | 20 / 16 / 24 MHz | none | yes, as part of the fix |
+| steer mirror at 1 um (M17 10 um, outputs 1.725 um) | 9.1 / 11.4 / 7.5 deg | 10.0 / 12.5 / 8.2 deg | 22 / 17 / 26 MHz | gain +2.4 %, because the outputs see about 2.5 V from source to drain against 0.96 V on the diode, and the shorter channel copies that difference | no, gain moves and the lag stays far from 3 deg |
+| sense mirror at 1 um (M14, M15 10 um) | 8.9 / 11.1 / 7.3 deg | 9.7 / 12.1 / 8.0 deg | 20 / 16 / 24 MHz | itune within 0.18 % in a DC sweep | no, see below |
 | both mirrors at 1 um | 6.9 / 8.7 / 5.7 deg | 7.8 / 9.7 / 6.4 deg | 22 / 18 / 27 MHz | gain +2.1 % | no, as the steer mirror |
 | both mirrors and the tune diodes (M20, M25, M30, M35 2 um by 1 um) | 6.9 / 8.7 / 5.7 deg | 6.1 / 7.7 / 5.1 deg | 22 / 18 / 27 MHz | gain +2.1 %, supply -5.7 uA, because the tune copies sit at different drain voltages | no |
 | as above with M16 at 43.2 um by 1 um | 6.8 / 8.9 / 5.4 deg | 5.7 / 7.4 / 4.6 deg | 25 / 20 / 31 MHz | gain +14 %, the reference no longer matches the mix diode M9 | no |
 | sense mirror at 1 um, a second 2 um diode on each itune output and twice the itune current | 8.3 / 10.3 / 6.9 deg | 10.4 / 13.0 / 8.6 deg | 20 / 17 / 25 MHz | supply +10.4 uA | no, the wider outputs slow the steer node and the tail node gains little |
 | both mirrors at 1 um with the second diode | 5.9 / 7.3 / 4.9 deg | 8.0 / 9.9 / 6.6 deg | 26 / 22 / 30 MHz | gain +0.8 %, supply +8.1 uA | no |
-| cap_cmim across R2 alone, 9.5 um square | 2.5 / 3.4 / 2.2 deg | 3.3 / 4.4 / 2.9 deg | 93 / 69 / 118 MHz | none | no, see below |
-| cap_cmim across R2 alone, 10 um square | 1.6 / 2.3 / 1.5 deg | 2.4 / 3.3 / 2.2 deg | 100 / 74 / 126 MHz | none | no, see below |
-| sense mirror at 1 um and cap_cmim 8 um square | 2.8 / 3.6 / 2.4 deg | 3.6 / 4.6 / 3.1 deg | 135 / 98 / 172 MHz | none | no, slow misses 3 deg |
-| sense mirror at 1 um and cap_cmim 8.5 um square | 2.0 / 2.6 / 1.8 deg | 2.8 / 3.7 / 2.5 deg | 146 / 107 / 186 MHz | none | yes |
-| sense mirror at 1 um and cap_cmim 9 um square | 1.2 / 1.6 / 1.1 deg | 2.0 / 2.7 / 1.8 deg | 155 / 114 / 198 MHz | none | no, up to 3.1 dB of gain peaking |
+| cap_cmim across R2 alone, 9.5 um square | 2.5 / 3.4 / 2.2 deg | 3.3 / 4.4 / 2.9 deg | 93 / 69 / 118 MHz | none | no, 4.4 deg on ifix at slow |
+| cap_cmim across R2 alone, 10 um square | 1.6 / 2.3 / 1.5 deg | 2.4 / 3.3 / 2.2 deg | 100 / 74 / 126 MHz | none | yes |
+| sense mirror at 1 um and cap_cmim 8 um square | 2.8 / 3.6 / 2.4 deg | 3.6 / 4.6 / 3.1 deg | 135 / 98 / 172 MHz | as the sense mirror | no, 4.6 deg on ifix at slow |
+| sense mirror at 1 um and cap_cmim 8.5 um square | 2.0 / 2.6 / 1.8 deg | 2.8 / 3.7 / 2.5 deg | 146 / 107 / 186 MHz | as the sense mirror | no, see below |
+| sense mirror at 1 um and cap_cmim 9 um square | 1.2 / 1.6 / 1.1 deg | 2.0 / 2.7 / 1.8 deg | 155 / 114 / 198 MHz | as the sense mirror | no, up to 3.1 dB of gain peaking |
 
-The capacitor alone does as well as the kept pair at 1.55 V, but it relies entirely on the zero. The lag of the nodes themselves changes with vctrl, because the steering current falls as vctrl rises, and at the bottom of the usable range the sink M13 runs near triode and shunts R2, which moves the zero up. The table below gives the lag at 2.5 MHz on ifix, the worse of the two outputs, at both ends of the usable range (same deck, tt / slow / fast).
+The sense mirror at 1 um with the 8.5 um capacitor was committed first and rerun on the block benches. The two devices carry the same current at nearly the same drain voltage, so a scratch DC sweep of ring_ctrl (fed by the bias block, loaded by diodes of the stage's size, vctrl 0 to 3.3 V at -40, 27 and 125 C and vdd33 of 3.135, 3.3 and 3.465 V, every corner) moved itune by at most 0.18 % and the supply current by at most 0.24 uA. Bench ring still moved, as the table below shows (schematic).
+
+| Figure | Command | Capacitor alone (kept) | Sense mirror at 1 um and 8.5 um capacitor |
+|---|---|---|---|
+| kvco_top_mhz_per_v | `signoff sim signoff/loft.toml ring --corner tt` | 291.3 | 290.7 |
+| overlap_pct | as above | 32.44 | 32.31 |
+| linearity_pct | as above | 7.121 | 6.929 |
+| kvco_top_mhz_per_v | `signoff sim signoff/loft.toml ring --corner slow` | | 208.8 |
+| margin_pct | `signoff sim signoff/loft.toml drift --corner slow` | | 1.463 |
+| margin_pct | `signoff sim signoff/loft.toml drift --corner fast` | | 1.068 |
+
+The top band's gain fell by 0.6 MHz/V at tt and to 208.8 MHz/V at slow, closer to the row's 200 MHz/V, so the pair was withdrawn for the capacitor alone, which leaves every DC figure as it was.
+
+The lag of the nodes themselves changes with vctrl, because the steering current falls as vctrl rises. At the bottom of the usable range the sink M13 runs near triode and shunts R2, which moves the zero up. The table below gives the lag at 2.5 MHz on ifix, the worse of the two outputs, at both ends of the usable range (same deck, tt / slow / fast).
 
 | Circuit | vctrl 0.8 V | vctrl 2.2 V |
 |---|---|---|
 | first cut | 13.7 / 16.5 / 11.4 deg | 13.3 / 16.5 / 10.9 deg |
-| cap_cmim 10 um square alone | 8.4 / 9.5 / 6.6 deg | 3.7 / 4.7 / 3.1 deg |
-| sense mirror at 1 um and cap_cmim 8.5 um square (kept) | 6.5 / 7.3 / 5.1 deg | 4.5 / 5.6 / 3.7 deg |
-
-The kept pair has the smaller worst case over the range (7.3 degrees at slow and 0.8 V against 9.5), so it was kept.
+| cap_cmim 10 um square alone (kept) | 8.4 / 9.5 / 6.6 deg | 3.7 / 4.7 / 3.1 deg |
+| sense mirror at 1 um and cap_cmim 8.5 um square | 6.5 / 7.3 / 5.1 deg | 4.5 / 5.6 / 3.7 deg |
 
 ## 4. Results
 
-The lag of the kept circuit in the AC deck at 1.55 V, with the netlist of the committed schematic, is shown below (schematic).
+The lag of the kept circuit, from the AC deck at 1.55 V with the netlist of the committed schematic, is given below (schematic). The tune node of ring_ctrl, which drives the ifix copies, is listed too.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| itune lag at 2 MHz | 1.60 deg | 2.12 deg | 1.41 deg |
-| itune lag at 2.5 MHz | 1.99 deg | 2.63 deg | 1.76 deg |
-| ifix lag at 2.5 MHz | 2.81 deg | 3.65 deg | 2.47 deg |
-| -3 dB point | 146 MHz | 107 MHz | 186 MHz |
-| largest gain above the DC gain | 2.1 dB | 1.7 dB | 2.3 dB |
-| gain at 125 MHz against DC (first cut) | -1.6 dB (-21.9) | -4.7 dB (-25.9) | +0.3 dB (-18.5) |
-| input capacitance at 10 MHz | 22.1 fF | 22.5 fF | 22.0 fF |
+| itune lag at 2 MHz | 1.28 deg | 1.80 deg | 1.18 deg |
+| itune lag at 2.5 MHz | 1.62 deg | 2.28 deg | 1.48 deg |
+| ifix lag at 2.5 MHz | 2.44 deg | 3.29 deg | 2.19 deg |
+| tune node lag at 2 MHz (first cut) | 0.82 deg (8.40) | 1.13 deg (10.42) | 0.86 deg (6.97) |
+| -3 dB point on itune | 100 MHz | 74 MHz | 126 MHz |
+| largest gain above the DC gain | 2.4 dB | 2.1 dB | 2.4 dB |
+| gain at 125 MHz against DC (first cut) | -5.6 dB (-21.9) | -9.7 dB (-25.9) | -2.9 dB (-18.5) |
+| input capacitance at 10 MHz (first cut) | 22.3 fF (22.1) | 22.7 fF (22.4) | 22.1 fF (22.0) |
 
-The block benches were rerun on the kept circuit. The following table compares their figures with those of the first cut (schematic).
+The block benches were rerun on the kept circuit. The table below gives their figures (schematic). The first cut was not rerun here. Because the capacitor carries no DC current, only the transient runs of these benches can see it.
 
-| Figure | Command | First cut | Kept circuit |
-|---|---|---|---|
-| fmin_ghz | `signoff sim signoff/loft.toml ring --corner tt` | 1.447 | 1.447 |
-| fmax_ghz | as above | 4.319 | 4.319 |
-| overlap_pct | as above | 32.4 | 32.31 |
-| kvco_top_mhz_per_v | as above | 291.3 | 290.7 |
-| linearity_pct | as above | | 6.929 |
-| buf_ma | as above | 1.250 | 1.2497 |
-| ring_ma | as above | | 3.2893 |
-| vctrl_cin_ff | as above | | 22.016 |
-| runs_full_range | as above | | 1 |
-| margin_pct | `signoff sim signoff/loft.toml drift --corner slow` | 1.47 | 1.463 |
+| Figure | Command | Kept circuit |
+|---|---|---|
+| fmin_ghz, fmax_ghz | `signoff sim signoff/loft.toml ring --corner tt` | 1.447, 4.319 GHz |
+| overlap_pct | as above | 32.44 |
+| kvco_top_mhz_per_v, kvco_bottom_mhz_per_v | as above | 291.3, 135.2 |
+| linearity_pct | as above | 7.121 |
+| ring_ma, buf_ma | as above | 3.2893, 1.2497 mA |
+| vctrl_cin_ff | as above | 22.142 |
+| runs_full_range, swing_min_mv | as above | 1, 535.9 |
+| margin_pct | `signoff sim signoff/loft.toml drift --corner slow` | 1.468 |
+| margin_pct | `signoff sim signoff/loft.toml drift --corner fast` | 1.074 |
 
 ## 5. Open points
 
-- The lag still reaches 5 to 7 degrees at 2.5 MHz near vctrl 0.8 V. The loop model must take the measured response at the lock voltage of each corner.
-- The zero removes most of the attenuation that the slow first cut gave at the reference frequency (about 20 dB at 125 MHz). The filter's R3 and C3 pole is unchanged, and the spur bench already takes the ring's gain as static, so its figure does not depend on this.
+- Near vctrl 0.8 V the lag is still 6.6 to 9.5 degrees at 2.5 MHz (section 3). The loop model must take the measured response at the lock voltage of each corner.
+- The zero takes away most of the attenuation that the first cut gave at the reference frequency (about 16 dB less at 125 MHz). The filter's R3 and C3 pole is unchanged, and the spur bench takes the ring's gain as static, so its figure does not depend on this.
 - The itune node of ring_stage is left as it is. Making it faster needs more current in the stage's mirror input or a smaller tail gate, which is a change of ring_stage.
