@@ -40,18 +40,20 @@ Every attempt below changed a scratch copy of the ring_ctrl netlist and reran th
 | sense mirror at 1 um and cap_cmim 8.5 um square | 2.0 / 2.6 / 1.8 deg | 2.8 / 3.7 / 2.5 deg | 146 / 107 / 186 MHz | as the sense mirror | no, see below |
 | sense mirror at 1 um and cap_cmim 9 um square | 1.2 / 1.6 / 1.1 deg | 2.0 / 2.7 / 1.8 deg | 155 / 114 / 198 MHz | as the sense mirror | no, up to 3.1 dB of gain peaking |
 
-The sense mirror at 1 um with the 8.5 um capacitor was committed first and rerun on the block benches. The two devices carry the same current at nearly the same drain voltage, so a scratch DC sweep of ring_ctrl (fed by the bias block, loaded by diodes of the stage's size, vctrl 0 to 3.3 V at -40, 27 and 125 C and vdd33 of 3.135, 3.3 and 3.465 V, every corner) moved itune by at most 0.18 % and the supply current by at most 0.24 uA. Bench ring still moved, as the table below shows (schematic).
+The sense mirror at 1 um with the 8.5 um capacitor was tried first on the block benches. The two devices carry the same current at nearly the same drain voltage, so a scratch DC sweep of ring_ctrl (fed by the bias block, loaded by diodes of the stage's size, vctrl 0 to 3.3 V at -40, 27 and 125 C and vdd33 of 3.135, 3.3 and 3.465 V, every corner) moved itune by at most 0.18 % and the supply current by at most 0.24 uA. Bench ring still moved, as the table below shows (schematic).
 
 | Figure | Command | Capacitor alone (kept) | Sense mirror at 1 um and 8.5 um capacitor |
 |---|---|---|---|
 | kvco_top_mhz_per_v | `signoff sim signoff/loft.toml ring --corner tt` | 291.3 | 290.7 |
 | overlap_pct | as above | 32.44 | 32.31 |
 | linearity_pct | as above | 7.121 | 6.929 |
-| kvco_top_mhz_per_v | `signoff sim signoff/loft.toml ring --corner slow` | | 208.8 |
-| margin_pct | `signoff sim signoff/loft.toml drift --corner slow` | | 1.463 |
-| margin_pct | `signoff sim signoff/loft.toml drift --corner fast` | | 1.068 |
+| kvco_top_mhz_per_v | `signoff sim signoff/loft.toml ring --corner slow` | 209.2 | 208.8 |
+| overlap_pct | as above | 27.35 | 27.2 |
+| linearity_pct | as above | 8.573 | 8.339 |
+| margin_pct | `signoff sim signoff/loft.toml drift --corner slow` | 1.468 | 1.463 |
+| margin_pct | `signoff sim signoff/loft.toml drift --corner fast` | 1.074 | 1.068 |
 
-The top band's gain fell by 0.6 MHz/V at tt and to 208.8 MHz/V at slow, closer to the row's 200 MHz/V, so the pair was withdrawn for the capacitor alone, which leaves every DC figure as it was.
+The top band's gain fell by 0.6 MHz/V at tt and by 0.4 MHz/V at slow, toward the row's 200 MHz/V, and the drift margin fell by 0.005 to 0.006 %. The linearity improved slightly, but the pair was withdrawn for the capacitor alone, which leaves every DC figure as it was.
 
 The lag of the nodes themselves changes with vctrl, because the steering current falls as vctrl rises. At the bottom of the usable range the sink M13 runs near triode and shunts R2, which moves the zero up. The table below gives the lag at 2.5 MHz on ifix, the worse of the two outputs, at both ends of the usable range (same deck, tt / slow / fast).
 
@@ -87,11 +89,18 @@ The block benches were rerun on the kept circuit. The table below gives their fi
 | ring_ma, buf_ma | as above | 3.2893, 1.2497 mA |
 | vctrl_cin_ff | as above | 22.142 |
 | runs_full_range, swing_min_mv | as above | 1, 535.9 |
+| fmin_ghz, fmax_ghz | `signoff sim signoff/loft.toml ring --corner slow` | 1.201, 3.390 GHz |
+| overlap_pct | as above | 27.35 |
+| kvco_top_mhz_per_v, kvco_bottom_mhz_per_v | as above | 209.2, 107.6 |
+| linearity_pct | as above | 8.573 |
+| ring_ma, buf_ma | as above | 2.9872, 1.4172 mA |
+| runs_full_range, swing_min_mv | as above | 1, 631.4 |
+| margin_pct | `signoff sim signoff/loft.toml drift --corner tt` | 1.082 |
 | margin_pct | `signoff sim signoff/loft.toml drift --corner slow` | 1.468 |
 | margin_pct | `signoff sim signoff/loft.toml drift --corner fast` | 1.074 |
 
 ## 5. Open points
 
-- Near vctrl 0.8 V the lag is still 6.6 to 9.5 degrees at 2.5 MHz (section 3). The loop model must take the measured response at the lock voltage of each corner.
+- Near vctrl 0.8 V the lag on ifix is still 6.6 to 9.5 degrees at 2.5 MHz (section 3). The loop model must take the measured response at the lock voltage of each corner.
 - The zero takes away most of the attenuation that the first cut gave at the reference frequency (about 16 dB less at 125 MHz). The filter's R3 and C3 pole is unchanged, and the spur bench takes the ring's gain as static, so its figure does not depend on this.
 - The itune node of ring_stage is left as it is. Making it faster needs more current in the stage's mirror input or a smaller tail gate, which is a change of ring_stage.
