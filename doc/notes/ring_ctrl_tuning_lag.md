@@ -95,6 +95,12 @@ The block benches were rerun on the kept circuit. The table below gives their fi
 | linearity_pct | as above | 8.573 |
 | ring_ma, buf_ma | as above | 2.9872, 1.4172 mA |
 | runs_full_range, swing_min_mv | as above | 1, 631.4 |
+| fmin_ghz, fmax_ghz | `signoff sim signoff/loft.toml ring --corner fast` | 1.776, 5.503 GHz |
+| overlap_pct | as above | 40.32 |
+| kvco_top_mhz_per_v, kvco_bottom_mhz_per_v | as above | 400.2, 177.4 |
+| linearity_pct | as above | 6.921 |
+| ring_ma, buf_ma | as above | 3.7691, 1.2408 mA |
+| runs_full_range, swing_min_mv | as above | 1, 477.7 |
 | margin_pct | `signoff sim signoff/loft.toml drift --corner tt` | 1.082 |
 | margin_pct | `signoff sim signoff/loft.toml drift --corner slow` | 1.468 |
 | margin_pct | `signoff sim signoff/loft.toml drift --corner fast` | 1.074 |
