@@ -242,6 +242,16 @@ C {devices/lab_pin.sym} 1380 420 0 1 {name=l_M16_G sig_type=std_logic lab=mix}
 C {devices/lab_pin.sym} 1420 450 0 0 {name=l_M16_S sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 420 0 0 {name=l_M16_B sig_type=std_logic lab=vss}
 T {27 uA reference, from mix} 1460 460 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1720 420 0 0 {name=C1
+model=cap_cmim
+w=10u
+l=10u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1720 390 0 0 {name=l_C1_P sig_type=std_logic lab=sense_source}
+C {devices/lab_pin.sym} 1720 450 0 0 {name=l_C1_M sig_type=std_logic lab=vss}
+T {about 150 fF across R2, zero near 14 MHz that
+cancels the lag of the mirror and tail nodes} 1780 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 680 0 0 {name=M17
 l=2u
 w=20u
