@@ -446,11 +446,17 @@ bench.
        the band capacitors slows when hot, and the mix in ring_ctrl was set
        to cancel band 7 only.
      - fatal
-     - Not fixed yet. The drift must be cancelled in the top bands as well
-       (note on the ring's drift, section 4), and bench drift must judge
-       the top bands too.
-     - bench model at slow; scratch runs of its ring deck at slow
-     - No.
+     - Not fixed. The stages' input pairs slow every band when hot, the
+       band switches' rising on-resistance gives part of it back in the
+       low bands only, and a current correction moves every band alike.
+       Nine attempts are recorded (note on the ring's drift, section 6).
+       The best, a lossy C0, leaves band 1 at -0.432 % of margin at slow
+       and raises the top band's gain at fast to 447 MHz/V, so it was
+       withdrawn.
+     - bench drift on every band that the loop keeps at N = 24 and 25, at
+       every corner; bench model's temperature ramp at slow
+     - Yes. Bench drift misses drift_margin_pct at slow (-7.725 %, band 0)
+       and tt (-2.141 %, band 3) and meets it at fast (+0.491 %).
    * - C13
      - ring_ctrl's tuning path (follower, sense and steer mirrors, itune
        diodes) lags the control voltage by 8.4 degrees at 2 MHz at tt, 10.6
