@@ -20,8 +20,7 @@ xcell4  out3 vdd p3 out4 mod4 vdd vss cmos_div23
 * mod2 is one ck2 period wide (two ring periods, about 350 ps at fast), and
 * cell 1 needs it that narrow. div_clk ORs it with a delayed copy, which must
 * rise before mod2 falls at every corner, or div_clk splits in two.
-xstretch mod2d   mod2 vdd vss sg13g2_dlygate4sd2_1
-xdivor   div_clk mod2 mod2d vdd vss sg13g2_or2_2
+xstretch mod2    div_clk vdd vss div_stretch
 
 * routing between the cells
 Cw1     out1p   vss  8f
