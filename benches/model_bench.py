@@ -312,6 +312,7 @@ def print_blocks(found, figures):
     print(f"tuning_fixed_lag_2mhz_deg = {figures['tuning']['fixed']:.3f}")
     print(f"tuning_pole_mhz = {found.tuning.pole / 1e6:.3f}")
     print(f"tuning_delay_ns = {found.tuning.delay * 1e9:.3f}")
+    print(f"tuning_zero_mhz = {found.tuning.zero / 1e6:.3f}")
     print(f"tuning_lag_2mhz_deg = {found.tuning.lag_deg(2e6):.3f}")
     print(f"tuning_fit_misfit_deg = {figures['tuning']['misfit']:.3f}")
 

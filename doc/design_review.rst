@@ -466,11 +466,17 @@ bench.
        out and the margin at slow is about 48 degrees, under the 50 of the
        specification.
      - fatal
-     - Not fixed yet. The mirror nodes of ring_ctrl must be made faster
-       (about 3 degrees at 2.5 MHz), and the loop model must take the
-       measured tuning response at the corner.
-     - AC scratch runs of bench ring's circuit at each corner
-     - No.
+     - A 150 fF cap_cmim across the follower's resistor in ring_ctrl puts
+       a zero near 14 MHz, so the sense current leads vctrl and cancels
+       most of the mirrors' lag (2.4 / 3.3 / 2.2 degrees at 2.5 MHz on the
+       fixed tail at 1.55 V, 8.4 / 9.5 / 6.6 near 0.8 V). Bench model runs
+       an AC run of the ring at the lock point of N = 24.3 at its corner,
+       fits a pole, a delay and a zero, and the loop model takes it in the
+       open-loop gain, the step runs and the event model.
+     - AC scratch runs of bench ring's circuit at each corner; bench model
+       at every corner (tuning_lag_2mhz_deg, pm_min_deg)
+     - Yes. The lead gives about 2 dB of peaking and 16 dB less
+       attenuation at 125 MHz, which the spur bench must take.
    * - C14
      - Bench model's divider deck finds no operating point at fast (-40 C)
        once ls_down copies a replica branch, so the bench gives no figure
@@ -488,4 +494,29 @@ bench.
      - major
      - Each run is stopped by a limit on its own CPU time instead.
      - test_spicerun.py; the sign-off run
+     - Yes.
+   * - C16
+     - At slow and 3.873 GHz the toggle flip-flop of cell 2 closed its loop
+       (ck2, out2, the dout NOR, the master latch) 21 ps before the master
+       shut, resolved late, and added two ring edges to the period after a
+       ratio 19 load. At fast div_clk, one ck2 period of mod2, was 346 ps
+       wide against the 400 ps row.
+     - major
+     - The toggle flip-flop of cmos_div23 was resized (least slack 162 ps at
+       slow, 62 ps at fast at 6.218 GHz). div_clk is mod2 ORed with a copy
+       through a kit delay cell (div_stretch), 517 ps wide at fast, while
+       cell 1 still takes the narrow mod2.
+     - bench divider and divider_high at every corner
+     - Yes. Both count every ratio at 1.1 times the ring top at every
+       corner.
+   * - C17
+     - The transistor run of bench loop rejected a last divider edge that
+       followed the last saved ring edge by its chain delay ("divider edges
+       outside the ring's edges" at slow), and it weighed the filter's
+       charge with the nominal C1 of 48 pF at every corner (43.2 pF at fast,
+       52.8 pF at slow).
+     - minor
+     - A period counts when its bound lies within the saved waves, and the
+       charge takes the corner's C1 from the AC run of the lpf cell.
+     - test_loop_check.py; bench loop at slow
      - Yes.

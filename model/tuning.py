@@ -3,9 +3,11 @@
 # ---------------------------------------------------------------------------
 """H_tune(s), from v(vctrl) to the tail currents that set the ring frequency.
 
-    H_tune(s) = exp(-s delay) / (1 + s / (2 pi pole))
+    H_tune(s) = (1 + s / (2 pi zero)) exp(-s delay) / (1 + s / (2 pi pole))
 
-It is 1 at DC, so the ring's tuning table stays the static gain. Time-domain
+The zero is ring_ctrl's lead across its follower resistor, which cancels
+part of the mirrors' lag. It is 1 at DC, so the ring's tuning table stays
+the static gain. Time-domain
 runs replace the delay by its first-order Pade all-pass, whose phase is
 within 0.06 degree of the delay's up to 5 MHz for delays up to 7 ns.
 """
@@ -32,13 +34,15 @@ LAG_FREQUENCY   = 2e6
 
 @dataclasses.dataclass(frozen=True)
 class TuningResponse:
-    """One pole (Hz) and a delay (s). pole = inf with no delay is a static ring."""
+    """One pole (Hz), a delay (s) and a zero (Hz). pole = inf with no delay is
+    a static ring, and zero = inf has no lead."""
 
     pole: float = math.inf
     delay: float = 0.0
+    zero: float = math.inf
 
     def __post_init__(self):
-        for name in ("pole", "delay"):
+        for name in ("pole", "delay", "zero"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
                 raise TypeError(f"tuning {name} must be a number, got {value!r}")
@@ -47,21 +51,25 @@ class TuningResponse:
             raise ValueError(f"tuning pole must be positive, got {self.pole!r}")
         if not math.isfinite(self.delay) or self.delay < 0:
             raise ValueError(f"tuning delay must be finite and not negative, got {self.delay!r}")
+        if math.isnan(self.zero) or self.zero <= 0:
+            raise ValueError(f"tuning zero must be positive, got {self.zero!r}")
+        if math.isfinite(self.zero) and math.isinf(self.pole):
+            raise ValueError("a tuning zero needs a finite pole")
 
     @property
     def static(self):
-        return math.isinf(self.pole) and self.delay == 0
+        return math.isinf(self.pole) and self.delay == 0 and math.isinf(self.zero)
 
     def response(self, f):
         """H_tune(j 2 pi f)"""
         f = np.asarray(f, dtype=float)
         s = 2j * np.pi * f
-        return np.exp(-s * self.delay) / (1 + 1j * f / self.pole)
+        return (1 + 1j * f / self.zero) * np.exp(-s * self.delay) / (1 + 1j * f / self.pole)
 
     def phase(self, f):
-        """Unwrapped phase of H_tune in radians (zero or negative)."""
+        """Unwrapped phase of H_tune in radians."""
         f = np.asarray(f, dtype=float)
-        return -np.arctan(f / self.pole) - 2 * np.pi * f * self.delay
+        return np.arctan(f / self.zero) - np.arctan(f / self.pole) - 2 * np.pi * f * self.delay
 
     def lag_deg(self, f=LAG_FREQUENCY):
         return float(-np.degrees(self.phase(f)))
@@ -69,13 +77,15 @@ class TuningResponse:
     def state_space(self):
         """A, B, C, D with v(tune) = C x + D v(vctrl) and dx/dt = A x + B v(vctrl).
 
-        States: the pole's output, then the all-pass's low-pass node, whose
-        output is 2 w - p. A static ring has no state and D = 1.
+        States: the pole's low-pass node, then the all-pass's low-pass node,
+        whose output is 2 w - p. The zero puts a share pole/zero of the input
+        straight through the first block. A static ring has no state and D = 1.
         """
         blocks = []
         if math.isfinite(self.pole):
             rate = 2 * np.pi * self.pole
-            blocks.append((np.array([[-rate]]), np.array([rate]), np.array([1.0]), 0.0))
+            lead = self.pole / self.zero
+            blocks.append((np.array([[-rate]]), np.array([rate]), np.array([1.0 - lead]), lead))
         if self.delay > 0:
             rate = 2 / self.delay
             blocks.append((np.array([[-rate]]), np.array([rate]), np.array([2.0]), -1.0))
@@ -93,12 +103,12 @@ class TuningResponse:
         return a, b, c, d
 
     def to_dict(self):
-        return dict(pole=self.pole, delay=self.delay)
+        return dict(pole=self.pole, delay=self.delay, zero=self.zero)
 
     @classmethod
     def from_dict(cls, data):
         try:
-            return cls(pole=data["pole"], delay=data["delay"])
+            return cls(pole=data["pole"], delay=data["delay"], zero=data["zero"])
         except (KeyError, TypeError, ValueError) as error:
             raise MeasureError(f"tuning response incomplete or garbled: {error}") from error
 
@@ -137,11 +147,11 @@ def lag_deg(frequency, response, at=LAG_FREQUENCY):
 
 
 def fit_response(frequency, response):
-    """One pole, or a pole and a delay, fitted over FIT_BAND.
+    """One pole, a pole and a delay, or a pole, a delay and a zero, fitted
+    over FIT_BAND.
 
-    The one-pole form is taken if its phase lies within PHASE_LIMIT_DEG of
-    the measured phase over CHECK_BAND, else the pole and delay, which must
-    then meet that limit. Returns the response and its worst phase error in
+    The first of these forms whose phase lies within PHASE_LIMIT_DEG of the
+    measured phase over CHECK_BAND is taken. Returns the response and its worst phase error in
     CHECK_BAND (degree).
     """
     frequency, response = _normalised(frequency, response)
@@ -158,7 +168,8 @@ def fit_response(frequency, response):
     guess = min(max(frequency[near] / math.tan(min(-phase[near], 1.4)), 1e4), 1e10)
 
     def form(x):
-        return TuningResponse(math.exp(x[0]), x[1] * 1e-9 if len(x) > 1 else 0.0)
+        return TuningResponse(math.exp(x[0]), x[1] * 1e-9 if len(x) > 1 else 0.0,
+                              math.exp(x[2]) if len(x) > 2 else math.inf)
 
     def residual(x):
         candidate = form(x)
@@ -168,7 +179,9 @@ def fit_response(frequency, response):
     # the delay is fitted in ns, so both unknowns are of order one
     best = math.inf
     for start, low, high in (([math.log(guess)], [math.log(1e3)], [math.log(1e11)]),
-                             ([math.log(guess), 0.0], [math.log(1e3), 0.0], [math.log(1e11), 1e3])):
+                             ([math.log(guess), 0.0], [math.log(1e3), 0.0], [math.log(1e11), 1e3]),
+                             ([math.log(guess), 0.0, math.log(min(10 * guess, 1e10))], [math.log(1e3), 0.0, math.log(1e5)],
+                              [math.log(1e11), 1e3, math.log(1e11)])):
         result = optimize.least_squares(residual, start, bounds=(low, high))
         candidate = form(result.x)
         error = float(np.max(np.abs(np.degrees(phase - candidate.phase(frequency))[check])))
@@ -179,6 +192,6 @@ def fit_response(frequency, response):
                                    f"{POLE_MAX:.3g} Hz")
             return candidate, error
         best = min(best, error)
-    raise MeasureError(f"neither one pole nor a pole and a delay fits the tuning response within "
+    raise MeasureError(f"no form of pole, delay and zero fits the tuning response within "
                        f"{PHASE_LIMIT_DEG} degree from {CHECK_BAND[0] / 1e6:g} to {CHECK_BAND[1] / 1e6:g} MHz "
                        f"(best {best:.2f} degree)")

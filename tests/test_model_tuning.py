@@ -61,6 +61,29 @@ def test_pole_and_delay_are_fitted_back():
     assert misfit < 0.05
 
 
+def test_lead_lag_is_fitted_back():
+    # ring_ctrl's follower lead at 13 MHz against a 19 MHz pole and 7.5 ns
+    truth = TuningResponse(19e6, 7.5e-9, 13e6)
+    response, misfit = tuning.fit_response(SWEEP, -0.04 * truth.response(SWEEP))
+    assert misfit < 0.05
+    assert response.lag_deg(2e6) == pytest.approx(truth.lag_deg(2e6), abs=0.05)
+    assert math.isfinite(response.zero)
+    # the same lag without the lead is a different response
+    assert TuningResponse(19e6, 7.5e-9).lag_deg(2e6) - truth.lag_deg(2e6) > 3
+
+
+def test_lead_lag_state_space_matches_its_response():
+    truth = TuningResponse(19e6, 0.0, 13e6)
+    a, b, c, d = truth.state_space()
+    assert d == pytest.approx(19 / 13)
+    for f in (1e6, 2e6, 20e6):
+        s = 2j * math.pi * f
+        direct = (c @ np.linalg.solve(s * np.eye(a.shape[0]) - a, b)) + d
+        assert direct == pytest.approx(complex(truth.response(f)), rel=1e-9)
+    with pytest.raises(ValueError):
+        TuningResponse(math.inf, 0.0, 13e6)
+
+
 def test_measured_lag_at_2_mhz():
     expected = math.degrees(math.atan(2e6 / POLE) + 2 * math.pi * 2e6 * DELAY)
     assert tuning.lag_deg(SWEEP, measured()) == pytest.approx(expected, abs=0.05)
@@ -71,9 +94,9 @@ def test_a_barely_lagging_response_fails_the_fit():
         tuning.fit_response(SWEEP, np.exp(-1e-9j * np.arctan(SWEEP / 1e6)))
 
 
-def test_two_poles_apart_fit_neither_form():
+def test_two_poles_apart_fit_no_form():
     response = 1 / ((1 + 1j * SWEEP / 1e6) * (1 + 1j * SWEEP / 3e6))
-    with pytest.raises(MeasureError, match="neither"):
+    with pytest.raises(MeasureError, match="no form"):
         tuning.fit_response(SWEEP, response)
 
 
