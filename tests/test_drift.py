@@ -213,27 +213,17 @@ def test_post_worst_band_in_either_order(tmp_path):
     assert values["band7_margin_pct"] < values["band1_margin_pct"]
 
 
-def test_post_missing_loop_band_run_fails(tmp_path):
+@pytest.mark.parametrize("loop_band, name", [
+    (True, "drift_b1_t-40_s3.135_low.data"),
+    (False, "drift_select0.data"),
+    (False, "drift_t-40_s3.465_high.data"),
+])
+def test_post_missing_run_fails(tmp_path, loop_band, name):
     slow_corner_folder(tmp_path)
-    selection_folder(tmp_path, {band: 3.07e9 - 0.15e9 * (band - 1) for band in range(16)})
-    band_folder(tmp_path, 1)
-    (tmp_path / "drift_b1_t-40_s3.135_low.data").unlink()
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "missing" in result.stderr
-
-
-def test_post_missing_selection_run_fails(tmp_path):
-    slow_corner_folder(tmp_path)
-    (tmp_path / "drift_select0.data").unlink()
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "missing" in result.stderr
-
-
-def test_post_missing_run_fails(tmp_path):
-    slow_corner_folder(tmp_path)
-    (tmp_path / "drift_t-40_s3.465_high.data").unlink()
+    if loop_band:
+        selection_folder(tmp_path, {band: 3.07e9 - 0.15e9 * (band - 1) for band in range(16)})
+        band_folder(tmp_path, 1)
+    (tmp_path / name).unlink()
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "missing" in result.stderr

@@ -2,7 +2,7 @@
 
 LOFT is a fractional-N clock generator IP for system-on-chip clocking on IHP SG13G2. It makes 2.4 to 3.2 GHz from a 125 MHz reference in steps of 119.2 Hz (125 MHz / 2^20). A three-stage npn13G2 CML ring oscillator with a 4-bit switched-capacitor band is locked by a tri-state PFD, a current-steered charge pump and a third-order passive filter. A Vaucher chain of one CML and three CMOS 2/3 cells divides by 16 to 31, and a nested 1-3 delta-sigma modulator (a first-order accumulator on the 6 LSBs whose carry enters a MASH 1-1-1 on the 14 MSBs) dithers it. The CML core runs at 3.3 V and the CMOS at 1.2 V.
 
-This release closes the calibration logic and runs every bench at the typical, slow and fast corners. Every analog leaf is an xschem schematic with its own testbench, and the logic (modulator, sequencer, band search, trim, lock detector, registers, monitor and reference watchdog) is synthesisable SystemVerilog. Bench model fits a numpy loop model to block runs at each corner and closes the RTL around it in cocotb. Bench loop shows lock in the two-run form of the specification: a settling run with transistor bias, controls, PFD, pump, filter and preset around a behavioural ring and divider, and ten reference cycles of the whole top on transistors started in lock. The loop locks at tt, slow and fast (section 2.2). At slow the model's temperature ramp takes vctrl past the usable range, because band 1 drifts 6.8 % over temperature there (section 5).
+This release closes the calibration logic and runs every bench at the typical, slow and fast corners. Every analog leaf is an xschem schematic with its own testbench, and the logic (modulator, sequencer, band search, trim, lock detector, registers, monitor and reference watchdog) is synthesisable SystemVerilog. Bench model fits a numpy loop model to block runs at each corner and closes the RTL around it in cocotb. Bench loop shows lock in the two-run form of the specification: a settling run with transistor bias, controls, PFD, pump, filter and preset around a behavioural ring and divider, and ten reference cycles of the whole top on transistors started in lock. Bench model also measures ring_ctrl's tuning response at its corner, and the loop model carries it. The loop locks at tt and slow. At fast one of the ten transistor cycles, at -47 ps of phase error, carries a net charge of the wrong sign (section 2.2). The bands that the loop uses at slow and tt drift more over temperature than bench drift allows, and at slow the model's temperature ramp takes vctrl past the usable range (section 5).
 
 ## 1. Block diagram
 
@@ -59,6 +59,7 @@ The block benches give these further figures on the schematic. The ring and drif
 | ring | gain against the band's mean slope | 7.2 % | 8.9 % | 7.0 % (bands 0, 1 and 15) |
 | ring | ring and ring_ctrl current, buffers | 3.29, 1.25 mA | 2.99, 1.42 mA | 3.77, 1.24 mA |
 | drift | band 7: span left, drift, margin | 1.99, 0.92, +1.06 % | 2.12, 0.65, +1.47 % | 1.93, 0.87, +1.06 % |
+| drift | loop's bands at N = 24 and 25, worst margin (at least 0) | 4 and 3, -2.141 % (band 3) | 1 and 0, -7.725 % (band 0) | 7 and 6, +0.491 % (band 6) |
 | drift | temperature and supply shares | 1.79, 1.18 % | 1.58, 1.36 % | 1.80, 1.25 % |
 | cp | UP and DN at code 32 | 200.0, 199.4 uA | 167.4, 167.0 uA | 236.7, 235.8 uA |
 | cp | dump node against vctrl at full scale | 2.5 mV | 3.9 mV | 1.9 mV |
@@ -78,7 +79,7 @@ The ring's top (band 0, vctrl at vdd33) is set by the steering floor of ring_ctr
 | gate | clk_out duty at 3.2 GHz, outbuf duty at the ring top | 52.63, 47.78 % | 51.97, 47.16 % | 51.81, 48.30 % |
 | gate | stuck low at the ring top, enable latency | 1 | 1, 3.59 ns | 1 |
 
-The divider benches drive the chain at 1.1 times the top (4.92, 3.88 and 6.21 GHz with the earlier read). With the CMOS 2/3 cells taking their modulus through a latch, `signoff sim signoff/loft.toml divider --corner slow` gives 3 miscounted ratios of 8 at 3.877 GHz and a div_clk pulse of 523 ps, and ls_down's tail keeps 0.281 V there. With the earlier CMOS cells the same bench counted ratios 16 to 23 exactly at slow, but those cells miscounted ratio 16 near 3.1 GHz (ck2 at 1.5 GHz), inside the loop's range. On the final cells bench divider counts ratios 16 to 23 exactly at tt (4.916 GHz, div_clk pulse 436 ps) and fast (6.21 GHz, 347 ps against the row's 400 ps), and divider_high miscounts 2 of 8 at slow. With the read from the operating point, divider_high counts ratios 24 to 31 exactly at tt and slow and divider miscounts ratio 19 at slow (Top frequency of the ring, section 9). divider_high has not been run at fast on the final cells.
+The divider benches drive the chain at 1.1 times the ring top read from the ring's operating point (4.916, 3.873 and 6.218 GHz). With cell 2's toggle flip-flop resized and div_clk stretched by a kit delay cell (div_stretch), `signoff sim signoff/loft.toml divider --corner C` and `... divider_high --corner C` count ratios 16 to 31 exactly at every corner, and the div_clk pulse is 688.4, 923.8 and 517.1 ps at tt, slow and fast (row at least 400 ps). The chain miscounts at 1.32 times the top at every corner, so the round-trip margin is 0 ps. ls_down's tail keeps 0.307, 0.281 and 0.322 V. The note on the toggle loop of cell 2 gives the cause and the attempts.
 
 ### 2.2 Closed loop
 
@@ -90,10 +91,10 @@ Bench loop fits the ring at the corner (band search at vmid with the neighbour c
 | settling run: lost edges, long pulses | 0, 0 | 0, 0 | 0, 0 |
 | settling run: frequency error, worst 16-cycle mean phase error | 27.3 ppm, 26.8 ps | 28.6 ppm, 43.4 ps | 8.1 ppm, 36.5 ps |
 | step_error_pct (model_agreement) | 13.2 | 11.1 | 7.5 |
-| transistor run: count errors in the judged periods, corrections right | 0 of 10, 10 of 10 | 0 of 9, 10 of 10 | 0 of 10, 9 of 10 |
+| transistor run: count errors in the judged periods, corrections right | 0 of 10, 10 of 10 | 0 of 10, 10 of 10 | 0 of 10, 9 of 10 |
 | locked | 1 | 1 | 0 |
 
-All three columns are from the final cells. The tt and fast columns come from `signoff sim signoff/loft.toml loop --corner tt` and `--corner fast` after the transistor run's first reference edge was moved to 9.70 ns, because with the latched modulus the held divider state gives its first div_clk edge 29 ring cycles after the start (17 before). The slow column comes from the sign-off run of commit 455de63, where the first reference edge was still at 5.46 ns, so the run started about 4 ns from lock and pulled in. At fast the cycle at -37 ps of phase error carries +13 fC, while the other nine cycles follow about 0.13 fC/ps with +10 to +15 fC at zero error, so one correction has the wrong sign. The source of that offset is not found yet. The transistor run at fast cost 1389 s of CPU and the settling run 1037 s.
+All three columns come from `signoff sim signoff/loft.toml loop --corner C` with the resized divider, the div_clk stretch and the lead in ring_ctrl. The transistor run's first reference edge is at 9.70 ns, because with the latched modulus the held divider state gives its first div_clk edge 29 ring cycles after the start. A last divider period whose div_clk edge follows the last saved ring edge is now counted when its bound lies within the saved waves (at slow this had stopped the run's judgement), and the net charge takes the corner's C1 (43.2 pF at fast, 52.8 pF at slow) rather than the nominal 48 pF. At fast the cycle at -46.9 ps of phase error carries +4.2 fC, while the other nine follow about 0.13 fC/ps. In an earlier run at fast the UP and DN pulses differed by -22.9 ps at a measured -36.0 ps, so the PFD and pump hold the loop near -36 ps there, and the net charge of such a cycle lies within a few fC of zero, under what the estimate from the filter nodes resolves. The transistor run at fast cost 1311 s of CPU and the settling run 912 s.
 
 At about 5 s of CPU a simulated nanosecond a whole transistor loop of 2 to 3 us of settling would take 2.7 to 4.0 hours of CPU, so CI uses the two-run form and no full transistor loop has been run.
 
@@ -222,14 +223,14 @@ Bench logic (benches/logic.py) runs the Icarus testbenches below, adds their fai
 
 ### 4.8 Logic around the loop model
 
-Bench model (benches/model_bench.py) measures at its corner the ring's tuning table in every band, the pump's unit current and charge law at the trim code, the filter (an AC run of the lpf cell), the preset taps and the divider's delay, fits the numpy loop model of model/events.py to them, and runs the cocotb tests of tb/cocotb around loft_logic in Icarus. The model gives div_clk from the ring phase and the ratio, and takes band, cp_code, the preset controls, the enables and p from the RTL. The cases are cold start to lock at N = 19.2, 24.3 and 25.6, bandwidth and phase margin after the RTL's own trim, the monitor on +0.5 % and -0.5 % errors with spread onsets, 20,000 cycles in lock at five words, targets on either side of each band boundary, a reference that stops mid-search and in lock, a target above every band, a ring that gives no count, relock after a ratio change and a temperature ramp from -40 to 125 C in lock. Every failed check counts in model.logic_failures.
+Bench model (benches/model_bench.py) measures at its corner the ring's tuning table in every band, ring_ctrl's tuning response (an AC run of the ring at the lock point of N = 24.3, fitted with a pole, a delay and a zero), the pump's unit current and charge law at the trim code, the filter (an AC run of the lpf cell), the preset taps and the divider's delay, fits the numpy loop model of model/events.py to them, and runs the cocotb tests of tb/cocotb around loft_logic in Icarus. The model gives div_clk from the ring phase and the ratio, and takes band, cp_code, the preset controls, the enables and p from the RTL. The cases are cold start to lock at N = 19.2, 24.3 and 25.6, bandwidth and phase margin after the RTL's own trim, the monitor on +0.5 % and -0.5 % errors with spread onsets, 20,000 cycles in lock at five words, targets on either side of each band boundary, a reference that stops mid-search and in lock, a target above every band, a ring that gives no count, relock after a ratio change and a temperature ramp from -40 to 125 C in lock. Every failed check counts in model.logic_failures.
 
 ## 5. Open items
 
 Every row and part of the specification that is not met or not built is listed, with its reason, in signoff/pending, which CI prints. The main ones are these:
 
-- At slow the cocotb temperature ramp at N = 24.3 (band 1) takes vctrl from 1.698 to 2.597 V, past the usable range's top of 2.235 V. Bench model's drift decks give band 1 a drift of 6.8 % over -40 to 125 C at slow, while bench drift judges band 7 only.
-- The divider chain does not count every ratio at 1.1 times the settled ring top at slow (3 of 8 ratios wrong at 3.877 GHz with the latched modulus), divider_high miscounts 2 of 8 there, and the div_clk pulse is 347 ps at fast against 400 ps.
+- The bands that the loop uses drift more over temperature than band 7, for which ring_ctrl's temperature mix was set. Bench drift now judges them and misses its margin at slow (-7.725 %, band 0) and tt (-2.141 %, band 3). At slow the cocotb temperature ramp at N = 24.3 (band 1) takes vctrl from 1.698 to 2.597 V, past the usable range's top of 2.235 V. Nine attempts are recorded in the note on the ring's drift, section 6.
+- At fast one of the ten transistor cycles of bench loop carries a net charge of the wrong sign at -47 ps of phase error, near the PFD and pump's own offset.
 - The filter's margin at the fixed 150 uA of its own row is 53.9 degrees at slow, where that current puts the crossover at 2.66 MHz. Three attempts each break another rule of the filter.
 - The top band's gain is 401 MHz/V at fast against its 350 MHz/V row, and the buffers draw 1.42 mA at slow against 1.3 mA. Three or more attempts of each are recorded.
 - Power at 3.0 GHz is not measured, because bench power does not use the held start of the transistor run yet.
