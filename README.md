@@ -21,16 +21,16 @@ The leaves are in cells/ (one xschem schematic each), the ring, the divider chai
 
 ## 2. Results
 
-The table below gives every row of the specification with its figure at tt, slow and fast. "Schematic" means the transistor schematic with estimated wire loads, simulated by ngspice. Nothing here comes from an extracted layout. Unless stated otherwise the figures come from `signoff run signoff/loft.toml` of commit edb6b31 in a fresh clone, a run that was stopped during its faults check, and from a second such run of commit 6bd900c, stopped likewise.
+The table below gives every row of the specification with its figure at tt, slow and fast. "Schematic" means the transistor schematic with estimated wire loads, simulated by ngspice. Nothing here comes from an extracted layout. Unless a row names its own run, the figures come from `.ci/run` of commit d7204fc in a fresh clone with an empty HOME.
 
 | Row of the specification | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
 | Lowest frequency, slowest band | at most 2.4 GHz | 1.448 GHz | 1.201 GHz | 1.777 GHz | schematic, bench ring with the band bleeds (`signoff sim`, see section 2.1) |
 | Highest frequency, fastest band | at least 3.2 GHz | 4.322 GHz | 3.390 GHz | 5.506 GHz | schematic, bench ring with the band bleeds, as above |
 | Overlap of adjacent bands | at least 20 % | 32.5 % | 27.3 % | 39.5 % | schematic, bench ring; tt and slow with the band bleeds, fast from the sign-off run before them (40.4 % between bands 0 and 1 with them) |
-| Lock from band-search start | at most 20 us | 13.2 us | 12.70 us | 12.88 us | model with the RTL in cocotb, bench model; tt from the sign-off run of commit 6bd900c, slow from `signoff sim signoff/loft.toml model --corner slow` of commit ad4c941, fast from the same command at fast of commit 04c545e, before the pump's switch order |
-| Bandwidth after trim | 1.5 to 2.5 MHz | 1.96 to 2.09 MHz | 1.91 to 2.06 MHz | 2.08 to 2.11 MHz | model, bench model, as above |
-| Phase margin after trim | at least 50 deg | 60.6 deg | 58.9 deg | 61.6 deg | model, bench model, as above |
+| Lock from band-search start | at most 20 us | 13.12 us | 13.15 us | 12.77 us | model with the RTL in cocotb, bench model, `.ci/run` of commit d7204fc |
+| Bandwidth after trim | 1.5 to 2.5 MHz | 1.95 to 2.09 MHz | 1.92 to 2.07 MHz | 2.08 to 2.10 MHz | model with ring_ctrl's measured tuning response, bench model, as above |
+| Phase margin after trim | at least 50 deg | 58.1 deg | 56.1 deg | 59.5 deg | model with ring_ctrl's tuning response (lag at 2 MHz 2.46, 2.63 and 1.98 deg), bench model, as above |
 | Integrated jitter, 3.0 GHz fractional | at most 25 ps rms | not measured | | | the jitter budget is not built |
 | Reference spur after trim | at most -35 dBc | not measured | | | bench spur not built |
 | Monitor detects a 0.5 % error | within 1,024 cycles | 564 cycles | 564 cycles | 564 cycles | model with the RTL, bench model, as above |
@@ -38,8 +38,8 @@ The table below gives every row of the specification with its figure at tt, slow
 | Logic around the model | 0 failures | 0 | 1 | 0 | bench model, as above; at slow the temperature ramp from -40 to 125 C takes vctrl from 1.698 to 2.597 V, past the usable range |
 | Shortest output pulse on enable, disable or reference loss | at least 40 % | 47.3 % | 45.5 % | 48.2 % | schematic, bench gate with the output stand-ins at the settled ring top, `signoff sim signoff/loft.toml gate --corner C` with the gate's latch on the inverted clock |
 | Power at 3.0 GHz | at most 40 mW | not measured | | | bench power does not run the ring yet (section 5) |
-| Closed transistor loop locks | locked | locked | locked | locked | schematic, bench loop in two runs (section 2.2) |
-| Model against transistors, phase step | within 20 % | 11.3 % | 11.1 % | 7.3 % | bench loop, settling run against the model; tt from the sign-off run of commit 6bd900c, slow from `signoff sim signoff/loft.toml loop --corner slow` of commit ad4c941 and fast from the same command at fast of commit 02d2aac (section 2.2) |
+| Closed transistor loop locks | locked | locked | locked | not locked | schematic, bench loop in two runs (section 2.2); at fast one of ten corrections has the wrong sign |
+| Model against transistors, phase step | within 20 % | 13.2 % | 11.1 % | 7.5 % | bench loop, settling run against the model, `signoff sim signoff/loft.toml loop --corner C` (section 2.2) |
 | Modulator bit-exact against numpy at 314573 and 157287 | 0 mismatches | 0 | | | bench logic (Icarus against model/dsm.py) |
 | Modulator mean over a full cycle | exactly X/2^20 | 0 | | | bench logic |
 | Outputs unknown after reset | 0 | 0 | | | bench logic, Icarus reset test of the modulator, ratio path and loft_logic |
@@ -47,7 +47,7 @@ The table below gives every row of the specification with its figure at tt, slow
 | Modulator flip-flops (stretch at most 52) | reported | 52 | | | bench logic, Yosys |
 | In-band noise against a 20-bit MASH 1-1-1 (stretch at most 1 dB) | reported | +0.049 dB | | | bench logic, numpy model, DC to 2 MHz |
 | Flow slack and routing | no negative slack, 0 violations | not measured | | | the flow is not built |
-| Stretch: fractional spur | at most -45 dBc | -38.2 dBc | -41.1 dBc | -36.1 dBc | model, bench model with the pump law measured at the trim code, as above |
+| Stretch: fractional spur | at most -45 dBc | -39.3 dBc | -39.2 dBc | -37.0 dBc | model, bench model with the pump law measured at the trim code, as above |
 
 ### 2.1 Block benches
 
