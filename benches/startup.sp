@@ -84,9 +84,10 @@ cclk    clk_ring 0  10f
 * with "timestep too small" in an ls_static latch that flips as vdd
 * passes 0.6 V. The 1 TOhm shunt on every node is needed as well: without
 * it the joint ramp stops at 9.35 us at tt in an ls_down follower. KLU
-* gives the same waveforms about a tenth faster.
+* was dropped once cell 2's toggle flip-flop grew: with it the joint ramp
+* stopped at 5.39 us at tt and 4.80 us at fast in ls_down's follower, and
+* the default solver gives the figures of before (1.316 and 1.288 V).
 .options method=trap trtol=1 reltol=1e-4 rshunt=1e12
-.option klu
 
 * Every case ends once the bias current and the gates have settled, which
 * takes 0.5 us after each bias_en edge at tt and fast. A larger maximum

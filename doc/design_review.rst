@@ -508,7 +508,9 @@ bench.
        cell 1 still takes the narrow mod2.
      - bench divider and divider_high at every corner
      - Yes. Both count every ratio at 1.1 times the ring top at every
-       corner.
+       corner. With the larger clock load on ck2 the start-up bench's joint
+       ramp stopped with "timestep too small" in ls_down at tt and fast
+       under KLU, so that deck now uses the default solver.
    * - C17
      - The transistor run of bench loop rejected a last divider edge that
        followed the last saved ring edge by its chain delay ("divider edges
