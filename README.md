@@ -124,7 +124,7 @@ The whole CI run is over its 30-minute aim on 8 cores. The sign-off run of commi
 | startup | tt / fast | about 870 s | 316 / 331 s | waits ended after settling |
 | model | slow | 2194 s | 1926 s | loop model steps three times faster |
 
-cp_lock (about 46 minutes of CPU a corner for both codes) and loop (about 35) are unchanged, and the fault aimed at the model's rows reruns bench model at every corner. The lock-window fault is caught by the logic bench's row. Every ngspice, Icarus and cocotb run inside a bench is now stopped by a limit on its own CPU time rather than on wall time. In the run of commit 40613ca, stopped after 70 minutes, wall-time limits of 1500 and 1800 s had stopped the loop runs and a ring batch while about twenty runs shared the cores. `.ci/run` of commit 455de63 in a fresh clone with an empty HOME took 5742 s on 8 cores (663 minutes of CPU), of which the spec check took 4376 s and the faults check 1264 s.
+cp_lock (about 46 minutes of CPU a corner for both codes) and loop (about 35) are unchanged, and the fault aimed at the model's rows reruns bench model at every corner. The lock-window fault is caught by the logic bench's row. Every ngspice, Icarus and cocotb run inside a bench is now stopped by a limit on its own CPU time rather than on wall time. In the run of commit 40613ca, stopped after 70 minutes, wall-time limits of 1500 and 1800 s had stopped the loop runs and a ring batch while about twenty runs shared the cores. `.ci/run` of commit d7204fc in a fresh clone with an empty HOME took 6020 s on 8 cores (690 minutes of CPU), of which the spec check took 4818 s and the faults check 1086 s, while scratch runs shared the machine for about half of it. Bench drift now also runs the loop's bands, which costs about four times the CPU of band 7 alone at slow. That run failed outside the pending list only on the start-up bench's rows at tt and fast ("timestep too small" in ls_down under KLU). The same decks on the default solver give 1.316 and 1.288 V, the figures of before, and the bench now uses it.
 
 ## 4. Calibration and supervision logic
 
