@@ -100,10 +100,14 @@ def nearest_band(frequencies, target):
     return min(frequencies, key=lambda band: (abs(frequencies[band] - target), band))
 
 
+def chosen_bands(frequencies):
+    """Band that the loop keeps for each N of LOOP_RATIOS."""
+    return {ratio: nearest_band(frequencies, ratio * REFERENCE) for ratio in LOOP_RATIOS}
+
+
 def loop_bands(frequencies):
     """Band 7 and every band that the loop keeps for N of 24 to 25."""
-    chosen = {nearest_band(frequencies, ratio * REFERENCE) for ratio in LOOP_RATIOS}
-    return sorted(chosen | {BAND})
+    return sorted(set(chosen_bands(frequencies).values()) | {BAND})
 
 
 def neighbours(band):
@@ -276,7 +280,7 @@ def main():
 
     # The loop's bands at N of 24 and 25
     vmid = select(folder, nominal)
-    chosen = {ratio: nearest_band(vmid, ratio * REFERENCE) for ratio in LOOP_RATIOS}
+    chosen = chosen_bands(vmid)
     for band in loop_bands(vmid):
         if band not in judged:
             judged[band] = judge_band(folder, nominal, band)
