@@ -80,7 +80,7 @@ class LoopParameters:
     filter        R1, C1, C2, R3, C3 (bench lpf, the schematic values)
     f_ref         reference frequency, Hz
     delay         sampling delay, s (half a reference period unless given)
-    tuning        H_tune, pole and delay (bench model, AC run of the ring;
+    tuning        H_tune, pole, delay and zero (bench model, AC run of the ring;
                   static unless given)
     """
 

@@ -18,11 +18,11 @@ The following table lists the runs of one corner.
 | model_unit.sp | UP current at codes 16 and 48 | unit current, which scales the law to other codes |
 | model_lpf.sp | AC run of lpf with the ring_ctrl gate load | R1, C1, C2, R3, C3 fitted to v(cpout), v(c1node) and v(vctrl) |
 | model_divider.sp | ring, bias and divider chain at ratio 16 | ring edge to div_clk delay |
-| model_tuning.sp | AC run of the ring at rest, band and vctrl of lock at N = 24.3 | ring_ctrl's tuning response H_tune, one pole and a delay |
+| model_tuning.sp | AC run of the ring at rest, band and vctrl of lock at N = 24.3 | ring_ctrl's tuning response H_tune, a pole, a delay and, where it leads, a zero |
 
 ## 3. Loop model
 
-The model (model/events.py) advances from event to event. Between events the pump current and the preset are constant, so the filter node voltages follow the exact solution of the third-order network, with the preset added as a Thevenin source (ladder resistance to a common point, one switch resistance to cpout and one to c1node). The ring follows v(vctrl) through ring_ctrl's tuning response H_tune, a pole and a delay whose states are added to the network, with the delay as its first-order Pade all-pass. The ring frequency is linear in that tuned voltage along each table segment and is scaled by the drift factor at the model temperature, so the ring phase is integrated exactly. A divider period ends when the ring phase reaches its ratio in ring cycles, div_clk rises one chain delay later, and the ratio of that period is the one that the logic loads on that edge. The tri-state PFD drives the pump at its mean current between the two edges, and the rest of the measured charge (offset and kink) goes in while the PFD resets. cp_en, pfd_en and bias_en gate the pump, the PFD and the ring. A table point where the ring has no real swing is kept as a stopped point, and the ring is taken to stop halfway between it and the nearest running point, so that a loop which drives vctrl there loses its divider edges.
+The model (model/events.py) advances from event to event. Between events the pump current and the preset are constant, so the filter node voltages follow the exact solution of the third-order network, with the preset added as a Thevenin source (ladder resistance to a common point, one switch resistance to cpout and one to c1node). The ring follows v(vctrl) through ring_ctrl's tuning response H_tune, a pole, a delay and a zero, whose states are added to the network, with the delay as its first-order Pade all-pass. The ring frequency is linear in that tuned voltage along each table segment and is scaled by the drift factor at the model temperature, so the ring phase is integrated exactly. A divider period ends when the ring phase reaches its ratio in ring cycles, div_clk rises one chain delay later, and the ratio of that period is the one that the logic loads on that edge. The tri-state PFD drives the pump at its mean current between the two edges, and the rest of the measured charge (offset and kink) goes in while the PFD resets. cp_en, pfd_en and bias_en gate the pump, the PFD and the ring. A table point where the ring has no real swing is kept as a stopped point, and the ring is taken to stop halfway between it and the nearest running point, so that a loop which drives vctrl there loses its divider edges.
 
 ## 4. Logic cases
 

@@ -8,7 +8,7 @@ ring_ctrl turns v(vctrl) into the steered tail current of every ring stage (itun
 
 Bench model runs benches/model_tuning.sp once a corner. The deck holds the ring with the bias block, its buffer loads and outbuf, as model_ring.sp does, at rest at its balanced operating point. The band and v(vctrl) are those of lock at N = 24.3 read from the corner's tuning table. An AC source drives vctrl through 1 kOhm, and the response is read at the gates of stage 1's itune and ifix tails, divided by v(vctrl) and normalised to its value at 10 kHz.
 
-Each path is fitted over 0.1 to 20 MHz. A single pole is taken if its phase lies within 0.5 degree of the measured phase from 0.5 to 5 MHz, and otherwise a pole and a delay, which must then meet the same limit. At every corner a single pole misses that limit, because the phase falls faster than the magnitude, and the pole and delay fit within 0.17 degree. The two tails move in opposite directions and the ring frequency follows both, so its own response lies between theirs. Their weights are not measured, so the model takes the path that lags more (ifix at every corner), which bounds the phase margin from below. With the steered path's fit in its place, pm_min_deg would be 0.58 to 0.78 degree higher on the same runs (51.08 at tt, 48.45 at slow, 53.71 at fast).
+Each path is fitted over 0.1 to 20 MHz. A single pole is taken if its phase lies within 0.5 degree of the measured phase from 0.5 to 5 MHz, and otherwise a pole and a delay, which must then meet the same limit. At every corner a single pole misses that limit, because the phase falls faster than the magnitude, and the pole and delay fit within 0.17 degree. With the capacitor across the follower's resistor of ring_ctrl (note "Phase lag of the ring_ctrl tuning path") the response also leads, so a third form, a pole, a delay and a zero, is tried when neither of the first two fits. At slow it fits within 0.07 degree with the zero at 12.98 MHz, the pole at 18.97 MHz and a delay of 7.46 ns (`signoff sim signoff/loft.toml model --corner slow`, schematic), while at fast a single pole at 57.9 MHz fits within 0.09 degree (the fit run on a scratch AC run of the same deck). The two tails move in opposite directions and the ring frequency follows both, so its own response lies between theirs. Their weights are not measured, so the model takes the path that lags more (ifix at every corner), which bounds the phase margin from below. With the steered path's fit in its place, pm_min_deg would be 0.58 to 0.78 degree higher on the same runs (51.08 at tt, 48.45 at slow, 53.71 at fast).
 
 The following table gives the measured response from the schematic, from `signoff sim signoff/loft.toml model --corner tt`, `--corner slow` and `--corner fast`. The lag and the -3 dB frequency are read from the AC data.
 
