@@ -5,9 +5,15 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIG  := signoff/loft.toml
 
-.PHONY: all netlists cosim loop settle check results pytest signoff test plots clean
+.PHONY: all setup netlists cosim loop settle check results pytest signoff test plots clean
 
 all: loop
+
+# ---------------------------------------------------------------------------
+# Python packages, installed from requirements.txt when one is missing
+# ---------------------------------------------------------------------------
+setup:
+	$(PYTHON) tools/setup.py
 
 # ---------------------------------------------------------------------------
 # Netlists and co-simulation images
@@ -23,7 +29,7 @@ cosim:
 # ---------------------------------------------------------------------------
 # The table is printed whatever the loop's verdict; a run that could not
 # simulate still makes the target fail after the table.
-loop: netlists cosim
+loop: setup netlists cosim
 	@status=0; signoff sim $(CONFIG) loop --corner tt || status=$$?; \
 	$(PYTHON) tools/results.py loop; \
 	if [ $$status -ne 0 ]; then echo "loop: the typical-corner run did not complete (exit $$status)"; fi; \
@@ -35,25 +41,33 @@ results:
 # ---------------------------------------------------------------------------
 # What CI runs
 # ---------------------------------------------------------------------------
-pytest: netlists cosim
+pytest: setup netlists cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists cosim
+signoff: setup netlists cosim
 	signoff run $(CONFIG)
 
-test: netlists cosim
-	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "Pending items (signoff/pending):"
-	@cat signoff/pending
+# pytest takes one core beside the sign-off run, and its log follows the
+# verdict; its CPU time goes to build/pytest.cpu (user and system seconds).
+test: setup netlists cosim
+	@mkdir -p build; \
+	( /usr/bin/time -f "%U %S" -o build/pytest.cpu $(PYTHON) -m pytest -q tests >build/pytest.log 2>&1; \
+	  echo $$? >build/pytest.status ) & \
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	wait; \
+	echo "pytest (build/pytest.log):"; cat build/pytest.log; \
+	echo "Pending items (signoff/pending):"; cat signoff/pending; \
+	tests=$$(cat build/pytest.status); \
+	if [ "$$tests" != 0 ]; then echo "pytest failed (exit $$tests)"; status=1; fi; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # One run of the loop bench alone, at the typical corner
 # ---------------------------------------------------------------------------
-settle: netlists cosim
+settle: setup netlists cosim
 	signoff sim $(CONFIG) settle --corner tt
 
-check: netlists cosim
+check: setup netlists cosim
 	signoff sim $(CONFIG) check --corner tt
 
 clean:
