@@ -43,9 +43,10 @@ RTL = {
     "lock":        SYSTEM,
     "monitor":     SYSTEM,
     "watchdog":    SYSTEM,
+    "stops":       SYSTEM,
     "registers":   SYSTEM,
 }
-PARTS = ("sequencer", "band_search", "trim", "lock", "monitor", "watchdog", "registers")
+PARTS = ("sequencer", "band_search", "trim", "lock", "monitor", "watchdog", "stops", "registers")
 
 FLOP_TYPE  = re.compile(r"^\$_(\w*DFF\w*|DLATCH\w*|SR_\w*)$")
 LATCH_TYPE = re.compile(r"^\$_(DLATCH\w*|SR_\w*)$|^\$(dlatch|adlatch|dlatchsr|sr)$")

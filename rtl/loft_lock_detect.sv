@@ -7,7 +7,9 @@ module loft_lock_detect (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
+    input  logic        hold,
     input  logic [11:0] edges,
+    input  logic [11:0] edges_late,
     output logic        locked,
     output logic        loss
 );
@@ -19,21 +21,24 @@ module loft_lock_detect (
     // ======================================================================
     // Divider edges per reference cycle
     // ======================================================================
-    logic [11:0] edges_before;
-    logic [1:0]  step;
+    // The step is taken from the late copy of the count, which a reference
+    // loss holds in time, and keeps the full width of the count. After a
+    // reference stop it holds every edge of the stop, which a narrow step
+    // would wrap.
+    logic [11:0] edges_before, step;
 
-    assign step = 2'(edges - edges_before);
+    assign step = edges_late - edges_before;
 
     // ======================================================================
     // Windows before lock
     // ======================================================================
     logic [$clog2(WINDOW_CYCLES)-1:0] timer;
-    logic [7:0]                       window_sum, window_total;
+    logic [11:0]                      window_base, window_total;
     logic [2:0]                       equal_windows;
     logic                             window_end, window_equal;
 
     assign window_end   = timer == WINDOW_CYCLES - 1;
-    assign window_total = window_sum + step;
+    assign window_total = edges - window_base;
     assign window_equal = window_total == WINDOW_CYCLES;
 
     // ======================================================================
@@ -42,43 +47,49 @@ module loft_lock_detect (
     // Edges are compared cycle by cycle from the moment lock is declared,
     // because a ring 0.15 % off gains only 0.1 edge a window and passes
     // every window compare.
-    logic signed [3:0] difference, difference_next;
-    logic              slipped;
+    logic signed [3:0]  difference;
+    logic signed [12:0] difference_next;
+    logic               slipped;
 
-    assign difference_next = difference + $signed({2'b00, step}) - 4'sd1;
+    assign difference_next = difference + $signed({1'b0, step}) - 13'sd1;
     assign slipped         = difference_next >= LOSS_EDGES || difference_next <= -LOSS_EDGES;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             edges_before  <= '0;
             timer         <= '0;
-            window_sum    <= '0;
+            window_base   <= '0;
             equal_windows <= '0;
             difference    <= '0;
             locked        <= 1'b0;
             loss          <= 1'b0;
         end else begin
-            edges_before <= edges;
+            edges_before <= edges_late;
             loss         <= 1'b0;
             if (!enable) begin
                 timer         <= '0;
-                window_sum    <= '0;
+                window_base   <= edges;
                 equal_windows <= '0;
                 difference    <= '0;
                 locked        <= 1'b0;
+            end else if (hold) begin
+                // reference lost, the restart follows
+                timer         <= '0;
+                window_base   <= edges;
+                equal_windows <= '0;
             end else if (locked) begin
-                difference <= difference_next;
+                difference <= 4'(difference_next);
                 if (slipped) begin
-                    locked     <= 1'b0;
-                    loss       <= 1'b1;
-                    difference <= '0;
-                    timer      <= '0;
-                    window_sum <= '0;
+                    locked      <= 1'b0;
+                    loss        <= 1'b1;
+                    difference  <= '0;
+                    timer       <= '0;
+                    window_base <= edges;
                 end
             end else begin
-                timer      <= timer + 1'b1;
-                window_sum <= window_end ? '0 : window_total;
+                timer <= timer + 1'b1;
                 if (window_end) begin
+                    window_base <= edges;
                     if (!window_equal) begin
                         equal_windows <= '0;
                     end else if (equal_windows == 3'(LOCK_WINDOWS - 1)) begin

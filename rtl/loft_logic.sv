@@ -209,20 +209,50 @@ module loft_logic (
     // ======================================================================
     // Lock detector and monitor
     // ======================================================================
+    // The monitor and the running difference of the lock detector see the
+    // count two cycles late. After a short reference stop ref_lost can rise
+    // up to a divider period after the reference is back, and its
+    // synchroniser then trails the edges of the stop by one cycle. The delay
+    // puts the hold ahead of those edges. The lock windows take the prompt
+    // count and end on time.
+    logic [11:0] edges_delayed, edges_late;
+    logic        held, hold;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            edges_delayed <= '0;
+            edges_late    <= '0;
+            held          <= 1'b0;
+        end else begin
+            edges_delayed <= edges;
+            edges_late    <= edges_delayed;
+            if (!loop_closed)
+                held <= 1'b0;
+            else if (ref_lost_sync)
+                held <= 1'b1;
+        end
+    end
+
+    // from ref_lost until the restart opens the loop
+    assign hold = ref_lost_sync || held;
+
     loft_lock_detect lock_detect (
-        .clk    (ref_clk),
-        .rst_n  (ref_rst_n),
-        .enable (loop_closed),
-        .edges  (edges),
-        .locked (lock_flag),
-        .loss   (lock_loss)
+        .clk        (ref_clk),
+        .rst_n      (ref_rst_n),
+        .enable     (loop_closed),
+        .hold       (hold),
+        .edges      (edges),
+        .edges_late (edges_late),
+        .locked     (lock_flag),
+        .loss       (lock_loss)
     );
 
     loft_monitor monitor (
         .clk          (ref_clk),
         .rst_n        (ref_rst_n),
-        .armed        (monitor_armed),
-        .edges        (edges),
+        .armed        (monitor_armed && !hold),
+        .loss         (lock_loss),
+        .edges        (edges_late),
         .window_count (monitor_count),
         .fail         (monitor_fail)
     );

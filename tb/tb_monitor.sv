@@ -7,6 +7,7 @@ module tb_monitor;
 
     localparam int DETECT_CYCLES = 1024;
     localparam int QUIET_CYCLES  = 4000;
+    localparam int ARMED_CYCLES  = 600;
 
     // ======================================================================
     // Device and ring
@@ -43,6 +44,29 @@ module tb_monitor;
                    && (offset > 0.0 ? value[15:0] >= 16'd514 : value[15:0] <= 16'd510), name);
     endtask
 
+    // With automatic relock the loss of lock opens the loop about 300 cycles
+    // after the step, so the window count is not checked here.
+    task automatic relock_case(input real offset, input int onset, input string name);
+        ring.offset = 0.0;
+        host.write(host.CTRL, 32'h0000_0017);
+        host.await(host.BIAS, 8, reached);
+        host.await(host.LOCKED, 4000, reached);
+        repeat (ARMED_CYCLES + onset) @(posedge ref_clk);
+        host.write(host.STATUS, 32'h0000_0012);
+        host.read(host.STATUS, value);
+        host.check(reached && value[0] && !value[1] && !value[4], {name, ": locked, no flag before the step"});
+        ring.offset = offset;
+        cycles      = 0;
+        while (!dut.registers.monitor_sticky && cycles < 2 * DETECT_CYCLES) begin
+            @(posedge ref_clk);
+            #0.1;
+            cycles++;
+        end
+        host.read(host.STATUS, value);
+        $display("  flagged %0d cycles after the step, status %h", cycles, value);
+        host.check(dut.registers.monitor_sticky && cycles <= DETECT_CYCLES, name);
+    endtask
+
     initial begin
         #1 rst_n = 1'b0;
         repeat (3) @(posedge ref_clk);
@@ -75,12 +99,27 @@ module tb_monitor;
         host.check(!value[4], "no flag once the ratio is exact again");
         host.check(losses == 0, "no ref_lost while the divider runs 0.5 % off");
 
+        // automatic relock, onsets spread over a monitor step
+        for (int onset = 0; onset < 256; onset += 64) begin
+            relock_case( 0.005, onset, $sformatf("relock: +0.5 %% at %0d flagged within 1024 cycles", onset));
+            relock_case(-0.005, onset, $sformatf("relock: -0.5 %% at %0d flagged within 1024 cycles", onset));
+        end
+
+        // exact again, relock and no new flag
+        ring.offset = 0.0;
+        host.await(host.LOCKED, 4000, reached);
+        host.write(host.STATUS, 32'h0000_0012);
+        repeat (QUIET_CYCLES) @(posedge ref_clk);
+        host.read(host.STATUS, value);
+        host.check(reached && value[0] && !value[1] && !value[4], "relock: lock again with no flag once exact");
+        host.check(losses == 0, "relock: no ref_lost while the divider runs 0.5 % off");
+
         host.report();
         $finish;
     end
 
     initial begin
-        #1_000_000;
+        #2_000_000;
         host.check(1'b0, "tb_monitor ends within its time limit");
         host.report();
         $finish;

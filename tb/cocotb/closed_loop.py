@@ -100,6 +100,7 @@ class ClosedLoop:
         self.now_ps = 0
         self.ref_running = True
         self.ref_level = 0
+        self.stop_level = None
         self.next_ref_ps = None
         self.div_fall = math.inf
         self.cycle = 0
@@ -164,13 +165,17 @@ class ClosedLoop:
     # -----------------------------------------------------------------------
     # Reference control
     # -----------------------------------------------------------------------
-    def stop_reference(self):
-        self.ref_running = False
+    def stop_reference(self, level=None):
+        """Stop ref_clk now, or at its next edge to level (0 or 1)."""
+        if level is None or level == self.ref_level:
+            self.ref_running = False
+        else:
+            self.stop_level = level
 
     def start_reference(self):
+        """Resume from the level held, so the first edge is a real one."""
         if not self.ref_running:
             self.ref_running = True
-            self.ref_level = 0
             self.next_ref_ps = self.now_ps + HALF_PERIOD_PS
 
     # -----------------------------------------------------------------------
@@ -247,6 +252,9 @@ class ClosedLoop:
                     else:
                         self._bus_on_falling_edge()
                         falling = True
+                    if self.stop_level == self.ref_level:
+                        self.ref_running = False
+                        self.stop_level = None
             if not (arrived or rising or falling):
                 continue
 

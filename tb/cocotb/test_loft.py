@@ -15,8 +15,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 import closed_loop
-from closed_loop import (ADDRESS_CTRL, ADDRESS_FREQ, ADDRESS_STATUS, CTRL_ENABLE, CTRL_OUTPUT, CTRL_START,
-                         CTRL_STOP, STATE_FAIL, STATE_SEARCH, ClosedLoop, word_for)
+from closed_loop import (ADDRESS_CTRL, ADDRESS_FREQ, ADDRESS_STATUS, CTRL_ENABLE, CTRL_OUTPUT, CTRL_RELOCK,
+                         CTRL_START, CTRL_STOP, STATE_FAIL, STATE_SEARCH, ClosedLoop, word_for)
 from model import events, loop, pll_sim
 
 BLOCKS = events.LoopBlocks.from_dict(json.loads(pathlib.Path(os.environ["LOFT_BLOCKS"]).read_text()))
@@ -32,6 +32,8 @@ LOCK_LIMIT     = 5000
 AFTER_LOCK     = 600
 ONSETS         = tuple(range(0, 256, 32))
 DETECT_LIMIT   = 2000
+DETECT_ROW     = 1024
+RELOCK_ONSET   = 100
 MONITOR_ERROR  = 0.005
 RAMP_CYCLES    = 5000
 RAMP_HOLD      = 1000
@@ -39,6 +41,9 @@ RAMP_COLD      = -40.0
 RAMP_HOT       = 125.0
 RAMP_N         = 24 + 314573 / 2 ** 20
 STOP_TIME_PS   = 2_000_000
+STOP_HIGH_PS   = 2_012_000
+STOP_SHORT_PS  = 16_000
+STOP_SETTLE    = 100
 VCTRL_FLOOR    = 0.8
 VCTRL_HEADROOM = 0.9
 
@@ -218,11 +223,44 @@ async def lock_judged(dut, record):
                                       lock_pin_us=(watch.lock_time - watch.search_start) * 1e6)
 
 
+def check_status(record, status, label, reference_loss):
+    """STATUS after a relock: loss of lock and monitor failure clear, and
+    reference loss set when the case stopped the reference."""
+    if not record.check(status is not None, f"{label}: STATUS read gave no value"):
+        return
+    record.check((status >> 1) & 1 == 0, f"{label}: STATUS loss of lock set ({status:#06x})")
+    record.check((status >> 4) & 1 == 0, f"{label}: STATUS monitor failure set ({status:#06x})")
+    if reference_loss is not None:
+        record.check((status >> 2) & 1 == reference_loss,
+                     f"{label}: STATUS reference loss {(status >> 2) & 1}, expected {reference_loss}")
+
+
 # ---------------------------------------------------------------------------
 # Monitor on a divider frequency error
 # ---------------------------------------------------------------------------
+async def relock_onset(dut, record, sign, n):
+    """One onset with automatic relock, where the loss of lock opens the
+    loop about 300 cycles after the onset."""
+    label = f"{'+' if sign > 0 else '-'}0.5 % with automatic relock"
+    bench, watch = await start(dut, n, control=CTRL_RUN | CTRL_RELOCK)
+    if not await lock(bench, watch, record, label):
+        return
+    watch.in_lock = True
+    await bench.run(AFTER_LOCK + RELOCK_ONSET)
+    record.check(not watch.flags, f"{label}: flags before the error: {watch.flags}")
+    onset = bench.cycle
+    bench.model.forced_frequency = n * F_REF * (1 + sign * MONITOR_ERROR)
+    flagged = await bench.run(until=lambda b: b.status_valid and b.pins.monitor_flag == 1,
+                              limit=DETECT_LIMIT)
+    if record.check(flagged, f"{label}: no monitor flag within {DETECT_LIMIT} cycles"):
+        cycles = bench.cycle - 1 - onset
+        record.check(cycles <= DETECT_ROW, f"{label}: flagged {cycles} cycles after the onset")
+        record.figures["relock_detect_cycles"] = cycles
+
+
 async def monitor_onsets(dut, record, sign):
     n = 24.3
+    await relock_onset(dut, record, sign, n)
     detected = []
     for offset in ONSETS:
         label = f"{'+' if sign > 0 else '-'}0.5 % at offset {offset}"
@@ -354,8 +392,7 @@ async def reference_stops_in_search(dut, record):
         await bench.run(AFTER_LOCK)
         record.check(bench.pins.ref_lost == 0, "search: ref_lost still high after relock")
         record.check(math.isfinite(lock_time(bench, watch, n)), "search: ring not within 100 ppm after relock")
-        status = await bench.read(ADDRESS_STATUS)
-        record.check(status is not None and (status >> 2) & 1 == 1, "search: STATUS reference loss not sticky")
+        check_status(record, await bench.read(ADDRESS_STATUS), "search", 1)
 
 
 @case
@@ -367,9 +404,10 @@ async def reference_stops_in_lock(dut, record):
     await bench.run(AFTER_LOCK)
     band, code = bench.pins.band, bench.pins.cp_code
     vctrl = bench.model.vctrl
-    bench.stop_reference()
+    # held high for 2,016 ns from the last rising edge to the next falling one
+    bench.stop_reference(level=1)
     stopped = bench.time
-    await bench.run(elapsed_ps=STOP_TIME_PS)
+    await bench.run(elapsed_ps=STOP_HIGH_PS)
     pins = bench.pins
     record.check(pins.ref_lost == 1, "holdover: ref_lost not raised")
     record.check(pins.cp_en == 0 and pins.pfd_en == 0, f"holdover: cp_en {pins.cp_en}, pfd_en {pins.pfd_en}")
@@ -388,7 +426,20 @@ async def reference_stops_in_lock(dut, record):
         await bench.run(AFTER_LOCK)
         record.check(math.isfinite(lock_time(bench, watch, n)), "holdover: ring not within 100 ppm after relock")
         record.check(bench.pins.out_en == 1, "holdover: out_en low after relock")
+        check_status(record, await bench.read(ADDRESS_STATUS), "holdover, stopped high", 1)
     record.check(not any(out_early), "holdover: out_en high before lock after the reference returned")
+    if not bench.pins.locked:
+        return
+
+    # Two falling edges missed with ref_clk high: ref_lost rises after the
+    # reference is back, with the edges of the stop already on their way.
+    bench.write(ADDRESS_STATUS, 0x16)
+    await bench.run(4)
+    bench.stop_reference(level=1)
+    await bench.run(elapsed_ps=STOP_SHORT_PS)
+    bench.start_reference()
+    await bench.run(STOP_SETTLE)
+    check_status(record, await bench.read(ADDRESS_STATUS), "short stop, high", None)
 
 
 # ---------------------------------------------------------------------------
