@@ -21,10 +21,9 @@ module loft_lock_detect (
     // ======================================================================
     // Divider edges per reference cycle
     // ======================================================================
-    // The step is taken from the late copy of the count, which a reference
-    // loss holds in time, and keeps the full width of the count. After a
-    // reference stop it holds every edge of the stop, which a narrow step
-    // would wrap.
+    // The step comes from the late copy of the count, so that a reference
+    // loss holds the detector before the edges of the stop arrive. It keeps
+    // the full width of the count, because a narrow step wraps that jump.
     logic [11:0] edges_before, step;
 
     assign step = edges_late - edges_before;
