@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The monitor judges a 512-cycle window every 256 reference cycles, and only a window whose two steps both ran armed. With CTRL automatic relock set, a 0.5 % divider-frequency error makes the lock detector declare loss about 300 cycles after the onset. The sequencer then restarts at once, the restart disarms the monitor before the window that holds the error ends, and recalibration cannot lock while the error lasts, so the monitor never arms again. In tb_monitor (RTL in Icarus, bench logic run outside sign-off) every one of eight onsets with automatic relock, +0.5 % and -0.5 % at four points of the monitor step, ended with no flag after 2,048 cycles and STATUS 0x0a02.
+The monitor judges a 512-cycle window every 256 reference cycles, and only a window whose two steps both ran armed. With CTRL automatic relock set, a 0.5 % divider-frequency error makes the lock detector declare loss about 300 cycles after the onset. The sequencer then restarts at once, the restart disarms the monitor before the window that holds the error ends, and recalibration cannot lock while the error lasts, so the monitor never arms again. In tb_monitor (RTL of commit 695609b in Icarus, testbench run alone) every one of eight onsets with automatic relock, +0.5 % and -0.5 % at four points of the monitor step, ended with no flag after 2,048 cycles and STATUS 0x0a02.
 
 ## 2. Fix
 
@@ -14,24 +14,22 @@ Slower errors that still lose lock can be flagged at the loss as well. A ring 0.
 
 ## 3. Results
 
-All figures below are from the RTL in Icarus. The ring of tb_ring is ideal, and the cocotb cases ran around the loop model with the synthetic blocks of the model's unit tests, not with blocks measured at a corner.
-
-The following table gives the cycles from the onset to the STATUS flag in tb_monitor (bench logic run outside sign-off).
+The following table gives the cycles from the onset to the STATUS flag in tb_monitor (RTL in Icarus with the ideal ring of tb_ring). The figures after the fix are from `signoff sim signoff/loft.toml logic --corner tt` on commit d54b2b4, and those before it from the same testbench run alone on the RTL of commit 695609b.
 
 | Mode | +0.5 % | -0.5 % |
 |---|---|---|
 | default, before the fix | 481 | 276 |
 | default | 287 | 202 |
-| automatic relock, before the fix | not flagged | not flagged |
+| automatic relock, four onsets, before the fix | not flagged within 2,048 | not flagged within 2,048 |
 | automatic relock, four onsets | 294 to 305 | 279 to 291 |
 
-In the cocotb cases monitor_fast and monitor_slow one onset each with automatic relock was added, 100 cycles after the first 600 cycles of lock. The following table gives the cycles from the onset to the STATUS flag there (model with logic, the eight default-mode onsets spread over a monitor step, cases run alone through tb/cocotb/run.py with the synthetic blocks).
+The cocotb cases monitor_fast and monitor_slow of bench model each gained one onset with automatic relock, 700 cycles after lock. The following table gives the cycles from the onset to the STATUS flag there (model with the RTL, blocks of `signoff sim signoff/loft.toml model --corner tt` on commit d54b2b4). The figures before the fix come from the same cases, run alone through tb/cocotb/run.py with those blocks on the RTL of commit 695609b.
 
-| Case | RTL before the fix | RTL after the fix |
+| Case | Before the fix | After the fix |
 |---|---|---|
-| monitor_fast, default mode | 340 to 564 | 278 to 293 |
+| monitor_fast, eight onsets in the default mode | 340 to 564 | 278 to 297 |
 | monitor_fast, automatic relock | not flagged within 2,000 | 281 |
-| monitor_slow, default mode | 308 to 532 | 283 to 468 |
+| monitor_slow, eight onsets in the default mode | 308 to 532 | 283 to 468 |
 | monitor_slow, automatic relock | not flagged within 2,000 | 276 |
 
-The default-mode figures fall because the loop model loses lock at a 0.5 % error too, and the slip is now judged at the loss.
+Each added onset runs about 2,900 reference cycles, from the cold start to the flag, and took 3.1 s (+0.5 %) and 2.8 s (-0.5 %) of CPU in a scratch copy with the tt blocks, on a machine shared with other runs at a load of about 14. The default-mode figures fall because the loop model loses lock at a 0.5 % error as well, and the slip is now judged at the loss. The model run gives model.monitor_detect_cycles = 468, model.monitor_false_flags = 0 and model.logic_failures = 0 at tt.
