@@ -428,7 +428,7 @@ async def reference_stops_in_lock(dut, record):
         record.check(bench.pins.out_en == 1, "holdover: out_en low after relock")
         check_status(record, await bench.read(ADDRESS_STATUS), "holdover, stopped high", 1)
     record.check(not any(out_early), "holdover: out_en high before lock after the reference returned")
-    if not bench.pins.locked:
+    if not record.check(bench.pins.locked == 1, "short stop: not locked before the stop"):
         return
 
     # Two falling edges missed with ref_clk high: ref_lost rises after the

@@ -32,4 +32,4 @@ A scratch run of tb_stops with the hold but without the delay failed 3 checks (2
 
 `signoff sim signoff/loft.toml logic --corner tt` on commit d54b2b4 (RTL in Icarus with the ideal ring of tb_ring) gives logic.failures = 0. tb_stops passes all 172 checks over its 86 stops, the other testbenches of bench logic pass unchanged, and Yosys synthesises loft_logic with no latch and 515 flip-flops, 51 more than before the fix.
 
-The cocotb case reference_stops_in_lock of bench model now holds ref_clk high for 2,016 ns in lock, relocks, and then holds it high for 20 ns (two falling edges missed). STATUS is read after each, and loss of lock and monitor failure must both be clear. With the blocks of `signoff sim signoff/loft.toml model --corner tt` on commit d54b2b4 (model with the RTL) all 18 checks pass. The same case, run alone on the RTL of commit 695609b with those blocks, read STATUS 0x0206 after the 20 ns stop, with loss of lock set. The second stop adds 108 reference cycles and 0.12 s of CPU to the case (measured in a scratch copy with the tt blocks, on a machine shared with other runs at a load of about 14).
+The cocotb case reference_stops_in_lock of bench model now holds ref_clk high for 2,016 ns in lock, relocks, and then holds it high for 20 ns (two falling edges missed). STATUS is read after each, and loss of lock and monitor failure must both be clear. With the blocks of `signoff sim signoff/loft.toml model --corner tt` on commit d54b2b4 (model with the RTL) all 18 checks pass. A later check that the loop is locked before the short stop brings the case to 19 checks, and run alone with the same blocks it passes all 19. The same case, run alone on the RTL of commit 695609b with those blocks, read STATUS 0x0206 after the 20 ns stop, with loss of lock set. The second stop adds 108 reference cycles and 0.12 s of CPU to the case (measured in a scratch copy with the tt blocks, on a machine shared with other runs at a load of about 14).
