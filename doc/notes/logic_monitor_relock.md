@@ -8,9 +8,9 @@ The monitor judges a 512-cycle window every 256 reference cycles, and only a win
 
 The monitor judges the slip at every loss of lock, in every mode of CTRL. It keeps a third mark, so that at the loss it holds the edge count at the step ends 1 to 3 steps back, and it compares the edges since the oldest mark taken while armed with the reference cycles since that mark. A difference of 2 or more sets the failure bit, the same tolerance as a whole window. Once three steps ran armed that mark lies 513 to 768 cycles back, which holds the whole slip of a 0.5 % error. MONITOR then reads the slip referred to 512 cycles (514 for a gain of two edges), and a whole window overwrites it at the next step end as before.
 
-A loss within the first step after the monitor arms is not judged, because no armed mark exists yet. A 0.5 % error cannot give four equal lock windows, so it cannot start before lock and be lost that early.
+A loss within the first step after the monitor arms is not judged, because no armed mark exists yet. A loss in the second or third step is judged over a shorter span, which may miss part of the slip of an error that began right at lock. No case starts an error within 700 cycles of lock.
 
-Slower errors that still lose lock can be flagged at the loss as well. A ring 0.15 % off gains 2 edges within 513 to 768 cycles only when the loss falls near the end of a whole edge of drift, so such a loss sets the failure bit in some cases and not in others.
+Slower errors that still lose lock can be flagged at the loss as well. A ring 0.15 % off drifts 0.8 to 1.2 edges in 513 to 768 cycles, which the two counts can read as 2, so such a loss can set the failure bit. No case checks this either way.
 
 ## 3. Results
 
