@@ -10,7 +10,7 @@ The monitor judges the slip at every loss of lock, in every mode of CTRL. It kee
 
 A loss within the first step after the monitor arms is not judged, because no armed mark exists yet. A loss in the second or third step is judged over a shorter span, which may miss part of the slip of an error that began right at lock. No case starts an error within 700 cycles of lock.
 
-Slower errors that still lose lock can be flagged at the loss as well. A ring 0.15 % off drifts 0.8 to 1.2 edges in 513 to 768 cycles, which the two counts can read as 2, so such a loss can set the failure bit. No case checks this either way.
+Slower errors that still lose lock can be flagged at the loss as well. A ring 0.15 % off drifts 0.8 to 1.2 edges in 513 to 768 cycles, which the two counts can read as 2, so such a loss can set the failure bit. In tb_lock the two 0.15 % cases lost lock 672 and 632 cycles after lock without setting it (STATUS 0x0a02 in the logic run at tt on commit d54b2b4), and no case requires either outcome.
 
 ## 3. Results
 
