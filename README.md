@@ -43,7 +43,7 @@ The table below gives every row of the specification with its figure at tt, slow
 | Modulator bit-exact against numpy at 314573 and 157287 | 0 mismatches | 0 | | | bench logic (Icarus against model/dsm.py) |
 | Modulator mean over a full cycle | exactly X/2^20 | 0 | | | bench logic |
 | Outputs unknown after reset | 0 | 0 | | | bench logic, Icarus reset test of the modulator, ratio path and loft_logic |
-| Logic testbenches | 0 failures | 0 | | | bench logic, seven self-checking Icarus testbenches (section 4.7) |
+| Logic testbenches | 0 failures | 0 | | | bench logic, eight self-checking Icarus testbenches (section 4.7) |
 | Modulator flip-flops (stretch at most 52) | reported | 52 | | | bench logic, Yosys |
 | In-band noise against a 20-bit MASH 1-1-1 (stretch at most 1 dB) | reported | +0.049 dB | | | bench logic, numpy model, DC to 2 MHz |
 | Flow slack and routing | no negative slack, 0 violations | not measured | | | the flow is not built |
@@ -136,7 +136,7 @@ A write of CTRL with enable and start set begins the sequence, and a later write
 
 The gain measurement presets the filter to vlo, waits 94 cycles and counts for 384 cycles, then does the same at vhi. A band whose counts do not satisfy count_lo <= 24 N <= count_hi (with count_hi > count_lo) is rejected, and the next band towards the target is measured. A rejection in the opposite direction to an earlier one, or at band 0 or 15, ends in calibration failure. The trim sets cp_code = round(46 N / (count_hi - count_lo)), halves rounded up, clamped to 1..63, with N exact to its 20 fraction bits. The arithmetic takes 15 cycles and runs while the filter is preset back to vmid for 94 cycles. Loop closure then turns the preset off, turns the pump and the modulator on and, 4 cycles later, releases pfd_en on a falling ref_clk edge. Lock is declared after four consecutive 64-cycle windows in which the div_clk count equals 64. From band-search start to loop closure the sequence takes 1,394 reference cycles (11.2 us) when no band is rejected.
 
-After lock the detector keeps a running difference of divider and reference edges, cycle by cycle, and declares loss of lock when its magnitude reaches 2 (a ring 0.15 % off slips 2 edges within 1,400 cycles). The loop then stays closed and waits for four equal windows again, or, with CTRL automatic relock set, the sequence restarts from the band search after the filter has been preset to vmid for 94 cycles. out_en follows CTRL output enable only in the locked state, and stays low from any restart until lock is declared.
+After lock the detector keeps a running difference of divider and reference edges, cycle by cycle, and declares loss of lock when its magnitude reaches 2 (a ring 0.15 % off slips 2 edges within 1,400 cycles). The loop then stays closed and waits for four equal windows again, or, with CTRL automatic relock set, the sequence restarts from the band search after the filter has been preset to vmid for 94 cycles. The running difference and the monitor take the count two cycles late, so that a reference loss holds them first (section 4.4). out_en follows CTRL output enable only in the locked state, and stays low from any restart until lock is declared.
 
 A target outside every band, or a ring that gives no div_clk edge, ends in the failure state with cal_fail set, the pump, PFD and output gate off, the filter at vmid and the band parked at 0 (target above every band, or no edge) or 15 (target below every band).
 
@@ -165,11 +165,13 @@ With CAL band override set, the written band drives the band pin at once, the ba
 
 ### 4.3 Monitor
 
-The monitor evaluates a 512-cycle window of div_clk edges every 256 reference cycles, from the same Gray counter sampled on the falling edge of ref_clk, and MONITOR reads the last window count (512 in lock). It arms at the first lock after loop closure and disarms when the loop is opened. A window whose count differs from 512 by 2 or more, and whose two halves both ran armed, sets STATUS monitor failure. A 0.5 % error is flagged within 768 cycles plus the pipeline.
+The monitor evaluates a 512-cycle window of div_clk edges every 256 reference cycles, from the same Gray counter sampled on the falling edge of ref_clk and taken two cycles late, and MONITOR reads the last window count (512 in lock). It arms at the first lock after loop closure and disarms when the loop is opened or ref_lost is seen. A window whose count differs from 512 by 2 or more, and whose two halves both ran armed, sets STATUS monitor failure.
+
+At every loss of lock, in every mode of CTRL, the monitor also compares the edges since its oldest armed mark (513 to 768 cycles back once three steps ran armed) with the cycles since that mark. A difference of 2 or more sets monitor failure, and MONITOR then reads 512 plus the difference until the next window. With automatic relock the loss opens the loop about 300 cycles after a 0.5 % error begins, before a whole window holding it ends, and this judgement flags it. A 0.5 % error is flagged within 768 cycles plus the pipeline, or at the loss of lock if that comes first.
 
 ### 4.4 Reference loss
 
-A two-bit Gray token advances on every falling edge of ref_clk. The watchdog samples it on div_clk and counts divider periods without a change, and raises ref_lost after two such periods while locked, or four otherwise. It runs on div_clk, so it sees a reference loss only while the ring runs. Because the compare is registered, ref_lost rises one divider edge later than the second empty period, about 21 ns (2.5 divider periods) after the first missing falling edge in lock. ref_lost gates cp_en, pfd_en and the locked pin after their flops, and gates out_en when CTRL stop on reference loss is set. Band, pump code and the ref-domain state hold while the reference is stopped, and the output keeps running (holdover) unless stop on reference loss is set. ref_lost clears after eight changes of the token are seen. When the reference returns, STATUS reference loss is set and the sequencer presets the filter to vmid for 94 cycles, waits for ref_lost to clear and restarts from the band search (or the vlo preset with a band override), with out_en low until lock. A loss during the bias wait restarts the bias wait instead.
+A two-bit Gray token advances on every falling edge of ref_clk. The watchdog samples it on div_clk and counts divider periods without a change, and raises ref_lost after two such periods while locked, or four otherwise. It runs on div_clk, so it sees a reference loss only while the ring runs. Because the compare is registered, ref_lost rises one divider edge later than the second empty period, about 21 ns (2.5 divider periods) after the first missing falling edge in lock. ref_lost gates cp_en, pfd_en and the locked pin after their flops, and gates out_en when CTRL stop on reference loss is set. Band, pump code and the ref-domain state hold while the reference is stopped, and the output keeps running (holdover) unless stop on reference loss is set. ref_lost clears after eight changes of the token are seen. When the reference returns, STATUS reference loss is set and the sequencer presets the filter to vmid for 94 cycles, waits for ref_lost to clear and restarts from the band search (or the vlo preset with a band override), with out_en low until lock. A loss during the bias wait restarts the bias wait instead. From the synchronised ref_lost until the restart opens the loop the monitor is disarmed and the lock detector is held, so the divider edges of a stop, which reach the ref domain in one jump when the reference returns, set neither monitor failure nor loss of lock. The lock detector's step and window count keep the full 12-bit width of the count.
 
 ### 4.5 Ports
 
@@ -204,7 +206,7 @@ The following table gives the register map. Every register resets to 0 except FR
 | 0x1 | FREQ | [19:0] X (fraction word), [24:20] N_int (19 to 25, a written value outside is clamped) |
 | 0x2 | STATUS | [0] locked, [1] loss of lock (sticky), [2] reference loss (sticky), [3] calibration failure, [4] monitor failure (sticky), [11:8] sequencer state; sticky bits clear on a write of 1 |
 | 0x3 | CAL | [3:0] band, [9:4] pump code, [25:16] gain count (count_hi - count_lo), [30] band override, [31] pump code override (with an override set, the written band or code is used and that calibration step keeps it) |
-| 0x4 | MONITOR | [15:0] last window count of div_clk edges (512 in lock) |
+| 0x4 | MONITOR | [15:0] last window count of div_clk edges (512 in lock), or after a loss of lock 512 plus the slip judged there |
 
 ### 4.7 Verification
 
@@ -216,14 +218,15 @@ Bench logic (benches/logic.py) runs the Icarus testbenches below, adds their fai
 | tb_band_search | four targets covering each path of the neighbour check, targets either side of all 15 band boundaries, each count within one edge, a band rejected by its gain range, a gap between bands, targets above and below every band, no div_clk |
 | tb_trim | 20 hand-computed cases of the trim arithmetic with rounding and the 1..63 clamp |
 | tb_lock | lock after four windows, a dropped edge restarting the window count, fractional lock at N = 19.2 and 25.6 held for 6,000 cycles, a ring 0.15 % fast and slow, a ring 1 % off, automatic relock |
-| tb_monitor | exact ratio with no flag, +0.5 % and -0.5 % flagged within 1,024 cycles |
+| tb_monitor | exact ratio with no flag, +0.5 % and -0.5 % flagged within 1,024 cycles in the default mode and with automatic relock (four onsets each) |
+| tb_stops | reference stops held high and low, 12 ns to 40 us in lock (the monitor's step timer swept over the return, both CTRL modes) and 20 ns, 2,016 ns and 40 us in the band search, vlo and vhi counts, trim and lock wait, with no loss of lock and no monitor failure after any of them |
 | tb_watchdog | reference stopped in lock (holdover, stop on loss, stopped high), mid-search and in the bias wait, return and relock |
 | tb_registers | reset values, read timing, clamping, sticky bits, overrides |
 | tb_reset | no unknown output of the modulator, the ratio path and loft_logic after reset |
 
 ### 4.8 Logic around the loop model
 
-Bench model (benches/model_bench.py) measures at its corner the ring's tuning table in every band, ring_ctrl's tuning response (an AC run of the ring at the lock point of N = 24.3, fitted with a pole, a delay and a zero), the pump's unit current and charge law at the trim code, the filter (an AC run of the lpf cell), the preset taps and the divider's delay, fits the numpy loop model of model/events.py to them, and runs the cocotb tests of tb/cocotb around loft_logic in Icarus. The model gives div_clk from the ring phase and the ratio, and takes band, cp_code, the preset controls, the enables and p from the RTL. The cases are cold start to lock at N = 19.2, 24.3 and 25.6, bandwidth and phase margin after the RTL's own trim, the monitor on +0.5 % and -0.5 % errors with spread onsets, 20,000 cycles in lock at five words, targets on either side of each band boundary, a reference that stops mid-search and in lock, a target above every band, a ring that gives no count, relock after a ratio change and a temperature ramp from -40 to 125 C in lock. Every failed check counts in model.logic_failures.
+Bench model (benches/model_bench.py) measures at its corner the ring's tuning table in every band, ring_ctrl's tuning response (an AC run of the ring at the lock point of N = 24.3, fitted with a pole, a delay and a zero), the pump's unit current and charge law at the trim code, the filter (an AC run of the lpf cell), the preset taps and the divider's delay, fits the numpy loop model of model/events.py to them, and runs the cocotb tests of tb/cocotb around loft_logic in Icarus. The model gives div_clk from the ring phase and the ratio, and takes band, cp_code, the preset controls, the enables and p from the RTL. The cases are cold start to lock at N = 19.2, 24.3 and 25.6, bandwidth and phase margin after the RTL's own trim, the monitor on +0.5 % and -0.5 % errors with spread onsets and one onset each with automatic relock, 20,000 cycles in lock at five words, targets on either side of each band boundary, a reference that stops mid-search and, held high, in lock (2,016 ns, then 20 ns), with STATUS loss of lock and monitor failure clear after each, a target above every band, a ring that gives no count, relock after a ratio change and a temperature ramp from -40 to 125 C in lock. Every failed check counts in model.logic_failures.
 
 ## 5. Open items
 
