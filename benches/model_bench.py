@@ -11,7 +11,6 @@ from another bench and nothing is kept between runs.
 
 import concurrent.futures
 import json
-import resource
 import subprocess
 import sys
 import threading
@@ -332,6 +331,13 @@ def run_cocotb(folder, blocks_path):
     return json.loads(summary.read_text())
 
 
+def timed(function, *arguments):
+    """Result of a call in a pool thread, and the CPU seconds of that thread."""
+    start = time.thread_time()
+    result = function(*arguments)
+    return result, time.thread_time() - start
+
+
 def main():
     started = time.monotonic()
     folder = spicerun.run_folder()
@@ -352,9 +358,9 @@ def main():
     blocks_path.write_text(json.dumps(found.to_dict(), indent=1))
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        spur_job = pool.submit(spur.worst_spur, found)
+        spur_job = pool.submit(timed, spur.worst_spur, found)
         logic_job = pool.submit(run_cocotb, folder, blocks_path)
-        worst_spur, spur_rows = spur_job.result()
+        (worst_spur, spur_rows), spur_cpu = spur_job.result()
         summary = logic_job.result()
 
     for row in spur_rows:
@@ -369,9 +375,9 @@ def main():
     for line in summary.get("unmeasured", []):
         print(f"not measured: {line}", file=sys.stderr)
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.0f}")
+    print(f"spur_cpu_s = {spur_cpu:.0f}")
+    print(f"cocotb_cpu_s = {sum(summary['cpu_s'].values()):.0f}")
+    spicerun.print_cpu()
     print(f"bench_wall_s = {time.monotonic() - started:.0f}")
 
 

@@ -53,6 +53,22 @@ def cpu_limit(seconds):
     return apply
 
 
+def bench_cpu():
+    """CPU seconds of this process and of every child that it has waited for.
+
+    Grandchildren count once their own parent has waited for them, as
+    subprocess.run and os.wait4 do.
+    """
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cpu():
+    """The bench's CPU account line, read by tools/cpu_table.py."""
+    print(f"bench_cpu_s = {bench_cpu():.0f}")
+
+
 def over_cpu(returncode):
     """True for the exit of a child that the CPU limit stopped."""
     return returncode in (-signal.SIGXCPU, -signal.SIGKILL)

@@ -47,6 +47,9 @@ PUMP_HEADROOM = 0.15
 # Largest condition number of the modal vectors
 MAX_CONDITION = 1e8
 
+# Modal drives kept for reuse, since the pump and preset take few values
+DRIVE_CACHE   = 256
+
 
 # ---------------------------------------------------------------------------
 # Ring tables
@@ -223,10 +226,14 @@ class _Network:
         self.vectors = vectors.real.tolist()
         self.inverse = np.linalg.inv(vectors.real).tolist()
         self.to_ring = (np.asarray(ring_row) @ vectors.real).tolist()
+        self._drives = {}
 
     def _apply(self, matrix, vector):
         if self.size == 3:
             return [row[0] * vector[0] + row[1] * vector[1] + row[2] * vector[2] for row in matrix]
+        if self.size == 4:
+            v0, v1, v2, v3 = vector
+            return [row[0] * v0 + row[1] * v1 + row[2] * v2 + row[3] * v3 for row in matrix]
         if self.size == 5:
             v0, v1, v2, v3, v4 = vector
             return [row[0] * v0 + row[1] * v1 + row[2] * v2 + row[3] * v3 + row[4] * v4 for row in matrix]
@@ -236,7 +243,13 @@ class _Network:
         return self._apply(self.inverse, x)
 
     def drive(self, b):
-        return self._apply(self.inverse, b)
+        key = tuple(b)
+        found = self._drives.get(key)
+        if found is None:
+            if len(self._drives) > DRIVE_CACHE:
+                self._drives.clear()
+            found = self._drives[key] = self._apply(self.inverse, b)
+        return found
 
     def nodes(self, modes):
         return self._apply(self.vectors, modes)
@@ -298,6 +311,9 @@ class LoopModel:
         self.cp_en = False
         self.pfd_en = False
         self.temperature = blocks.ring.temperature if temperature is None else temperature
+
+        self._input_key = None
+        self._input = None
 
         self.ring_scale = 1.0
         self.ring_dead = False
@@ -439,21 +455,34 @@ class LoopModel:
 
     def _inputs(self):
         current = self.pump_current()
+        key = (current, self.preset_en, self.preset_sel if self.preset_en else None)
+        if key == self._input_key:
+            return self._input
         b = [current * value for value in self.pump_input]
         if self.preset_en:
             tap = self.blocks.preset.taps[min(self.preset_sel, 2)]
             b = [b[k] + tap * self.tap_input[k] for k in range(self.size)]
-        return self.networks[self.preset_en], b
+        self._input_key, self._input = key, (self.networks[self.preset_en], b)
+        return self._input
 
     @staticmethod
     def _solve(network, z0, w, h):
         """Modes after h, and the integral of v(tune) over h."""
+        # phi1 and phi2 written out in line, and phi2 left out for an
+        # undriven mode, because this loop takes most of a run's time. The
+        # sums are those of the two functions, term for term.
         modes, area = [], 0.0
-        for k, rate in enumerate(network.rates):
+        exp, expm1 = math.exp, math.expm1
+        for rate, to_ring, start, drive in zip(network.rates, network.to_ring, z0, w):
             z = rate * h
-            first = phi1(z)
-            modes.append(math.exp(z) * z0[k] + h * first * w[k])
-            area += network.to_ring[k] * (h * first * z0[k] + h * h * phi2(z) * w[k])
+            first = 1.0 + z / 2 + z * z / 6 if abs(z) < 1e-5 else expm1(z) / z
+            if drive == 0.0:
+                modes.append(exp(z) * start + h * first * drive)
+                area += to_ring * (h * first * start + 0.0)
+                continue
+            second = 0.5 + z / 6 + z * z / 24 if abs(z) < 1e-3 else (expm1(z) - z) / (z * z)
+            modes.append(exp(z) * start + h * first * drive)
+            area += to_ring * (h * first * start + h * h * second * drive)
         return modes, area
 
     def _step(self, network, b, h):

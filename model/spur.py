@@ -66,8 +66,7 @@ def _blackman_harris(size):
 
 
 def spur_at(blocks, n, band, code):
-    integer = int(math.floor(n))
-    word = int(round((n - integer) * 2 ** dsm.WORD_BITS))
+    integer, word = register_word(n)
     cycles = SETTLE_CYCLES + SPECTRUM_CYCLES
     ratios = integer + dsm.nested(word, cycles + 8)
     vctrl = blocks.ring.voltage_for(band, n * blocks.f_ref)
@@ -83,9 +82,21 @@ def worst_spur(blocks, words=WORDS):
 
     Returns the worst level (dBc) and one row for each word.
     """
-    rows = []
+    rows, done = [], {}
     for tag, n in words.items():
         band, code = events.predicted_trim(blocks.ring, n, blocks.preset.taps, blocks.f_ref)
-        frequency, level = spur_at(blocks, n, band, code)
+
+        # Two words that give the same FREQ value, band and code drive the
+        # same loop (24.3 and the jitter point), so the first run serves both.
+        key = (register_word(n), band, code)
+        if key not in done:
+            done[key] = spur_at(blocks, n, band, code)
+        frequency, level = done[key]
         rows.append(dict(tag=tag, n=n, band=band, code=code, frequency=frequency, dbc=level))
     return max(row["dbc"] for row in rows), rows
+
+
+def register_word(n):
+    """Integer part and 20-bit fraction that the FREQ register holds for n."""
+    integer = int(math.floor(n))
+    return integer, int(round((n - integer) * 2 ** dsm.WORD_BITS))

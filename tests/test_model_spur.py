@@ -62,6 +62,54 @@ def test_phase_line_garbled_fails():
 
 
 # ---------------------------------------------------------------------------
+# Words of the spur run
+# ---------------------------------------------------------------------------
+def test_register_word_known_answers():
+    assert spur.register_word(24.3) == (24, 314573)
+    assert spur.register_word(24 + 314573 / 2 ** 20) == (24, 314573)
+    assert spur.register_word(19.2) == (19, 209715)
+    assert spur.register_word(24 + 1 / 1024) == (24, 1024)
+
+
+def fake_runs(monkeypatch, levels):
+    """spur_at and the trim replaced; returns the list of n that were run."""
+    calls = []
+
+    def fake_spur_at(blocks, n, band, code):
+        calls.append(n)
+        return 1e6 * n, levels[n]
+
+    monkeypatch.setattr(spur, "spur_at", fake_spur_at)
+    monkeypatch.setattr(spur.events, "predicted_trim", lambda ring, n, taps, f_ref: (4, 21))
+    return calls
+
+
+class FakeBlocks:
+    ring = None
+    f_ref = F_REF
+
+    class preset:
+        taps = (0.99, 1.551, 2.112)
+
+
+def test_equal_register_words_run_once(monkeypatch):
+    jitter_point = 24 + 314573 / 2 ** 20
+    calls = fake_runs(monkeypatch, {24.3: -48.9, jitter_point: -10.0, 25.6: -49.0})
+    worst, rows = spur.worst_spur(FakeBlocks, {"a": 24.3, "b": jitter_point, "c": 25.6})
+    assert calls == [24.3, 25.6]
+    assert [row["dbc"] for row in rows] == [-48.9, -48.9, -49.0]
+    assert worst == -48.9
+
+
+@pytest.mark.parametrize("order", [(19.2, 25.6), (25.6, 19.2)])
+def test_worst_spur_in_either_order(monkeypatch, order):
+    fake_runs(monkeypatch, {19.2: -41.0, 25.6: -47.5})
+    worst, rows = spur.worst_spur(FakeBlocks, {f"w{k}": n for k, n in enumerate(order)})
+    assert worst == -41.0
+    assert len(rows) == 2
+
+
+# ---------------------------------------------------------------------------
 # Case summary
 # ---------------------------------------------------------------------------
 def records():
@@ -117,3 +165,24 @@ def test_summary_unsettled_ratio_leaves_lock_time_out():
     figures, _, unmeasured = cocotb_run.summarize(data, list(data))
     assert "lock_time_us" not in figures
     assert "bw_min_mhz" in figures
+
+
+# ---------------------------------------------------------------------------
+# CPU time of a case
+# ---------------------------------------------------------------------------
+BURNER = """import sys, time
+end = time.process_time() + 0.4
+while time.process_time() < end:
+    pass
+print("case", sys.argv[2])
+sys.exit(3)
+"""
+
+
+def test_single_case_returns_its_code_output_and_cpu(tmp_path, monkeypatch):
+    (tmp_path / "run.py").write_text(BURNER)
+    monkeypatch.setattr(cocotb_run, "HERE", tmp_path)
+    code, text, cpu = cocotb_run.run_single("quiet_integer", tmp_path / "blocks.json", tmp_path)
+    assert code == 3
+    assert "case quiet_integer" in text
+    assert 0.35 < cpu < 1.5

@@ -65,3 +65,25 @@ def test_batch_run_reports_a_cpu_stop(tmp_path, monkeypatch):
         monkeypatch.setenv(name, value)
     with pytest.raises(spicerun.SpiceError, match="ran over 1 s of CPU"):
         spicerun.run("busy\n.end\n", "busy", tmp_path, cpu_seconds=1)
+
+
+# ---------------------------------------------------------------------------
+# CPU account of a bench
+# ---------------------------------------------------------------------------
+BURN = [sys.executable, "-c", "import time\nend = time.process_time() + 0.5\nwhile time.process_time() < end: pass"]
+
+
+def test_bench_cpu_counts_a_waited_child():
+    before = spicerun.bench_cpu()
+    subprocess.run(BURN, check=True, timeout=60)
+    grown = spicerun.bench_cpu() - before
+    assert 0.45 < grown < 1.5
+
+
+def test_print_cpu_writes_one_record(capsys):
+    spicerun.print_cpu()
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1
+    name, value = lines[0].split(" = ")
+    assert name == "bench_cpu_s"
+    assert float(value) >= 0

@@ -11,6 +11,7 @@ import resource
 import signal
 import subprocess
 import sys
+import tempfile
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -57,6 +58,17 @@ def run_case(name, blocks, out):
                                PYTHONPATH=os.pathsep.join([str(HERE), str(ROOT),
                                                            os.environ.get("PYTHONPATH", "")])),
                 log_file=str(folder / "sim.log"))
+
+
+def run_single(name, blocks, out):
+    """One case in a child process; its exit code, output and CPU seconds."""
+    command = [sys.executable, str(HERE / "run.py"), "--single", name, "--blocks", str(blocks), "--out", str(out)]
+    with tempfile.TemporaryFile("w+") as log:
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, text=True, preexec_fn=cpu_limit)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.seek(0)
+        return process.returncode, log.read(), usage.ru_utime + usage.ru_stime
 
 
 # ---------------------------------------------------------------------------
@@ -123,15 +135,12 @@ def main():
     cases = args.case or list(CASES)
 
     build(out)
+    cpu = {}
     with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
-        jobs = {name: pool.submit(subprocess.run, [sys.executable, str(HERE / "run.py"), "--single", name,
-                                                   "--blocks", str(args.blocks.resolve()), "--out", str(out)],
-                                  capture_output=True, text=True, preexec_fn=cpu_limit)
-                for name in cases}
+        jobs = {name: pool.submit(run_single, name, args.blocks.resolve(), out) for name in cases}
         for name, job in jobs.items():
-            result = job.result()
-            text = result.stdout + result.stderr
-            if result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+            code, text, cpu[name] = job.result()
+            if code in (-signal.SIGXCPU, -signal.SIGKILL):
                 text += f"{name} ran over {CASE_CPU_LIMIT} s of CPU\n"
             (out / f"{name}.log").write_text(text)
 
@@ -140,7 +149,8 @@ def main():
         records[path.stem] = json.loads(path.read_text())
     figures, failures, unmeasured = summarize(records, cases)
     (out / "summary.json").write_text(json.dumps(dict(figures=figures, failures=failures,
-                                                      unmeasured=unmeasured, records=records), indent=1))
+                                                      unmeasured=unmeasured, records=records, cpu_s=cpu),
+                                                 indent=1))
     for line in failures:
         print(f"failed: {line}")
 

@@ -1,0 +1,5 @@
+include = ["cpu_config/parts.toml"]
+
+[[bench]]
+name = "bias"
+deck = "benches/bias.sp"
