@@ -69,3 +69,44 @@ The following table gives the figures of `signoff sim signoff/loft.toml model --
 | bench_cpu_s, bench_wall_s | 2227, 1006 | 2022, 827 | 2513, 1200 |
 
 The phase margin at the slow corner is under the specification's 50 degrees, because ring_ctrl's tuning path lags by 12 degrees at the crossover there. The failure at slow is the temperature ramp. The loop at N = 24.3 runs in band 1, whose frequency at a fixed vctrl falls far more from -40 to 125 C than band 7's, and vctrl rises from 1.698 to 2.597 V, past the usable range's top of 2.235 V. The wall times are those of a machine shared with other runs.
+
+## 8. CPU time
+
+Bench model reports its own CPU account: spice_cpu_s for the block runs, spur_cpu_s for the spur thread, cocotb_cpu_s for the cases (each case's CPU, Icarus included, is kept in cocotb/summary.json) and bench_cpu_s for the whole command with its children. The following table gives where the CPU of `signoff sim signoff/loft.toml model --corner tt` goes (schematic, after the changes below, one-minute load 7 to 18 on the shared machine).
+
+| Part | Runs | CPU |
+|---|---|---|
+| ring table (model_ring.sp, 11 ns) | 80 | 966 s (7.7 s to 17.5 s a run) |
+| pump law (model_pump.sp) | 4 | 233 s |
+| divider delay (model_divider.sp) | 1 | 96 s |
+| drift (model_ring.sp at -40 C, 125 C and 27 C) | 3 | 40 s |
+| window check (model_ring.sp, 30 ns) | 1 | 31 s |
+| unit, tuning, preset, lpf | 4 | 5 s |
+| cocotb cases (Icarus and the loop model) | 14 | 321 s |
+| fractional spur (loop model, 7 words, 6 runs) | 1 thread | 22 s |
+| rest (fit, Python start-up) | | 3 s |
+
+Every block run is kept. Each table point enters the ring tables that the trim, the lock and the spur read, the pump law needs its 20 ps steps within 0.3 ns of zero (note "Pump law: points out to 1.5 ns"), and the ring runs keep the guessed time step because a change of step moves the trim code at slow (section 2). The cost of these runs was left as it is.
+
+The CPU was cut in the loop model, which every cocotb case and the spur run step about ten times a reference cycle:
+
+- The modal step (events._Network and LoopModel._solve) writes phi1 and phi2 out in line, leaves phi2 out for an undriven mode, keeps the modal drive of each pump current and preset, and multiplies a four-state network (a tuning pole without delay, as at tt) term by term. The sums are the same, term for term, so the records are equal to the last bit. This was checked on the static ring, a tuning pole alone and a pole with delay and zero, with the preset, in 21 records of up to 900 cycles, with Python 3.11.7. From Python 3.12 on, sum() adds floats with compensation, so there the four-state records of the old code would differ from these in the last bits.
+- The spur run is made once for words that give the same FREQ value, band and code. N = 24.3 and the jitter point 24 + 314573/2^20 both give 314573, so their rows now share one run.
+
+The following table compares the two runs of `signoff sim signoff/loft.toml model --corner tt` on the schematics, before and after these changes. Every printed figure of the bench is equal in the two runs, so only a few are shown.
+
+| Figure | Before | After |
+|---|---|---|
+| lock_time_us | 13.120 | 13.120 |
+| bw_min_mhz, bw_max_mhz | 1.9487, 2.0852 | 1.9487, 2.0852 |
+| pm_min_deg | 58.09 | 58.09 |
+| monitor_detect_cycles, monitor_false_flags | 564, 0 | 564, 0 |
+| logic_checks, logic_failures | 156, 0 | 156, 0 |
+| frac_spur_dbc (n24k16) | -39.26 | -39.26 |
+| spur_n24p30_dbc, spur_n24p3_dbc | -48.88, -48.88 | -48.88, -48.88 |
+| spice_cpu_s | 1470 | 1371 |
+| cocotb cases, CPU | 347 s | 321 s |
+| bench_cpu_s | 1878 | 1717 |
+| `/usr/bin/time` user + system, wall | 1881 s, 1005 s | 1720 s, 1092 s |
+
+The block runs are the same decks in both, so the 99 s between their CPU times is the scatter that the load of the machine gives (note "CPU time of the benches", section 2). The cocotb figure before the change is the sum of the Icarus processes as sampled every 3 s. Run alone one after the other on the same fitted blocks, quiet_integer took 35.4 s before and 27.8 s after (`tb/cocotb/run.py --case quiet_integer`, build included, equal records), and the spur of the seven words 25.4 and 25.8 s before against 17.2 and 20.8 s after.
