@@ -70,6 +70,8 @@ The following table gives the figures of `signoff sim signoff/loft.toml model --
 
 The phase margin at the slow corner is under the specification's 50 degrees, because ring_ctrl's tuning path lags by 12 degrees at the crossover there. The failure at slow is the temperature ramp. The loop at N = 24.3 runs in band 1, whose frequency at a fixed vctrl falls far more from -40 to 125 C than band 7's, and vctrl rises from 1.698 to 2.597 V, past the usable range's top of 2.235 V. The wall times are those of a machine shared with other runs.
 
+The two later runs at tt of section 8 (same command, design of that time) give pm_min_deg 58.09, tuning_lag_2mhz_deg 2.461, bw_min_mhz 1.9487, bw_max_mhz 2.0852, lock_time_us 13.120 and frac_spur_dbc -39.26. Slow and fast were not rerun then.
+
 ## 8. CPU time
 
 Bench model reports its own CPU account: spice_cpu_s for the block runs, spur_cpu_s for the spur thread, cocotb_cpu_s for the cases (each case's CPU, Icarus included, is kept in cocotb/summary.json) and bench_cpu_s for the whole command with its children. The following table gives where the CPU of `signoff sim signoff/loft.toml model --corner tt` goes (schematic, after the changes below, one-minute load 7 to 18 on the shared machine).
