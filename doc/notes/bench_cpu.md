@@ -26,4 +26,6 @@ One deck (model_ring.sp, band 7 at 1.5524 V, 11 ns, tt, one ngspice thread) was 
 | 16 | 25.0, 29.0 | 11.55 s, 11.27 s, 11.75 s |
 | 1, again after the 16 | 27.5, 28.3 | 9.91 s |
 
-The CPU time of a run does not grow with the number of copies. Sixteen copies on eight cores cost less per run than eight, and a single run on a machine loaded to 28 cost the least of all. The spread of 9.9 to 14.5 s follows whatever else runs on the machine, not how many processes the benches put there, so pools sized to signoff's slots would not cut the total CPU. The pools are left as they are. In bench model's own run at tt (section 8 of the note "Loop model bench") the ring table runs cost 8.8 s to 19.8 s over a load that rose from 5 to 15 during the run, which fits the same picture.
+The CPU time of a run does not grow with the number of copies. Sixteen copies on eight cores cost less per run than eight, and a single run on a machine loaded to 28 cost the least of all. The spread of 9.9 to 14.5 s follows whatever else runs on the machine, not how many processes the benches put there, so pools sized to signoff's slots would not cut the total CPU. The pools are left as they are.
+
+In the first run of bench model at tt in section 8 of the note "Loop model bench", band 0 at vmid cost 11.6 s of CPU at a load near 5, and the same band at its four other points 18.4 to 19.8 s when the load had risen to 10 to 15. Those points differ in vctrl, so this is a hint and not a measurement.
