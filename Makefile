@@ -48,14 +48,18 @@ signoff: setup netlists cosim
 	signoff run $(CONFIG)
 
 # pytest takes one core beside the sign-off run, and its log follows the
-# verdict; its CPU time goes to build/pytest.cpu (user and system seconds).
+# verdict. The sampler keeps the CPU time of every bench process for the
+# account printed at the end (tools/cpu_table.py), which gates nothing.
 test: setup netlists cosim
-	@mkdir -p build; \
-	( /usr/bin/time -f "%U %S" -o build/pytest.cpu $(PYTHON) -m pytest -q tests >build/pytest.log 2>&1; \
+	@mkdir -p build/cpu; \
+	( /usr/bin/time -f "%U %S" -o build/cpu/pytest.time $(PYTHON) -m pytest -q tests >build/pytest.log 2>&1; \
 	  echo $$? >build/pytest.status ) & \
-	status=0; signoff run $(CONFIG) || status=$$?; \
-	wait; \
+	$(PYTHON) tools/cpu_sampler.py build/cpu/samples.json & sampler=$$!; \
+	status=0; /usr/bin/time -f "%U %S" -o build/cpu/signoff.time signoff run $(CONFIG) || status=$$?; \
+	kill -TERM $$sampler; wait; \
 	echo "pytest (build/pytest.log):"; cat build/pytest.log; \
+	$(PYTHON) tools/cpu_table.py build/cpu/samples.json --signoff build/cpu/signoff.time \
+	    --pytest build/cpu/pytest.time || echo "CPU account not made"; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; \
 	tests=$$(cat build/pytest.status); \
 	if [ "$$tests" != 0 ]; then echo "pytest failed (exit $$tests)"; status=1; fi; \

@@ -1,5 +1,0 @@
-include = ["cpu_config/parts.toml"]
-
-[[bench]]
-name = "bias"
-deck = "benches/bias.sp"
