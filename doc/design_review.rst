@@ -522,3 +522,55 @@ bench.
        charge takes the corner's C1 from the AC run of the lpf cell.
      - test_loop_check.py; bench loop at slow
      - Yes.
+
+5. Review of the calibrated loop
+================================
+
+The netlists, benches, loop waveforms and logic of the calibrated loop were
+read again after the corner runs, and each case below was shown by a short
+run in a scratch copy. R33 (the pump law into the real filter load) goes with
+the spur bench and R34 (the divider delay and the lock points that the model
+judges) with the jitter budget, and neither is built yet. R38 (drift of the
+top bands) stays open under the drift row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R31
+     - With CTRL automatic relock set, a 0.5 % divider-frequency error was
+       never flagged. The restart after the loss of lock disarmed the
+       monitor before the window holding the error ended.
+     - major
+     - The monitor judges the error whatever the lock detector does, in
+       every mode of CTRL.
+     - bench logic (tb_monitor) and bench model (monitor_fast,
+       monitor_slow): 0.5 % errors of both signs with automatic relock
+     - Yes. At every loss of lock the monitor compares the edges since its
+       oldest armed mark (513 to 768 cycles back) with the cycles since that
+       mark and flags a difference of 2 or more. tb_monitor flags eight
+       onsets with automatic relock after 279 to 305 cycles (RTL in Icarus,
+       bench logic), and bench model at tt flags them after 281 and 276
+       cycles (model with the RTL, monitor_detect 468 cycles).
+   * - R32
+     - A reference stop ending high set monitor failure, and the lock
+       detector's two-bit step wrapped the jump, so loss of lock depended on
+       the length of the stop.
+     - major
+     - Disarm the monitor and hold the lock detector from ref_lost until the
+       restart, and give the edge difference its full width.
+     - bench logic (tb_stops): stops held high and low from 12 ns to 40 us
+       in lock and in each calibration state; bench model
+       (reference_stops_in_lock): 2,016 ns and 20 ns held high in lock
+     - Yes. A hold from the synchronised ref_lost until the restart disarms
+       the monitor and holds the lock detector. Both see the count two
+       cycles late, so the hold comes first even after a stop of two missed
+       edges, and the lock step has the full 12-bit width. tb_stops passes
+       172 of 172 checks over 86 stops (30 failed before the fix), and bench
+       model at tt shows neither bit after either stop.
