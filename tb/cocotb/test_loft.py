@@ -25,7 +25,7 @@ F_REF  = BLOCKS.f_ref
 PERIOD = 1 / F_REF
 
 JUDGED         = (19.2, 24.3, 25.6)
-QUIET_WORDS    = {"quiet_judged": (19.2, 25.6), "quiet_middle": (24.3, 24 + 314573 / 2 ** 20),
+QUIET_WORDS    = {"quiet_judged": (19.2, 25.6), "quiet_middle": (24.3, 24 + 157287 / 2 ** 20),
                   "quiet_integer": (22.0,)}
 QUIET_CYCLES   = 20000
 LOCK_LIMIT     = 5000
