@@ -9,6 +9,11 @@
 
 .param vc=1.6 band=0
 
+* ngspice checks the kit's safe-operating-area limits in this deck and in
+* every run that ring_post.py writes from it, and ring_post.py counts the
+* warnings.
+.option warn=1
+
 * ---------------------------------------------------------------------------
 * Supplies and bias block
 * ---------------------------------------------------------------------------

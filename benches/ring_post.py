@@ -12,6 +12,7 @@ import csv
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -163,6 +164,57 @@ def overlap_pct(bands):
 def value_at(points, volts_wanted):
     volts, freqs = curve(points)
     return float(np.interp(volts_wanted, volts, freqs))
+
+
+# ---------------------------------------------------------------------------
+# Safe-operating-area warnings
+# ---------------------------------------------------------------------------
+# ngspice prints one line for each exceeded check (the VBIC form, and the
+# kit's PSP103 form when its SWSOA switch is set). A check prints at most
+# maxwarns lines (5 by default) in each analysis, so the count is a lower
+# bound of the points over the limit and any count above 0 fails.
+SOA_LINE = re.compile(
+    r"(?:Instance: \S+ Model: \S+ (?:Time: \S+ )?|OSDI\(debug\) \S+: PSP103VA: )"
+    r"\|?(V[a-z]{2})\|?=(\S+) has exceeded (V[a-z]{2})_max=(\S+)")
+LOG_END = "Simulation executed from .control section"
+WARN_OPTION = re.compile(r"^\s*\.options?\b.*\bwarn\s*=\s*1\b", re.IGNORECASE | re.MULTILINE)
+
+
+def soa_warnings(log):
+    """Number of SOA warning lines in one complete ngspice batch log."""
+    if LOG_END not in log or "Doing analysis at TEMP" not in log:
+        raise MeasureError("ngspice log is missing, cut short or ran no analysis")
+    count = 0
+    for line in log.splitlines():
+        if "exceeded" not in line:
+            continue
+        found = SOA_LINE.findall(line)
+        if len(found) != line.count("exceeded"):
+            raise MeasureError(f"unparsed warning line: {line.strip()}")
+        for voltage, value, limit, maximum in found:
+            if voltage.lower() != limit.lower():
+                raise MeasureError(f"warning names two checks: {line.strip()}")
+            try:
+                float(value), float(maximum)
+            except ValueError as error:
+                raise MeasureError(f"garbled warning line: {line.strip()}") from error
+        count += len(found)
+    return count
+
+
+def soa_count(folder, names):
+    """SOA warnings over the named runs; each deck must set warn=1."""
+    total = 0
+    for name in names:
+        deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+        if not deck.exists() or not log.exists():
+            raise MeasureError(f"{deck} or its log is missing")
+        text = deck.read_text()
+        control = text.lower().find(".control")
+        if not WARN_OPTION.search(text if control < 0 else text[:control]):
+            raise MeasureError(f"{deck} does not set warn=1")
+        total += soa_warnings(log.read_text())
+    return total
 
 
 # ---------------------------------------------------------------------------
@@ -347,6 +399,10 @@ def circuit(folder):
     raise MeasureError(f"no control section in {folder / 'run.sp'}")
 
 
+def batch_name(index):
+    return f"ring_batch{index}"
+
+
 def run_bands(folder, supply):
     """Every band's tuning and swing runs, in WORKERS ngspice batches at once.
 
@@ -362,7 +418,7 @@ def run_bands(folder, supply):
     batches = [list(range(worker, BANDS, WORKERS)) for worker in range(WORKERS)]
     stop = tuning_stop(supply)
     decks = [(text + RUN_PLAN.format(supply=supply, tune_stop=stop, bands=" ".join(map(str, bands))),
-              f"ring_batch{index}") for index, bands in enumerate(batches)]
+              batch_name(index)) for index, bands in enumerate(batches)]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         for result in pool.map(lambda job: spicerun.run(job[0], job[1], folder), decks):
             del result
@@ -387,6 +443,7 @@ def main(argv):
             raise MeasureError(str(error)) from error
     bands = collect(folder)
     full, smallest = full_range(folder)
+    warnings = soa_count(folder, ["run"] + [batch_name(index) for index in range(WORKERS)])
     write_csv(bands, folder / "ring_curves.csv", supply)
     slowest, fastest = bands[BANDS - 1], bands[0]
     figures = {
@@ -398,6 +455,7 @@ def main(argv):
         "linearity_pct": max(linearity_pct(points) for points in bands.values()),
         "runs_full_range": 1 if full else 0,
         "swing_min_mv": 1000 * smallest,
+        "soa_warnings": warnings,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -249,3 +249,64 @@ def test_full_range_bad_runs_fail(tmp_path):
     (tmp_path / "ring_full_b5_v1.data").unlink()
     with pytest.raises(MeasureError):
         ring_post.full_range(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Safe-operating-area warnings
+# ---------------------------------------------------------------------------
+def test_soa_known_count():
+    # one line from the operating point and five, the default maxwarns, from the transient
+    assert ring_post.soa_warnings((CASES / "ring_soa_vce.log").read_text()) == 6
+
+
+def test_soa_clean_log_counts_zero():
+    assert ring_post.soa_warnings((CASES / "ring_soa_clean.log").read_text()) == 0
+
+
+def test_soa_line_after_other_output_counts():
+    assert ring_post.soa_warnings((CASES / "ring_soa_glued.log").read_text()) == 3
+
+
+def test_soa_kit_mos_form_counts():
+    log = (CASES / "ring_soa_clean.log").read_text().replace(
+        "No. of Data Rows : 1",
+        "OSDI(debug) n.xm1.nsg13_hv_nmos: PSP103VA: Vdb=2 has exceeded Vdb_max=1.6\nNo. of Data Rows : 1", 1)
+    assert ring_post.soa_warnings(log) == 1
+
+
+@pytest.mark.parametrize("name", ["ring_soa_garbled.log", "ring_soa_truncated.log"])
+def test_soa_bad_log_fails(name):
+    with pytest.raises(MeasureError):
+        ring_post.soa_warnings((CASES / name).read_text())
+
+
+def test_soa_empty_log_fails():
+    with pytest.raises(MeasureError):
+        ring_post.soa_warnings("")
+
+
+def copy_run(folder, name, deck, log):
+    (folder / f"{name}.sp").write_text((CASES / deck).read_text())
+    (folder / f"{name}.log").write_text((CASES / log).read_text())
+
+
+def test_soa_count_sums_runs(tmp_path):
+    copy_run(tmp_path, "run", "ring_soa_clean.sp", "ring_soa_clean.log")
+    copy_run(tmp_path, "ring_batch0", "ring_soa_vce.sp", "ring_soa_vce.log")
+    assert ring_post.soa_count(tmp_path, ["run", "ring_batch0"]) == 6
+    assert ring_post.soa_count(tmp_path, ["ring_batch0", "run"]) == 6
+
+
+def test_soa_count_missing_log_fails(tmp_path):
+    copy_run(tmp_path, "run", "ring_soa_clean.sp", "ring_soa_clean.log")
+    (tmp_path / "ring_batch0.sp").write_text((CASES / "ring_soa_vce.sp").read_text())
+    with pytest.raises(MeasureError):
+        ring_post.soa_count(tmp_path, ["run", "ring_batch0"])
+
+
+def test_soa_count_needs_warn_option(tmp_path):
+    copy_run(tmp_path, "run", "ring_soa_clean.sp", "ring_soa_clean.log")
+    deck = tmp_path / "run.sp"
+    deck.write_text(deck.read_text().replace(".option warn=1\n", ""))
+    with pytest.raises(MeasureError):
+        ring_post.soa_count(tmp_path, ["run"])
