@@ -256,16 +256,23 @@ def collect(folder):
     return bands
 
 
-def full_range(folder):
+def swing_file(folder, band, index, shared):
+    if index in shared:
+        return folder / f"ring_b{band}_v{shared[index]}.data"
+    return folder / f"ring_full_b{band}_v{index}.data"
+
+
+def full_range(folder, shared):
     """Swing judgement of every band at vctrl 0, the usable ends and vdd33.
 
+    shared maps a swing point to the tuning point whose run judges it.
     Returns whether every run keeps full swing and the smallest late swing of
     the buffer output.
     """
     passed, smallest = [], math.inf
     for band in range(BANDS):
         for index in range(SWING_POINTS):
-            time, signal, _, ring = read_run(folder / f"ring_full_b{band}_v{index}.data", ring=True)
+            time, signal, _, ring = read_run(swing_file(folder, band, index, shared), ring=True)
             passed.append(oscillates(time, signal, ring))
             smallest = min(smallest, late_swing(time, signal)[0])
     return all(passed), smallest
@@ -323,7 +330,7 @@ def plot(csv_path, png_path):
 # ---------------------------------------------------------------------------
 # Tuning and swing runs
 # ---------------------------------------------------------------------------
-RUN_PLAN = """
+PLAN_HEAD = """
 .control
 set num_threads=1
 set wr_singlescale
@@ -339,23 +346,27 @@ foreach b {bands}
   let tcoarse = 1/(12.5*fguess)
   set tstep = "$&tstep"
   set tcoarse = "$&tcoarse"
+"""
 
-* tuning points
-  foreach k 0 1 2 3 4
+TUNING_RUNS = """
+* {label}
+  foreach k {points}
     let vcv = 0.8 + $k*(supply - 1.7)/4
     set vcv = "$&vcv"
     alterparam vc = $vcv
     alterparam band = $b
     reset
-    tran $tstep {tune_stop} 0 $tstep
+    tran $tstep {stop} 0 $tstep
     let vdiff = v(ckp) - v(ckn)
     let vring = v(xring.s1p) - v(xring.s1n)
     wrdata ring_b{{$b}}_v{{$k}}.data vdiff v(vctrl) vring
     destroy all
   end
+"""
 
-* swing alone at vctrl 0, both usable ends and vdd33, 12.5 steps a cycle
-  foreach k 0 1 2 3
+SWING_RUNS = """
+* swing alone, 12.5 steps a cycle
+  foreach k {points}
     let vcv = 0
     if $k = 1
       let vcv = 0.8
@@ -370,16 +381,24 @@ foreach b {bands}
     alterparam vc = $vcv
     alterparam band = $b
     reset
-    tran $tcoarse 20n 0 $tcoarse
+    tran $tcoarse {stop} 0 $tcoarse
     let vdiff = v(ckp) - v(ckn)
     let vring = v(xring.s1p) - v(xring.s1n)
     wrdata ring_full_b{{$b}}_v{{$k}}.data vdiff v(vctrl) vring
     destroy all
   end
-end
+"""
+
+PLAN_TAIL = """end
 .endc
 .end
 """
+
+# Swing points 1 and 2 (vctrl 0.8 V and vdd33 - 0.9 V) sit at the first and
+# last tuning points.
+SHARED_POINTS = {1: 0, 2: POINTS - 1}
+SWING_STOP = "20n"
+LONG_TUNING_NS = 16
 
 
 def tuning_stop(supply):
@@ -387,6 +406,35 @@ def tuning_stop(supply):
     if supply < 3.2:
         return "16n"
     return "8n"
+
+
+def shared_points(stop):
+    """Swing points judged in the tuning run at the same vctrl, by tuning length.
+
+    A tuning run of 16 ns is stretched to 20 ns and serves as the swing check
+    too, which at slow costs 26.7 s of CPU against 21.9 + 10.1 s for the two
+    runs. An 8 ns tuning run stretched to 20 ns would cost 31.3 s against
+    14.2 + 11.6 s, so at tt and fast the runs stay apart.
+    """
+    if not stop.endswith("n"):
+        raise MeasureError(f"run length {stop} is not in ns")
+    return dict(SHARED_POINTS) if float(stop[:-1]) >= LONG_TUNING_NS else {}
+
+
+def run_plan(supply, bands):
+    """Control section of one batch: tuning and swing runs of the given bands."""
+    stop = tuning_stop(supply)
+    shared = shared_points(stop)
+    stretched = sorted(shared.values())
+    tuning = [k for k in range(POINTS) if k not in stretched]
+    swing = [k for k in range(SWING_POINTS) if k not in shared]
+    text = PLAN_HEAD.format(supply=supply, bands=" ".join(map(str, bands)))
+    text += TUNING_RUNS.format(label="tuning points", points=" ".join(map(str, tuning)), stop=stop)
+    if stretched:
+        text += TUNING_RUNS.format(label="tuning points that also serve as swing checks",
+                                   points=" ".join(map(str, stretched)), stop=SWING_STOP)
+    text += SWING_RUNS.format(points=" ".join(map(str, swing)), stop=SWING_STOP)
+    return text + PLAN_TAIL
 
 
 def circuit(folder):
@@ -412,13 +460,12 @@ def run_bands(folder, supply):
     steps. Tuning runs read the frequency over their second half. At tt every
     one of the 80 reads from 4 to 8 ns lies within 0.09 % of the read from 8
     to 16 ns (10 to 20 ns at the usable ends). At slow the ring can take 8 ns
-    to settle from the kick, so the runs keep 16 ns there.
+    to settle from the kick, so the runs keep 16 ns there, and the runs at the
+    usable ends last 20 ns and are judged for swing as well.
     """
     text = circuit(folder)
     batches = [list(range(worker, BANDS, WORKERS)) for worker in range(WORKERS)]
-    stop = tuning_stop(supply)
-    decks = [(text + RUN_PLAN.format(supply=supply, tune_stop=stop, bands=" ".join(map(str, bands))),
-              batch_name(index)) for index, bands in enumerate(batches)]
+    decks = [(text + run_plan(supply, bands), batch_name(index)) for index, bands in enumerate(batches)]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         for result in pool.map(lambda job: spicerun.run(job[0], job[1], folder), decks):
             del result
@@ -442,7 +489,7 @@ def main(argv):
         except spicerun.SpiceError as error:
             raise MeasureError(str(error)) from error
     bands = collect(folder)
-    full, smallest = full_range(folder)
+    full, smallest = full_range(folder, shared_points(tuning_stop(supply)))
     warnings = soa_count(folder, ["run"] + [batch_name(index) for index in range(WORKERS)])
     write_csv(bands, folder / "ring_curves.csv", supply)
     slowest, fastest = bands[BANDS - 1], bands[0]

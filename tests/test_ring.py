@@ -189,15 +189,35 @@ def test_backwards_time_still_fails(tmp_path):
         ring_post.frequency(read_time, read_signal)
 
 
-def test_run_plan_formats():
-    text = ring_post.RUN_PLAN.format(supply=3.3, tune_stop=ring_post.tuning_stop(3.3), bands="0 3 6")
+def test_run_plan_at_tt_keeps_runs_apart():
+    text = ring_post.run_plan(3.3, [0, 3, 6])
     assert "foreach b 0 3 6" in text
     assert "let supply = 3.3" in text
+    assert "foreach k 0 1 2 3 4\n" in text
+    assert "foreach k 0 1 2 3\n" in text
     assert "wrdata ring_b{$b}_v{$k}.data vdiff v(vctrl) vring" in text
     assert "wrdata ring_full_b{$b}_v{$k}.data" in text
     assert "tran $tstep 8n 0 $tstep" in text
     assert "tran $tcoarse 20n 0 $tcoarse" in text
     assert text.count("tran ") == 2
+
+
+def test_run_plan_at_slow_shares_the_usable_ends():
+    text = ring_post.run_plan(3.135, [1, 4])
+    assert "foreach k 1 2 3\n" in text
+    assert "foreach k 0 4\n" in text
+    assert "foreach k 0 3\n" in text
+    assert "tran $tstep 16n 0 $tstep" in text
+    assert "tran $tstep 20n 0 $tstep" in text
+    assert "tran $tcoarse 20n 0 $tcoarse" in text
+    assert text.count("tran ") == 3
+
+
+def test_shared_points_by_length():
+    assert ring_post.shared_points("8n") == {}
+    assert ring_post.shared_points("16n") == {1: 0, 2: 4}
+    with pytest.raises(MeasureError):
+        ring_post.shared_points("16")
 
 
 def test_tuning_stop_by_corner():
@@ -209,46 +229,79 @@ def test_tuning_stop_by_corner():
 # ---------------------------------------------------------------------------
 # Swing over the whole range
 # ---------------------------------------------------------------------------
-def write_swing_runs(folder, amplitudes):
-    """Four 20 ns swing runs for every band, with the given buffer amplitudes."""
+SHARED = {1: 0, 2: 4}
+
+
+def write_swing_runs(folder, amplitudes, shared=None):
+    """Four 20 ns swing runs for every band, with the given buffer amplitudes.
+
+    With shared, the runs of those swing points are written as the tuning
+    runs that judge them.
+    """
+    shared = shared or {}
     time, signal = sine(2.0e9, cycles=40, steps=25)
     for band in range(ring_post.BANDS):
         for index in range(ring_post.SWING_POINTS):
             scale = amplitudes.get((band, index), 0.3) / 0.3
             rows = np.column_stack([time, scale * signal, np.zeros_like(time), 0.6 * signal])
-            np.savetxt(folder / f"ring_full_b{band}_v{index}.data", rows)
+            np.savetxt(ring_post.swing_file(folder, band, index, shared), rows)
 
 
 def test_full_range_known_answer(tmp_path):
     write_swing_runs(tmp_path, {(3, 2): 0.24})
-    full, smallest = ring_post.full_range(tmp_path)
+    full, smallest = ring_post.full_range(tmp_path, {})
     assert full
     assert smallest == pytest.approx(0.48, rel=0.01)
 
 
 def test_full_range_smallest_both_orders(tmp_path):
     write_swing_runs(tmp_path, {(0, 0): 0.23, (15, 3): 0.24})
-    assert ring_post.full_range(tmp_path)[1] == pytest.approx(0.46, rel=0.01)
+    assert ring_post.full_range(tmp_path, {})[1] == pytest.approx(0.46, rel=0.01)
     write_swing_runs(tmp_path, {(0, 0): 0.24, (15, 3): 0.23})
-    assert ring_post.full_range(tmp_path)[1] == pytest.approx(0.46, rel=0.01)
+    assert ring_post.full_range(tmp_path, {})[1] == pytest.approx(0.46, rel=0.01)
 
 
 def test_full_range_small_swing_fails(tmp_path):
     # 0.3 V peak to peak at vdd33 - 0.9 V in band 9, under the 0.4 V bar
     write_swing_runs(tmp_path, {(9, 2): 0.15})
-    full, smallest = ring_post.full_range(tmp_path)
+    full, smallest = ring_post.full_range(tmp_path, {})
     assert not full
     assert smallest == pytest.approx(0.3, rel=0.01)
+
+
+def test_full_range_reads_shared_tuning_runs(tmp_path):
+    write_swing_runs(tmp_path, {(9, 2): 0.15}, SHARED)
+    assert not (tmp_path / "ring_full_b9_v2.data").exists()
+    assert (tmp_path / "ring_b9_v4.data").exists()
+    full, smallest = ring_post.full_range(tmp_path, SHARED)
+    assert not full
+    assert smallest == pytest.approx(0.3, rel=0.01)
+    with pytest.raises(MeasureError):
+        ring_post.full_range(tmp_path, {})
+
+
+def test_full_range_shared_small_swing_both_ends(tmp_path):
+    write_swing_runs(tmp_path, {(4, 1): 0.23, (4, 2): 0.24}, SHARED)
+    assert ring_post.full_range(tmp_path, SHARED)[1] == pytest.approx(0.46, rel=0.01)
+    write_swing_runs(tmp_path, {(4, 1): 0.24, (4, 2): 0.23}, SHARED)
+    assert ring_post.full_range(tmp_path, SHARED)[1] == pytest.approx(0.46, rel=0.01)
 
 
 def test_full_range_bad_runs_fail(tmp_path):
     write_swing_runs(tmp_path, {})
     (tmp_path / "ring_full_b5_v1.data").write_text((CASES / "ring_garbled.data").read_text())
     with pytest.raises(MeasureError):
-        ring_post.full_range(tmp_path)
+        ring_post.full_range(tmp_path, {})
     (tmp_path / "ring_full_b5_v1.data").unlink()
     with pytest.raises(MeasureError):
-        ring_post.full_range(tmp_path)
+        ring_post.full_range(tmp_path, {})
+
+
+def test_full_range_missing_shared_run_fails(tmp_path):
+    write_swing_runs(tmp_path, {}, SHARED)
+    (tmp_path / "ring_b5_v0.data").unlink()
+    with pytest.raises(MeasureError):
+        ring_post.full_range(tmp_path, SHARED)
 
 
 # ---------------------------------------------------------------------------
