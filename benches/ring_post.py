@@ -245,14 +245,23 @@ def read_run(path, ring=False):
     return data[:, 0], data[:, 1], float(np.mean(data[:, 2]))
 
 
-def collect(folder):
+def tuning_point(path, stop):
+    """vctrl and frequency of one tuning run, read as if the run ended at stop.
+
+    A run stretched to serve as a swing check then gives the frequency of
+    the same window as the other tuning runs.
+    """
+    time, signal, vctrl = read_run(path)
+    if stop <= 0:
+        raise MeasureError("tuning length must be positive")
+    keep = time <= stop * (1 + 1e-9)
+    return vctrl, frequency(time[keep], signal[keep])
+
+
+def collect(folder, stop):
     bands = {}
     for band in range(BANDS):
-        points = []
-        for index in range(POINTS):
-            time, signal, vctrl = read_run(folder / f"ring_b{band}_v{index}.data")
-            points.append((vctrl, frequency(time, signal)))
-        bands[band] = points
+        bands[band] = [tuning_point(folder / f"ring_b{band}_v{index}.data", stop) for index in range(POINTS)]
     return bands
 
 
@@ -416,9 +425,14 @@ def shared_points(stop):
     runs. An 8 ns tuning run stretched to 20 ns would cost 31.3 s against
     14.2 + 11.6 s, so at tt and fast the runs stay apart.
     """
+    return dict(SHARED_POINTS) if 1e9 * seconds(stop) >= LONG_TUNING_NS else {}
+
+
+def seconds(stop):
+    """A run length written for ngspice in ns ("16n") as seconds."""
     if not stop.endswith("n"):
         raise MeasureError(f"run length {stop} is not in ns")
-    return dict(SHARED_POINTS) if float(stop[:-1]) >= LONG_TUNING_NS else {}
+    return float(stop[:-1]) * 1e-9
 
 
 def run_plan(supply, bands):
@@ -460,8 +474,9 @@ def run_bands(folder, supply):
     steps. Tuning runs read the frequency over their second half. At tt every
     one of the 80 reads from 4 to 8 ns lies within 0.09 % of the read from 8
     to 16 ns (10 to 20 ns at the usable ends). At slow the ring can take 8 ns
-    to settle from the kick, so the runs keep 16 ns there, and the runs at the
-    usable ends last 20 ns and are judged for swing as well.
+    to settle from the kick, so the runs keep 16 ns there. The runs at the
+    usable ends last 20 ns there and are judged for swing as well, while
+    their frequency is still read from 8 to 16 ns.
     """
     text = circuit(folder)
     batches = [list(range(worker, BANDS, WORKERS)) for worker in range(WORKERS)]
@@ -488,8 +503,9 @@ def main(argv):
             run_bands(folder, supply)
         except spicerun.SpiceError as error:
             raise MeasureError(str(error)) from error
-    bands = collect(folder)
-    full, smallest = full_range(folder, shared_points(tuning_stop(supply)))
+    stop = tuning_stop(supply)
+    bands = collect(folder, seconds(stop))
+    full, smallest = full_range(folder, shared_points(stop))
     warnings = soa_count(folder, ["run"] + [batch_name(index) for index in range(WORKERS)])
     write_csv(bands, folder / "ring_curves.csv", supply)
     slowest, fastest = bands[BANDS - 1], bands[0]

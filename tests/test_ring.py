@@ -220,6 +220,32 @@ def test_shared_points_by_length():
         ring_post.shared_points("16")
 
 
+def test_stretched_run_reads_the_tuning_window(tmp_path):
+    # 3 GHz for 16 ns, then 4 GHz up to 20 ns
+    first_time, first = sine(3.0e9, cycles=48)
+    second_time, second = sine(4.0e9, cycles=16, phase=0.0)
+    time = np.concatenate([first_time, first_time[-1] + 1e-12 + second_time])
+    signal = np.concatenate([first, second])
+    rows = np.column_stack([time, signal, np.full_like(time, 0.8), signal])
+    path = tmp_path / "ring_b0_v0.data"
+    np.savetxt(path, rows)
+    vctrl, freq = ring_post.tuning_point(path, 16e-9)
+    assert vctrl == pytest.approx(0.8)
+    assert freq == pytest.approx(3.0e9, rel=1e-3)
+    assert ring_post.tuning_point(path, 20e-9)[1] > 3.3e9
+    with pytest.raises(MeasureError):
+        ring_post.tuning_point(path, 1e-9)
+    with pytest.raises(MeasureError):
+        ring_post.tuning_point(tmp_path / "missing.data", 16e-9)
+
+
+def test_run_length_in_seconds():
+    assert ring_post.seconds("16n") == pytest.approx(16e-9)
+    assert ring_post.seconds("8n") == pytest.approx(8e-9)
+    with pytest.raises(MeasureError):
+        ring_post.seconds("8u")
+
+
 def test_tuning_stop_by_corner():
     assert ring_post.tuning_stop(3.3) == "8n"
     assert ring_post.tuning_stop(3.465) == "8n"
