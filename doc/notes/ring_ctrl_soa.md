@@ -18,7 +18,7 @@ With `.option warn=1` ngspice reported Q1 in every analysis of the old circuit (
 
 ## 2. Fix
 
-A diode-connected hv NMOS (M36, 3 um by 1 um) is placed between the collector node that drives M5's gate and Q1's collector. Its source sits near M5's source voltage, so the two share the same body effect, and at 5 uA it drops about 0.1 to 0.2 V less than M5 does at the VBE/R current. Q1's collector then sits 0.79 to 1.01 V above ground over every corner and -40 to 125 C, so Q1 keeps 0.2 V or more of reverse base-collector bias and stays 0.6 V under vce_max. The loop through M5 and Q1 is unchanged, because the diode carries Q1's collector current and M4 still sets it.
+A diode-connected hv NMOS (M36, 3 um by 1 um) is placed between the collector node that drives M5's gate and Q1's collector. Its source sits near M5's source voltage, so the two share the same body effect, and at 5 uA it drops about 0.2 V less than M5 does at the VBE/R current (1.01 against 1.23 V at tt). Q1's collector then sits 0.79 to 1.01 V above ground over every corner and -40 to 125 C, so Q1 keeps about 0.2 V or more of reverse base-collector bias and stays at least 0.58 V under vce_max. The loop through M5 and Q1 is unchanged, because the diode carries Q1's collector current and M4 still sets it.
 
 VBE/R rises by 0.03 % cold and by 0.09 to 0.10 % hot, as the table above shows, because Q1's Early effect no longer lowers VBE at the high collector voltage. Its ratio from -40 to 125 C at tt moves from 1.3332 to 1.3325. Widths of 1 um and 6 um were run in the same decks. At 1 um VCE fell to 0.52 V at slow (2 um length, VBC forward by 0.08 V) and 0.65 V at tt and 125 C (1 um length), and at 6 um it rose only to 0.86 to 1.05 V, so 3 um was kept.
 
@@ -32,7 +32,7 @@ Instance: q.xq1.qnpn13g2 Model: xq1:npn13g2_nx_vbic Time: 3e-13 |Vce|=2 has exce
 
 In an operating point the `Time:` field is missing, and the line can follow other output on the same line (" Reference value :  0.00000e+00Instance: ..."). The counters are kept for each check (Vbe, Vbc, Vce) over all instances and reset at the start of each analysis, and each stops at maxwarns, 5 by default. A deck with one npn13G2 at VCE 2 V (an operating point and a 3 ns transient) therefore prints exactly 6 lines. The count is a lower bound of the points over the limit, and any count above 0 fails the row.
 
-The kit's hv MOS cards (PSP103 through OSDI) carry limits of their own, among them VDS_MAX = 3.0 V and VDB_MAX = VSB_MAX = 1.6 V, but they are checked only when the kit's parameter SWSOA is set, and the kit sets it to 0. With SWSOA = 1 the model prints a line at every evaluation, Newton iterates and gmin steps included (VDS of 5.8 V was printed during gmin stepping at fast), so those lines cannot be counted as limit crossings. Among them, the bias block's PMOS outputs show VDS of 3.26 V at fast, and every hv device whose drain sits above 1.6 V exceeds VDB_MAX. These limits are not counted by the row below.
+The kit's hv MOS cards (PSP103 through OSDI) carry limits of their own, among them VDS_MAX = 3.0 V and VDB_MAX = VSB_MAX = 1.6 V, but they are checked only when the kit's parameter SWSOA is set, and the kit sets it to 0. With SWSOA = 1 the model prints a line at every evaluation, Newton iterates and gmin steps included (VDS of 5.8 V was printed during gmin stepping at fast), so those lines cannot be counted as limit crossings. In the converged operating point at fast the bias block's PMOS outputs sit at VDS of 2.31 to 2.42 V, under VDS_MAX, but an hv NMOS with its drain 2 V above its bulk is flagged for VDB_MAX, which every stage and mirror drain above 1.6 V would exceed. These limits are not counted by the row below.
 
 Bench ring sets `.option warn=1` in its deck, and ring_post.py writes the same line into its three batch decks, because they take every line of the deck above the control section. ring_post.py reads the deck's log (run.log) and the three batch logs, and prints the number of warning lines as soa_warnings. A log that is missing, that lacks ngspice's closing line ("Simulation executed from .control section"), that ran no analysis, or that holds a warning line it cannot parse fails the bench, and so does a deck without warn=1. The row ring_soa_warnings holds the count to 0 at every corner.
 
