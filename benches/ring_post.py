@@ -12,6 +12,7 @@ import csv
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -166,6 +167,57 @@ def value_at(points, volts_wanted):
 
 
 # ---------------------------------------------------------------------------
+# Safe-operating-area warnings
+# ---------------------------------------------------------------------------
+# ngspice prints one line for each exceeded check (the VBIC form, and the
+# kit's PSP103 form when its SWSOA switch is set). A check prints at most
+# maxwarns lines (5 by default) in each analysis, so the count is a lower
+# bound of the points over the limit and any count above 0 fails.
+SOA_LINE = re.compile(
+    r"(?:Instance: \S+ Model: \S+ (?:Time: \S+ )?|OSDI\(debug\) \S+: PSP103VA: )"
+    r"\|?(V[a-z]{2})\|?=(\S+) has exceeded (V[a-z]{2})_max=(\S+)")
+LOG_END = "Simulation executed from .control section"
+WARN_OPTION = re.compile(r"^\s*\.options?\b.*\bwarn\s*=\s*1\b", re.IGNORECASE | re.MULTILINE)
+
+
+def soa_warnings(log):
+    """Number of SOA warning lines in one complete ngspice batch log."""
+    if LOG_END not in log or "Doing analysis at TEMP" not in log:
+        raise MeasureError("ngspice log is missing, cut short or ran no analysis")
+    count = 0
+    for line in log.splitlines():
+        if "exceeded" not in line:
+            continue
+        found = SOA_LINE.findall(line)
+        if len(found) != line.count("exceeded"):
+            raise MeasureError(f"unparsed warning line: {line.strip()}")
+        for voltage, value, limit, maximum in found:
+            if voltage.lower() != limit.lower():
+                raise MeasureError(f"warning names two checks: {line.strip()}")
+            try:
+                float(value), float(maximum)
+            except ValueError as error:
+                raise MeasureError(f"garbled warning line: {line.strip()}") from error
+        count += len(found)
+    return count
+
+
+def soa_count(folder, names):
+    """SOA warnings over the named runs; each deck must set warn=1."""
+    total = 0
+    for name in names:
+        deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+        if not deck.exists() or not log.exists():
+            raise MeasureError(f"{deck} or its log is missing")
+        text = deck.read_text()
+        control = text.lower().find(".control")
+        if not WARN_OPTION.search(text if control < 0 else text[:control]):
+            raise MeasureError(f"{deck} does not set warn=1")
+        total += soa_warnings(log.read_text())
+    return total
+
+
+# ---------------------------------------------------------------------------
 # Bench files
 # ---------------------------------------------------------------------------
 def read_run(path, ring=False):
@@ -193,27 +245,43 @@ def read_run(path, ring=False):
     return data[:, 0], data[:, 1], float(np.mean(data[:, 2]))
 
 
-def collect(folder):
+def tuning_point(path, stop):
+    """vctrl and frequency of one tuning run, read as if the run ended at stop.
+
+    A run stretched to serve as a swing check then gives the frequency of
+    the same window as the other tuning runs.
+    """
+    time, signal, vctrl = read_run(path)
+    if stop <= 0:
+        raise MeasureError("tuning length must be positive")
+    keep = time <= stop * (1 + 1e-9)
+    return vctrl, frequency(time[keep], signal[keep])
+
+
+def collect(folder, stop):
     bands = {}
     for band in range(BANDS):
-        points = []
-        for index in range(POINTS):
-            time, signal, vctrl = read_run(folder / f"ring_b{band}_v{index}.data")
-            points.append((vctrl, frequency(time, signal)))
-        bands[band] = points
+        bands[band] = [tuning_point(folder / f"ring_b{band}_v{index}.data", stop) for index in range(POINTS)]
     return bands
 
 
-def full_range(folder):
+def swing_file(folder, band, index, shared):
+    if index in shared:
+        return folder / f"ring_b{band}_v{shared[index]}.data"
+    return folder / f"ring_full_b{band}_v{index}.data"
+
+
+def full_range(folder, shared):
     """Swing judgement of every band at vctrl 0, the usable ends and vdd33.
 
+    shared maps a swing point to the tuning point whose run judges it.
     Returns whether every run keeps full swing and the smallest late swing of
     the buffer output.
     """
     passed, smallest = [], math.inf
     for band in range(BANDS):
         for index in range(SWING_POINTS):
-            time, signal, _, ring = read_run(folder / f"ring_full_b{band}_v{index}.data", ring=True)
+            time, signal, _, ring = read_run(swing_file(folder, band, index, shared), ring=True)
             passed.append(oscillates(time, signal, ring))
             smallest = min(smallest, late_swing(time, signal)[0])
     return all(passed), smallest
@@ -271,7 +339,7 @@ def plot(csv_path, png_path):
 # ---------------------------------------------------------------------------
 # Tuning and swing runs
 # ---------------------------------------------------------------------------
-RUN_PLAN = """
+PLAN_HEAD = """
 .control
 set num_threads=1
 set wr_singlescale
@@ -287,23 +355,27 @@ foreach b {bands}
   let tcoarse = 1/(12.5*fguess)
   set tstep = "$&tstep"
   set tcoarse = "$&tcoarse"
+"""
 
-* tuning points
-  foreach k 0 1 2 3 4
+TUNING_RUNS = """
+* {label}
+  foreach k {points}
     let vcv = 0.8 + $k*(supply - 1.7)/4
     set vcv = "$&vcv"
     alterparam vc = $vcv
     alterparam band = $b
     reset
-    tran $tstep {tune_stop} 0 $tstep
+    tran $tstep {stop} 0 $tstep
     let vdiff = v(ckp) - v(ckn)
     let vring = v(xring.s1p) - v(xring.s1n)
     wrdata ring_b{{$b}}_v{{$k}}.data vdiff v(vctrl) vring
     destroy all
   end
+"""
 
-* swing alone at vctrl 0, both usable ends and vdd33, 12.5 steps a cycle
-  foreach k 0 1 2 3
+SWING_RUNS = """
+* swing alone, 12.5 steps a cycle
+  foreach k {points}
     let vcv = 0
     if $k = 1
       let vcv = 0.8
@@ -318,16 +390,24 @@ foreach b {bands}
     alterparam vc = $vcv
     alterparam band = $b
     reset
-    tran $tcoarse 20n 0 $tcoarse
+    tran $tcoarse {stop} 0 $tcoarse
     let vdiff = v(ckp) - v(ckn)
     let vring = v(xring.s1p) - v(xring.s1n)
     wrdata ring_full_b{{$b}}_v{{$k}}.data vdiff v(vctrl) vring
     destroy all
   end
-end
+"""
+
+PLAN_TAIL = """end
 .endc
 .end
 """
+
+# Swing points 1 and 2 (vctrl 0.8 V and vdd33 - 0.9 V) sit at the first and
+# last tuning points.
+SHARED_POINTS = {1: 0, 2: POINTS - 1}
+SWING_STOP = "20n"
+LONG_TUNING_NS = 16
 
 
 def tuning_stop(supply):
@@ -335,6 +415,40 @@ def tuning_stop(supply):
     if supply < 3.2:
         return "16n"
     return "8n"
+
+
+def shared_points(stop):
+    """Swing points judged in the tuning run at the same vctrl, by tuning length.
+
+    A tuning run of 16 ns is stretched to 20 ns and serves as the swing check
+    too, which at slow costs 26.7 s of CPU against 21.9 + 10.1 s for the two
+    runs. An 8 ns tuning run stretched to 20 ns would cost 31.3 s against
+    14.2 + 11.6 s, so at tt and fast the runs stay apart.
+    """
+    return dict(SHARED_POINTS) if 1e9 * seconds(stop) >= LONG_TUNING_NS else {}
+
+
+def seconds(stop):
+    """A run length written for ngspice in ns ("16n") as seconds."""
+    if not stop.endswith("n"):
+        raise MeasureError(f"run length {stop} is not in ns")
+    return float(stop[:-1]) * 1e-9
+
+
+def run_plan(supply, bands):
+    """Control section of one batch: tuning and swing runs of the given bands."""
+    stop = tuning_stop(supply)
+    shared = shared_points(stop)
+    stretched = sorted(shared.values())
+    tuning = [k for k in range(POINTS) if k not in stretched]
+    swing = [k for k in range(SWING_POINTS) if k not in shared]
+    text = PLAN_HEAD.format(supply=supply, bands=" ".join(map(str, bands)))
+    text += TUNING_RUNS.format(label="tuning points", points=" ".join(map(str, tuning)), stop=stop)
+    if stretched:
+        text += TUNING_RUNS.format(label="tuning points that also serve as swing checks",
+                                   points=" ".join(map(str, stretched)), stop=SWING_STOP)
+    text += SWING_RUNS.format(points=" ".join(map(str, swing)), stop=SWING_STOP)
+    return text + PLAN_TAIL
 
 
 def circuit(folder):
@@ -347,6 +461,10 @@ def circuit(folder):
     raise MeasureError(f"no control section in {folder / 'run.sp'}")
 
 
+def batch_name(index):
+    return f"ring_batch{index}"
+
+
 def run_bands(folder, supply):
     """Every band's tuning and swing runs, in WORKERS ngspice batches at once.
 
@@ -356,13 +474,13 @@ def run_bands(folder, supply):
     steps. Tuning runs read the frequency over their second half. At tt every
     one of the 80 reads from 4 to 8 ns lies within 0.09 % of the read from 8
     to 16 ns (10 to 20 ns at the usable ends). At slow the ring can take 8 ns
-    to settle from the kick, so the runs keep 16 ns there.
+    to settle from the kick, so the runs keep 16 ns there. The runs at the
+    usable ends last 20 ns there and are judged for swing as well, while
+    their frequency is still read from 8 to 16 ns.
     """
     text = circuit(folder)
     batches = [list(range(worker, BANDS, WORKERS)) for worker in range(WORKERS)]
-    stop = tuning_stop(supply)
-    decks = [(text + RUN_PLAN.format(supply=supply, tune_stop=stop, bands=" ".join(map(str, bands))),
-              f"ring_batch{index}") for index, bands in enumerate(batches)]
+    decks = [(text + run_plan(supply, bands), batch_name(index)) for index, bands in enumerate(batches)]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         for result in pool.map(lambda job: spicerun.run(job[0], job[1], folder), decks):
             del result
@@ -385,8 +503,10 @@ def main(argv):
             run_bands(folder, supply)
         except spicerun.SpiceError as error:
             raise MeasureError(str(error)) from error
-    bands = collect(folder)
-    full, smallest = full_range(folder)
+    stop = tuning_stop(supply)
+    bands = collect(folder, seconds(stop))
+    full, smallest = full_range(folder, shared_points(stop))
+    warnings = soa_count(folder, ["run"] + [batch_name(index) for index in range(WORKERS)])
     write_csv(bands, folder / "ring_curves.csv", supply)
     slowest, fastest = bands[BANDS - 1], bands[0]
     figures = {
@@ -398,6 +518,7 @@ def main(argv):
         "linearity_pct": max(linearity_pct(points) for points in bands.values()),
         "runs_full_range": 1 if full else 0,
         "swing_min_mv": 1000 * smallest,
+        "soa_warnings": warnings,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

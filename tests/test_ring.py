@@ -189,15 +189,61 @@ def test_backwards_time_still_fails(tmp_path):
         ring_post.frequency(read_time, read_signal)
 
 
-def test_run_plan_formats():
-    text = ring_post.RUN_PLAN.format(supply=3.3, tune_stop=ring_post.tuning_stop(3.3), bands="0 3 6")
+def test_run_plan_at_tt_keeps_runs_apart():
+    text = ring_post.run_plan(3.3, [0, 3, 6])
     assert "foreach b 0 3 6" in text
     assert "let supply = 3.3" in text
+    assert "foreach k 0 1 2 3 4\n" in text
+    assert "foreach k 0 1 2 3\n" in text
     assert "wrdata ring_b{$b}_v{$k}.data vdiff v(vctrl) vring" in text
     assert "wrdata ring_full_b{$b}_v{$k}.data" in text
     assert "tran $tstep 8n 0 $tstep" in text
     assert "tran $tcoarse 20n 0 $tcoarse" in text
     assert text.count("tran ") == 2
+
+
+def test_run_plan_at_slow_shares_the_usable_ends():
+    text = ring_post.run_plan(3.135, [1, 4])
+    assert "foreach k 1 2 3\n" in text
+    assert "foreach k 0 4\n" in text
+    assert "foreach k 0 3\n" in text
+    assert "tran $tstep 16n 0 $tstep" in text
+    assert "tran $tstep 20n 0 $tstep" in text
+    assert "tran $tcoarse 20n 0 $tcoarse" in text
+    assert text.count("tran ") == 3
+
+
+def test_shared_points_by_length():
+    assert ring_post.shared_points("8n") == {}
+    assert ring_post.shared_points("16n") == {1: 0, 2: 4}
+    with pytest.raises(MeasureError):
+        ring_post.shared_points("16")
+
+
+def test_stretched_run_reads_the_tuning_window(tmp_path):
+    # 3 GHz for 16 ns, then 4 GHz up to 20 ns
+    first_time, first = sine(3.0e9, cycles=48)
+    second_time, second = sine(4.0e9, cycles=16, phase=0.0)
+    time = np.concatenate([first_time, first_time[-1] + 1e-12 + second_time])
+    signal = np.concatenate([first, second])
+    rows = np.column_stack([time, signal, np.full_like(time, 0.8), signal])
+    path = tmp_path / "ring_b0_v0.data"
+    np.savetxt(path, rows)
+    vctrl, freq = ring_post.tuning_point(path, 16e-9)
+    assert vctrl == pytest.approx(0.8)
+    assert freq == pytest.approx(3.0e9, rel=1e-3)
+    assert ring_post.tuning_point(path, 20e-9)[1] > 3.3e9
+    with pytest.raises(MeasureError):
+        ring_post.tuning_point(path, 1e-9)
+    with pytest.raises(MeasureError):
+        ring_post.tuning_point(tmp_path / "missing.data", 16e-9)
+
+
+def test_run_length_in_seconds():
+    assert ring_post.seconds("16n") == pytest.approx(16e-9)
+    assert ring_post.seconds("8n") == pytest.approx(8e-9)
+    with pytest.raises(MeasureError):
+        ring_post.seconds("8u")
 
 
 def test_tuning_stop_by_corner():
@@ -209,43 +255,137 @@ def test_tuning_stop_by_corner():
 # ---------------------------------------------------------------------------
 # Swing over the whole range
 # ---------------------------------------------------------------------------
-def write_swing_runs(folder, amplitudes):
-    """Four 20 ns swing runs for every band, with the given buffer amplitudes."""
+SHARED = {1: 0, 2: 4}
+
+
+def write_swing_runs(folder, amplitudes, shared=None):
+    """Four 20 ns swing runs for every band, with the given buffer amplitudes.
+
+    With shared, the runs of those swing points are written as the tuning
+    runs that judge them.
+    """
+    shared = shared or {}
     time, signal = sine(2.0e9, cycles=40, steps=25)
     for band in range(ring_post.BANDS):
         for index in range(ring_post.SWING_POINTS):
             scale = amplitudes.get((band, index), 0.3) / 0.3
             rows = np.column_stack([time, scale * signal, np.zeros_like(time), 0.6 * signal])
-            np.savetxt(folder / f"ring_full_b{band}_v{index}.data", rows)
+            np.savetxt(ring_post.swing_file(folder, band, index, shared), rows)
 
 
 def test_full_range_known_answer(tmp_path):
     write_swing_runs(tmp_path, {(3, 2): 0.24})
-    full, smallest = ring_post.full_range(tmp_path)
+    full, smallest = ring_post.full_range(tmp_path, {})
     assert full
     assert smallest == pytest.approx(0.48, rel=0.01)
 
 
 def test_full_range_smallest_both_orders(tmp_path):
     write_swing_runs(tmp_path, {(0, 0): 0.23, (15, 3): 0.24})
-    assert ring_post.full_range(tmp_path)[1] == pytest.approx(0.46, rel=0.01)
+    assert ring_post.full_range(tmp_path, {})[1] == pytest.approx(0.46, rel=0.01)
     write_swing_runs(tmp_path, {(0, 0): 0.24, (15, 3): 0.23})
-    assert ring_post.full_range(tmp_path)[1] == pytest.approx(0.46, rel=0.01)
+    assert ring_post.full_range(tmp_path, {})[1] == pytest.approx(0.46, rel=0.01)
 
 
 def test_full_range_small_swing_fails(tmp_path):
     # 0.3 V peak to peak at vdd33 - 0.9 V in band 9, under the 0.4 V bar
     write_swing_runs(tmp_path, {(9, 2): 0.15})
-    full, smallest = ring_post.full_range(tmp_path)
+    full, smallest = ring_post.full_range(tmp_path, {})
     assert not full
     assert smallest == pytest.approx(0.3, rel=0.01)
+
+
+def test_full_range_reads_shared_tuning_runs(tmp_path):
+    write_swing_runs(tmp_path, {(9, 2): 0.15}, SHARED)
+    assert not (tmp_path / "ring_full_b9_v2.data").exists()
+    assert (tmp_path / "ring_b9_v4.data").exists()
+    full, smallest = ring_post.full_range(tmp_path, SHARED)
+    assert not full
+    assert smallest == pytest.approx(0.3, rel=0.01)
+    with pytest.raises(MeasureError):
+        ring_post.full_range(tmp_path, {})
+
+
+def test_full_range_shared_small_swing_both_ends(tmp_path):
+    write_swing_runs(tmp_path, {(4, 1): 0.23, (4, 2): 0.24}, SHARED)
+    assert ring_post.full_range(tmp_path, SHARED)[1] == pytest.approx(0.46, rel=0.01)
+    write_swing_runs(tmp_path, {(4, 1): 0.24, (4, 2): 0.23}, SHARED)
+    assert ring_post.full_range(tmp_path, SHARED)[1] == pytest.approx(0.46, rel=0.01)
 
 
 def test_full_range_bad_runs_fail(tmp_path):
     write_swing_runs(tmp_path, {})
     (tmp_path / "ring_full_b5_v1.data").write_text((CASES / "ring_garbled.data").read_text())
     with pytest.raises(MeasureError):
-        ring_post.full_range(tmp_path)
+        ring_post.full_range(tmp_path, {})
     (tmp_path / "ring_full_b5_v1.data").unlink()
     with pytest.raises(MeasureError):
-        ring_post.full_range(tmp_path)
+        ring_post.full_range(tmp_path, {})
+
+
+def test_full_range_missing_shared_run_fails(tmp_path):
+    write_swing_runs(tmp_path, {}, SHARED)
+    (tmp_path / "ring_b5_v0.data").unlink()
+    with pytest.raises(MeasureError):
+        ring_post.full_range(tmp_path, SHARED)
+
+
+# ---------------------------------------------------------------------------
+# Safe-operating-area warnings
+# ---------------------------------------------------------------------------
+def test_soa_known_count():
+    # one line from the operating point and five, the default maxwarns, from the transient
+    assert ring_post.soa_warnings((CASES / "ring_soa_vce.log").read_text()) == 6
+
+
+def test_soa_clean_log_counts_zero():
+    assert ring_post.soa_warnings((CASES / "ring_soa_clean.log").read_text()) == 0
+
+
+def test_soa_line_after_other_output_counts():
+    assert ring_post.soa_warnings((CASES / "ring_soa_glued.log").read_text()) == 3
+
+
+def test_soa_kit_mos_form_counts():
+    log = (CASES / "ring_soa_clean.log").read_text().replace(
+        "No. of Data Rows : 1",
+        "OSDI(debug) n.xm1.nsg13_hv_nmos: PSP103VA: Vdb=2 has exceeded Vdb_max=1.6\nNo. of Data Rows : 1", 1)
+    assert ring_post.soa_warnings(log) == 1
+
+
+@pytest.mark.parametrize("name", ["ring_soa_garbled.log", "ring_soa_truncated.log"])
+def test_soa_bad_log_fails(name):
+    with pytest.raises(MeasureError):
+        ring_post.soa_warnings((CASES / name).read_text())
+
+
+def test_soa_empty_log_fails():
+    with pytest.raises(MeasureError):
+        ring_post.soa_warnings("")
+
+
+def copy_run(folder, name, deck, log):
+    (folder / f"{name}.sp").write_text((CASES / deck).read_text())
+    (folder / f"{name}.log").write_text((CASES / log).read_text())
+
+
+def test_soa_count_sums_runs(tmp_path):
+    copy_run(tmp_path, "run", "ring_soa_clean.sp", "ring_soa_clean.log")
+    copy_run(tmp_path, "ring_batch0", "ring_soa_vce.sp", "ring_soa_vce.log")
+    assert ring_post.soa_count(tmp_path, ["run", "ring_batch0"]) == 6
+    assert ring_post.soa_count(tmp_path, ["ring_batch0", "run"]) == 6
+
+
+def test_soa_count_missing_log_fails(tmp_path):
+    copy_run(tmp_path, "run", "ring_soa_clean.sp", "ring_soa_clean.log")
+    (tmp_path / "ring_batch0.sp").write_text((CASES / "ring_soa_vce.sp").read_text())
+    with pytest.raises(MeasureError):
+        ring_post.soa_count(tmp_path, ["run", "ring_batch0"])
+
+
+def test_soa_count_needs_warn_option(tmp_path):
+    copy_run(tmp_path, "run", "ring_soa_clean.sp", "ring_soa_clean.log")
+    deck = tmp_path / "run.sp"
+    deck.write_text(deck.read_text().replace(".option warn=1\n", ""))
+    with pytest.raises(MeasureError):
+        ring_post.soa_count(tmp_path, ["run"])
