@@ -543,6 +543,20 @@ top bands) stays open under the drift row.
      - Fix
      - Test or run
      - Exists
+   * - R29
+     - ring_ctrl's Q1 ran at a collector-emitter voltage of 1.94 V at tt,
+       1.82 V at slow and 1.99 V at fast, above the kit's vce_max of 1.6 V
+       for npn13G2, whatever vctrl.
+     - major
+     - A diode-connected hv NMOS (M36, 3/1 um) between the node that drives
+       M5's gate and Q1's collector takes one VGS off the collector.
+     - bench ring with `.option warn=1` in every run (ring_soa_warnings at
+       most 0); bench loop's transistor run likewise (loop_soa_warnings)
+     - Yes. Q1's VCE is 0.79 to 1.01 V over every corner and -40 to 125 C,
+       and VBE/R moves by 0.03 to 0.10 %. Bench ring counts 0 warnings at
+       tt, slow and fast, and the drift margins move by 0.007 to 0.012 %
+       (schematic). The kit ships its hv MOS limits switched off, so the
+       count covers the bipolar limits only.
    * - R31
      - With CTRL automatic relock set, a 0.5 % divider-frequency error was
        never flagged. The restart after the loss of lock disarmed the
