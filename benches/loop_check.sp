@@ -2,14 +2,17 @@ LOFT closed loop on transistors, ten reference cycles from lock
 * ---------------------------------------------------------------------------
 * loop_check.sp: whole top on transistors from a held operating point
 * ---------------------------------------------------------------------------
-* loop_check.py fills in the .param lines and the held state (@HOLD), and
-* puts the corner's models and cells after the title line, so the filled
-* copy in the run folder runs as it is. The logic image loop_check must be in
+* loop_check.py fills in the .param lines, the held state (@HOLD), the bench
+* copy of the top (@TOP) and the start of the run (@START), and puts the
+* corner's models and cells after the title line, so the filled copy in the
+* run folder runs as it is. The logic image loop_check must be in
 * the same folder, built from benches/loop/loop_check.sv, rtl/loft_dsm.sv and
 * rtl/loft_ratio.sv with iverilog -g2012.
 .include $ROOT/spice/ring.sp
 .include $ROOT/spice/divider.sp
-.include $ROOT/spice/loft_top.sp
+
+* bench copy of loft_top.sp with a zero-volt source in series with cpout
+* @TOP
 
 * ---------------------------------------------------------------------------
 * Run settings
@@ -38,14 +41,16 @@ LOFT closed loop on transistors, ten reference cycles from lock
 * reference, enable and run length
 .param tref   = 8n
 .param tedge  = 80p
-.param tfirst = 9.70n
+.param tlead  = 0.9n
+.param tdiv   = 4.5n
 .param cycles = 10
 .param tstep  = 6.6p
 
-* pfd_en rises with the falling edge of the first reference cycle, so the
-* PFD never sees it in the same step as a ref_clk edge
-.param tenable = {tfirst + tref / 2}
-.param tstop   = {tenable + (cycles + 0.75) * tref}
+* The first reference edge follows the first div_clk edge by tlead, set in the
+* control section once that edge is seen. The run is long enough for a first
+* div_clk edge up to tdiv. pfd_en rises with the falling edge of the first
+* reference cycle, so the PFD never sees it in the same step as a ref_clk edge.
+.param tstop  = {tdiv + tlead + tref / 2 + (cycles + 0.75) * tref}
 
 * ---------------------------------------------------------------------------
 * Supplies and static controls
@@ -67,11 +72,12 @@ vcode0  code0 0 {code0 * vdd}
 * ---------------------------------------------------------------------------
 * Reference and enable
 * ---------------------------------------------------------------------------
-vref    ref_src 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tref / 2 - tedge} {tref})
+* both sources wait past the end of the run until the control section sets them
+vref    ref_src 0 pulse(0 {vdd} {tstop} {tedge} {tedge} {tref / 2 - tedge} {tref})
 rref    ref_src ref_in 50
 xbref   ref_clk ref_in vdd 0 sg13g2_buf_1
 
-ven     en_in 0 pwl(0 0 {tenable} 0 {tenable + tedge} {vdd})
+ven     en_in 0 pwl(0 0 {tstop} 0 {tstop + tedge} {vdd})
 xben    pfd_en en_in vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------------------
@@ -125,15 +131,21 @@ cload   clk_out 0 100f
 .options method=trap rshunt=1e12
 .tran 1p {tstop} 0 {tstep}
 
+* safe-operating-area check of the kit's devices, one log line a device and
+* time point over its limit, at most maxwarns (5) lines a device
+.option warn=1
+
 * XSPICE cuts trtol to 1 as soon as an A device is present. At this step
 * limit xtrtol=7 changes neither the figures nor the CPU time, so it is left out.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xtop.ckp) v(xtop.ckn) v(ref_clk) v(div_clk) v(pfd_en) v(xtop.vctrl) v(xtop.xcore.cpout) v(xtop.xcore.c1node) v(xtop.xcore.up) v(xtop.xcore.dn)
-run
+save v(xtop.ckp) v(xtop.ckn) v(ref_in) v(ref_clk) v(div_clk) v(pfd_en) v(xtop.vctrl) v(xtop.xcore.cpout) v(xtop.xcore.c1node) v(xtop.xcore.up) v(xtop.xcore.dn) i(v.xtop.xcore.vcpout)
+
+* run to the first div_clk edge, place the reference from it and go on
+* @START
 rusage time trantime
-wrdata loop_check.txt v(xtop.ckp) v(xtop.ckn) v(ref_clk) v(div_clk) v(pfd_en) v(xtop.vctrl) v(xtop.xcore.cpout) v(xtop.xcore.c1node) v(xtop.xcore.up) v(xtop.xcore.dn)
+wrdata loop_check.txt v(xtop.ckp) v(xtop.ckn) v(ref_in) v(ref_clk) v(div_clk) v(pfd_en) v(xtop.vctrl) v(xtop.xcore.cpout) v(xtop.xcore.c1node) v(xtop.xcore.up) v(xtop.xcore.dn) i(v.xtop.xcore.vcpout)
 .endc
 .end

@@ -127,6 +127,15 @@ def fit_ring(header, folder, corner, target):
     return band, volts, hertz, taps, tap_hertz
 
 
+def table_gain(volts, hertz, vctrl):
+    """Slope of the tuning table's segment that holds vctrl."""
+    volts, hertz = np.asarray(volts, dtype=float), np.asarray(hertz, dtype=float)
+    if volts.size < 2 or not volts[0] <= vctrl <= volts[-1]:
+        raise spicerun.SpiceError(f"{vctrl:.4f} V lies outside the tuning table")
+    upper = int(np.clip(np.searchsorted(volts, vctrl), 1, volts.size - 1))
+    return float((hertz[upper] - hertz[upper - 1]) / (volts[upper] - volts[upper - 1]))
+
+
 # ---------------------------------------------------------------------------
 # Loop filter and pump current at this corner
 # ---------------------------------------------------------------------------
@@ -252,11 +261,8 @@ def main(mode):
             runs["settle"] = pool.submit(loop_settle.run, header, folder / "settle", corner, band, code,
                                          (volts, hertz), taps)
         if mode in ("both", "transistor"):
-            # The idle-window fit of the node capacitances gave -0.69 pF at
-            # vctrl with the ground-referred ring_ctrl, so the corner's AC
-            # values serve, C1 with them (43 pF at fast, 53 pF at slow).
-            runs["check"] = pool.submit(loop_check.run, header, folder / "check", corner, band, code,
-                                        lock_vctrl, (loop_filter.c1, loop_filter.c2, loop_filter.c3))
+            runs["check"] = pool.submit(loop_check.run, header, folder / "check", corner, band, code, lock_vctrl,
+                                        table_gain(volts, hertz, lock_vctrl))
     failures = [name for name, job in runs.items() if job.exception() is not None]
     results = {name: job.result() for name, job in runs.items() if name not in failures}
 
@@ -281,14 +287,29 @@ def main(mode):
         print(f"transistor_cpu_s = {checked.cpu_s:.0f}")
         print(f"transistor_rest_cpu_s = {checked.rest_cpu_s:.0f}")
         print(f"transistor_rate_s_per_ns = {checked.transient_s / (checked.simulated_s * 1e9):.2f}")
+        law = checked.law
+        print(f"trim_freq_error_pct = {(checked.trim_hz / target - 1) * 100:.4f}")
+        print(f"trim_cpu_s = {checked.trim_cpu_s:.0f}")
+        print(f"transistor_lock_vctrl = {checked.lock_vctrl:.4f}")
+        print(f"start_freq_error_pct = {(checked.start_hz / target - 1) * 100:.4f}")
+        print(f"initial_error_ps = {checked.errors[0] * 1e12:.1f}")
         print(f"periods_checked = {checked.periods_checked}")
         print(f"count_errors = {checked.count_errors}")
         print(f"ring cycles of the judged periods: {' '.join(str(value) for value in checked.counts)}")
-        print(f"correction_right = {checked.correction_right}")
-        print(f"correction_counted = {checked.correction_counted}")
-        check_ok = (checked.periods_checked >= loop_check.CHECK_CYCLES - 1 and checked.count_errors == 0
-                    and checked.correction_counted > 0
-                    and checked.correction_right == checked.correction_counted)
+        print(f"phase error of each cycle (ps): {' '.join(f'{value * 1e12:.1f}' for value in checked.errors)}")
+        print(f"net charge of each cycle (fC): {' '.join(f'{value * 1e15:.2f}' for value in checked.charges)}")
+        print(f"charge_gain_fc_per_ps = {law.slope * 1e3:.4f}")
+        print(f"charge_offset_ps = {law.offset * 1e12:.1f}")
+        print(f"charge_residual_fc = {law.residual * 1e15:.3f}")
+        print(f"charge_band_ps = {law.band * 1e12:.1f}")
+        print(f"cycles_judged = {int(law.judged.sum())}")
+        print(f"correction_right = {int(law.right.sum())}")
+        print(f"soa_warnings = {len(checked.soa)}")
+        for device, limit in sorted(set(checked.soa)):
+            print(f"over its safe operating area: {device} ({limit})")
+        for reason in checked.failures:
+            print(f"transistor run not locked: {reason}")
+        check_ok = not checked.failures
     for name in failures:
         print(f"{name} run failed: {runs[name].exception()}", file=sys.stderr)
     if mode == "both":

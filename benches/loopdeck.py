@@ -108,9 +108,14 @@ def read_table(path):
 # ---------------------------------------------------------------------------
 # ngspice runs with their own CPU time
 # ---------------------------------------------------------------------------
-def run_ngspice(deck, folder, cpu_seconds):
+def run_ngspice(deck, folder, cpu_seconds, stops=0):
     """ngspice in batch mode, stopped after cpu_seconds of its own CPU time;
-    returns that CPU time and its log."""
+    returns that CPU time and its log.
+
+    stops is the number of 'stop when' breaks that the deck's control section
+    resumes from. Each prints "run simulation interrupted", which is no
+    failure there, but any other count of breaks is.
+    """
     deck, folder = pathlib.Path(deck), pathlib.Path(folder)
     log_path = folder / f"{deck.stem}.log"
     with open(log_path, "w") as log_file:
@@ -121,5 +126,13 @@ def run_ngspice(deck, folder, cpu_seconds):
     if spicerun.over_cpu(code):
         raise spicerun.SpiceError(f"{deck} ran over {cpu_seconds} s of CPU")
     log = log_path.read_text()
-    spicerun.check_log(log, deck, code)
+    lines = log.splitlines()
+    breaks = sum("condition met: stop" in line for line in lines)
+    if breaks != stops:
+        raise spicerun.SpiceError(f"{deck} broke {breaks} times at a stop condition, not {stops}")
+    for _ in range(stops):
+        if "run simulation interrupted" not in lines:
+            raise spicerun.SpiceError(f"{deck} shows no break of its run")
+        lines.remove("run simulation interrupted")
+    spicerun.check_log("\n".join(lines), deck, code)
     return usage.ru_utime + usage.ru_stime, log

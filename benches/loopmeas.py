@@ -7,6 +7,8 @@ Phase error is t_div - t_ref at the PFD inputs, so a late divider edge is a
 positive error and must draw a positive (UP) net charge into the filter.
 """
 
+import dataclasses
+
 import numpy as np
 
 
@@ -83,6 +85,70 @@ def correction_signs(errors, charges, threshold=20e-12):
     clear = np.abs(errors) > threshold
     right = np.sign(errors[clear]) == np.sign(charges[clear])
     return int(right.sum()), int(clear.sum())
+
+
+def cumulative_charge(time, current):
+    """Running integral of a current (trapezoids), from zero at the first sample."""
+    time, current = _clean(time, current)
+    return np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+
+
+# ---------------------------------------------------------------------------
+# Charge law of the pump in the loop
+# ---------------------------------------------------------------------------
+@dataclasses.dataclass
+class ChargeLaw:
+    slope: float            # net charge per second of phase error (C/s)
+    intercept: float        # net charge at zero phase error (C)
+    residual: float         # standard error of the fit (C)
+    offset: float           # phase error of zero net charge, -intercept / slope (s)
+    band: float             # 3 residual / |slope| (s)
+    judged: np.ndarray      # cycles further than band from offset
+    right: np.ndarray       # judged cycles whose charge has the sign of error - offset
+
+
+def charge_law(errors, charges, spread=3.0):
+    """Straight-line fit q = a e + b over the cycles, and the cycles it can judge.
+
+    A cycle is judged only where its phase error lies further than spread
+    times the fit's residual over |a| from the offset -b/a; its charge is
+    right when it has the sign of its error less the offset.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape:
+        raise MeasureError("errors and charges must pair up")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("errors or charges hold NaN or infinity")
+    if errors.size < 3:
+        raise MeasureError("a charge law needs at least three cycles")
+    if np.ptp(errors) <= 0:
+        raise MeasureError("every cycle has the same phase error")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope == 0:
+        raise MeasureError("the net charge does not follow the phase error")
+    residual = float(np.sqrt(np.sum((charges - slope * errors - intercept) ** 2) / (errors.size - 2)))
+    offset = -intercept / slope
+    band = spread * residual / abs(slope)
+    judged = np.abs(errors - offset) > band
+    right = np.sign(charges[judged]) == np.sign(errors[judged] - offset)
+    return ChargeLaw(float(slope), float(intercept), residual, float(offset), float(band), judged, right)
+
+
+def law_holds(law, minimum=5):
+    """Reasons why a charge law fails the lock rule (none when it holds).
+
+    A late divider edge is a positive error and must draw positive charge,
+    so the slope must be positive.
+    """
+    reasons = []
+    if not law.slope > 0:
+        reasons.append("slope of the wrong sign")
+    if law.judged.sum() < minimum:
+        reasons.append(f"{int(law.judged.sum())} cycles judged, fewer than {minimum}")
+    if not np.all(law.right):
+        reasons.append(f"{int(np.count_nonzero(~law.right))} judged cycles of the wrong sign")
+    return reasons
 
 
 # ---------------------------------------------------------------------------

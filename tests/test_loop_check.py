@@ -106,7 +106,8 @@ def test_divider_state_holds_cml_and_cmos_levels():
     assert held["xtop.xdiv.xcell1.ap"] == pytest.approx(3.0)
     assert held["xtop.xdiv.out1p"] == pytest.approx(3.3)
     assert held["xtop.xdiv.mod1p"] == pytest.approx(3.0)
-    assert held["xtop.xdiv.xcell4.a_m1"] == pytest.approx(1.2)
+    assert held["xtop.xdiv.xcell4.a_m1"] == 0.0
+    assert held["xtop.xdiv.xcell3.a_m1"] == pytest.approx(1.2)
     assert held["xtop.xdiv.xcell2.a_m1"] == 0.0
     assert held["xtop.xdiv.xcell4.l_m1"] == pytest.approx(1.2)
 
@@ -179,8 +180,8 @@ def test_thermal_nodes_are_the_instance_t_nodes():
 
 
 def test_rest_deck_can_hold_the_supplies_at_zero():
-    powered = loop_check.rest_deck("a", "* header", "r1 a 0 1k", "a.raw")
-    cold = loop_check.rest_deck("a", "* header", "r1 a 0 1k", "a.raw", powered=False)
+    powered = loop_check.rest_deck("a", "* header", "r1 a 0 1k", "a.raw", "top.sp")
+    cold = loop_check.rest_deck("a", "* header", "r1 a 0 1k", "a.raw", "top.sp", powered=False)
     assert "vsup33  vdd33 0 {vdd33}" in powered and "vsup    vdd   0 {vdd}" in powered
     assert "vsup33  vdd33 0 0\n" in cold and "vhigh   lhi   0 0\n" in cold
 
@@ -251,43 +252,19 @@ def test_net_charges_of_known_steps():
         loop_check.net_charges(time_axis, charge, [38e-9], 8e-9)
 
 
-def test_node_capacitances_of_a_known_filter():
-    time_axis = np.arange(0, 60e-9, 5e-12)
-    current = np.zeros_like(time_axis)
-    edges = np.arange(1, 7) * 8e-9
-    for edge, sign in zip(edges, [1, -1, 1, 1, -1, 1]):
-        current[(time_axis > edge + 0.2e-9) & (time_axis < edge + 0.5e-9)] = sign * 100e-6
-    c1node, cpout, vctrl = filter_response(time_axis, current, c2=2.0e-12, c3=0.4e-12)
-    c2, c3 = loop_check.node_capacitances(time_axis, c1node, cpout, vctrl, edges)
-    assert c2 == pytest.approx(2.0e-12, rel=0.03)
-    assert c3 == pytest.approx(0.4e-12, rel=0.1)
-    with pytest.raises(loopmeas.MeasureError):
-        loop_check.node_capacitances(time_axis, c1node, cpout, vctrl, edges[:3])
-    with pytest.raises(loopmeas.MeasureError):
-        loop_check.node_capacitances(time_axis, c1node, 10 * cpout, vctrl, edges)
-
-
 # ---------------------------------------------------------------------------
 # Judging a synthetic run
 # ---------------------------------------------------------------------------
-def filter_response(time_axis, current, c1=loop_check.C1, c2=1.7e-12, c3=0.25e-12, r1=10e3, r3=20e3, start=1.65):
-    """c1node, cpout and vctrl of the loop filter driven by a pump current."""
-    v1, v2, v3 = (np.full(time_axis.size, start) for _ in range(3))
-    step = time_axis[1] - time_axis[0]
-    for k in range(1, time_axis.size):
-        i1 = (v2[k - 1] - v1[k - 1]) / r1
-        i3 = (v2[k - 1] - v3[k - 1]) / r3
-        v1[k] = v1[k - 1] + step * i1 / c1
-        v2[k] = v2[k - 1] + step * (current[k - 1] - i1 - i3) / c2
-        v3[k] = v3[k - 1] + step * i3 / c3
-    return v1, v2, v3
+BUFFER_DELAY = 60e-12
 
 
-def synthetic_run(errors, gain=100e-6, lag=0.7, ratios=RATIOS, c1=loop_check.C1):
+def synthetic_run(errors, gain=100e-6, lag=0.7, ratios=RATIOS, offset=0.0):
     """Waves and logic log of a run whose divider edges follow ratios exactly.
 
     Reference edge k comes errors[k] before the divider edge of period k + 1,
-    and the pump delivers gain times that error as charge just after it.
+    and the pump drives gain times (error - offset) as charge through the
+    cpout sense source just after it. Returns the waves, the log and the
+    lead of the first reference edge on the first div_clk edge.
     """
     step = 5e-12
     ring, div = edges_of(ratios, lag)
@@ -304,101 +281,112 @@ def synthetic_run(errors, gain=100e-6, lag=0.7, ratios=RATIOS, c1=loop_check.C1)
     enable = ref[0] - 4e-9
     current = np.zeros_like(time_axis)
     for at, error in zip(ref, errors):
-        current += gain * error / 100e-12 * pulses([at + abs(error) + 0.2e-9], 100e-12 - 30e-12) * 100 / 70
-    c1node, cpout, vctrl = filter_response(time_axis, current, c1)
+        current += gain * (error - offset) / 100e-12 * pulses([at + abs(error) + 0.2e-9], 100e-12 - 30e-12) * 100 / 70
     wave = {"time": time_axis, "v(xtop.ckp)": 3.15 + swing / 2, "v(xtop.ckn)": 3.15 - swing / 2,
             "v(div_clk)": 1.2 * pulses(div - 15e-12, 0.7e-9), "v(ref_clk)": 1.2 * pulses(ref - 15e-12, 4e-9),
-            "v(pfd_en)": 1.2 * np.clip((time_axis - enable) / 50e-12, 0, 1),
-            "v(xtop.vctrl)": vctrl, "v(xtop.xcore.cpout)": cpout, "v(xtop.xcore.c1node)": c1node}
+            "v(ref_in)": 1.2 * pulses(ref - 15e-12 - BUFFER_DELAY, 4e-9),
+            "v(pfd_en)": 1.2 * np.clip((time_axis - enable) / 50e-12, 0, 1), loop_check.SENSE_WAVE: current}
     in_force = np.concatenate([ratios, [24]])
     loaded = np.concatenate([in_force[1:], [25]])
-    return wave, loop_check.LogicLog(int(in_force[0]), div + 1e-12, in_force, loaded, ref)
+    lead = ref[0] - BUFFER_DELAY - div[0] - loop_check.EDGE / 2
+    return wave, loop_check.LogicLog(int(in_force[0]), div + 1e-12, in_force, loaded, ref), lead
 
 
 ERRORS = np.array([0.3e-9, -0.5e-9, 0.1e-9, -0.04e-9, 0.8e-9, 0.01e-9])
 
 
 def test_judge_a_clean_run():
-    wave, log = synthetic_run(ERRORS)
-    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size)
+    wave, log, lead = synthetic_run(ERRORS)
+    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, lead=lead)
     assert record.periods_checked == RATIOS.size - 1
     assert list(record.counts) == list(RATIOS[1:])
     assert record.count_errors == 0
-    assert (record.correction_right, record.correction_counted) == (5, 5)
     assert np.allclose(record.errors, ERRORS, atol=2e-12)
     assert record.charges == pytest.approx(100e-6 * ERRORS, abs=0.5e-15)
-    assert record.cpout_c == pytest.approx(1.7e-12, rel=0.03)
-    assert record.vctrl_c == pytest.approx(0.25e-12, rel=0.1)
+    assert record.law.slope == pytest.approx(100e-6, rel=0.01)
+    assert record.law.offset == pytest.approx(0, abs=2e-12)
+    assert record.start_hz == pytest.approx(RING, rel=1e-4)
+    assert record.failures == []
 
 
-def test_judge_takes_given_node_capacitances():
-    wave, log = synthetic_run(ERRORS)
-    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, capacitances=(loop_check.C1, 1.7e-12, 0.25e-12))
-    assert record.charges == pytest.approx(100e-6 * ERRORS, abs=0.5e-15)
-    assert (record.correction_right, record.correction_counted) == (5, 5)
-    doubled = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size,
-                               capacitances=(loop_check.C1, 3.4e-12, 0.5e-12))
-    assert not np.allclose(doubled.charges, record.charges, atol=5e-15)
+def test_judge_finds_a_known_offset():
+    wave, log, lead = synthetic_run(ERRORS, offset=-60e-12)
+    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, lead=lead)
+    assert record.law.offset == pytest.approx(-60e-12, abs=2e-12)
+    assert record.failures == []
 
 
-def test_judge_takes_the_corners_c1():
-    # A filter with 10 % less C1 than nominal, as at the fast corner
-    wave, log = synthetic_run(ERRORS, c1=0.9 * loop_check.C1)
-    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size,
-                              capacitances=(0.9 * loop_check.C1, 1.7e-12, 0.25e-12))
-    assert record.charges == pytest.approx(100e-6 * ERRORS, abs=0.5e-15)
-    nominal = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size,
-                               capacitances=(loop_check.C1, 1.7e-12, 0.25e-12))
-    assert not np.allclose(nominal.charges, record.charges, atol=2e-15)
+def test_judge_fails_a_pump_of_the_wrong_sign():
+    wave, log, lead = synthetic_run(ERRORS, gain=-100e-6)
+    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, lead=lead)
+    assert record.law.slope < 0
+    assert "slope of the wrong sign" in record.failures
 
 
 def test_judge_catches_a_wrong_logged_ratio():
-    wave, log = synthetic_run(ERRORS)
+    wave, log, lead = synthetic_run(ERRORS)
     log.in_force[3] += 1
     log.loaded[2] += 1
-    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size)
+    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, lead=lead)
     assert record.count_errors == 1
+    assert record.failures == ["1 count errors"]
 
 
 def test_judge_fails_on_a_log_that_breaks_the_ratio_register():
-    wave, log = synthetic_run(ERRORS)
+    wave, log, lead = synthetic_run(ERRORS)
     log.in_force[3] += 1
     with pytest.raises(spicerun.SpiceError):
-        loop_check.judge(wave, log, 1.2, cycles=ERRORS.size)
-    wave, log = synthetic_run(ERRORS)
+        loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, lead=lead)
+    wave, log, lead = synthetic_run(ERRORS)
     log.first = 16
     with pytest.raises(spicerun.SpiceError):
-        loop_check.judge(wave, log, 1.2, cycles=ERRORS.size)
+        loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, lead=lead)
 
 
-def test_judge_catches_a_correction_of_the_wrong_sign():
-    wave, log = synthetic_run(ERRORS, gain=-100e-6)
-    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size)
-    assert (record.correction_right, record.correction_counted) == (0, 5)
-
-
-def test_judge_keeps_the_counts_when_a_miscounting_run_spoils_the_charge_fit():
-    wave, log = synthetic_run(ERRORS)
-    wave["v(xtop.xcore.cpout)"] = wave["v(xtop.xcore.cpout)"] + 0.05 * np.sin(2e9 * wave["time"])
-    with pytest.raises(loopmeas.MeasureError):
-        loop_check.judge(wave, log, 1.2, cycles=ERRORS.size)
-    log.in_force[3] += 1
-    log.loaded[2] += 1
-    record = loop_check.judge(wave, log, 1.2, cycles=ERRORS.size)
-    assert (record.count_errors, record.periods_checked) == (1, RATIOS.size - 1)
-    assert (record.correction_right, record.correction_counted) == (0, 0)
-
-
-def test_judge_fails_on_a_missing_log_edge_or_short_run():
-    wave, log = synthetic_run(ERRORS)
+def test_judge_fails_on_a_missing_log_edge_short_run_or_misplaced_reference():
+    wave, log, lead = synthetic_run(ERRORS)
     log.div_edges = np.delete(log.div_edges, 4)
     log.in_force = np.delete(log.in_force, 4)
     log.loaded = np.delete(log.loaded, 4)
     with pytest.raises(spicerun.SpiceError):
-        loop_check.judge(wave, log, 1.2, cycles=ERRORS.size)
-    wave, log = synthetic_run(ERRORS)
+        loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, lead=lead)
+    wave, log, lead = synthetic_run(ERRORS)
     with pytest.raises(spicerun.SpiceError):
-        loop_check.judge(wave, log, 1.2, cycles=ERRORS.size + 3)
+        loop_check.judge(wave, log, 1.2, cycles=ERRORS.size + 3, lead=lead)
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, lead=lead + 50e-12)
+
+
+def test_judge_fails_without_the_sense_current():
+    wave, log, lead = synthetic_run(ERRORS)
+    del wave[loop_check.SENSE_WAVE]
+    with pytest.raises(KeyError):
+        loop_check.judge(wave, log, 1.2, cycles=ERRORS.size, lead=lead)
+
+
+def test_start_frequency_of_a_known_ring():
+    ring = np.arange(40) / 3.0375e9
+    assert loop_check.start_frequency(ring, 1e-9, 9e-9) == pytest.approx(3.0375e9, rel=1e-9)
+    slow = np.arange(40) / 3.0e9
+    assert loop_check.start_frequency(slow, 1e-9, 9e-9) == pytest.approx(3.0e9, rel=1e-9)
+    with pytest.raises(loopmeas.MeasureError):
+        loop_check.start_frequency(ring, 1e-9, 2e-9)
+
+
+def test_trim_frequency_reads_the_ring_up_to_pfd_en():
+    wave, _, _ = synthetic_run(ERRORS)
+    assert loop_check.trim_frequency(wave, 1.2) == pytest.approx(RING, rel=1e-4)
+    wave["v(pfd_en)"] = np.zeros_like(wave["time"])
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.trim_frequency(wave, 1.2)
+
+
+def test_the_lead_puts_the_intended_error_on_the_first_judged_cycle():
+    # first div_clk edge at 3 ns, ring at N f_ref, first ratio in force
+    first_div = 3e-9
+    second_div = first_div + loopdeck.N_INT / (loopdeck.N_MEAN * loopdeck.F_REF)
+    first_judged_ref = first_div + loop_check.LEAD + 1 / loopdeck.F_REF
+    assert second_div - first_judged_ref == pytest.approx(loop_check.INITIAL_ERROR, abs=1e-15)
 
 
 # ---------------------------------------------------------------------------
@@ -406,12 +394,105 @@ def test_judge_fails_on_a_missing_log_edge_or_short_run():
 # ---------------------------------------------------------------------------
 def test_deck_takes_every_parameter_and_the_held_state(tmp_path):
     parameters = {**loop_check.bits("band", 7, 4), **loop_check.bits("code", 15, 6),
-                  **loop_check.bits("first", 8, 4), "lock_vctrl": "1.65310", "tfirst": "5.46e-9"}
+                  **loop_check.bits("first", 8, 4), "lock_vctrl": "1.65310", "tlead": "9.0e-10"}
     deck = loopdeck.fill_deck(loop_check.DECK, parameters, "* header", tmp_path / "deck.sp",
-                              {"HOLD": ".ic v(xtop.xring.s1p)=3.15\n"})
+                              {"HOLD": ".ic v(xtop.xring.s1p)=3.15\n", "TOP": ".include top.sp",
+                               "START": loop_check.start_lines(1.2)})
     text = deck.read_text()
     assert ".param band3 = 0" in text and ".param band0 = 1" in text
     assert ".param code4 = 0" in text and ".param code3 = 1" in text
     assert ".param first3 = 1" in text and ".param first0 = 0" in text
     assert ".ic v(xtop.xring.s1p)=3.15" in text and "* @HOLD" not in text
+    assert ".include top.sp" in text and "loft_top.sp" not in text.replace("copy of loft_top.sp", "")
+    assert "stop when v(div_clk) > 0.6000" in text and "resume" in text
+    assert ".option warn=1" in text
     assert "$ROOT" not in text
+
+
+def test_start_lines_place_the_reference_from_the_first_divider_edge():
+    lines = loop_check.start_lines(1.2, lead=0.9e-9, period=8e-9, edge=80e-12).splitlines()
+    assert lines[0] == "stop when v(div_clk) > 0.6000"
+    assert "let first_ref = first_div + 9.000000e-10" in lines
+    assert "let enable = first_ref + 4.000000e-09" in lines
+    assert lines[-2:] == ["delete all", "resume"]
+
+
+# ---------------------------------------------------------------------------
+# Stand-ins and the bench copy of the top
+# ---------------------------------------------------------------------------
+CELLS = (CASES / "loop_standin_cells.spice").read_text()
+
+
+def test_stand_ins_are_the_diodes_of_the_cells():
+    found = loop_check.stand_ins(CELLS, loop_check.hierarchy_text())
+    assert found["ib_ring"] == ["ib_ring ib_ring 0 0 sg13_hv_nmos w=8u l=2u ng=2 m=1"]
+    assert found["ib_buf"][0].startswith("ib_buf ib_buf 0 0 sg13_hv_nmos w=2u l=1u")
+    assert found["ib_div"] == ["ib_div ib_div 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=1"]
+    assert found["ib_out"] == ["ib_out ib_out 0 0 sg13_hv_nmos w=5u l=1u ng=1 m=1"]
+    assert set(found) == set(loop_check.BIAS_OUTPUTS)
+    lines = loop_check.stand_in_lines(found)
+    assert "xl_ib_ring_0 ib_ring ib_ring 0 0 sg13_hv_nmos w=8u l=2u ng=2 m=1\n" in lines
+
+
+def test_a_changed_cell_device_changes_its_stand_in():
+    resized = CELLS.replace("XM1 ibias ibias vss vss sg13_hv_nmos w=8u l=2u ng=2 m=1",
+                            "XM1 ibias ibias vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1")
+    assert resized != CELLS
+    found = loop_check.stand_ins(resized, loop_check.hierarchy_text())
+    assert found["ib_ring"] == ["ib_ring ib_ring 0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1"]
+
+
+def test_a_missing_or_odd_cell_device_fails():
+    missing = CELLS.replace("XM1 ibias ibias vss vss sg13_hv_nmos w=8u l=2u ng=2 m=1\n", "")
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.stand_ins(missing, loop_check.hierarchy_text())
+    # a device that takes the current but is no diode to a rail
+    cascode = CELLS.replace("XMN6 ibias ibias vss vss", "XMN6 ibias ibias mid vss")
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.stand_ins(cascode, loop_check.hierarchy_text())
+    resistor = CELLS.replace("XM0 ibias ibias vss vss", "XR9 ibias vss vss rppd w=1u l=1u\nXM0 ibias ibias vss vss")
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.stand_ins(resistor, loop_check.hierarchy_text())
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.stand_ins("", loop_check.hierarchy_text())
+
+
+def test_included_text_reads_every_include_and_fails_on_a_missing_one(tmp_path):
+    (tmp_path / "a.spice").write_text(".subckt a x\n.ends\n")
+    header = f"* run\n.lib models.lib tt\n.include {tmp_path / 'a.spice'}\n"
+    assert ".subckt a x" in loop_check.included_text(header)
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.included_text(header + f".include {tmp_path / 'absent.spice'}\n")
+
+
+def test_sensed_top_puts_the_source_between_pump_and_cpout():
+    text = loop_check.sensed_top((ROOT / "spice" / "loft_top.sp").read_text())
+    core = loop_check.subcircuits(text)["loft_core"]
+    pump = next(tokens for tokens in core.elements if tokens[-1] == "cp")
+    assert "cpout" not in pump and "cpout_pump" in pump
+    assert ["vcpout", "cpout_pump", "cpout", "0"] in [list(tokens) for tokens in core.elements]
+    assert any(tokens[0] == "xlpf" and "cpout" in tokens for tokens in core.elements)
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.sensed_top("* no pump\n.subckt loft_core a\nr1 a 0 1k\n.ends\n")
+
+
+# ---------------------------------------------------------------------------
+# Safe operating area
+# ---------------------------------------------------------------------------
+def test_soa_warnings_of_a_captured_log():
+    found = loop_check.soa_warnings((CASES / "loop_soa_ngspice.log").read_text())
+    assert len(found) == 5
+    assert set(found) == {("q.xq1.qnpn13g2", "Vce_max")}
+
+
+def test_soa_warnings_fail_on_a_garbled_or_missing_log():
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.soa_warnings((CASES / "loop_soa_ngspice_garbled.log").read_text())
+    cut = (CASES / "loop_soa_ngspice.log").read_text().split("Total analysis time")[0]
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.soa_warnings(cut)
+    with pytest.raises(spicerun.SpiceError):
+        loop_check.soa_warnings("")
+    clean = "\n".join(line for line in (CASES / "loop_soa_ngspice.log").read_text().splitlines()
+                      if "exceeded" not in line)
+    assert loop_check.soa_warnings(clean) == []

@@ -155,3 +155,13 @@ def test_unit_current_follows_supply_and_resistor():
     assert loop_post.unit_current(10e3, 3.3) == pytest.approx(6.25e-6)
     assert loop_post.unit_current(20e3, 3.3) == pytest.approx(3.125e-6)
     assert loop_post.unit_current(10e3, 3.465) == pytest.approx(6.5625e-6)
+
+
+def test_table_gain_is_the_slope_of_the_segment_holding_the_voltage():
+    volts = [0.8, 0.99, 1.551, 2.112, 2.4]
+    hertz = [2.77e9, 2.82e9, 2.95e9, 3.10e9, 3.18e9]
+    assert loop_post.table_gain(volts, hertz, 1.8756) == pytest.approx(0.15e9 / 0.561)
+    assert loop_post.table_gain(volts, hertz, 0.9) == pytest.approx(0.05e9 / 0.19)
+    assert loop_post.table_gain(volts, hertz, 2.4) == pytest.approx(0.08e9 / 0.288)
+    with pytest.raises(spicerun.SpiceError):
+        loop_post.table_gain(volts, hertz, 2.5)

@@ -173,3 +173,77 @@ def test_long_pulses_reject_garbled_input():
         lm.long_pulses(ref, np.full(4, np.nan), ref, np.zeros(4), 0.5e-9)
     with pytest.raises(lm.MeasureError):
         lm.long_pulses(ref, np.full(4, 1e-9), ref, np.zeros(4), 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Charge law
+# ---------------------------------------------------------------------------
+SWEEP = np.array([-1.0e-9, -0.82e-9, -0.6e-9, -0.41e-9, -0.3e-9, -0.18e-9, -0.1e-9, 0.05e-9, 0.2e-9, 0.35e-9])
+NOISE = np.array([0.3, -0.2, 0.1, -0.4, 0.2, 0.0, -0.1, 0.3, -0.3, 0.1]) * 1e-15
+
+
+def test_charge_law_of_a_known_slope_and_offset():
+    # 0.1 fC/ps, zero charge at -40 ps
+    charges = 100e-6 * (SWEEP + 40e-12) + NOISE
+    law = lm.charge_law(SWEEP, charges)
+    assert law.slope == pytest.approx(100e-6, rel=0.01)
+    assert law.offset == pytest.approx(-40e-12, abs=3e-12)
+    assert law.residual == pytest.approx(np.std(NOISE), rel=0.5)
+    assert law.band == pytest.approx(3 * law.residual / law.slope)
+    assert list(law.judged) == list(np.abs(SWEEP + 40e-12) > law.band)
+    assert lm.law_holds(law) == []
+    # the same cycles in the other order give the same law
+    backward = lm.charge_law(SWEEP[::-1], charges[::-1])
+    assert backward.offset == pytest.approx(law.offset, abs=1e-15)
+    assert backward.judged.sum() == law.judged.sum()
+
+
+def test_charge_law_fails_a_slope_of_the_wrong_sign():
+    law = lm.charge_law(SWEEP, -100e-6 * (SWEEP + 40e-12) + NOISE)
+    assert law.slope < 0
+    assert "slope of the wrong sign" in lm.law_holds(law)
+
+
+def test_charge_law_fails_too_few_judged_cycles():
+    # every error within three residuals of the offset
+    errors = np.array([-12e-12, -8e-12, -4e-12, 0.0, 4e-12, 8e-12, 12e-12])
+    charges = 100e-6 * errors + np.array([2, -2, 2, -2, 2, -2, 2]) * 1e-15
+    law = lm.charge_law(errors, charges)
+    assert law.judged.sum() < 5
+    assert any("fewer than 5" in reason for reason in lm.law_holds(law))
+    assert lm.law_holds(law, minimum=int(law.judged.sum())) == []
+
+
+def test_charge_law_fails_a_judged_cycle_of_the_wrong_sign():
+    # twenty clean cycles and one at +100 ps that draws DN charge
+    errors = np.linspace(-1e-9, 0.5e-9, 20)
+    charges = 100e-6 * errors + np.resize([0.05e-15, -0.05e-15], 20)
+    law = lm.charge_law(np.append(errors, 100e-12), np.append(charges, -0.5e-15))
+    assert law.judged[-1] and not law.right[-1]
+    assert lm.law_holds(law) == ["1 judged cycles of the wrong sign"]
+    clean = lm.charge_law(errors, charges)
+    assert lm.law_holds(clean) == [] and clean.right.all()
+
+
+def test_charge_law_rejects_garbled_or_missing_input():
+    with pytest.raises(lm.MeasureError):
+        lm.charge_law(SWEEP, np.where(np.arange(SWEEP.size) == 3, np.nan, 1e-15))
+    with pytest.raises(lm.MeasureError):
+        lm.charge_law(SWEEP, np.ones(4))
+    with pytest.raises(lm.MeasureError):
+        lm.charge_law([], [])
+    with pytest.raises(lm.MeasureError):
+        lm.charge_law(np.full(5, 1e-10), np.arange(5) * 1e-15)
+    with pytest.raises(lm.MeasureError):
+        lm.charge_law(SWEEP, np.zeros_like(SWEEP))
+
+
+def test_cumulative_charge_of_a_known_pulse():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where((time > 2e-9) & (time < 2.5e-9), 100e-6, 0.0) - np.where(time > 8e-9, 10e-6, 0.0)
+    charge = lm.cumulative_charge(time, current)
+    assert charge[0] == 0
+    assert np.interp(5e-9, time, charge) == pytest.approx(50e-15, rel=1e-3)
+    assert charge[-1] == pytest.approx(50e-15 - 20e-15, rel=1e-3)
+    with pytest.raises(lm.MeasureError):
+        lm.cumulative_charge(time[::-1], current)
