@@ -95,3 +95,5 @@ The following table gives bench loop at each corner after the changes above, fro
 | wall time, whole bench | 11.0 min | 8.4 min | 14.0 min |
 
 Every run starts from a held operating point that converges without the transient fallback. The slow corner fails on the runt of div_clk, with ring cycles per judged period of 25 22 59 40 8 34 15. The fast corner fails on the pump offset. Its settling run balances at +108.6 ps (105.3 fC/ns, -11.4 fC at zero error from 1 us on), and in its transistor run the cycle at +83 ps draws -0.7 fC. Both corners need a repair of the cell named in section 3, and the bench needs no change for it.
+
+The transistor run has since been given a held start whose stand-ins are read from the cells, a trim of its filter voltage and a lock criterion on the pump's fitted charge law, measured through a sense source at cpout. The note "Loop: transistor run started in lock and judged on its charge law" gives the criterion and the runs that replace the transistor-run figures above.
