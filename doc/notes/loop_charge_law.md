@@ -47,28 +47,28 @@ A log that has no finished run, or a line that mentions an exceeded limit in ano
 
 ## 5. Results
 
-The following table gives bench loop from `signoff sim signoff/loft.toml loop --corner CORNER` on the schematics. The fast column ran before build/netlist held the new ring_ctrl, so its ring_ctrl is the earlier one without the collector device, and its five SOA warnings are those of Q1 (|Vce| = 1.987 V). The tt column has the new ring_ctrl. @SLOW
+The following table gives bench loop from `signoff sim signoff/loft.toml loop --corner CORNER` on the schematics. The fast column ran before build/netlist held the new ring_ctrl, so its ring_ctrl is the earlier one without the collector device, and its five SOA warnings are those of Q1 (|Vce| = 1.987 V). The tt and slow columns have the new ring_ctrl. The slow run cost 1654 s of CPU for the whole bench (settling run 640 s, transistor run 624 s, trim run 167 s).
 
-| Figure | tt | fast |
-|---|---|---|
-| band, pump code | 4, 21 | 7, 18 |
-| lock voltage of the table, of the transistor run | 1.8745 V, 1.9569 V | 1.8546 V, 1.9154 V |
-| trim run: start frequency error at the table's voltage | -0.6934 % | -0.5652 % |
-| start_freq_error_pct (row within 0.1 %) | -0.0044 % | -0.0070 % |
-| first div_clk edge after the start | 2.866 ns | 2.705 ns |
-| phase error of the first judged cycle (PFD inputs) | -1098.7 ps | -1086.8 ps |
-| phase errors of the ten cycles | -1348.8 to -387.3 ps | -1296.2 to -328.6 ps |
-| periods_checked, count_errors | 10, 0 | 10, 0 |
-| charge gain a | 0.1115 fC/ps | 0.1145 fC/ps |
-| static offset -b/a (row within 100 ps) | +75.7 ps | +72.7 ps |
-| fit residual, judging band | 3.288 fC, 88.4 ps | 3.090 fC, 81.0 ps |
-| cycles judged, of the right sign | 10, 10 | 10, 10 |
-| soa_warnings (row at most 0) | 0 | 5 (earlier ring_ctrl) |
-| settle_locked, settle_ppm, settle_phase_ps | 1, 24.2, 26.7 ps | 1, 8.1, 36.5 ps |
-| step_error_pct | 13.2 | 7.5 |
-| locked | 1 | 1 |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band, pump code | 4, 21 | 1, 24 | 7, 18 |
+| lock voltage of the table, of the transistor run | 1.8745 V, 1.9569 V | 1.6241 V, 1.6921 V | 1.8546 V, 1.9154 V |
+| trim run: start frequency error at the table's voltage | -0.6934 % | -0.5188 % | -0.5652 % |
+| start_freq_error_pct (row within 0.1 %) | -0.0044 % | -0.0522 % | -0.0070 % |
+| first div_clk edge after the start | 2.866 ns | 3.469 ns | 2.705 ns |
+| phase error of the first judged cycle (PFD inputs) | -1098.7 ps | -1112.9 ps | -1086.8 ps |
+| phase errors of the ten cycles | -1348.8 to -387.3 ps | -1394.1 to -459.9 ps | -1296.2 to -328.6 ps |
+| periods_checked, count_errors | 10, 0 | 10, 0 | 10, 0 |
+| charge gain a | 0.1115 fC/ps | 0.1101 fC/ps | 0.1145 fC/ps |
+| static offset -b/a (row within 100 ps) | +75.7 ps | +74.3 ps | +72.7 ps |
+| fit residual, judging band | 3.288 fC, 88.4 ps | 3.129 fC, 85.3 ps | 3.090 fC, 81.0 ps |
+| cycles judged, of the right sign | 10, 10 | 10, 10 | 10, 10 |
+| soa_warnings (row at most 0) | 0 | 0 | 5 (earlier ring_ctrl) |
+| settle_locked, settle_ppm, settle_phase_ps | 1, 24.2, 26.7 ps | 1, 25.2, 42.1 ps | 1, 8.1, 36.5 ps |
+| step_error_pct | 13.2 | 10.8 | 7.5 |
+| locked | 1 | 1 | 1 |
 
-All ten cycles of every run lie well beyond the judging band, so the verdict rests on the slope and on cycles between -1.35 and -0.33 ns. The offset of +73 to +76 ps is the fit's line taken to zero charge, at least 330 ps from the nearest cycle, so it says little about the law near zero error, where the UP and DN pulses overlap. The settling run's balance point and bench cp_lock give that part of the law.
+All ten cycles of every run lie well beyond the judging band, so the verdict rests on the slope and on cycles between -1.39 and -0.33 ns. The offset of +73 to +76 ps is the fit's line taken to zero charge, at least 330 ps from the nearest cycle, so it says little about the law near zero error, where the UP and DN pulses overlap. The settling run's balance point and bench cp_lock give that part of the law.
 
 The following table gives the CPU time at tt before and after the change, each from one `signoff sim signoff/loft.toml loop --corner tt` (user plus system time of the whole bench from `/usr/bin/time -v`, and the figures that the bench prints for its runs). Other benches of the project ran on the machine during both runs (load average 6 to 10 on 8 cores), so the same deck cost up to 1.7 times its CPU on an idle machine.
 
