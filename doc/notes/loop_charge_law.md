@@ -22,7 +22,7 @@ The held start is built as before (note "Loop: no operating point for the whole 
 
 **Reference.** The run stops at the first div_clk edge (ngspice `stop when`), sets the reference source and pfd_en from the time of that edge and resumes. The first reference edge follows the first div_clk edge by N_INT / (N f_ref) - T_ref + 1 ns, so with the ring at N f_ref the first judged reference edge comes 1 ns after its divider edge, at the source. The kit buffer between the source and ref_clk adds its delay (about 100 ps at tt) to what the PFD sees. The bench checks that the reference source's first edge lies within 10 ps of its intended place.
 
-**Divider state.** The held count state was taken again from a divider run at ratio 24, at a rising zero crossing of the clock eight cycles before a div_clk edge. In a run of the chain alone at tt its first div_clk edge came at 2.906 ns and the next one 24.02 clock cycles later. In the top the first div_clk edge comes at 2.70 ns (fast) and 2.88 ns (tt), where it came at 9.64 to 9.90 ns before.
+**Divider state.** The held count state was taken again from a divider run at ratio 24, at a rising zero crossing of the clock eight cycles before a div_clk edge. In a run of the chain alone at tt its first div_clk edge came at 2.906 ns and the next one 24.02 clock cycles later. In the top the first div_clk edge comes at 2.69 ns (fast), 2.87 ns (tt) and 3.47 ns (slow), where it came at 9.64 to 9.90 ns before.
 
 ## 3. Lock criterion
 
@@ -43,29 +43,29 @@ The transistor run sets `.option warn=1`, and the bench counts the kit's warning
 
 `Instance: q.xq1.qnpn13g2 Model: xq1:npn13g2_nx_vbic Time: 4.112e-10 |Vce|=1.6168 has exceeded Vce_max=1.6`
 
-A log that has no finished run, or a line that mentions an exceeded limit in another form, fails the bench. With the earlier ring_ctrl, Q1 gave five warnings at |Vce| = 1.939 V from time zero (scratch run of three cycles at tt). The runs below use ring_ctrl with a diode-connected hv NMOS in Q1's collector.
+A log that has no finished run, or a line that mentions an exceeded limit in another form, fails the bench. With the earlier ring_ctrl, Q1 gave five warnings at |Vce| = 1.939 V from time zero (scratch run of three cycles at tt). The runs below use ring_ctrl with a diode-connected hv NMOS in Q1's collector, and give no warning.
 
 ## 5. Results
 
-The following table gives bench loop from `signoff sim signoff/loft.toml loop --corner CORNER` on the schematics. The fast column ran before build/netlist held the new ring_ctrl, so its ring_ctrl is the earlier one without the collector device, and its five SOA warnings are those of Q1 (|Vce| = 1.987 V). The tt and slow columns have the new ring_ctrl. The slow run cost 1654 s of CPU for the whole bench (settling run 640 s, transistor run 624 s, trim run 167 s).
+The following table gives bench loop from `signoff sim signoff/loft.toml loop --corner CORNER` on the schematics. Every column has ring_ctrl with the diode-connected device in Q1's collector. A first run at fast with the earlier ring_ctrl gave the same verdict (offset +72.7 ps, 10 of 10 cycles right, start frequency -0.0070 %) and five SOA warnings, all of Q1 at |Vce| = 1.987 V. The whole bench cost 1654 s of CPU at slow (settling run 640 s, transistor run 624 s, trim run 167 s) and 1787 s at fast (606 s, 922 s, 101 s).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | band, pump code | 4, 21 | 1, 24 | 7, 18 |
-| lock voltage of the table, of the transistor run | 1.8745 V, 1.9569 V | 1.6241 V, 1.6921 V | 1.8546 V, 1.9154 V |
-| trim run: start frequency error at the table's voltage | -0.6934 % | -0.5188 % | -0.5652 % |
-| start_freq_error_pct (row within 0.1 %) | -0.0044 % | -0.0522 % | -0.0070 % |
-| first div_clk edge after the start | 2.866 ns | 3.469 ns | 2.705 ns |
-| phase error of the first judged cycle (PFD inputs) | -1098.7 ps | -1112.9 ps | -1086.8 ps |
-| phase errors of the ten cycles | -1348.8 to -387.3 ps | -1394.1 to -459.9 ps | -1296.2 to -328.6 ps |
+| lock voltage of the table, of the transistor run | 1.8745 V, 1.9569 V | 1.6241 V, 1.6921 V | 1.8542 V, 1.9148 V |
+| trim run: start frequency error at the table's voltage | -0.6934 % | -0.5188 % | -0.5627 % |
+| start_freq_error_pct (row within 0.1 %) | -0.0044 % | -0.0522 % | -0.0100 % |
+| first div_clk edge after the start | 2.866 ns | 3.469 ns | 2.690 ns |
+| phase error of the first judged cycle (PFD inputs) | -1098.7 ps | -1112.9 ps | -1086.7 ps |
+| phase errors of the ten cycles | -1348.8 to -387.3 ps | -1394.1 to -459.9 ps | -1295.4 to -327.4 ps |
 | periods_checked, count_errors | 10, 0 | 10, 0 | 10, 0 |
 | charge gain a | 0.1115 fC/ps | 0.1101 fC/ps | 0.1145 fC/ps |
-| static offset -b/a (row within 100 ps) | +75.7 ps | +74.3 ps | +72.7 ps |
-| fit residual, judging band | 3.288 fC, 88.4 ps | 3.129 fC, 85.3 ps | 3.090 fC, 81.0 ps |
+| static offset -b/a (row within 100 ps) | +75.7 ps | +74.3 ps | +72.4 ps |
+| fit residual, judging band | 3.288 fC, 88.4 ps | 3.129 fC, 85.3 ps | 3.085 fC, 80.8 ps |
 | cycles judged, of the right sign | 10, 10 | 10, 10 | 10, 10 |
-| soa_warnings (row at most 0) | 0 | 0 | 5 (earlier ring_ctrl) |
-| settle_locked, settle_ppm, settle_phase_ps | 1, 24.2, 26.7 ps | 1, 25.2, 42.1 ps | 1, 8.1, 36.5 ps |
-| step_error_pct | 13.2 | 10.8 | 7.5 |
+| soa_warnings (row at most 0) | 0 | 0 | 0 |
+| settle_locked, settle_ppm, settle_phase_ps | 1, 24.2, 26.7 ps | 1, 25.2, 42.1 ps | 1, 6.6, 37.4 ps |
+| step_error_pct | 13.2 | 10.8 | 7.6 |
 | locked | 1 | 1 | 1 |
 
 All ten cycles of every run lie well beyond the judging band, so the verdict rests on the slope and on cycles between -1.39 and -0.33 ns. The offset of +73 to +76 ps is the fit's line taken to zero charge, at least 330 ps from the nearest cycle, so it says little about the law near zero error, where the UP and DN pulses overlap. The settling run's balance point and bench cp_lock give that part of the law.
