@@ -18,7 +18,7 @@ The held start is built as before (note "Loop: no operating point for the whole 
 
 **Stand-ins.** The core's rest run ends each bias output (ib_ring, ib_buf, ib_obuf, ib_dum, ib_div, ib_lsd, ib_lsu, ib_lsp, ib_out) in a stand-in for the cell input that takes its current in the top. The bench follows each net from loft_top through ring.sp and divider.sp into the cells of the run's netlist and takes the MOS diode it finds there, with its model, width, length and fingers. Any other device that carries current on the net, a diode to a node other than a rail, or a net with no diode stops the run. The stand-in of ib_ring had been a 2/1 um diode while ring_ctrl's M1 is 8/2 um with two fingers, so the rest run held ib_ring at the wrong voltage and the ring started slow.
 
-**Trim run.** The tuning table is fitted with ideal 50 uA bias inputs and 38 fF loads. With the right stand-ins the ring of the top still runs 0.57 % (fast) to 0.69 % (tt) slower than the table gives at its lock voltage, and a ring with the core's bias voltages but without the divider runs 0.26 % slower (scratch run at tt, 20 ns). The bench therefore runs the held top once up to pfd_en, measures the ring frequency from the first div_clk edge to pfd_en, and moves the filter voltage by the frequency error over the local slope of the tuning table. The transistor run then starts from that voltage, and its own frequency over the same window is the figure start_freq_error_pct.
+**Trim run.** The tuning table is fitted with ideal 50 uA bias inputs and 38 fF loads. With the right stand-ins the ring of the top still runs 0.52 % (slow) to 0.69 % (tt) slower than the table gives at its lock voltage, and a ring with the core's bias voltages but without the divider runs 0.26 % slower (scratch run at tt with the earlier ring_ctrl, 20 ns). The bench therefore runs the held top once up to pfd_en, measures the ring frequency from the first div_clk edge to pfd_en, and moves the filter voltage by the frequency error over the local slope of the tuning table. The transistor run then starts from that voltage, and its own frequency over the same window is the figure start_freq_error_pct.
 
 **Reference.** The run stops at the first div_clk edge (ngspice `stop when`), sets the reference source and pfd_en from the time of that edge and resumes. The first reference edge follows the first div_clk edge by N_INT / (N f_ref) - T_ref + 1 ns, so with the ring at N f_ref the first judged reference edge comes 1 ns after its divider edge, at the source. The kit buffer between the source and ref_clk adds its delay (about 100 ps at tt) to what the PFD sees. The bench checks that the reference source's first edge lies within 10 ps of its intended place.
 
@@ -35,7 +35,7 @@ The transistor run counts as locked when all of the following hold:
 - every judged cycle draws charge of the right sign
 - at least five cycles are judged
 
-The static offset has its own row (loop.charge_offset_ps within 100 ps, the settling run's rule on the mean phase error), so the lock verdict no longer depends on cycles near zero error, whose charge lay inside the loop's own offset. The estimate from the filter nodes missed about 0.15 pF of pump and preset devices at cpout and erred by up to 4 fC a cycle, which is why one cycle at fast (-46.9 ps) had been counted wrong.
+The static offset has its own row (loop.charge_offset_ps within 100 ps, the settling run's rule on the mean phase error), so the lock verdict no longer depends on cycles near zero error, whose charge lay inside the loop's own offset. The estimate from the filter nodes missed about 0.15 pF of pump and preset devices at cpout and erred by up to 4 fC a cycle, and with it one cycle at fast (-46.9 ps) had been counted wrong.
 
 ## 4. Safe operating area
 
