@@ -20,7 +20,7 @@ The held start is built as before (note "Loop: no operating point for the whole 
 
 **Trim run.** The tuning table is fitted with ideal 50 uA bias inputs and 38 fF loads. With the right stand-ins the ring of the top still runs 0.52 % (slow) to 0.69 % (tt) slower than the table gives at its lock voltage, and a ring with the core's bias voltages but without the divider runs 0.26 % slower (scratch run at tt with the earlier ring_ctrl, 20 ns). The bench therefore runs the held top once up to pfd_en, measures the ring frequency from the first div_clk edge to pfd_en, and moves the filter voltage by the frequency error over the local slope of the tuning table. The transistor run then starts from that voltage, and its own frequency over the same window is the figure start_freq_error_pct.
 
-**Reference.** The run stops at the first div_clk edge (ngspice `stop when`), sets the reference source and pfd_en from the time of that edge and resumes. The first reference edge follows the first div_clk edge by N_INT / (N f_ref) - T_ref + 1 ns, so with the ring at N f_ref the first judged reference edge comes 1 ns after its divider edge, at the source. The kit buffer between the source and ref_clk adds its delay (about 100 ps at tt) to what the PFD sees. The bench checks that the reference source's first edge lies within 10 ps of its intended place.
+**Reference.** The run stops at the first div_clk edge (ngspice `stop when`), sets the reference source and pfd_en from the time of that edge and resumes. The first reference edge follows the first div_clk edge by N_INT / (N f_ref) - T_ref + 1 ns, so with the ring at N f_ref the first judged reference edge comes 1 ns after its divider edge, at the source. The kit buffer between the source and ref_clk adds its delay (about 100 ps at tt) to what the PFD sees. The bench checks that the reference source's first edge lies within 10 ps of its intended place. Note that at tt and slow ngspice reports the break as "Too many iterations without convergence" where at fast it reports "pause requested". The run resumes from the break in both cases, and the bench fails on any number of breaks other than one.
 
 **Divider state.** The held count state was taken again from a divider run at ratio 24, at a rising zero crossing of the clock eight cycles before a div_clk edge. In a run of the chain alone at tt its first div_clk edge came at 2.906 ns and the next one 24.02 clock cycles later. In the top the first div_clk edge comes at 2.69 ns (fast), 2.87 ns (tt) and 3.47 ns (slow), where it came at 9.64 to 9.90 ns before.
 
