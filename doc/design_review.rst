@@ -588,3 +588,39 @@ top bands) stays open under the drift row.
        edges, and the lock step has the full 12-bit width. tb_stops passes
        172 of 172 checks over 86 stops (30 failed before the fix), and bench
        model at tt shows neither bit after either stop.
+   * - R35
+     - The held start of bench loop's transistor run loaded ib_ring with a
+       2/1 um diode, ring_ctrl's M1 before it became 8/2 um with two
+       fingers. ring_ctrl started with 36 % more tuning current and the ring
+       ran 2.836 to 2.929 GHz against 3.0375 GHz at fast, so the ten judged
+       cycles were pull-in.
+     - major
+     - Every stand-in of the held start is read from the cells' netlists of
+       the run (the MOS diode that takes the current in the top), and a net
+       with anything else fails the run. A trim run of the top up to pfd_en
+       corrects the filter voltage by the tuning table's local slope, and the
+       first reference edge is placed from the first div_clk edge.
+     - bench loop at every corner: loop_start_freq (ring frequency before
+       pfd_en within 0.1 % of N f_ref); test_loop_check.py (stand-ins follow
+       a changed cell, a missing diode fails)
+     - Yes. -0.0044, -0.0522 and -0.0100 % at tt, slow and fast
+       (schematic, bench loop). At the table's voltage the ring of the top
+       runs 0.52 to 0.69 % slow, which the trim run removes.
+   * - R36
+     - The net charge of a cycle was estimated from the filter nodes, which
+       miss about 0.15 pF at cpout and err by up to 4 fC a cycle. One cycle
+       at fast was judged wrong at -47 ps, inside the loop's own offset.
+     - major
+     - A 0 V source between the pump and cpout in the bench's copy of the
+       top measures each cycle's charge. The run starts 1 ns late on the
+       divider, fits q = a e + b over the ten cycles and judges a cycle's
+       sign only beyond three residuals over a from the offset -b/a.
+     - bench loop at every corner: loop_charge_offset (within 100 ps),
+       lock_typical, lock_corners; test_loopmeas.py (known offset and slope,
+       slope of the wrong sign, too few judged cycles, a wrong cycle beyond
+       the band, garbled input)
+     - Yes. Ten of ten cycles judged and right at every corner, slope 0.110
+       to 0.115 fC/ps, offset +72 to +76 ps (schematic, bench loop). All
+       cycles lie between -1.39 and -0.33 ns, so the offset is the fit's
+       extrapolation and not the law near zero error, which bench cp_lock
+       measures.
