@@ -14,6 +14,8 @@ USABLE_LOW  = 0.8
 HEADROOM    = 0.9
 COMPLIANCE  = 0.01
 LAW_LIMIT   = 1e4
+WHOLE_LAW   = 1500
+WINDOW      = 200
 
 
 class MeasureError(RuntimeError):
@@ -129,39 +131,67 @@ def load_law(path):
     error, charge = data[:, 1], data[:, 2]
     if np.any(np.abs(charge) > LAW_LIMIT):
         raise MeasureError(f"{path}: charge beyond {LAW_LIMIT:g} fC, a failed measure")
+    if np.any(np.abs(error) > LAW_LIMIT):
+        raise MeasureError(f"{path}: phase error beyond {LAW_LIMIT:g} ps, a failed measure")
     return int(codes[0]), error, charge
+
+
+def checked_sweep(error, charge, least):
+    error = np.asarray(error, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if error.size < least or error.shape != charge.shape:
+        raise MeasureError(f"need at least {least} law points")
+    if np.any(np.diff(error) <= 0):
+        raise MeasureError("phase errors do not increase")
+    if not error[0] <= 0 <= error[-1]:
+        raise MeasureError("the sweep does not cross zero error")
+    return error, charge
+
+
+def zero_charge(error, charge):
+    """Charge at zero phase error, from the points on either side."""
+    error, charge = checked_sweep(error, charge, 3)
+    return float(np.interp(0.0, error, charge))
 
 
 def summarize_law(error, charge):
     """Mean slope, worst local slope against it, and the charge at zero error.
 
     error in ps (div edge after ref edge positive), charge in fC onto the
-    filter. The local slope at each point is the least-squares slope of the
-    five points centred on it (80 ps at 20 ps steps), which holds the
-    simulator's scatter of about 0.1 fC a point to about 2 % at code 8.
+    filter. The steps may differ along the sweep. The mean slope weights
+    each point by the span it stands for, as a uniform grid would. The local
+    slope at each point is the least-squares slope of the five points
+    centred on it: 80 ps at 20 ps steps, which holds the simulator's scatter
+    of about 0.1 fC a point to about 2 % at code 8, and 400 ps at 100 ps.
     """
-    error = np.asarray(error, dtype=float)
-    charge = np.asarray(charge, dtype=float)
-    if error.size < 7 or error.shape != charge.shape:
-        raise MeasureError("need at least seven law points")
-    steps = np.diff(error)
-    if np.any(steps <= 0) or np.ptp(steps) > 1e-3 * np.mean(steps):
-        raise MeasureError("phase errors are not evenly spaced and increasing")
-    if not error[0] <= 0 <= error[-1]:
-        raise MeasureError("the sweep does not cross zero error")
+    error, charge = checked_sweep(error, charge, 7)
+    if error[0] > 1 - WHOLE_LAW or error[-1] < WHOLE_LAW - 1:
+        raise MeasureError(f"the law does not reach +-{WHOLE_LAW:g} ps")
 
-    slope = np.polyfit(error, charge, 1)[0]
+    span = np.empty_like(error)
+    span[1:-1] = 0.5 * (error[2:] - error[:-2])
+    span[0], span[-1] = error[1] - error[0], error[-1] - error[-2]
+    slope = np.polyfit(error, charge, 1, w=np.sqrt(span))[0]
     if slope <= 0:
         raise MeasureError("charge does not rise with phase error")
-    step = np.mean(steps)
-    local = (2 * (charge[4:] - charge[:-4]) + charge[3:-1] - charge[1:-3]) / (10 * step)
+
+    local = np.array([np.polyfit(error[k:k + 5], charge[k:k + 5], 1)[0]
+                      for k in range(error.size - 4)])
     deviation = np.abs(local / slope - 1)
     worst = int(np.argmax(deviation))
     return {"slope_fc_ns": slope * 1e3,
             "gain_dev_pct": float(deviation[worst] * 100),
             "gain_dev_at_ps": float(error[worst + 2]),
-            "q_net_fc": float(np.interp(0.0, error, charge)),
+            "q_net_fc": zero_charge(error, charge),
             "law_points": error.size}
+
+
+def summarize_lock(error, charge):
+    """The whole law, or the charge alone from a window around zero error."""
+    error = np.asarray(error, dtype=float)
+    if error.size and np.min(error) >= -WINDOW and np.max(error) <= WINDOW:
+        return {"q_net_fc": zero_charge(error, charge), "law_points": error.size}
+    return summarize_law(error, charge)
 
 
 def main():
@@ -178,7 +208,7 @@ def main():
     elif mode == "lock":
         code, error, charge = load_law(os.path.join(folder, "cp_law.txt"))
         figures = {"code": code}
-        figures.update(summarize_law(error, charge))
+        figures.update(summarize_lock(error, charge))
     else:
         raise MeasureError("usage: cp_post.py static|lock")
     for name, value in figures.items():

@@ -178,36 +178,70 @@ def test_pump_rejects_missing_or_garbled():
 # Charge law
 # ---------------------------------------------------------------------------
 ERRORS = np.arange(-1500, 1500.1, 20.0)
+SPARSE = np.concatenate([np.arange(-1500, -299, 100.0), np.arange(-280, 300.1, 20.0),
+                         np.arange(400, 1500.1, 100.0)])
 
 
-def test_law_of_ideal_pump():
-    charge = 0.25 * ERRORS + 1.5
-    figures = cp_post.summarize_law(ERRORS, charge)
+def law_file(path, code, error, charge):
+    rows = "\n".join(f"{code} {e:g} {q:g}" for e, q in zip(error, charge))
+    path.write_text("code error_ps charge_fc\n" + rows + "\n")
+    return path
+
+
+def test_sparse_grid_is_the_bench_plan():
+    assert SPARSE.size == 55
+    assert np.count_nonzero(np.abs(SPARSE) <= 300) == 31
+
+
+@pytest.mark.parametrize("errors", [ERRORS, SPARSE])
+def test_law_of_ideal_pump(errors):
+    charge = 0.25 * errors + 1.5
+    figures = cp_post.summarize_law(errors, charge)
     assert figures["slope_fc_ns"] == pytest.approx(250)
     assert figures["gain_dev_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["q_net_fc"] == pytest.approx(1.5)
-    assert figures["law_points"] == 151
+    assert figures["law_points"] == errors.size
 
 
-def test_law_slope_catches_factor_two():
-    figures = cp_post.summarize_law(ERRORS, 0.5 * ERRORS)
+@pytest.mark.parametrize("errors", [ERRORS, SPARSE])
+def test_law_slope_catches_factor_two(errors):
+    figures = cp_post.summarize_law(errors, 0.5 * errors)
     assert figures["slope_fc_ns"] == pytest.approx(500)
 
 
-def test_law_kink_at_lock_is_seen():
+@pytest.mark.parametrize("errors", [ERRORS, SPARSE])
+def test_law_kink_at_lock_is_seen(errors):
     # 1.4 times the slope within +-100 ps, as the first cut had
-    charge = 0.25 * ERRORS + 0.1 * np.clip(ERRORS, -100, 100)
-    figures = cp_post.summarize_law(ERRORS, charge)
+    charge = 0.25 * errors + 0.1 * np.clip(errors, -100, 100)
+    figures = cp_post.summarize_law(errors, charge)
     assert figures["gain_dev_pct"] > 30
     assert abs(figures["gain_dev_at_ps"]) < 100
 
 
+def test_sparse_mean_slope_weights_by_span():
+    # Steeper beyond 0.3 ns: the dense middle must not pull the mean slope.
+    def law(errors):
+        return 0.25 * errors + 0.05 * np.sign(errors) * np.maximum(np.abs(errors) - 300, 0)
+    uniform = cp_post.summarize_law(ERRORS, law(ERRORS))["slope_fc_ns"]
+    sparse = cp_post.summarize_law(SPARSE, law(SPARSE))["slope_fc_ns"]
+    assert uniform > 280
+    assert sparse == pytest.approx(uniform, rel=0.01)
+
+
+@pytest.mark.parametrize("errors", [ERRORS, SPARSE])
 @pytest.mark.parametrize("side", [1, -1])
-def test_law_kink_at_either_end(side):
-    charge = 0.25 * ERRORS + 0.05 * np.maximum(side * ERRORS - 1200, 0) * side
-    figures = cp_post.summarize_law(ERRORS, charge)
+def test_law_kink_at_either_end(errors, side):
+    charge = 0.25 * errors + 0.05 * np.maximum(side * errors - 1000, 0) * side
+    figures = cp_post.summarize_law(errors, charge)
+    assert figures["gain_dev_pct"] > 10
+    assert side * figures["gain_dev_at_ps"] > 700
+
+
+def test_law_single_step_is_seen_on_coarse_points():
+    charge = 0.25 * SPARSE + np.where(SPARSE >= 800, 20.0, 0.0)
+    figures = cp_post.summarize_law(SPARSE, charge)
     assert figures["gain_dev_pct"] > 15
-    assert side * figures["gain_dev_at_ps"] > 1200
+    assert 600 <= figures["gain_dev_at_ps"] <= 1000
 
 
 def test_law_offset_keeps_sign_between_points():
@@ -228,16 +262,40 @@ def test_law_rejects_bad_sweeps():
         cp_post.summarize_law(ERRORS[::-1], 0.25 * ERRORS)
     with pytest.raises(cp_post.MeasureError):
         cp_post.summarize_law(ERRORS[ERRORS > 0], 0.25 * ERRORS[ERRORS > 0])
-    uneven = ERRORS.copy()
-    uneven[40] += 5
+    repeated = SPARSE.copy()
+    repeated[20] = repeated[19]
     with pytest.raises(cp_post.MeasureError):
-        cp_post.summarize_law(uneven, 0.25 * uneven)
+        cp_post.summarize_law(repeated, 0.25 * repeated)
+    short = SPARSE[SPARSE <= 1000]
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.summarize_law(short, 0.25 * short)
+
+
+def test_zero_window_gives_charge_only():
+    window = np.arange(-40, 40.1, 20.0)
+    figures = cp_post.summarize_lock(window, 0.25 * window - 3.0)
+    assert figures == {"q_net_fc": pytest.approx(-3.0), "law_points": 5}
+    figures = cp_post.summarize_lock(window, -(0.25 * window[::-1]) + 4.0)
+    assert figures["q_net_fc"] == pytest.approx(4.0)
+    assert "gain_dev_pct" in cp_post.summarize_lock(SPARSE, 0.25 * SPARSE)
+
+
+def test_zero_window_must_cross_zero():
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.summarize_lock(np.array([20.0, 40.0, 60.0]), np.array([5.0, 10.0, 15.0]))
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.summarize_lock(np.array([-20.0, 0.0]), np.array([-5.0, 0.0]))
+
+
+def test_cut_law_is_not_a_window():
+    # A law cut short after 0.2 ns must fail, not pass as a window.
+    cut = SPARSE[SPARSE <= 300]
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.summarize_lock(cut, 0.25 * cut)
 
 
 def test_law_file_round_trip(tmp_path):
-    path = tmp_path / "cp_law.txt"
-    rows = "\n".join(f"40 {e:g} {0.25 * e:g}" for e in ERRORS)
-    path.write_text("code error_ps charge_fc\n" + rows + "\n")
+    path = law_file(tmp_path / "cp_law.txt", 40, SPARSE, 0.25 * SPARSE)
     code, error, charge = cp_post.load_law(path)
     assert code == 40
     assert cp_post.summarize_law(error, charge)["slope_fc_ns"] == pytest.approx(250)
@@ -252,6 +310,8 @@ def test_law_file_missing_garbled_or_failed(tmp_path):
         cp_post.load_law(CASES / "pump_law_failed.txt")
     with pytest.raises(cp_post.MeasureError):
         cp_post.load_law(CASES / "pump_law_two_codes.txt")
+    with pytest.raises(cp_post.MeasureError):
+        cp_post.load_law(CASES / "pump_law_failed_edge.txt")
 
 
 # ---------------------------------------------------------------------------
