@@ -26,3 +26,5 @@ Bench cp_lock (`signoff sim signoff/loft.toml cp_lock --corner CORNER`) sweeps t
 At code 8 one 20 ps step is about 1 fC. With a 10 ps time step the charge of successive cycles scattered by up to 0.5 fC at fast, and code 8 showed a false 16.4 % there; a scratch sweep over +-300 ps at 7 ps gave 2.9 %, and the bench now uses 7 ps. A scratch sweep at code 38 with a 5 ps step, +-240 ps in 20 ps steps, gave 233 to 241 fC/ns at tt, 194 to 201 fC/ns at slow and 275 to 287 fC/ns at fast, with no rise at zero error.
 
 The PFD bench's linearity fell from 0.51 % to 0.04 % at tt, and its reset pulse is now 606 ps (tt), 855 ps (slow) and 438 ps (fast).
+
+Bench cp_lock has since been changed to 20 ps steps within 0.3 ns of zero and 100 ps steps beyond, with the output held at three points of the usable vctrl range, as described in the note on the pump charge across the vctrl range.
