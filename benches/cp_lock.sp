@@ -151,10 +151,12 @@ xdut   up dn en code5 code4 code3 code2 code1 code0 cpout ibias vdd33 vdd 0  cp
 
 .control
 set num_threads=1
-option method=trap
+option method=gear
 
-* A 7 ps step: at 10 ps the charge of successive cycles scatters by up to
-* 0.5 fC at the fast corner, which is half a 20 ps step at code 8.
+* Gear with a 7 ps step. Under trap the charge of successive cycles
+* alternated by up to 0.4 fC at the fast corner (0.18 fC a point against
+* 0.02 fC with Gear), a third of a 20 ps step at code 8. The bench has no
+* oscillator whose amplitude Gear would damp.
 let stop = first + (warm + count - 1) * period + 5.5n
 tran 7p $&stop
 

@@ -45,7 +45,7 @@ MU11 alone brought code 18 within 0.7 fC over the range at 3 um, and turned the 
 
 The bench holds the output at a share of the usable range, 0.8 V to vdd33 - 0.9 V (place 0, 0.5 and 1 in the row's `at`), so that every corner gets its own range. The middle runs the whole law, with 20 ps steps within 0.3 ns of zero and 100 ps steps out to 1.5 ns (55 points after six warm-up cycles). The two ends run five points from -40 ps to +40 ps after six warm-up cycles, and give the charge at zero error only. Each phase error is measured from the edges of the two sources. The local slope is the least-squares slope of five neighbouring points, whatever their spacing, and the mean slope weights each point by the span it stands for. The post treats a sweep within +-200 ps as a window and rejects any other sweep that does not reach +-1.5 ns.
 
-The old and new forms of the bench were compared at tt on the circuit before the fix. The figures are listed below.
+The old and new forms of the bench were compared at tt on the circuit before the fix, both with trap integration. The figures are listed below.
 
 | Figure at tt | Old form (1.55 V) | Old data on the new points | New form (1.60 V) |
 |---|---|---|---|
@@ -58,17 +58,31 @@ The old and new forms of the bench were compared at tt on the circuit before the
 
 The scatter of a law point about a cubic fit within +-0.3 ns is 0.025 to 0.040 fC at code 8 and 0.041 to 0.051 fC at code 40, which is 0.8 to 1.3 % and 0.3 % of the local slope at 20 ps steps. The figure is the largest of about 50 such slopes, so a single point 0.2 fC off its neighbours moves it by up to 4 % at code 8. In the new form the points at 240 ps and 280 ps at code 8 lie 0.2 fC above their neighbours, which gives the 6.15 %. Taken on the new points alone, the old data give the old figures within 0.01 %, so the grid and the post leave the measurement as it was, and the move at code 8 is the 7 ps step's scatter. The charge at zero error is 0.3 fC higher in the new form because the middle of the range lies at 1.60 V instead of 1.55 V at tt. Both CPU times were taken with `/usr/bin/time -v` while about a dozen other ngspice runs shared the 8 cores.
 
-## 6. Results
-The figures below come from the schematic with the fix in place, by `signoff sim signoff/loft.toml cp_lock --corner CORNER`. The three charges of each code are at 0.8 V, mid-range and vdd33 - 0.9 V of that corner.
+The sweep changes from 100 ps to 20 ps steps at -0.3 ns, and the points that follow carry the change for a few cycles. On the circuit before the fix at tt the local slope at -260 ps and -240 ps lies 2.5 and 2.8 % above the mean in the new form, against -1.8 and +0.6 % in the old, which is within the figure's scatter there. With the fix and Gear integration at slow, code 8, the local slope rises to 6.2 % at -260 ps and falls back over the next five points (5.9, 4.8, 3.7, 2.6 and 1.6 %), with a point scatter of only 0.007 fC, so this figure (6.17 %) is set by the change of step and not by the law. It stays within the row's 10 %. Four unmeasured 20 ps cycles before -0.3 ns would remove it, and were not tried.
+
+## 6. Integration method
+
+With trap integration the bench with the fix gave 11.15 % of gain deviation at fast, code 8, against the row's 10 % (`signoff sim signoff/loft.toml cp_lock --corner fast`, schematic). Between 240 ps and 300 ps on either side the law points alternated by 0.3 to 0.4 fC about the straight fit, which is the scatter of the 7 ps step described in the note on the law's kink (it gave 9.0 % at fast from points between 600 ps and 800 ps in the bench's earlier form). Three changes were tried on scratch copies of that run's deck (fast, code 8, mid-range), as listed below.
+
+| Attempt | Point scatter | Gain deviation | Charge at zero error | Slope | CPU time of the run |
+|---|---|---|---|---|---|
+| Trap, 7 ps (bench) | 0.180 fC | 11.15 % at 260 ps | -1.227 fC | 59.27 fC/ns | not taken alone |
+| Trap, 7 ps, charge between ref falling edges | 0.173 fC | 9.08 % at 260 ps | -1.207 fC | 59.27 fC/ns | same run |
+| Trap, 5 ps | 0.089 fC | 8.73 % at 60 ps | -1.625 fC | 59.41 fC/ns | 400 s |
+| Gear, 7 ps (kept) | 0.017 fC | 4.75 % at 140 ps | -1.611 fC | 59.23 fC/ns | 303 s |
+
+The point scatter is taken about a cubic fit within +-0.3 ns. Taking each cycle's charge between the two ref falling edges, where the source's breakpoints place time points exactly, hardly lowered it. A 5 ps step halved it, and its charge at zero error agrees with Gear's within 0.02 fC, while the 7 ps trap run lies 0.4 fC away. Gear at 7 ps removed the alternation and costs less CPU than trap, so the bench now uses it. The bench holds no oscillator, so Gear's damping of oscillation amplitude does not bear on it. At tt, code 8, Gear shows the residual rise of the local slope within 100 ps of zero (up to 6.7 % at -40 ps) that the trap run's scatter had partly hidden, with a point scatter of 0.013 fC against 0.032 fC.
+
+## 7. Results
+
+The figures below come from the schematic with the fix in place and Gear integration, by `signoff sim signoff/loft.toml cp_lock --corner CORNER`. The three charges of each code are at 0.8 V, mid-range and vdd33 - 0.9 V of that corner.
 
 | Corner | Charge, code 8 | Charge, code 40 | Slope, codes 8 and 40 | Gain deviation, code 8 | Gain deviation, code 40 | CPU time |
 |---|---|---|---|---|---|---|
-| tt | -2.36, -1.54, +0.43 fC | +0.03, +0.70, -1.62 fC | 50.09, 249.2 fC/ns | 5.05 % at 100 ps | 0.86 % at -60 ps | 912 s |
-| slow | -2.07, -0.72, +0.53 fC | +3.67, +4.58, +1.52 fC | 42.04, 209.0 fC/ns | 6.81 % at -260 ps | 1.51 % at 40 ps | 1099 s |
-| fast | -1.68, -1.23, +0.29 fC | -1.30, -2.07, -3.72 fC | 59.27, 294.2 fC/ns | 11.15 % at 260 ps | 1.80 % at 40 ps | 1186 s |
+| tt | -2.23, -1.33, +0.11 fC | +0.19, +0.54, -1.93 fC | 50.19, 249.2 fC/ns | 6.66 % at -40 ps | 1.41 % at 80 ps | 736 s |
+| slow | -2.07, -0.70, +0.56 fC | +3.64, +4.61, +1.48 fC | 42.08, 209.0 fC/ns | 6.17 % at -260 ps | 1.69 % at 20 ps | 864 s |
+| fast | -1.98, -1.61, +0.56 fC | -1.60, -2.20, -3.72 fC | 59.23, 294.3 fC/ns | 4.75 % at 140 ps | 1.35 % at 200 ps | 868 s |
 
-The row cp_lock_q_net_fc (+-5 fC) is met at every point and corner, with the least margin at slow, code 40, mid-range (+4.58 fC). At slow, code 8, the local slope follows a real bend of the law between -0.3 ns and -0.2 ns (the points lie within 0.06 fC of a straight line there, and the slope outside 0.3 ns differs from the slope within it).
-
-The row cp_lock_gain_dev_pct misses at fast, code 8, with 11.15 %. Between 240 ps and 300 ps on either side the points alternate by 0.3 to 0.4 fC about the straight fit, and the scatter of a point about a cubic fit within +-0.3 ns is 0.18 fC at fast against 0.03 fC at tt and 0.014 fC at slow. This is the scatter of the 7 ps step described in the note on the law's kink, which gave 9.0 % at fast from points between 600 ps and 800 ps in the bench's earlier form. One attempt was made on a scratch copy of that run's deck: each cycle's charge was also taken between the two ref falling edges around it (-4 ns to +4 ns), where the source's breakpoints place time points exactly. This lowered the point scatter only from 0.180 to 0.173 fC at fast (0.040 to 0.037 fC at tt on the circuit before the fix), and gave 9.08 % at fast, so the pass would rest on where the alternation falls and the window was not changed.
+Both rows of the bench are met at every corner, with the least margin at slow, code 40, mid-range (+4.61 fC). At slow, code 8, the gain deviation comes from the change of step at -0.3 ns (section 5). With trap integration the same bench took 912 s at tt, 1099 s at slow and 1186 s at fast, and the earlier form took 1498 s at tt. Every CPU time is user plus system time from `/usr/bin/time -v` while other ngspice runs shared the 8 cores.
 
 Bench cp (`signoff sim signoff/loft.toml cp --corner CORNER`) gives the same figures as before at every corner, because the change touches only the UP switch gates: 200.0 and 199.4 uA at code 32 (tt), 167.4 and 167.0 uA (slow), 236.7 and 235.8 uA (fast), mismatch 0.82, 0.67 and 1.14 %, and dump-node error 2.5, 3.9 and 1.9 mV. Bench pfd (`signoff sim signoff/loft.toml pfd --corner CORNER`) gives a reset pulse of 605.8, 855.4 and 438 ps, no dead zone, gain 1.000, 1.001 and 1.000, and linearity 0.036, 0.024 and 0.071 %. Every row of both benches is met. Bench loop and bench model were not run with the new cell.
