@@ -58,7 +58,7 @@ The old and new forms of the bench were compared at tt on the circuit before the
 
 The scatter of a law point about a cubic fit within +-0.3 ns is 0.025 to 0.040 fC at code 8 and 0.041 to 0.051 fC at code 40, which is 0.8 to 1.3 % and 0.3 % of the local slope at 20 ps steps. The figure is the largest of about 50 such slopes, so a single point 0.2 fC off its neighbours moves it by up to 4 % at code 8. In the new form the points at 240 ps and 280 ps at code 8 lie 0.2 fC above their neighbours, which gives the 6.15 %. Taken on the new points alone, the old data give the old figures within 0.01 %, so the grid and the post leave the measurement as it was, and the move at code 8 is the 7 ps step's scatter. The charge at zero error is 0.3 fC higher in the new form because the middle of the range lies at 1.60 V instead of 1.55 V at tt. Both CPU times were taken with `/usr/bin/time -v` while about a dozen other ngspice runs shared the 8 cores.
 
-The sweep changes from 100 ps to 20 ps steps at -0.3 ns, and the points that follow carry the change for a few cycles. On the circuit before the fix at tt the local slope at -260 ps and -240 ps lies 2.5 and 2.8 % above the mean in the new form, against -1.8 and +0.6 % in the old, which is within the figure's scatter there. With the fix and Gear integration at slow, code 8, the local slope rises to 6.2 % at -260 ps and falls back over the next five points (5.9, 4.8, 3.7, 2.6 and 1.6 %), with a point scatter of only 0.007 fC, so this figure (6.17 %) is set by the change of step and not by the law. It stays within the row's 10 %. Four unmeasured 20 ps cycles before -0.3 ns would remove it, and were not tried.
+The sweep changes from 100 ps to 20 ps steps at -0.3 ns, and the points that follow carry the change for a few cycles. On the circuit before the fix at tt the local slope at -260 ps and -240 ps lies 2.5 and 2.8 % above the mean in the new form, against -1.8 and +0.6 % in the old, a move of up to 4.3 % that exceeds the scatter of a local slope there (0.8 to 1.3 %) but stays below that run's figure (6.15 % at 200 ps). With the fix and Gear integration at slow, code 8, the local slope rises to 6.2 % at -260 ps and falls back over the next five points (5.9, 4.8, 3.7, 2.6 and 1.6 %), with a point scatter of only 0.007 fC, so this figure (6.17 %) is set by the change of step and not by the law. It stays within the row's 10 %. A few unmeasured 20 ps cycles before -0.3 ns are expected to remove it, and were not tried.
 
 ## 6. Integration method
 
