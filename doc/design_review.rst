@@ -624,3 +624,19 @@ top bands) stays open under the drift row.
        cycles lie between -1.39 and -0.33 ns, so the offset is the fit's
        extrapolation and not the law near zero error, which bench cp_lock
        measures.
+   * - R37
+     - The pump's net charge at zero phase error moved with the output
+       voltage, by about +10 fC/V at fast, and bench cp_lock judged it at
+       1.55 V only. Code 8 gave +10.05 fC at 2.565 V against the +-5 fC row.
+     - minor
+     - The cause was not the DC currents (UP and DN differ by 0.17 to
+       0.71 uA over the range at fast) but a fixed charge of the UP branch:
+       the dump gate fell slowly while upob rose, so MW1 opened before MW2
+       held su. MU11 was widened from 2 to 3 um and MU8 narrowed from 12 to
+       9 um. The reset overlap was kept, because the switch order was set on
+       it and the PFD row needs at least 250 ps.
+     - bench cp_lock at 0.8 V, mid-range and vdd33 - 0.9 V of each corner,
+       codes 8 and 40 (cp_lock_q_net_fc); test_pump.py
+     - Yes. -2.23 to +4.61 fC over every point and corner, least margin at
+       slow, code 40, mid-range (schematic, bench cp_lock). Bench cp and
+       pfd give their earlier figures.

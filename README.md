@@ -51,7 +51,7 @@ The table below gives every row of the specification with its figure at tt, slow
 
 ### 2.1 Block benches
 
-The block benches give these further figures on the schematic. The ring and drift rows come from `signoff sim signoff/loft.toml ring` and `... drift` with the band bleeds of ring_band (the note on the ring's top frequency). At tt the ring post was completed from its own run plan after the bench's time limit, and at fast only bands 0, 1 and 15 were run. The cp_lock rows come from `signoff sim signoff/loft.toml cp_lock --corner C` with the pump's present switch order, the startup row from the decks of the sign-off run of commit d7204fc rerun on the default solver, and the other rows from the sign-off run named in section 2.
+The block benches give these further figures on the schematic. The ring and drift rows come from `signoff sim signoff/loft.toml ring` and `... drift` with the band bleeds of ring_band (the note on the ring's top frequency). At tt the ring post was completed from its own run plan after the bench's time limit, and at fast only bands 0, 1 and 15 were run. The cp_lock rows come from `signoff sim signoff/loft.toml cp_lock --corner C` with the output held at 0.8 V, mid-range and vdd33 - 0.9 V of each corner, on Gear integration (note "Pump charge at zero phase error across the vctrl range"), the startup row from the decks of the sign-off run of commit d7204fc rerun on the default solver, and the other rows from the sign-off run named in section 2.
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
@@ -63,8 +63,8 @@ The block benches give these further figures on the schematic. The ring and drif
 | drift | temperature and supply shares | 1.79, 1.18 % | 1.58, 1.36 % | 1.80, 1.25 % |
 | cp | UP and DN at code 32 | 200.0, 199.4 uA | 167.4, 167.0 uA | 236.7, 235.8 uA |
 | cp | dump node against vctrl at full scale | 2.5 mV | 3.9 mV | 1.9 mV |
-| cp_lock | local gain against the mean slope over +-1.5 ns, codes 8 and 40 | 3.6, 1.5 % | 2.1, 1.5 % | 9.0, 2.1 % |
-| cp_lock | charge at zero phase error, codes 8 and 40 (+-5 fC) | -0.31, -0.42 fC | +0.34, +2.19 fC | -0.58, -2.64 fC |
+| cp_lock | local gain against the mean slope over +-1.5 ns, codes 8 and 40, mid-range | 6.66, 1.41 % | 6.17, 1.69 % | 4.75, 1.35 % |
+| cp_lock | charge at zero phase error, codes 8 and 40, at 0.8 V, mid-range and vdd33 - 0.9 V (+-5 fC) | -2.23, -1.33, +0.11; +0.19, +0.54, -1.93 fC | -2.07, -0.70, +0.56; +3.64, +4.61, +1.48 fC | -1.98, -1.61, +0.56; -1.60, -2.20, -3.72 fC |
 | pfd | reset pulse, gain | 606 ps, 1.000 | 855 ps, 1.001 | 438 ps, 1.000 |
 | preset | taps of vdd33, settling | 0.3006, 0.4705, 0.6402, 527 ns | 0.3023, 0.4721, 0.6400, 638 ns | 0.2996, 0.4700, 0.6404, 414 ns |
 | startup | largest thin-oxide gate voltage, filter hold | 1.316 V, 0.16 mV | 1.283 V, 0.19 mV | 1.288 V, 0.17 mV |
