@@ -82,57 +82,64 @@ cclk    clk_ring 0  10f
 * ---------------------------------------------------------------------------
 * Step control is tighter than the default, which stops the joint ramp
 * with "timestep too small" in an ls_static latch that flips as vdd
-* passes 0.6 V. The 1 TOhm shunt on every node is needed as well: without
-* it the joint ramp stops at 9.35 us at tt in an ls_down follower. KLU
+* passes 0.6 V. A shunt on every node is needed as well: without it the
+* joint ramp stops at 9.35 us at tt in an ls_down follower. KLU
 * was dropped once cell 2's toggle flip-flop grew: with it the joint ramp
 * stopped at 5.39 us at tt and 4.80 us at fast in ls_down's follower, and
 * the default solver gives the figures of before (1.316 and 1.288 V).
-.options method=trap trtol=1 reltol=1e-4 rshunt=1e12
+* At -40 C the joint ramp and the vdd33-first ramp stop with "timestep too
+* small" in ls_down's replica follower where the bias starts: at tt with a
+* 1 TOhm shunt under trapezoidal or Gear integration, and at fast with
+* damped trapezoidal steps (xmu=0.4) and a 10 GOhm shunt. Gear with a
+* 10 GOhm shunt, which draws at most 0.35 nA from any node, runs them.
+.options method=gear trtol=1 reltol=1e-4 rshunt=1e10
 
-* Every case ends once the bias current and the gates have settled, which
-* takes 0.5 us after each bias_en edge at tt and fast. A larger maximum
-* step (20 ns) stops the joint ramp at 5.4 us with "timestep too small".
+* bias_en rises 1 us after the supplies, once the filter hold is judged,
+* and every case ends 1.2 us after its last bias_en edge. The bias current
+* and the gates settle within 0.7 us of an edge at tt (-40 and 125 C).
+* A larger maximum step (20 ns) stops the joint ramp at 5.4 us with
+* "timestep too small".
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * together: both supplies over 10 us, bias_en and cp_en high out of reset
-save v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) vmring#branch v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
-tran 5n 12u 0 5n uic
-wrdata startup_together.txt v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) i(vmring) v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
+save v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) vmring#branch v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xlsd.idle) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
+tran 5n 11.5u 0 5n uic
+wrdata startup_together.txt v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) i(vmring) v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xlsd.idle) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
 
 * vdd33 first: vdd follows, bias_en rises after reset, then off and on again
 alterparam s33a = 1n
 alterparam s33b = 5u
 alterparam s12a = 6u
 alterparam s12b = 11u
-alterparam ben1 = 13u
-alterparam ben2 = 13.001u
-alterparam ben3 = 14.5u
-alterparam ben4 = 14.501u
-alterparam ben5 = 15.5u
-alterparam ben6 = 15.501u
+alterparam ben1 = 12u
+alterparam ben2 = 12.001u
+alterparam ben3 = 13.5u
+alterparam ben4 = 13.501u
+alterparam ben5 = 14.5u
+alterparam ben6 = 14.501u
 reset
-save v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) vmring#branch v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
-tran 5n 17u 0 5n uic
-wrdata startup_vdd33_first.txt v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) i(vmring) v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
+save v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) vmring#branch v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xlsd.idle) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
+tran 5n 15.7u 0 5n uic
+wrdata startup_vdd33_first.txt v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) i(vmring) v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xlsd.idle) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
 
 * vdd first: vdd33 follows, bias_en rises after reset, pump off
 alterparam s33a = 6u
 alterparam s33b = 11u
 alterparam s12a = 1n
 alterparam s12b = 5u
-alterparam ben1 = 13u
-alterparam ben2 = 13.001u
+alterparam ben1 = 12u
+alterparam ben2 = 12.001u
 alterparam ben3 = 100u
 alterparam ben4 = 100.001u
 alterparam ben5 = 101u
 alterparam ben6 = 101.001u
 alterparam cpen = 0
 reset
-save v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) vmring#branch v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
-tran 5n 14.5u 0 5n uic
-wrdata startup_vdd_first.txt v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) i(vmring) v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
+save v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) vmring#branch v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xlsd.idle) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
+tran 5n 13.2u 0 5n uic
+wrdata startup_vdd_first.txt v(vdd33) v(vdd) v(lhi) v(bias_en) v(xcore.cpout) v(vctrl) v(vmid_ref) i(vmring) v(xlsd.gp) v(xlsd.gn) v(xlsd.ts) v(xlsd.dn) v(xlsd.dp) v(xlsd.yb) v(xlsd.x2) v(xlsd.idle) v(xobuf.ap) v(xobuf.an) v(xobuf.bp) v(xobuf.bn)
 .endc
 .end

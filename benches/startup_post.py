@@ -13,21 +13,23 @@ SETTLE       = 1e-6
 BIAS_READY   = 0.9
 MIN_SAMPLES  = 10
 
-# Thin-oxide devices whose gates hang on a node driven from vdd33:
+# Thin-oxide devices whose gates or channels meet a node driven from vdd33,
+# and the clamp's pull-down on the bias detector:
 # name, then the gate, drain, source and bulk columns ("0" is ground).
 THIN_OXIDE = (
-    ("ls_down M3",  "v(xlsd.gp)",  "v(xlsd.dn)", "v(xlsd.ts)", "0"),
-    ("ls_down M4",  "v(xlsd.gn)",  "v(xlsd.dp)", "v(xlsd.ts)", "0"),
-    ("ls_down M7",  "v(xlsd.dn)",  "v(xlsd.dn)", "v(vdd)",     "v(vdd)"),
-    ("ls_down M8",  "v(xlsd.dn)",  "v(xlsd.dp)", "v(vdd)",     "v(vdd)"),
-    ("ls_down M9",  "v(xlsd.dp)",  "v(xlsd.yb)", "v(vdd)",     "v(vdd)"),
-    ("ls_down M10", "v(xlsd.dp)",  "v(xlsd.yb)", "0",          "0"),
-    ("ls_down M11", "v(xlsd.x2)",  "0",          "v(xlsd.gp)", "v(xlsd.gp)"),
-    ("ls_down M12", "v(xlsd.x2)",  "0",          "v(xlsd.gn)", "v(xlsd.gn)"),
-    ("outbuf MP1p", "v(xobuf.ap)", "v(xobuf.bp)", "v(vdd)",    "v(vdd)"),
-    ("outbuf MN1p", "v(xobuf.ap)", "v(xobuf.bp)", "0",         "0"),
-    ("outbuf MP1n", "v(xobuf.an)", "v(xobuf.bn)", "v(vdd)",    "v(vdd)"),
-    ("outbuf MN1n", "v(xobuf.an)", "v(xobuf.bn)", "0",         "0"),
+    ("ls_down M3",  "v(xlsd.gp)",   "v(xlsd.dn)",   "v(xlsd.ts)", "0"),
+    ("ls_down M4",  "v(xlsd.gn)",   "v(xlsd.dp)",   "v(xlsd.ts)", "0"),
+    ("ls_down M7",  "v(xlsd.dn)",   "v(xlsd.dn)",   "v(vdd)",     "v(vdd)"),
+    ("ls_down M8",  "v(xlsd.dn)",   "v(xlsd.dp)",   "v(vdd)",     "v(vdd)"),
+    ("ls_down M9",  "v(xlsd.dp)",   "v(xlsd.yb)",   "v(vdd)",     "v(vdd)"),
+    ("ls_down M10", "v(xlsd.dp)",   "v(xlsd.yb)",   "0",          "0"),
+    ("ls_down M11", "v(xlsd.x2)",   "0",            "v(xlsd.gp)", "v(xlsd.gp)"),
+    ("ls_down M12", "v(xlsd.x2)",   "0",            "v(xlsd.gn)", "v(xlsd.gn)"),
+    ("ls_down M22", "v(xlsd.idle)", "v(xlsd.x2)",   "0",          "0"),
+    ("outbuf MP1p", "v(xobuf.ap)",  "v(xobuf.bp)",  "v(vdd)",     "v(vdd)"),
+    ("outbuf MN1p", "v(xobuf.ap)",  "v(xobuf.bp)",  "0",          "0"),
+    ("outbuf MP1n", "v(xobuf.an)",  "v(xobuf.bn)",  "v(vdd)",     "v(vdd)"),
+    ("outbuf MN1n", "v(xobuf.an)",  "v(xobuf.bn)",  "0",          "0"),
 )
 
 COLUMNS = ("time", "v(vdd33)", "v(vdd)", "v(lhi)", "v(bias_en)", "v(xcore.cpout)", "v(vctrl)",
@@ -145,11 +147,26 @@ def summarize(cases):
     return figures, note
 
 
+def temperature(environ):
+    """Temperature of the run in C, from SIGNOFF_TEMP."""
+    text = environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise MeasureError(f"SIGNOFF_TEMP: {text!r} is not a temperature") from error
+    if not np.isfinite(value):
+        raise MeasureError(f"SIGNOFF_TEMP: {text!r} is not a temperature")
+    return value
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    temp = temperature(os.environ)
     cases = {name: read_case(folder / f"startup_{name}.txt") for name in CASES}
     figures, note = summarize(cases)
-    print(note)
+    print(f"{note}, {temp:g} C")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

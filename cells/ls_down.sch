@@ -147,11 +147,12 @@ C {devices/lab_pin.sym} 1300 120 0 0 {name=l80 sig_type=std_logic lab=ts}
 C {devices/lab_pin.sym} 1300 180 0 0 {name=l81 sig_type=std_logic lab=vss}
 T {wire estimate} 1345 162 0 0 0.16 0.16 {}
 T {gate clamp} 1500 -460 0 0 0.4 0.4 {}
-T {With the tail starved (ibias off, starting or stopping) ts follows the pair's gates up, M13 pulls x2 low
-and M11, M12 hold gp and gn near 0.9 V instead of vdd33 - VBE. With the tail running ts stays below
-0.45 V and x2 sits near vdd, so the clamps are off. The sinks stop with the bias, as fast as the tail,
-and the gates overshoot to about 1.3 V before the clamp holds them. Thin oxide is safe for M11 and M12,
-because no terminal of theirs goes above gp, gn or vdd.} 1500 -420 0 0 0.16 0.16 {}
+T {The bias enable reaches the cell as ibias. M20 (0.6 of M6) holds idle low against M21 while the bias runs.
+Once the bias current falls to 10 to 25 %, idle rises, M22 pulls x2 low and M11, M12 hold gp and gn
+near 0.8 V. With x2 low, M23 and R8 add to the pull-up, so the clamp lets go at the bias start only once
+the bias current is above about half of its value, and the sinks carry their current. The sinks take their
+gates from lag, behind R7, and stop some ns after the clamp is on. M15 keeps x2 low while vdd is down.
+Thin oxide is safe for M11, M12 and M21 to M23, because no terminal of theirs goes above gp, gn or vdd.} 1500 -420 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -170 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 -200 0 1 {name=l83 sig_type=std_logic lab=x2}
@@ -164,12 +165,6 @@ C {devices/lab_pin.sym} 1880 -200 0 1 {name=l87 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1920 -230 0 0 {name=l88 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1920 -200 0 0 {name=l89 sig_type=std_logic lab=gn}
 T {own well, 1 um to catch the gates as the bias stops} 1945 -188 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 50 0 0 {name=M13 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 20 0 0 {name=l90 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1480 50 0 1 {name=l91 sig_type=std_logic lab=ts}
-C {devices/lab_pin.sym} 1520 80 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 50 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {trips near ts = 0.6 V, above the running 0.27 to 0.4 V} 1545 62 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 50 0 0 {name=M14 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 80 0 0 {name=l94 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1880 50 0 1 {name=l95 sig_type=std_logic lab=vss}
@@ -223,19 +218,64 @@ C {devices/lab_pin.sym} 1500 330 0 0 {name=l129 sig_type=std_logic lab=vss}
 T {wire estimate} 1545 312 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 500 0 0 {name=M17 l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 470 0 0 {name=l130 sig_type=std_logic lab=lp}
-C {devices/lab_pin.sym} -320 500 0 1 {name=l131 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -320 500 0 1 {name=l131 sig_type=std_logic lab=lag}
 C {devices/lab_pin.sym} -280 530 0 0 {name=l132 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 500 0 0 {name=l133 sig_type=std_logic lab=vss}
 T {100 uA limit, in triode at 39 uA} -255 512 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -100 500 0 0 {name=M18 l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 470 0 0 {name=l134 sig_type=std_logic lab=ln}
-C {devices/lab_pin.sym} -120 500 0 1 {name=l135 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -120 500 0 1 {name=l135 sig_type=std_logic lab=lag}
 C {devices/lab_pin.sym} -80 530 0 0 {name=l136 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -80 500 0 0 {name=l137 sig_type=std_logic lab=vss}
 T {100 uA limit, in triode at 39 uA} -55 512 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -500 1300 0 0 {name=M19 l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -480 1270 0 0 {name=l138 sig_type=std_logic lab=lr}
-C {devices/lab_pin.sym} -520 1300 0 1 {name=l139 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -520 1300 0 1 {name=l139 sig_type=std_logic lab=lag}
 C {devices/lab_pin.sym} -480 1330 0 0 {name=l140 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -480 1300 0 0 {name=l141 sig_type=std_logic lab=vss}
 T {matches M17, M18} -455 1312 0 0 0.16 0.16 {}
+T {bias stop detector} 1500 450 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=M20 l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l142 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1480 600 0 1 {name=l143 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l145 sig_type=std_logic lab=vss}
+T {0.6 of M6, 23 to 25 uA at the lowest bias of 43 uA} 1545 612 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 600 0 0 {name=M21 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 630 0 0 {name=l146 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1880 600 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 570 0 0 {name=l148 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1920 600 0 0 {name=l149 sig_type=std_logic lab=vdd}
+T {3 to 8 uA, M20 keeps three times that at 43 uA} 1945 612 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 600 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 570 0 0 {name=l150 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 2280 600 0 1 {name=l151 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 2320 630 0 0 {name=l152 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2320 600 0 0 {name=l153 sig_type=std_logic lab=vss}
+T {sets the clamp well ahead of the sinks} 2345 612 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} -300 650 0 0 {name=R7 w=0.5u l=146u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -300 620 0 0 {name=l154 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -300 680 0 0 {name=l155 sig_type=std_logic lab=lag}
+T {76 kOhm, with the sink gates delays their stop by some ns} -255 662 0 0 0.16 0.16 {}
+C {devices/capa.sym} 2600 300 0 0 {name=Cw12 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2600 270 0 0 {name=l156 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 2600 330 0 0 {name=l157 sig_type=std_logic lab=vss}
+T {wire estimate} 2645 312 0 0 0.16 0.16 {}
+C {devices/capa.sym} 2700 300 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2700 270 0 0 {name=l158 sig_type=std_logic lab=lag}
+C {devices/lab_pin.sym} 2700 330 0 0 {name=l159 sig_type=std_logic lab=vss}
+T {wire estimate} 2745 312 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 600 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 630 0 0 {name=l160 sig_type=std_logic lab=assist}
+C {devices/lab_pin.sym} 2680 600 0 1 {name=l161 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 2720 570 0 0 {name=l162 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2720 600 0 0 {name=l163 sig_type=std_logic lab=vdd}
+T {switch, on while the clamp is on} 2745 612 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 2700 800 0 0 {name=R8 w=0.5u l=104u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2700 770 0 0 {name=l164 sig_type=std_logic lab=assist}
+C {devices/lab_pin.sym} 2700 830 0 0 {name=l165 sig_type=std_logic lab=idle}
+T {54 kOhm, 11 to 21 uA with M21, below M20 at 43 uA} 2745 812 0 0 0.16 0.16 {}
+C {devices/capa.sym} 2800 300 0 0 {name=Cw14 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2800 270 0 0 {name=l166 sig_type=std_logic lab=assist}
+C {devices/lab_pin.sym} 2800 330 0 0 {name=l167 sig_type=std_logic lab=vss}
+T {wire estimate} 2845 312 0 0 0.16 0.16 {}

@@ -84,6 +84,15 @@ def test_gate_to_supply_of_a_pmos():
     assert device == "outbuf MP1p"
 
 
+def test_gate_of_the_clamp_pull_down():
+    # idle above vdd would stress M22 against vss
+    columns = bump(run(), "v(xlsd.idle)", 1.4, 2.5e-6, 2.6e-6)
+    volts, device, instant = startup_post.gate_stress(columns)
+    assert volts == pytest.approx(1.4, abs=1e-9)
+    assert device == "ls_down M22"
+    assert 2.5e-6 <= instant < 2.6e-6
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_gate_over_cases_in_both_orders(order):
     low = bump(run(enable_at=4e-6), "v(xlsd.gn)", 0.5, 3e-6, 3.1e-6)
@@ -200,6 +209,21 @@ def test_value_that_is_not_finite_fails(tmp_path):
     write(path, columns)
     with pytest.raises(startup_post.MeasureError, match="finite"):
         startup_post.read_case(path)
+
+
+# ---------------------------------------------------------------------------
+# Temperature of the run
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("text, value", [("-40", -40.0), ("125", 125.0), ("27.5", 27.5)])
+def test_temperature_of_the_run(text, value):
+    assert startup_post.temperature({"SIGNOFF_TEMP": text}) == value
+
+
+@pytest.mark.parametrize("environ", [{}, {"SIGNOFF_TEMP": "cold"}, {"SIGNOFF_TEMP": ""},
+                                     {"SIGNOFF_TEMP": "nan"}])
+def test_missing_or_garbled_temperature_fails(environ):
+    with pytest.raises(startup_post.MeasureError, match="SIGNOFF_TEMP"):
+        startup_post.temperature(environ)
 
 
 def test_run_that_ends_before_the_supplies_are_up_fails():

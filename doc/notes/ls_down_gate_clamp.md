@@ -45,3 +45,7 @@ The replica-set sinks of the tail headroom note (ls_down: tail in triode at the 
 | fast | 1.288 V | M3, bias_en falling with the supplies up |
 
 M13 is no longer thin oxide, so it has left the device list of the bench's post script. With the bias off and the supplies up the gates sit at 0.82 to 0.86 V at tt.
+
+## 5. Drive from the bias current
+
+At ss and -40 C ts stays below the threshold of the hv M13 once the tail stops, and the gates reached 1.57 to 1.59 V at every fall of bias_en. M13 has been removed, and the clamp is now driven from ibias by a detector ahead of the sinks. The note "ls_down: gate clamp late at the cold slow corner" gives the design and its figures.
