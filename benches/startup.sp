@@ -96,7 +96,7 @@ cclk    clk_ring 0  10f
 
 * bias_en rises 1 us after the supplies, once the filter hold is judged,
 * and every case ends 1.2 us after its last bias_en edge. The bias current
-* and the gates settle within 0.7 us of an edge at tt (-40 and 125 C).
+* and the gates settle within 0.75 us of an edge at every corner.
 * A larger maximum step (20 ns) stops the joint ramp at 5.4 us with
 * "timestep too small".
 .control

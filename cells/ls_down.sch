@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} -320 200 0 1 {name=l17 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} -280 230 0 0 {name=l18 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} -280 200 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {copies the replica current} -255 212 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} -300 350 0 0 {name=R4 w=0.5u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 350 0 0 {name=R4 w=0.5u l=10.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 320 0 0 {name=l110 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} -300 380 0 0 {name=l111 sig_type=std_logic lab=lp}
 T {matches R6} -255 362 0 0 0.16 0.16 {}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} -120 200 0 1 {name=l29 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} -80 230 0 0 {name=l30 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} -80 200 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {copies the replica current} -55 212 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} -100 350 0 0 {name=R5 w=0.5u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 350 0 0 {name=R5 w=0.5u l=10.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -100 320 0 0 {name=l112 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} -100 380 0 0 {name=l113 sig_type=std_logic lab=ln}
 T {matches R6} -55 362 0 0 0.16 0.16 {}
@@ -148,11 +148,12 @@ C {devices/lab_pin.sym} 1300 180 0 0 {name=l81 sig_type=std_logic lab=vss}
 T {wire estimate} 1345 162 0 0 0.16 0.16 {}
 T {gate clamp} 1500 -460 0 0 0.4 0.4 {}
 T {The bias enable reaches the cell as ibias. M20 (0.6 of M6) holds idle low against M21 while the bias runs.
-Once the bias current falls to 10 to 25 %, idle rises, M22 pulls x2 low and M11, M12 hold gp and gn
-near 0.8 V. With x2 low, M23 and R8 add to the pull-up, so the clamp lets go at the bias start only once
-the bias current is above about half of its value, and the sinks carry their current. The sinks take their
-gates from lag, behind R7, and stop some ns after the clamp is on. M15 keeps x2 low while vdd is down.
-Thin oxide is safe for M11, M12 and M21 to M23, because no terminal of theirs goes above gp, gn or vdd.} 1500 -420 0 0 0.16 0.16 {}
+Once the bias current falls to 15 to 35 %, idle rises, M22 pulls x2 low and M11, M12 hold gp and gn near
+0.8 V. The sinks are limited by M17 and M18 at eight times the bias, so they keep their 39 uA until the bias
+has fallen to about a tenth and the clamp is on first. With x2 low, M23 and R8 add to the pull-up, so the
+clamp lets go at the bias start only near half the bias, when the sinks carry their current. M15 keeps x2
+low while vdd is down. Thin oxide is safe for M11, M12 and M21 to M23, because no terminal of theirs goes
+above gp, gn or vdd.} 1500 -420 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -170 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 -200 0 1 {name=l83 sig_type=std_logic lab=x2}
@@ -204,10 +205,10 @@ C {devices/lab_pin.sym} -520 1000 0 1 {name=l121 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} -480 1030 0 0 {name=l122 sig_type=std_logic lab=sr}
 C {devices/lab_pin.sym} -480 1000 0 0 {name=l123 sig_type=std_logic lab=vss}
 T {39 uA at tt} -455 1012 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} -500 1150 0 0 {name=R6 w=0.5u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 1150 0 0 {name=R6 w=0.5u l=10.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -500 1120 0 0 {name=l124 sig_type=std_logic lab=sr}
 C {devices/lab_pin.sym} -500 1180 0 0 {name=l125 sig_type=std_logic lab=lr}
-T {4.7 kOhm, sets ts near 0.3 V} -455 1162 0 0 0.16 0.16 {}
+T {5.5 kOhm, sets ts near 0.3 V with M19 in deep triode} -455 1162 0 0 0.16 0.16 {}
 C {devices/capa.sym} 1400 150 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1400 120 0 0 {name=l126 sig_type=std_logic lab=er}
 C {devices/lab_pin.sym} 1400 180 0 0 {name=l127 sig_type=std_logic lab=vss}
@@ -216,21 +217,21 @@ C {devices/capa.sym} 1500 300 0 0 {name=Cw11 m=1 value=2f footprint=1206 device=
 C {devices/lab_pin.sym} 1500 270 0 0 {name=l128 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l129 sig_type=std_logic lab=vss}
 T {wire estimate} 1545 312 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 500 0 0 {name=M17 l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 500 0 0 {name=M17 l=0.5u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 470 0 0 {name=l130 sig_type=std_logic lab=lp}
-C {devices/lab_pin.sym} -320 500 0 1 {name=l131 sig_type=std_logic lab=lag}
+C {devices/lab_pin.sym} -320 500 0 1 {name=l131 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} -280 530 0 0 {name=l132 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 500 0 0 {name=l133 sig_type=std_logic lab=vss}
-T {100 uA limit, in triode at 39 uA} -255 512 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 500 0 0 {name=M18 l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {400 uA limit, holds 39 uA down to a tenth of the bias} -255 512 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 500 0 0 {name=M18 l=0.5u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 470 0 0 {name=l134 sig_type=std_logic lab=ln}
-C {devices/lab_pin.sym} -120 500 0 1 {name=l135 sig_type=std_logic lab=lag}
+C {devices/lab_pin.sym} -120 500 0 1 {name=l135 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} -80 530 0 0 {name=l136 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -80 500 0 0 {name=l137 sig_type=std_logic lab=vss}
-T {100 uA limit, in triode at 39 uA} -55 512 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -500 1300 0 0 {name=M19 l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {400 uA limit, holds 39 uA down to a tenth of the bias} -55 512 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 1300 0 0 {name=M19 l=0.5u w=80u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -480 1270 0 0 {name=l138 sig_type=std_logic lab=lr}
-C {devices/lab_pin.sym} -520 1300 0 1 {name=l139 sig_type=std_logic lab=lag}
+C {devices/lab_pin.sym} -520 1300 0 1 {name=l139 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} -480 1330 0 0 {name=l140 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -480 1300 0 0 {name=l141 sig_type=std_logic lab=vss}
 T {matches M17, M18} -455 1312 0 0 0.16 0.16 {}
@@ -241,40 +242,32 @@ C {devices/lab_pin.sym} 1480 600 0 1 {name=l143 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l144 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l145 sig_type=std_logic lab=vss}
 T {0.6 of M6, 23 to 25 uA at the lowest bias of 43 uA} 1545 612 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 600 0 0 {name=M21 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 600 0 0 {name=M21 l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 630 0 0 {name=l146 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 1880 600 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 570 0 0 {name=l148 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1920 600 0 0 {name=l149 sig_type=std_logic lab=vdd}
-T {3 to 8 uA, M20 keeps three times that at 43 uA} 1945 612 0 0 0.16 0.16 {}
+T {4 to 11 uA, M20 keeps twice that at 43 uA} 1945 612 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 600 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 570 0 0 {name=l150 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 2280 600 0 1 {name=l151 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 2320 630 0 0 {name=l152 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 600 0 0 {name=l153 sig_type=std_logic lab=vss}
 T {sets the clamp well ahead of the sinks} 2345 612 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} -300 650 0 0 {name=R7 w=0.5u l=146u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -300 620 0 0 {name=l154 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} -300 680 0 0 {name=l155 sig_type=std_logic lab=lag}
-T {76 kOhm, with the sink gates delays their stop by some ns} -255 662 0 0 0.16 0.16 {}
 C {devices/capa.sym} 2600 300 0 0 {name=Cw12 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2600 270 0 0 {name=l156 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 2600 330 0 0 {name=l157 sig_type=std_logic lab=vss}
 T {wire estimate} 2645 312 0 0 0.16 0.16 {}
-C {devices/capa.sym} 2700 300 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2700 270 0 0 {name=l158 sig_type=std_logic lab=lag}
-C {devices/lab_pin.sym} 2700 330 0 0 {name=l159 sig_type=std_logic lab=vss}
-T {wire estimate} 2745 312 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 600 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 630 0 0 {name=l160 sig_type=std_logic lab=assist}
 C {devices/lab_pin.sym} 2680 600 0 1 {name=l161 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 2720 570 0 0 {name=l162 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2720 600 0 0 {name=l163 sig_type=std_logic lab=vdd}
 T {switch, on while the clamp is on} 2745 612 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 2700 800 0 0 {name=R8 w=0.5u l=104u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 800 0 0 {name=R8 w=0.5u l=147u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2700 770 0 0 {name=l164 sig_type=std_logic lab=assist}
 C {devices/lab_pin.sym} 2700 830 0 0 {name=l165 sig_type=std_logic lab=idle}
-T {54 kOhm, 11 to 21 uA with M21, below M20 at 43 uA} 2745 812 0 0 0.16 0.16 {}
+T {76 kOhm, sets the release near half the bias} 2745 812 0 0 0.16 0.16 {}
 C {devices/capa.sym} 2800 300 0 0 {name=Cw14 m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2800 270 0 0 {name=l166 sig_type=std_logic lab=assist}
 C {devices/lab_pin.sym} 2800 330 0 0 {name=l167 sig_type=std_logic lab=vss}

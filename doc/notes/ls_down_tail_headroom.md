@@ -128,3 +128,7 @@ The rows divider_count_errors, divider_high_count_errors and the two margin rows
 | Replica-set sinks (this cell) | 5.239 GHz, 5.763 GHz | 6 and 5 errors at tt; no div_clk at slow and fast | kept: meets the tail row and the gate limit |
 
 The best figures are those of this cell. Alone, its 1.2 V stage passes 1.98 GHz but not 2.57 GHz at slow, and 3.14 GHz but not 3.62 GHz at fast (section 4), so it must get about 30 % faster to pass half the present test frequency. Its dp node only falls to about ts, so the next step is a stage whose output swing does not end at the tail node, for example a second differential stage or a PMOS-load pair driving a latch, rather than more current in the present one, which runs out of headroom at 1.14 V.
+
+## 7. Later change of the sink legs
+
+M17 to M19 are now 80/0.5 um (eight times M6) and R4 to R6 5.5 kOhm, so that the sinks hold their current until the gate clamp has closed (note "ls_down: gate clamp late at the cold slow corner"). With that change bench divider at slow (`signoff sim signoff/loft.toml divider --corner slow`, schematic) gives ls_down_tail_v = 0.282 V (0.335 V alone at 43 uA, 0.289 V in the chain) and counts every ratio.
