@@ -557,6 +557,27 @@ top bands) stays open under the drift row.
        tt, slow and fast, and the drift margins move by 0.007 to 0.012 %
        (schematic). The kit ships its hv MOS limits switched off, so the
        count covers the bipolar limits only.
+   * - R30
+     - ls_down's gate clamp missed the bias stop at slow and cold: at every
+       fall of bias_en gp and gn reached 1.574 and 1.587 V at ss and -40 C
+       for about 60 ns, because the clamp was driven from ts, below the hv
+       NMOS threshold when cold. Bench startup ran ss at 125 C only.
+     - major (reliability)
+     - ls_down has no enable pin, and the bias enable reaches it as ibias,
+       which the bias cell parks about 2 ns after bias_en falls. A detector
+       on ibias (M20 against M21) closes the clamp at 15 to 35 % of the
+       bias, and lets it go again only at 40 to 70 % (M23 and R8). The sinks
+       are eight times M6, so they keep their current down to a tenth of
+       the bias and stop after the clamp has closed.
+     - bench startup at every corner at -40 and 125 C
+       (startup_lv_gate_max_v, startup_filter_hold_mv); bench divider at
+       slow
+     - Yes. 1.201 and 1.200 V at tt, 1.187 and 1.162 V at slow, 1.261 and
+       1.260 V at fast (-40 and 125 C, limit 1.32 V, schematic). The
+       review's scratch case gives 1.118 V. The chain at slow counts every
+       ratio with 0.282 V on ls_down's tail. The clamp's release at ff and
+       -40 C has the least margin (19.5 against 23.3 uA), and mismatch there
+       was not run.
    * - R31
      - With CTRL automatic relock set, a 0.5 % divider-frequency error was
        never flagged. The restart after the loss of lock disarmed the

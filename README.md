@@ -51,7 +51,7 @@ The table below gives every row of the specification with its figure at tt, slow
 
 ### 2.1 Block benches
 
-The block benches give these further figures on the schematic. The ring and drift rows come from `signoff sim signoff/loft.toml ring` and `... drift` with the band bleeds of ring_band (the note on the ring's top frequency). At tt the ring post was completed from its own run plan after the bench's time limit, and at fast only bands 0, 1 and 15 were run. The cp_lock rows come from `signoff sim signoff/loft.toml cp_lock --corner C` with the output held at 0.8 V, mid-range and vdd33 - 0.9 V of each corner, on Gear integration (note "Pump charge at zero phase error across the vctrl range"), the startup row from the decks of the sign-off run of commit d7204fc rerun on the default solver, and the other rows from the sign-off run named in section 2.
+The block benches give these further figures on the schematic. The ring and drift rows come from `signoff sim signoff/loft.toml ring` and `... drift` with the band bleeds of ring_band (the note on the ring's top frequency). At tt the ring post was completed from its own run plan after the bench's time limit, and at fast only bands 0, 1 and 15 were run. The cp_lock rows come from `signoff sim signoff/loft.toml cp_lock --corner C` with the output held at 0.8 V, mid-range and vdd33 - 0.9 V of each corner, on Gear integration (note "Pump charge at zero phase error across the vctrl range"), the startup row from `signoff sim signoff/loft.toml startup --corner C` at -40 and 125 C on Gear integration, and the other rows from the sign-off run named in section 2.
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ The block benches give these further figures on the schematic. The ring and drif
 | cp_lock | charge at zero phase error, codes 8 and 40, at 0.8 V, mid-range and vdd33 - 0.9 V (+-5 fC) | -2.23, -1.33, +0.11; +0.19, +0.54, -1.93 fC | -2.07, -0.70, +0.56; +3.64, +4.61, +1.48 fC | -1.98, -1.61, +0.56; -1.60, -2.20, -3.72 fC |
 | pfd | reset pulse, gain | 606 ps, 1.000 | 855 ps, 1.001 | 438 ps, 1.000 |
 | preset | taps of vdd33, settling | 0.3006, 0.4705, 0.6402, 527 ns | 0.3023, 0.4721, 0.6400, 638 ns | 0.2996, 0.4700, 0.6404, 414 ns |
-| startup | largest thin-oxide gate voltage, filter hold | 1.316 V, 0.16 mV | 1.283 V, 0.19 mV | 1.288 V, 0.17 mV |
+| startup | largest thin-oxide gate voltage, filter hold (-40 / 125 C) | 1.201 / 1.200 V, 0.11 / 0.16 mV | 1.187 / 1.162 V, 0.11 / 0.15 mV | 1.261 / 1.260 V, 0.12 / 0.18 mV |
 | logic | failures, ratio margin | 0, 3.25 ns | | |
 
 The ring's top (band 0, vctrl at vdd33) is set by the steering floor of ring_ctrl, 2.9 to 5.0 % above the top of the usable range. The benches gate, divider and divider_high read it from the ring's operating point (Top frequency of the ring, section 9) and find 4.469, 3.521 and 5.653 GHz at tt, slow and fast. The following table gives the figures of `signoff sim signoff/loft.toml gate --corner C` with the gate's latch on the inverted clock and the earlier read, 136 ns from rest (the slow latency from the stopped sign-off run of commit d4139f1, whose gate run at slow finished).
