@@ -238,45 +238,43 @@ def check_status(record, status, label, reference_loss):
 # ---------------------------------------------------------------------------
 # Monitor on a divider frequency error
 # ---------------------------------------------------------------------------
-async def relock_onset(dut, record, sign, n):
-    """One onset with automatic relock, where the loss of lock opens the
-    loop about 300 cycles after the onset."""
-    label = f"{'+' if sign > 0 else '-'}0.5 % with automatic relock"
-    bench, watch = await start(dut, n, control=CTRL_RUN | CTRL_RELOCK)
+async def onset(dut, record, n, sign, label, wait, control=CTRL_RUN):
+    """Cycles from a 0.5 % error's onset, wait cycles after lock, to the
+    monitor flag, or None where the case found no flag."""
+    bench, watch = await start(dut, n, control=control)
     if not await lock(bench, watch, record, label):
-        return
+        return None
     watch.in_lock = True
-    await bench.run(AFTER_LOCK + RELOCK_ONSET)
+    await bench.run(AFTER_LOCK + wait)
     record.check(not watch.flags, f"{label}: flags before the error: {watch.flags}")
-    onset = bench.cycle
+    begin = bench.cycle
     bench.model.forced_frequency = n * F_REF * (1 + sign * MONITOR_ERROR)
     flagged = await bench.run(until=lambda b: b.status_valid and b.pins.monitor_flag == 1,
                               limit=DETECT_LIMIT)
-    if record.check(flagged, f"{label}: no monitor flag within {DETECT_LIMIT} cycles"):
-        cycles = bench.cycle - 1 - onset
-        record.check(cycles <= DETECT_ROW, f"{label}: flagged {cycles} cycles after the onset")
-        record.figures["relock_detect_cycles"] = cycles
+    if not record.check(flagged, f"{label}: no monitor flag within {DETECT_LIMIT} cycles"):
+        return None
+
+    # STATUS shows the flag one cycle after it is set
+    return bench.cycle - 1 - begin
 
 
 async def monitor_onsets(dut, record, sign):
     n = 24.3
-    await relock_onset(dut, record, sign, n)
+    name = f"{'+' if sign > 0 else '-'}0.5 %"
+
+    # With automatic relock the loss of lock opens the loop about 300
+    # cycles after the onset.
+    label = f"{name} with automatic relock"
+    cycles = await onset(dut, record, n, sign, label, RELOCK_ONSET, CTRL_RUN | CTRL_RELOCK)
+    if cycles is not None:
+        record.check(cycles <= DETECT_ROW, f"{label}: flagged {cycles} cycles after the onset")
+        record.figures["relock_detect_cycles"] = cycles
+
     detected = []
     for offset in ONSETS:
-        label = f"{'+' if sign > 0 else '-'}0.5 % at offset {offset}"
-        bench, watch = await start(dut, n)
-        if not await lock(bench, watch, record, label):
-            continue
-        watch.in_lock = True
-        await bench.run(AFTER_LOCK + offset)
-        record.check(not watch.flags, f"{label}: flags before the error: {watch.flags}")
-        onset = bench.cycle
-        bench.model.forced_frequency = n * F_REF * (1 + sign * MONITOR_ERROR)
-        flagged = await bench.run(until=lambda b: b.status_valid and b.pins.monitor_flag == 1,
-                                  limit=DETECT_LIMIT)
-        if record.check(flagged, f"{label}: no monitor flag within {DETECT_LIMIT} cycles"):
-            # STATUS shows the flag one cycle after it is set
-            detected.append(bench.cycle - 1 - onset)
+        cycles = await onset(dut, record, n, sign, f"{name} at offset {offset}", offset)
+        if cycles is not None:
+            detected.append(cycles)
     record.figures["detect_cycles"] = detected
     record.figures["onsets"] = len(ONSETS)
 
