@@ -70,7 +70,7 @@ C {sg13g2_pr/npn13G2.sym} 1080 -360 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {devices/lab_pin.sym} 1100 -390 0 0 {name=l_Q1_C sig_type=std_logic lab=q1_collector}
+C {devices/lab_pin.sym} 1100 -390 0 0 {name=l_Q1_C sig_type=std_logic lab=vbe_collector}
 C {devices/lab_pin.sym} 1060 -360 0 1 {name=l_Q1_B sig_type=std_logic lab=vbe_base}
 C {devices/lab_pin.sym} 1100 -330 0 0 {name=l_Q1_E sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -360 0 0 {name=l_Q1_S sig_type=std_logic lab=vss}
@@ -87,19 +87,6 @@ C {devices/lab_pin.sym} 1380 -360 0 1 {name=l_M5_G sig_type=std_logic lab=vbe_co
 C {devices/lab_pin.sym} 1420 -330 0 0 {name=l_M5_S sig_type=std_logic lab=vbe_base}
 C {devices/lab_pin.sym} 1420 -360 0 0 {name=l_M5_B sig_type=std_logic lab=vss}
 T {follower closes the VBE loop} 1460 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -360 0 0 {name=M36
-l=1u
-w=3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1740 -390 0 0 {name=l_M36_D sig_type=std_logic lab=vbe_collector}
-C {devices/lab_pin.sym} 1700 -360 0 1 {name=l_M36_G sig_type=std_logic lab=vbe_collector}
-C {devices/lab_pin.sym} 1740 -330 0 0 {name=l_M36_S sig_type=std_logic lab=q1_collector}
-C {devices/lab_pin.sym} 1740 -360 0 0 {name=l_M36_B sig_type=std_logic lab=vss}
-T {diode drops about one VGS of M5, so Q1
-sits at 0.8 to 1.0 V, under vce_max} 1780 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -200 -100 0 0 {name=R1
 w=0.5e-6
 l=61e-6

@@ -549,13 +549,16 @@ top bands) stays open under the drift row.
        for npn13G2, whatever vctrl.
      - major
      - A diode-connected hv NMOS (M36, 3/1 um) between the node that drives
-       M5's gate and Q1's collector takes one VGS off the collector.
+       M5's gate and Q1's collector takes one VGS off the collector. It was
+       withdrawn: with it bench model's ring stopped in band 15 at slow and
+       its divider deck found no operating point at slow and fast.
      - bench ring with `.option warn=1` in every run (ring_soa_warnings at
-       most 0); bench loop's transistor run likewise (loop_soa_warnings)
-     - Yes. Q1's VCE is 0.79 to 1.01 V over every corner and -40 to 125 C,
-       and VBE/R moves by 0.03 to 0.10 %. Bench ring counts 0 warnings at
-       tt, slow and fast, and the drift margins move by 0.007 to 0.012 %
-       (schematic). The kit ships its hv MOS limits switched off, so the
+       most 0); bench loop's transistor run likewise (loop_soa)
+     - Not fixed. The warning counts run and stand on the pending list. With
+       the diode Q1's VCE was 0.79 to 1.01 V over every corner and -40 to
+       125 C and bench ring counted 0 warnings at tt, slow and fast
+       (schematic), but the sign-off run of commit 29e78eb failed in bench
+       model as above. The kit ships its hv MOS limits switched off, so the
        count covers the bipolar limits only.
    * - R30
      - ls_down's gate clamp missed the bias stop at slow and cold: at every
@@ -653,11 +656,12 @@ top bands) stays open under the drift row.
      - The cause was not the DC currents (UP and DN differ by 0.17 to
        0.71 uA over the range at fast) but a fixed charge of the UP branch:
        the dump gate fell slowly while upob rose, so MW1 opened before MW2
-       held su. MU11 was widened from 2 to 3 um and MU8 narrowed from 12 to
-       9 um. The reset overlap was kept, because the switch order was set on
-       it and the PFD row needs at least 250 ps.
+       held su. MU11 widened from 2 to 3 um and MU8 narrowed from 12 to
+       9 um met the row, but the settling run of bench loop then found no
+       operating point at slow and fast, so the change was withdrawn.
      - bench cp_lock at 0.8 V, mid-range and vdd33 - 0.9 V of each corner,
        codes 8 and 40 (cp_lock_q_net_fc); test_pump.py
-     - Yes. -2.23 to +4.61 fC over every point and corner, least margin at
-       slow, code 40, mid-range (schematic, bench cp_lock). Bench cp and
-       pfd give their earlier figures.
+     - Not fixed. Bench cp_lock judges the three points and stands on the
+       pending list. With the change it gave -2.23 to +4.61 fC over every
+       point and corner (schematic), and benches cp and pfd their earlier
+       figures.

@@ -2,7 +2,7 @@
 
 LOFT is a fractional-N clock generator IP for system-on-chip clocking on IHP SG13G2. It makes 2.4 to 3.2 GHz from a 125 MHz reference in steps of 119.2 Hz (125 MHz / 2^20). A three-stage npn13G2 CML ring oscillator with a 4-bit switched-capacitor band is locked by a tri-state PFD, a current-steered charge pump and a third-order passive filter. A Vaucher chain of one CML and three CMOS 2/3 cells divides by 16 to 31, and a nested 1-3 delta-sigma modulator (a first-order accumulator on the 6 LSBs whose carry enters a MASH 1-1-1 on the 14 MSBs) dithers it. The CML core runs at 3.3 V and the CMOS at 1.2 V.
 
-This release closes the calibration logic and runs every bench at the typical, slow and fast corners. Every analog leaf is an xschem schematic with its own testbench, and the logic (modulator, sequencer, band search, trim, lock detector, registers, monitor and reference watchdog) is synthesisable SystemVerilog. Bench model fits a numpy loop model to block runs at each corner and closes the RTL around it in cocotb. Bench loop shows lock in the two-run form of the specification: a settling run with transistor bias, controls, PFD, pump, filter and preset around a behavioural ring and divider, and ten reference cycles of the whole top on transistors started in lock. Bench model also measures ring_ctrl's tuning response at its corner, and the loop model carries it. The transistor run starts with the ring within 0.1 % of N f_ref and is judged on its own measured charge law, and the loop locks at tt, slow and fast (section 2.2). ngspice's check of the kit's bipolar limits runs in bench ring and in the transistor run, and finds no device over them. The bands that the loop uses at slow and tt drift more over temperature than bench drift allows, and at slow the model's temperature ramp takes vctrl past the usable range (section 5).
+This release closes the calibration logic and runs every bench at the typical, slow and fast corners. Every analog leaf is an xschem schematic with its own testbench, and the logic (modulator, sequencer, band search, trim, lock detector, registers, monitor and reference watchdog) is synthesisable SystemVerilog. Bench model fits a numpy loop model to block runs at each corner and closes the RTL around it in cocotb. Bench loop shows lock in the two-run form of the specification: a settling run with transistor bias, controls, PFD, pump, filter and preset around a behavioural ring and divider, and ten reference cycles of the whole top on transistors started in lock. Bench model also measures ring_ctrl's tuning response at its corner, and the loop model carries it. The transistor run starts with the ring within 0.1 % of N f_ref and is judged on its own measured charge law, and the loop locks at tt, slow and fast (section 2.2). ngspice's check of the kit's bipolar limits runs in bench ring and in the transistor run, and finds ring_ctrl's Q1 over vce_max (section 5). The bands that the loop uses at slow and tt drift more over temperature than bench drift allows, and at slow the model's temperature ramp takes vctrl past the usable range (section 5).
 
 ## 1. Block diagram
 
@@ -51,7 +51,7 @@ The table below gives every row of the specification with its figure at tt, slow
 
 ### 2.1 Block benches
 
-The block benches give these further figures on the schematic. The ring and drift rows come from `signoff sim signoff/loft.toml ring` and `... drift` with the band bleeds of ring_band (the note on the ring's top frequency). At tt the ring post was completed from its own run plan after the bench's time limit, and at fast only bands 0, 1 and 15 were run. The cp_lock rows come from `signoff sim signoff/loft.toml cp_lock --corner C` with the output held at 0.8 V, mid-range and vdd33 - 0.9 V of each corner, on Gear integration (note "Pump charge at zero phase error across the vctrl range"), the startup row from `signoff sim signoff/loft.toml startup --corner C` at -40 and 125 C on Gear integration, and the other rows from the sign-off run named in section 2.
+The block benches give these further figures on the schematic. The ring and drift rows come from `signoff sim signoff/loft.toml ring` and `... drift` with the band bleeds of ring_band (the note on the ring's top frequency). At tt the ring post was completed from its own run plan after the bench's time limit, and at fast only bands 0, 1 and 15 were run. The cp_lock rows come from `signoff sim signoff/loft.toml cp_lock --corner C` with the output held at 0.8 V, mid-range and vdd33 - 0.9 V of each corner, on Gear integration, with the pump's switch-gate change that was later withdrawn (note "Pump charge at zero phase error across the vctrl range", section 7); the present pump gives +8.65 fC at tt, code 8, at the top of the range, the startup row from `signoff sim signoff/loft.toml startup --corner C` at -40 and 125 C on Gear integration, and the other rows from the sign-off run named in section 2.
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
@@ -63,8 +63,8 @@ The block benches give these further figures on the schematic. The ring and drif
 | drift | temperature and supply shares | 1.79, 1.18 % | 1.58, 1.36 % | 1.80, 1.25 % |
 | cp | UP and DN at code 32 | 200.0, 199.4 uA | 167.4, 167.0 uA | 236.7, 235.8 uA |
 | cp | dump node against vctrl at full scale | 2.5 mV | 3.9 mV | 1.9 mV |
-| cp_lock | local gain against the mean slope over +-1.5 ns, codes 8 and 40, mid-range | 6.66, 1.41 % | 6.17, 1.69 % | 4.75, 1.35 % |
-| cp_lock | charge at zero phase error, codes 8 and 40, at 0.8 V, mid-range and vdd33 - 0.9 V (+-5 fC) | -2.23, -1.33, +0.11; +0.19, +0.54, -1.93 fC | -2.07, -0.70, +0.56; +3.64, +4.61, +1.48 fC | -1.98, -1.61, +0.56; -1.60, -2.20, -3.72 fC |
+| cp_lock | local gain against the mean slope over +-1.5 ns, codes 8 and 40, mid-range (withdrawn change) | 6.66, 1.41 % | 6.17, 1.69 % | 4.75, 1.35 % |
+| cp_lock | charge at zero phase error, codes 8 and 40, at 0.8 V, mid-range and vdd33 - 0.9 V (+-5 fC, withdrawn change) | -2.23, -1.33, +0.11; +0.19, +0.54, -1.93 fC | -2.07, -0.70, +0.56; +3.64, +4.61, +1.48 fC | -1.98, -1.61, +0.56; -1.60, -2.20, -3.72 fC |
 | pfd | reset pulse, gain | 606 ps, 1.000 | 855 ps, 1.001 | 438 ps, 1.000 |
 | preset | taps of vdd33, settling | 0.3006, 0.4705, 0.6402, 527 ns | 0.3023, 0.4721, 0.6400, 638 ns | 0.2996, 0.4700, 0.6404, 414 ns |
 | startup | largest thin-oxide gate voltage, filter hold (-40 / 125 C) | 1.201 / 1.200 V, 0.11 / 0.16 mV | 1.187 / 1.162 V, 0.11 / 0.15 mV | 1.261 / 1.260 V, 0.12 / 0.18 mV |
@@ -99,7 +99,7 @@ The following table gives its figures.
 | transistor run: kit SOA warnings | 0 | 0 | 0 |
 | locked | 1 | 1 | 1 |
 
-All columns come from `signoff sim signoff/loft.toml loop --corner C` on the schematics, with ring_ctrl's collector device and before the pump's switch-gate change (section 2.1). The transistor run starts from a held state whose bias loads are the cells' own diodes, read from the netlists of the run. At the fitted table's lock voltage the ring of the top runs 0.52 to 0.69 % slow, so a trim run of the top up to pfd_en corrects the filter voltage by the table's local slope. The reference is then placed from the first div_clk edge, 1 ns late on the divider.
+All columns come from `signoff sim signoff/loft.toml loop --corner C` on the schematics with ring_ctrl's collector diode, which was later withdrawn (section 5). With the present ring_ctrl the transistor run at fast gave the same verdict with five warnings from Q1 (offset +72.7 ps, ten of ten cycles right). The transistor run starts from a held state whose bias loads are the cells' own diodes, read from the netlists of the run. At the fitted table's lock voltage the ring of the top runs 0.52 to 0.69 % slow, so a trim run of the top up to pfd_en corrects the filter voltage by the table's local slope. The reference is then placed from the first div_clk edge, 1 ns late on the divider.
 
 The net charge of each cycle is the current through a 0 V source between the pump and cpout, integrated over the cycle. The run counts as locked when every judged period has the right count, the fitted charge law q = a e + b has a positive slope, at least five cycles lie further than three residuals over a from the offset -b/a, and each of them draws charge of the right sign. The offset has its own row. This replaces the earlier criterion, in which every cycle with an error beyond 20 ps had to carry charge of its sign as estimated from the filter nodes. That estimate missed about 0.15 pF at cpout and erred by up to 4 fC a cycle, so a cycle at fast near the loop's own offset was judged wrong. All ten cycles now lie between -1.39 and -0.33 ns, so the offset is the fit's extrapolation and says nothing of the law near zero error, which bench cp_lock measures. The note "Loop: transistor run started in lock and judged on its charge law" gives the runs.
 
@@ -241,6 +241,7 @@ Every row and part of the specification that is not met or not built is listed, 
 
 - The bands that the loop uses drift more over temperature than band 7, for which ring_ctrl's temperature mix was set. Bench drift now judges them and misses its margin at slow (-7.725 %, band 0) and tt (-2.141 %, band 3). At slow the cocotb temperature ramp at N = 24.3 (band 1) takes vctrl from 1.698 to 2.597 V, past the usable range's top of 2.235 V. Nine attempts are recorded in the note on the ring's drift, section 6.
 - The filter's margin at the fixed 150 uA of its own row is 53.9 degrees at slow, where that current puts the crossover at 2.66 MHz. Three attempts each break another rule of the filter.
+- ring_ctrl's Q1 runs above the kit's vce_max at every corner, and the pump's zero-error charge reaches +10 fC at the top of the usable vctrl range. Fixes of both met their rows in their own benches but broke operating points of bench model and bench loop at slow and fast, and were withdrawn (notes "Safe operating area of ring_ctrl's Q1" and "Pump charge at zero phase error across the vctrl range").
 - The top band's gain is 401 MHz/V at fast against its 350 MHz/V row, and the buffers draw 1.42 mA at slow against 1.3 mA. Three or more attempts of each are recorded.
 - Power at 3.0 GHz is not measured, because bench power does not use the held start of the transistor run yet.
 - The transistor reference-loss bench, the jitter budget, the spur bench, the drawn CML 2/3 cell, the flow, the second circuit and the layout faults, the crossings run and the datasheet are not built.

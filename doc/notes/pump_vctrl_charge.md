@@ -86,3 +86,9 @@ The figures below come from the schematic with the fix in place and Gear integra
 Both rows of the bench are met at every corner, with the least margin at slow, code 40, mid-range (+4.61 fC). At slow, code 8, the gain deviation comes from the change of step at -0.3 ns (section 5). With trap integration the same bench took 912 s at tt, 1099 s at slow and 1186 s at fast, and the earlier form took 1498 s at tt. Every CPU time is user plus system time from `/usr/bin/time -v` while other ngspice runs shared the 8 cores.
 
 Bench cp (`signoff sim signoff/loft.toml cp --corner CORNER`) gives the same figures as before at every corner, because the change touches only the UP switch gates: 200.0 and 199.4 uA at code 32 (tt), 167.4 and 167.0 uA (slow), 236.7 and 235.8 uA (fast), mismatch 0.82, 0.67 and 1.14 %, and dump-node error 2.5, 3.9 and 1.9 mV. Bench pfd (`signoff sim signoff/loft.toml pfd --corner CORNER`) gives a reset pulse of 605.8, 855.4 and 438 ps, no dead zone, gain 1.000, 1.001 and 1.000, and linearity 0.036, 0.024 and 0.071 %. Every row of both benches is met. Bench loop and bench model were not run with the new cell.
+
+## 7. Withdrawn from the design
+
+The change of MU11 and MU8 was withdrawn after the sign-off run of commit 29e78eb, and the pump is back to its earlier circuit. With it the settling run of bench loop found no operating point at slow and at fast ("Transient op failed, timestep too small" in loop_settle.sp), so lock_corners had no figure there. The same deck at slow with the earlier cp.sch, and every other cell unchanged, passed its operating point (scratch copy of the run's deck), and so did the deck with the new cp.sch and a 10 GOhm node shunt in place of 1 TOhm. The shunt was not taken, because 0.2 nA into the filter is about 1.6 fC a cycle, the size of the charges that bench cp_lock judges.
+
+Bench cp_lock keeps its new form (three points of the usable range, the law at mid-range on 20 ps and 100 ps steps, Gear integration), so cp_lock_q_net_fc is missed at the top of the range with the earlier circuit (section 1: +10.05 fC at fast and +8.65 fC at tt, code 8) and stands on the pending list. The attempts of section 4 are the record.

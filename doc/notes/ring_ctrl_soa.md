@@ -118,3 +118,9 @@ Before the fix of the circuit, the ring rows at slow were 1.201 and 3.390 GHz, 2
 ## 6. Attempts
 
 The first stretched plan read the frequency of the stretched runs over their second half (10 to 20 ns) while the other tuning runs were read from 8 to 16 ns. Bench ring at slow (`signoff sim signoff/loft.toml ring --corner slow`, 1006.8 s of CPU) then gave a linearity of 8.915 % against 8.535 %, an overlap of 27.23 % and a top-band gain of 208.9 MHz/V. The ring at slow still settles between 8 and 16 ns, so the two windows give slightly different frequencies (band 0 at vctrl 0.8 V by 0.007 %), and the mix of windows moved the local slopes. It was replaced by the read up to the tuning length.
+
+## 6. Withdrawn from the design
+
+The diode was withdrawn after the sign-off run of commit 29e78eb, and ring_ctrl is back to its earlier circuit. In that run bench model failed at slow and fast with it: at slow the ring of the tuning table stopped in band 15 at the table's second point (ring_b15_v1, five rising edges after 6.5 ns), and model_divider.sp (ring, divider and output buffer at ratio 16) found no operating point at slow and at fast ("Transient op failed, timestep too small", trouble with the first ring stage's Q1). The same divider deck at slow with the earlier ring_ctrl, and every other cell unchanged, ran to its end (scratch copy of the run's deck). Benches ring and drift had not shown either case, because bench ring judges swing at vctrl 0, 0.8 V, vdd33 - 0.9 V and vdd33, and no bench of the ring runs the divider beside it.
+
+The warning count stays in bench ring and bench loop, and the rows ring_soa_warnings and loop_soa are on the pending list with Q1's warnings until a fix holds in bench model as well. One attempt is recorded (this note).
