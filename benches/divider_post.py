@@ -129,11 +129,16 @@ def pulse_widths(rising, falling):
 
 
 def counted_edges(divider_edges, clock_edges):
-    """div_clk edges up to the last input edge, since a later one cannot be given its count."""
+    """div_clk edges from the first to the last input edge.
+
+    An edge outside them cannot be given its count. The one before the first
+    input edge is the short pulse that the chain gives while the supplies
+    ramp, before the input clock starts.
+    """
     divider_edges = np.asarray(divider_edges, dtype=float)
     if len(clock_edges) == 0:
         return divider_edges[:0]
-    return divider_edges[divider_edges <= clock_edges[-1]]
+    return divider_edges[(divider_edges >= clock_edges[0]) & (divider_edges <= clock_edges[-1])]
 
 
 def evaluate(time, waves, vdd, ratios):

@@ -173,6 +173,11 @@ def test_counted_edges_keeps_edges_up_to_the_last_input_edge():
     assert list(post.counted_edges([1.0, 2.0], [])) == []
 
 
+def test_counted_edges_drops_the_ramp_pulse_before_the_first_input_edge():
+    assert list(post.counted_edges([0.2, 1.0, 2.0], [0.5, 1.5, 2.5])) == [1.0, 2.0]
+    assert list(post.counted_edges([0.5, 1.0], [0.5, 1.5])) == [0.5, 1.0]
+
+
 def test_evaluate_without_edges_raises():
     time, waves = synthetic_chain()
     waves["div_clk"] = np.zeros_like(time)
