@@ -119,19 +119,30 @@ The Python packages are listed in requirements.txt, and `make` and `make test` i
 
 `bash .ci/run` installs the apt and pip packages, calls `make test` and prints the run's wall and CPU time as its last line. Single benches run with `signoff sim signoff/loft.toml BENCH --corner tt`.
 
-The whole CI run is over its 30-minute aim on 8 cores. The sign-off run of commit 80ea889 did not finish within the landing run's 7200 s. The benches were then made cheaper without changing what they measure, and the table below gives the CPU time of single `signoff sim` runs on an idle machine before and after (schematic).
+### 3.1 CPU account
 
-| Bench | Corner | Before | After | Change |
-|---|---|---|---|---|
-| ring | tt / fast | 2620 / 3011 s | 1595 / 2440 s | tuning runs of 8 ns at tt and fast, swing judged in coarse runs |
-| drift | tt / fast | 672 / 441 s | 309 / 268 s | runs of 7 ns at tt and fast |
-| divider | tt / fast | about 1500 / 1850 s | 452 / 594 s | ring top read from the ring's operating point, chain run without the ring |
-| divider_high | slow | about 1380 s | 540 s | as divider |
-| gate | tt / slow | 668 / 556 s | 180 / 135 s | as divider |
-| startup | tt / fast | about 870 s | 316 / 331 s | waits ended after settling |
-| model | slow | 2194 s | 1926 s | loop model steps three times faster |
+`make test` samples /proc every 0.5 s while `signoff run` goes on and prints the CPU-minutes of every bench process, corners and fault reruns (tools/cpu_sampler.py, tools/cpu_table.py). The sampled processes lose at most one interval each, and the remainder of the run's own CPU time is printed as "signoff and short processes". The account gates nothing.
 
-cp_lock (about 46 minutes of CPU a corner for both codes) and loop (about 35) are unchanged, and the fault aimed at the model's rows reruns bench model at every corner. The lock-window fault is caught by the logic bench's row. Every ngspice, Icarus and cocotb run inside a bench is now stopped by a limit on its own CPU time rather than on wall time. In the run of commit 40613ca, stopped after 70 minutes, wall-time limits of 1500 and 1800 s had stopped the loop runs and a ring batch while about twenty runs shared the cores. `.ci/run` of commit d7204fc in a fresh clone with an empty HOME took 6020 s on 8 cores (690 minutes of CPU), of which the spec check took 4818 s and the faults check 1086 s, while scratch runs shared the machine for about half of it. Bench drift now also runs the loop's bands, which costs about four times the CPU of band 7 alone at slow. That run failed outside the pending list only on the start-up bench's rows at tt and fast ("timestep too small" in ls_down under KLU). The same decks on the default solver give 1.316 and 1.288 V, the figures of before, and the bench now uses it.
+The following table gives the account of the whole `.ci/run` of commit 29e78eb in a fresh clone with an empty HOME on an otherwise idle 8-core machine. That run failed: with the later withdrawn ring_ctrl and pump changes, bench model stopped early at slow and fast and the settling run of bench loop had no operating point there, so those two benches cost less than they will (a complete model run took 29.6 CPU-minutes at tt, a complete loop run 31.4).
+
+| Bench | tt | slow | fast | Faults | Total (CPU-minutes) |
+|---|---|---|---|---|---|
+| model | 29.6 | 21.3 | 27.6 | 62.8 | 141.3 |
+| ring | 21.2 | 22.0 | 30.5 | | 73.7 |
+| loop | 31.4 | 18.2 | 21.5 | | 71.0 |
+| cp_lock | 14.2 | 14.1 | 14.0 | | 42.3 |
+| drift | 10.0 | 19.2 | 8.2 | | 37.4 |
+| startup (two temperatures) | 7.9 | 8.4 | 8.3 | | 24.7 |
+| divider_high | 6.2 | 6.2 | 8.4 | | 20.9 |
+| divider | 4.7 | 4.6 | 6.5 | | 15.8 |
+| gate | 2.2 | 1.8 | 2.4 | | 6.5 |
+| pfd, power, logic, cp, preset, bias, lpf | | | | | 9.7 |
+| signoff and short processes, pytest, sampler | | | | | 6.3 |
+| total | | | | | 449.5 |
+
+The same run took 3,624 s of wall time (26,971 s of CPU by `/usr/bin/time`, which agrees with the account). With complete model and loop runs at slow and fast the whole comes to about 470 CPU-minutes, over the 450 aimed at. The parts still to come are estimated at about 95 CPU-minutes (drawn CML 2/3 configuration 25, jitter budget in bench model with its fault rerun 25, spur with five samples 10 to 15, power from the held start 20 to 25, flow 5, second circuit fault 4 to 10, from single runs of comparable decks), which would take the run to about 4,600 s on 8 cores by the same ratio of wall to CPU time. The `.ci/run` of the final commit prints its own table and time at its end.
+
+The benches were made cheaper without measuring less. cp_lock steps its law by 20 ps only within 0.3 ns of zero and by 100 ps out to 1.5 ns, and judges the charge at the ends of the vctrl range over five points (736 s at tt against 1498 s, note "Pump charge at zero phase error across the vctrl range", section 5). Bench ring lets its end-point tuning runs at slow serve as swing checks (980 against 1041 s). The loop model's steps are faster with identical records, and bench model runs one spur run for each FREQ word. Pools that follow signoff's job count were measured and did not cut the CPU of a run (note "CPU time of the benches", section 2). Bench loop's transistor run waits 3.8 ns instead of 9.7 ns for its first reference edge, but its trim run adds about 180 s, so the bench did not get cheaper. Every ngspice, Icarus and cocotb run inside a bench is stopped by a limit on its own CPU time.
 
 ## 4. Calibration and supervision logic
 
