@@ -140,7 +140,7 @@ The following table gives the account of the whole `.ci/run` of commit 29e78eb i
 | signoff and short processes, pytest, sampler | | | | | 6.3 |
 | total | | | | | 449.5 |
 
-The same run took 3,624 s of wall time (26,971 s of CPU by `/usr/bin/time`, which agrees with the account). With complete model and loop runs at slow and fast the whole comes to about 470 CPU-minutes, over the 450 aimed at. The parts still to come are estimated at about 95 CPU-minutes (drawn CML 2/3 configuration 25, jitter budget in bench model with its fault rerun 25, spur with five samples 10 to 15, power from the held start 20 to 25, flow 5, second circuit fault 4 to 10, from single runs of comparable decks), which would take the run to about 4,600 s on 8 cores by the same ratio of wall to CPU time. The `.ci/run` of the final commit prints its own table and time at its end.
+The same run took 3,624 s of wall time (26,971 s of CPU by `/usr/bin/time`, which agrees with the account). With complete model and loop runs at slow and fast the whole comes to about 470 CPU-minutes, over the 450 aimed at. The parts still to come are estimated at about 95 CPU-minutes (drawn CML 2/3 configuration 25, jitter budget in bench model with its fault rerun 25, spur with five samples 10 to 15, power from the held start 20 to 25, flow 5, second circuit fault 4 to 10, from single runs of comparable decks), which would take the run to about 4,600 s on 8 cores by the same ratio of wall to CPU time. `.ci/run` of commit 5bcc1e1 (the final circuits and benches) in a fresh clone with an empty HOME ended SIGNOFF OPEN with both faults caught, in 3,913 s of wall time and 29,799 s of CPU; its account gives model 163.7 (85.2 of it in the fault's reruns), loop 98.4, ring 60.0, cp_lock 46.7, drift 41.7, startup 24.1, divider_high 22.2, divider 17.5, the rest 22.3, total 496.6 CPU-minutes. That is over the 450 aimed at, and with the parts to come the estimate is about 4,700 s.
 
 The benches were made cheaper without measuring less. cp_lock steps its law by 20 ps only within 0.3 ns of zero and by 100 ps out to 1.5 ns, and judges the charge at the ends of the vctrl range over five points (736 s at tt against 1498 s, note "Pump charge at zero phase error across the vctrl range", section 5). Bench ring lets its end-point tuning runs at slow serve as swing checks (980 against 1041 s). The loop model's steps are faster with identical records, and bench model runs one spur run for each FREQ word. Pools that follow signoff's job count were measured and did not cut the CPU of a run (note "CPU time of the benches", section 2). Bench loop's transistor run waits 3.8 ns instead of 9.7 ns for its first reference edge, but its trim run adds about 180 s, so the bench did not get cheaper. Every ngspice, Icarus and cocotb run inside a bench is stopped by a limit on its own CPU time.
 
