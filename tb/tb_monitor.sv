@@ -26,11 +26,8 @@ module tb_monitor;
     always @(posedge ref_lost)
         losses++;
 
-    // cycles from a frequency step to the sticky flag
-    task automatic step_case(input real offset, input string name);
-        host.write(host.STATUS, 32'h0000_0010);
-        host.read(host.STATUS, value);
-        host.check(!value[4], {name, ": flag clear before the step"});
+    // step the ring, count cycles to the sticky flag
+    task automatic await_flag(input real offset);
         ring.offset = offset;
         cycles      = 0;
         while (!dut.registers.monitor_sticky && cycles < 2 * DETECT_CYCLES) begin
@@ -38,6 +35,14 @@ module tb_monitor;
             #0.1;
             cycles++;
         end
+    endtask
+
+    // cycles from a frequency step to the sticky flag
+    task automatic step_case(input real offset, input string name);
+        host.write(host.STATUS, 32'h0000_0010);
+        host.read(host.STATUS, value);
+        host.check(!value[4], {name, ": flag clear before the step"});
+        await_flag(offset);
         host.read(host.MONITOR, value);
         $display("  flagged %0d cycles after the step, window count %0d", cycles, value[15:0]);
         host.check(dut.registers.monitor_sticky && cycles <= DETECT_CYCLES
@@ -55,13 +60,7 @@ module tb_monitor;
         host.write(host.STATUS, 32'h0000_0012);
         host.read(host.STATUS, value);
         host.check(reached && value[0] && !value[1] && !value[4], {name, ": locked, no flag before the step"});
-        ring.offset = offset;
-        cycles      = 0;
-        while (!dut.registers.monitor_sticky && cycles < 2 * DETECT_CYCLES) begin
-            @(posedge ref_clk);
-            #0.1;
-            cycles++;
-        end
+        await_flag(offset);
         host.read(host.STATUS, value);
         $display("  flagged %0d cycles after the step, status %h", cycles, value);
         host.check(dut.registers.monitor_sticky && cycles <= DETECT_CYCLES, name);
