@@ -12,17 +12,7 @@ module tb_stops;
     // Device and ring
     // ======================================================================
     `include "tb_device.svh"
-
-    // The reference ticks on a 4 ns grid and can hold its level between
-    // ticks, so a stop holds ref_clk for a whole number of half periods.
-    bit ref_running = 1'b1;
-
-    initial
-        forever begin
-            #4;
-            if (ref_running)
-                ref_clk = ~ref_clk;
-        end
+    `include "tb_stop_reference.svh"
 
     // ======================================================================
     // Stop and return

@@ -11,16 +11,7 @@ module tb_watchdog;
     // Device and ring
     // ======================================================================
     `include "tb_device.svh"
-
-    // reference that can stop low after a falling edge
-    bit ref_running = 1'b1;
-
-    initial
-        forever begin
-            #4;
-            if (ref_running)
-                ref_clk = ~ref_clk;
-        end
+    `include "tb_stop_reference.svh"
 
     // ======================================================================
     // Loss timing
