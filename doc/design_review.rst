@@ -558,7 +558,10 @@ top bands) stays open under the drift row.
        the diode Q1's VCE was 0.79 to 1.01 V over every corner and -40 to
        125 C and bench ring counted 0 warnings at tt, slow and fast
        (schematic), but the sign-off run of commit 29e78eb failed in bench
-       model as above. The kit ships its hv MOS limits switched off, so the
+       model as above. A second attempt, Q1 as npn13G2v (vce_max 2.2 V),
+       met both counts at every corner in the sign-off run of commit
+       525aadb, where model_divider.sp found no operating point at fast, and
+       was reverted. The kit ships its hv MOS limits switched off, so the
        count covers the bipolar limits only.
    * - R30
      - ls_down's gate clamp missed the bias stop at slow and cold: at every

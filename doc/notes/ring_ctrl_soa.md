@@ -119,8 +119,31 @@ Before the fix of the circuit, the ring rows at slow were 1.201 and 3.390 GHz, 2
 
 The first stretched plan read the frequency of the stretched runs over their second half (10 to 20 ns) while the other tuning runs were read from 8 to 16 ns. Bench ring at slow (`signoff sim signoff/loft.toml ring --corner slow`, 1006.8 s of CPU) then gave a linearity of 8.915 % against 8.535 %, an overlap of 27.23 % and a top-band gain of 208.9 MHz/V. The ring at slow still settles between 8 and 16 ns, so the two windows give slightly different frequencies (band 0 at vctrl 0.8 V by 0.007 %), and the mix of windows moved the local slopes. It was replaced by the read up to the tuning length.
 
-## 6. Withdrawn from the design
+## 7. Withdrawn from the design
 
 The diode was withdrawn after the sign-off run of commit 29e78eb, and ring_ctrl is back to its earlier circuit. In that run bench model failed at slow and fast with it: at slow the ring of the tuning table stopped in band 15 at the table's second point (ring_b15_v1, five rising edges after 6.5 ns), and model_divider.sp (ring, divider and output buffer at ratio 16) found no operating point at slow and at fast ("Transient op failed, timestep too small", trouble with the first ring stage's Q1). The same divider deck at slow with the earlier ring_ctrl, and every other cell unchanged, ran to its end (scratch copy of the run's deck). Benches ring and drift had not shown either case, because bench ring judges swing at vctrl 0, 0.8 V, vdd33 - 0.9 V and vdd33, and no bench of the ring runs the divider beside it.
 
 The warning count stays in bench ring and bench loop, and the rows ring_soa_warnings and loop_soa are on the pending list with Q1's warnings until a fix holds in bench model as well. One attempt is recorded (this note).
+
+## 8. Second attempt: npn13G2v
+
+The second attempt kept the circuit and changed Q1 to npn13G2v (Nx = 1, El = 1.15 um), whose VBIC card sets vce_max = 2.2 V and vbc_max = 7.0 V, with R1 shortened from 61 to 60.2 um to hold VBE/R at Q1's lower VBE. The worst VCE of the earlier circuit, 2.09 V at slow and -40 C, lies under that limit.
+
+The table below gives the figures of that circuit (schematic). The tt column comes from `signoff sim signoff/loft.toml ring --corner tt` and `signoff sim signoff/loft.toml model --corner slow`, the rest from the sign-off run of commit 525aadb in a fresh clone.
+
+| Figure | Run | Value |
+|---|---|---|
+| ring_soa_warnings, worst corner | sign-off run | 0 |
+| loop_soa, worst corner | sign-off run | 0 |
+| lock_corners | sign-off run | 1 |
+| drift_margin_pct at slow | sign-off run | -7.711 (-7.725 before) |
+| fmin_ghz, fmax_ghz, overlap_pct at tt | bench ring | 1.447, 4.32, 32.4 |
+| kvco_top_mhz_per_v, linearity_pct at tt | bench ring | 291.1, 7.119 |
+| ring_ma, buf_ma at tt | bench ring | 3.2916, 1.2497 |
+| bw_min (MHz), pm (deg), lock time (us) at slow | bench model | 1.840, 56.12, 13.07 |
+| stopped table points at slow | bench model | 2 (band 15 at 0.8 V and at the lowest tap) |
+
+Both warning rows were met at every corner, but in the same sign-off run model_divider.sp (ring, bias and divider chain at ratio 16) found no operating point at fast. Dynamic gmin stepping, true gmin stepping, source stepping and the transient fallback failed in turn, and the run ended with vctrl and the band bits at NaN ("Transient op failed, timestep too small"). Bench model therefore gave no figure at fast, and the fault aimed at its rows (pump_unit_ratio) could not be judged, because bandwidth_low failed without it too. The change was reverted in commit 43acb3a.
+
+The device swap fixes Q1's limit in every bench that runs it, so what fails is the operating point of the divider deck at fast, the same deck that failed in the first attempt. The next attempt should give model_divider.sp an operating point that the rest of the bench can trust (for example a held start of the ring and divider like the one of bench loop's transistor run) and then bring back the npn13G2v. Two attempts are recorded (sections 7 and 8).
+
