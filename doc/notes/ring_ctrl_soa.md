@@ -129,7 +129,7 @@ The warning count stays in bench ring and bench loop, and the rows ring_soa_warn
 
 The second attempt kept the circuit and changed Q1 to npn13G2v (Nx = 1, El = 1.15 um), whose VBIC card sets vce_max = 2.2 V and vbc_max = 7.0 V, with R1 shortened from 61 to 60.2 um to hold VBE/R at Q1's lower VBE. The worst VCE of the earlier circuit, 2.09 V at slow and -40 C, lies under that limit.
 
-The table below gives the figures of that circuit (schematic). The tt column comes from `signoff sim signoff/loft.toml ring --corner tt` and `signoff sim signoff/loft.toml model --corner slow`, the rest from the sign-off run of commit 525aadb in a fresh clone.
+The table below gives the figures of that circuit (schematic). Rows marked bench ring come from `signoff sim signoff/loft.toml ring --corner tt`, rows marked bench model from `signoff sim signoff/loft.toml model --corner slow`, and rows marked sign-off run from the `.ci/run` of commit 525aadb in a fresh clone.
 
 | Figure | Run | Value |
 |---|---|---|
@@ -141,9 +141,9 @@ The table below gives the figures of that circuit (schematic). The tt column com
 | kvco_top_mhz_per_v, linearity_pct at tt | bench ring | 291.1, 7.119 |
 | ring_ma, buf_ma at tt | bench ring | 3.2916, 1.2497 |
 | bw_min (MHz), pm (deg), lock time (us) at slow | bench model | 1.840, 56.12, 13.07 |
-| stopped table points at slow | bench model | 2 (band 15 at 0.8 V and at the lowest tap) |
+| stopped table points at slow | bench model | 2 (band 15 at 0.8 V and at the lowest tap, five rising edges after 6.5 ns) |
 
 Both warning rows were met at every corner, but in the same sign-off run model_divider.sp (ring, bias and divider chain at ratio 16) found no operating point at fast. Dynamic gmin stepping, true gmin stepping, source stepping and the transient fallback failed in turn, and the run ended with vctrl and the band bits at NaN ("Transient op failed, timestep too small"). Bench model therefore gave no figure at fast, and the fault aimed at its rows (pump_unit_ratio) could not be judged, because bandwidth_low failed without it too. The change was reverted in commit 43acb3a.
 
-The device swap fixes Q1's limit in every bench that runs it, so what fails is the operating point of the divider deck at fast, the same deck that failed in the first attempt. The next attempt should give model_divider.sp an operating point that the rest of the bench can trust (for example a held start of the ring and divider like the one of bench loop's transistor run) and then bring back the npn13G2v. Two attempts are recorded (sections 7 and 8).
+The device swap met both warning counts, so what fails is the operating point of the divider deck at fast, the same deck that failed in the first attempt. The next attempt should give model_divider.sp an operating point that the rest of the bench can trust (for example a held start of the ring and divider like the one of bench loop's transistor run) and then bring back the npn13G2v. Two attempts are recorded (sections 7 and 8).
 
