@@ -66,15 +66,19 @@ C {devices/lab_pin.sym} 740 -360 0 1 {name=l_M4_G sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 780 -390 0 0 {name=l_M4_S sig_type=std_logic lab=vdd33}
 C {devices/lab_pin.sym} 780 -360 0 0 {name=l_M4_B sig_type=std_logic lab=vdd33}
 T {5 uA into Q1} 820 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1080 -360 0 0 {name=Q1
-model=npn13G2
+C {sg13g2_pr/npn13G2v_5t.sym} 1080 -360 0 0 {name=Q1
+model=npn13G2v_5t
 spiceprefix=X
-Nx=1}
-C {devices/lab_pin.sym} 1100 -390 0 0 {name=l_Q1_C sig_type=std_logic lab=vbe_collector}
-C {devices/lab_pin.sym} 1060 -360 0 1 {name=l_Q1_B sig_type=std_logic lab=vbe_base}
-C {devices/lab_pin.sym} 1100 -330 0 0 {name=l_Q1_E sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1100 -360 0 0 {name=l_Q1_S sig_type=std_logic lab=vss}
-T {sets VBE across R1} 1140 -320 0 0 0.25 0.25 {}
+Nx=1
+El=1.15}
+C {devices/lab_pin.sym} 1100 -410 0 0 {name=l_Q1_C sig_type=std_logic lab=vbe_collector}
+C {devices/lab_pin.sym} 1040 -360 0 1 {name=l_Q1_B sig_type=std_logic lab=vbe_base}
+C {devices/lab_pin.sym} 1100 -310 0 0 {name=l_Q1_E sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1130 -310 0 0 {name=l_Q1_S sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1150 -360 0 0 {name=l_Q1_T sig_type=std_logic lab=vss}
+T {sets VBE across R1; npn13G2v for its 2.2 V vce_max at VCE up to 2.07 V,
+El 1.15 um keeps the VBE law; thermal node to vss: about 10 uW in Q1,
+and with it free model_divider.sp found no operating point at fast} 1180 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -360 0 0 {name=M5
 l=1u
 w=2u
@@ -89,7 +93,7 @@ C {devices/lab_pin.sym} 1420 -360 0 0 {name=l_M5_B sig_type=std_logic lab=vss}
 T {follower closes the VBE loop} 1460 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -200 -100 0 0 {name=R1
 w=0.5e-6
-l=61e-6
+l=60.2e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -97,7 +101,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} -200 -130 0 0 {name=l_R1_P sig_type=std_logic lab=vbe_base}
 C {devices/lab_pin.sym} -200 -70 0 0 {name=l_R1_M sig_type=std_logic lab=vss}
-T {about 32 kOhm, VBE/R near 22 uA} -140 -60 0 0 0.25 0.25 {}
+T {about 32 kOhm, VBE/R near 22 uA, 1.3 % short for Q1's lower VBE} -140 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 120 -100 0 0 {name=M6
 l=2u
 w=20u

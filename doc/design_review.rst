@@ -548,21 +548,21 @@ top bands) stays open under the drift row.
        1.82 V at slow and 1.99 V at fast, above the kit's vce_max of 1.6 V
        for npn13G2, whatever vctrl.
      - major
-     - A diode-connected hv NMOS (M36, 3/1 um) between the node that drives
-       M5's gate and Q1's collector takes one VGS off the collector. It was
-       withdrawn: with it bench model's ring stopped in band 15 at slow and
-       its divider deck found no operating point at slow and fast.
+     - Q1 is the kit's npn13G2v_5t (vce_max 2.2 V, Nx 1, El 1.15 um) with
+       its thermal node on vss, and R1 is 60.2 um long to keep VBE/R at its
+       lower VBE. Two earlier fixes were withdrawn: a diode-connected hv
+       NMOS in Q1's collector (bench model's ring stopped in band 15 at slow
+       and its divider deck found no operating point at slow and fast), and
+       the four-terminal npn13G2v (no operating point of model_divider.sp
+       at fast).
      - bench ring with `.option warn=1` in every run (ring_soa_warnings at
        most 0); bench loop's transistor run likewise (loop_soa)
-     - Not fixed. The warning counts run and stand on the pending list. With
-       the diode Q1's VCE was 0.79 to 1.01 V over every corner and -40 to
-       125 C and bench ring counted 0 warnings at tt, slow and fast
-       (schematic), but the sign-off run of commit 29e78eb failed in bench
-       model as above. A second attempt, Q1 as npn13G2v (vce_max 2.2 V),
-       met both counts at every corner in the sign-off run of commit
-       525aadb, where model_divider.sp found no operating point at fast, and
-       was reverted. The kit ships its hv MOS limits switched off, so the
-       count covers the bipolar limits only.
+     - Yes. Bench ring counted 0 warnings at tt, slow and fast, and bench
+       loop's transistor run 0 at tt and fast, in single runs (schematic,
+       note "Safe operating area of ring_ctrl's Q1", section 9); the
+       sign-off run of the README, section 3.1, judges both rows at every
+       corner. The kit ships its hv MOS limits switched off, so the count
+       covers the bipolar limits only.
    * - R30
      - ls_down's gate clamp missed the bias stop at slow and cold: at every
        fall of bias_en gp and gn reached 1.574 and 1.587 V at ss and -40 C
@@ -667,4 +667,8 @@ top bands) stays open under the drift row.
      - Not fixed. Bench cp_lock judges the three points and stands on the
        pending list. With the change it gave -2.23 to +4.61 fC over every
        point and corner (schematic), and benches cp and pfd their earlier
-       figures.
+       figures. A ninth attempt, the change with PFD and pump nodesets in
+       the settling run, locked at every corner but put the transistor
+       run's static offset at +101.4 ps at tt against 100 ps, and was
+       withdrawn (note "Pump charge at zero phase error across the vctrl
+       range", section 9).

@@ -21,7 +21,7 @@ import re
 import sys
 
 import numpy as np
-from scipy import linalg, optimize, signal
+from scipy import linalg, optimize
 
 from model import pll_sim
 from model.filter import LoopFilter
@@ -238,6 +238,7 @@ def _closed_loop_run(params, n, reference_phase, duration, substeps):
     else:
         step = 0.5 / params.f_ref / substeps
         lag = 0
+    from scipy import signal  # here, not at the top: its import costs each cocotb case about a second
     num, den = params.filter.polynomials()
     a_filter, b_filter, c_filter, d_filter = signal.tf2ss(num, den)
     a_tune, b_tune, c_tune, d_tune = params.tuning.state_space()

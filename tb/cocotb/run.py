@@ -54,7 +54,10 @@ def run_case(name, blocks, out):
     folder.mkdir(parents=True, exist_ok=True)
     runner.test(test_module="test_loft", hdl_toplevel="loft_tb", hdl_toplevel_lang="verilog", testcase=name, build_dir=str(out / "build"),
                 test_dir=str(folder), results_xml=str(folder / "results.xml"),
+                # No pytest assertion rewriting: under PYTHONDONTWRITEBYTECODE it
+                # recompiled numpy and scipy in every case, and no case uses it.
                 extra_env=dict(LOFT_BLOCKS=str(blocks), LOFT_OUT=str(out / "records"),
+                               COCOTB_REWRITE_ASSERTION_FILES="",
                                PYTHONPATH=os.pathsep.join([str(HERE), str(ROOT),
                                                            os.environ.get("PYTHONPATH", "")])),
                 log_file=str(folder / "sim.log"))

@@ -2,7 +2,7 @@
 
 LOFT is a fractional-N clock generator IP for system-on-chip clocking on IHP SG13G2. It makes 2.4 to 3.2 GHz from a 125 MHz reference in steps of 119.2 Hz (125 MHz / 2^20). A three-stage npn13G2 CML ring oscillator with a 4-bit switched-capacitor band is locked by a tri-state PFD, a current-steered charge pump and a third-order passive filter. A Vaucher chain of one CML and three CMOS 2/3 cells divides by 16 to 31, and a nested 1-3 delta-sigma modulator (a first-order accumulator on the 6 LSBs whose carry enters a MASH 1-1-1 on the 14 MSBs) dithers it. The CML core runs at 3.3 V and the CMOS at 1.2 V.
 
-This release closes the calibration logic and runs every bench at the typical, slow and fast corners. Every analog leaf is an xschem schematic with its own testbench, and the logic (modulator, sequencer, band search, trim, lock detector, registers, monitor and reference watchdog) is synthesisable SystemVerilog. Bench model fits a numpy loop model to block runs at each corner and closes the RTL around it in cocotb. Bench loop shows lock in the two-run form of the specification: a settling run with transistor bias, controls, PFD, pump, filter and preset around a behavioural ring and divider, and ten reference cycles of the whole top on transistors started in lock. Bench model also measures ring_ctrl's tuning response at its corner, and the loop model carries it. The transistor run starts with the ring within 0.1 % of N f_ref and is judged on its own measured charge law, and the loop locks at tt, slow and fast (section 2.2). ngspice's check of the kit's bipolar limits runs in bench ring and in the transistor run, and finds ring_ctrl's Q1 over vce_max (section 5). The bands that the loop uses at slow and tt drift more over temperature than bench drift allows, and at slow the model's temperature ramp takes vctrl past the usable range (section 5).
+This release closes the calibration logic and runs every bench at the typical, slow and fast corners. Every analog leaf is an xschem schematic with its own testbench, and the logic (modulator, sequencer, band search, trim, lock detector, registers, monitor and reference watchdog) is synthesisable SystemVerilog. Bench model fits a numpy loop model to block runs at each corner and closes the RTL around it in cocotb. Bench loop shows lock in the two-run form of the specification: a settling run with transistor bias, controls, PFD, pump, filter and preset around a behavioural ring and divider, and ten reference cycles of the whole top on transistors started in lock. Bench model also measures ring_ctrl's tuning response at its corner, and the loop model carries it. The transistor run starts with the ring within 0.1 % of N f_ref and is judged on its own measured charge law, and the loop locks at tt, slow and fast (section 2.2). ngspice's check of the kit's bipolar limits runs in bench ring and in the transistor run and finds no device over its limits, with ring_ctrl's Q1 as the kit's npn13G2v (vce_max 2.2 V). The bands that the loop uses at slow and tt drift more over temperature than bench drift allows, and at slow the model's temperature ramp takes vctrl past the usable range (section 5).
 
 ## 1. Block diagram
 
@@ -252,7 +252,7 @@ Every row and part of the specification that is not met or not built is listed, 
 
 - The bands that the loop uses drift more over temperature than band 7, for which ring_ctrl's temperature mix was set. Bench drift now judges them and misses its margin at slow (-7.725 %, band 0) and tt (-2.141 %, band 3). At slow the cocotb temperature ramp at N = 24.3 (band 1) takes vctrl from 1.698 to 2.597 V, past the usable range's top of 2.235 V. Nine attempts are recorded in the note on the ring's drift, section 6.
 - The filter's margin at the fixed 150 uA of its own row is 53.9 degrees at slow, where that current puts the crossover at 2.66 MHz. Three attempts each break another rule of the filter.
-- ring_ctrl's Q1 runs above the kit's vce_max at every corner, and the pump's zero-error charge reaches +10 fC at the top of the usable vctrl range. Fixes of both met their rows in their own benches but broke operating points of bench model and bench loop at slow and fast, and were withdrawn (notes "Safe operating area of ring_ctrl's Q1" and "Pump charge at zero phase error across the vctrl range").
+- The pump's zero-error charge reaches +10 fC at the top of the usable vctrl range. Its fix met the row in bench cp_lock, but broke the settling run's operating point at slow and fast, and with nodesets that mend it the transistor run's static offset came out at +101.4 ps at tt; nine attempts are recorded (note "Pump charge at zero phase error across the vctrl range").
 - The top band's gain is 401 MHz/V at fast against its 350 MHz/V row, and the buffers draw 1.42 mA at slow against 1.3 mA. Three or more attempts of each are recorded.
 - Power at 3.0 GHz is not measured, because bench power does not use the held start of the transistor run yet.
 - The transistor reference-loss bench, the jitter budget, the spur bench, the drawn CML 2/3 cell, the flow, the second circuit and the layout faults, the crossings run and the datasheet are not built.

@@ -17,7 +17,7 @@ The converter in ring_ctrl is now referred to ground. An NMOS follower (M12) dri
 The reference of the steering current is a mix of two currents made inside ring_ctrl from ib_ring alone:
 
 - half of ib_ring (M2, M3), which follows the beta multiplier and rises with temperature,
-- VBE/R from Q1, M5 and R1 (32 kOhm), which falls with temperature. A diode-connected NMOS (M36) in Q1's collector keeps Q1 under the kit's vce_max (design note "Safe operating area of ring_ctrl's Q1").
+- VBE/R from Q1, M5 and R1 (32 kOhm), which falls with temperature. Q1 is the kit's npn13G2v (El 1.15 um), whose vce_max of 2.2 V lies above its VCE at every corner, and R1 is 60.2 um long to keep VBE/R at its lower VBE (design note "Safe operating area of ring_ctrl's Q1").
 
 The mix (M7, M8 into M9) is 43 % of the first and 57 % of the second, 10 uA at 27 C, and nearly flat over temperature. It sets the reference, the follower's 5 uA and the floor. The tail sum takes 40 % from half of ib_ring and 60 % from VBE/R (M23, M24 and their copies), which is also nearly flat. No other output of the bias block is touched, so the pump reference ib_cp and the other blocks keep their currents and laws.
 

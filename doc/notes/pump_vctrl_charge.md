@@ -87,8 +87,20 @@ Both rows of the bench are met at every corner, with the least margin at slow, c
 
 Bench cp (`signoff sim signoff/loft.toml cp --corner CORNER`) gives the same figures as before at every corner, because the change touches only the UP switch gates: 200.0 and 199.4 uA at code 32 (tt), 167.4 and 167.0 uA (slow), 236.7 and 235.8 uA (fast), mismatch 0.82, 0.67 and 1.14 %, and dump-node error 2.5, 3.9 and 1.9 mV. Bench pfd (`signoff sim signoff/loft.toml pfd --corner CORNER`) gives a reset pulse of 605.8, 855.4 and 438 ps, no dead zone, gain 1.000, 1.001 and 1.000, and linearity 0.036, 0.024 and 0.071 %. Every row of both benches is met. Bench loop and bench model were not run with the new cell.
 
-## 7. Withdrawn from the design
+## 8. Withdrawn from the design
 
 The change of MU11 and MU8 was withdrawn after the sign-off run of commit 29e78eb, and the pump is back to its earlier circuit. With it the settling run of bench loop found no operating point at slow and at fast ("Transient op failed, timestep too small" in loop_settle.sp), so lock_corners had no figure there. The same deck at slow with the earlier cp.sch, and every other cell unchanged, passed its operating point (scratch copy of the run's deck), and so did the deck with the new cp.sch and a 10 GOhm node shunt in place of 1 TOhm. The shunt was not taken, because 0.2 nA into the filter is about 1.6 fC a cycle, the size of the charges that bench cp_lock judges.
 
-Bench cp_lock keeps its new form (three points of the usable range, the law at mid-range on 20 ps and 100 ps steps, Gear integration), so cp_lock_q_net_fc is missed at the top of the range with the earlier circuit (section 1: +10.05 fC at fast and +8.65 fC at tt, code 8) and stands on the pending list. The attempts of section 4 are the record.
+Bench cp_lock keeps its new form (three points of the usable range, the law at mid-range on 20 ps and 100 ps steps, Gear integration), so cp_lock_q_net_fc is missed at the top of the range with the earlier circuit (section 1: +10.05 fC at fast and +8.65 fC at tt, code 8) and stands on the pending list. The attempts of sections 4 and 9 are the record.
+
+## 9. Ninth attempt: the fix with nodesets in the settling run
+
+The ninth attempt brought back the change of section 3 (MU11 3 um, MU8 9 um) and gave loop_settle.sp nodesets for the PFD and pump, 22 nodes at the rest levels of the transistor run's held state, so that the settling run's operating point does not depend on where Newton starts. The runs were `signoff sim signoff/loft.toml loop --corner C` at tt, slow and fast and `signoff sim signoff/loft.toml cp_lock --corner tt`, made on a working copy that was not kept after the runs; the figures below are those written down from their logs at the time, and the offsets at slow and fast were not written down.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| settling run's operating point | found | found | found |
+| transistor run: cycles judged and right | 10 and 10 | 10 and 10 | 10 and 10 |
+| loop_charge_offset | +101.4 ps | not recorded | not recorded |
+
+The settling run found its operating point at every corner and the loop locked at each, but the static offset of the transistor run's charge law came out at +101.4 ps at tt against the row's 100 ps, where the earlier pump gives +75.6 ps in the same bench. Why the fix moves the offset at mid-range, where the loop settles, by about 26 ps was not analysed. cp_lock at tt gave the figures of section 7. The fix was withdrawn a third time, and the nodesets, which alone move the tt settling figures a little (16.6 ppm frequency error and 24.2 ps worst 16-cycle phase error at tt with the earlier pump, against 24.2 ppm and 26.7 ps without them), did not go into the design without a whole sign-off run. Nine attempts are recorded (sections 4, 8 and 9).

@@ -145,5 +145,23 @@ The table below gives the figures of that circuit (schematic). Rows marked bench
 
 Both warning rows were met at every corner, but in the same sign-off run model_divider.sp (ring, bias and divider chain at ratio 16) found no operating point at fast. Dynamic gmin stepping, true gmin stepping, source stepping and the transient fallback failed in turn, and the run ended with vctrl and the band bits at NaN ("Transient op failed, timestep too small"). Bench model therefore gave no figure at fast, and the fault aimed at its rows (pump_unit_ratio) could not be judged, because bandwidth_low failed without it too. The change was reverted in commit 43acb3a.
 
-The device swap met both warning counts, so what fails is the operating point of the divider deck at fast, the same deck that failed in the first attempt. The next attempt should give model_divider.sp an operating point that the rest of the bench can trust (for example a held start of the ring and divider like the one of bench loop's transistor run) and then bring back the npn13G2v. Two attempts are recorded (sections 7 and 8).
+The device swap met both warning counts, so what fails is the operating point of the divider deck at fast, the same deck that failed in the first attempt. Two attempts are recorded (sections 7 and 8).
 
+
+## 9. Third attempt: npn13G2v with its thermal node tied (kept)
+
+The npn13G2v card comes in a four-terminal form, whose self-heating node is internal, and a five-terminal form (npn13G2v_5t), whose thermal node is a pin. Scratch copies of the failed run's model_divider.sp at fast showed that source stepping failed only while Q1's thermal node was free: with the node tied to ground the deck found its operating point by the first method and ran to its end. Q1 dissipates about 10 uW (5 uA at VCE under 2.1 V), so its self-heating is negligible, and the thermal node is tied to vss. The third attempt is the second's circuit (npn13G2v, Nx = 1, El = 1.15 um, R1 60.2 um) with Q1 as npn13G2v_5t and its T pin on vss. The layout of ring_ctrl, when it is drawn, has to carry that pin as a net of the device.
+
+The table below gives the figures of the kept circuit (schematic). The tt runs are `signoff sim signoff/loft.toml BENCH --corner tt` of ring, drift, model and loop on the committed circuit; the slow and fast runs are the same commands made on a working copy of the same circuit in the session before, whose figures were written down from their logs.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| bench ring: soa_warnings | 0 | 0 | 0 |
+| bench ring: fmin_ghz, fmax_ghz, overlap_pct | 1.447, 4.32, 32.4 | unchanged | unchanged |
+| bench ring: kvco_top_mhz_per_v, ring_ma, buf_ma | 291.1, 3.292, 1.2497 | unchanged | unchanged |
+| bench drift: margin_pct | -2.131 (-2.141 before) | -7.711 (-7.725 before) | +0.5048 (+0.491 before) |
+| bench model: bw (MHz), pm (deg) | 1.948 to 2.084, 58.11 | 1.840 to 1.997, 56.73 | 2.081 to 2.104, 59.51 |
+| bench model: lock time, stopped table points | 13.15 us, 0 | complete run | complete run |
+| bench loop: locked, loop_soa, loop_charge_offset | 1, 0, +75.8 ps | not run alone | 1, 0, +72.2 ps |
+
+"Unchanged" means that every ring figure agreed with the run of the earlier Q1 within its last printed digit. At slow, band 15 of bench ring's swing table showed two stopped points, the same two as with the earlier Q1: the ring runs at 1.20 and 1.22 GHz there, and the bench's window counts five rising edges where it needs six. The whole sign-off run of the README, section 3.1, judges both warning rows at every corner, and they are no longer on the pending list.
