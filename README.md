@@ -51,7 +51,7 @@ The table below gives every row of the specification with its figure at tt, slow
 
 ### 2.1 Block benches
 
-The block benches give these further figures on the schematic. The ring and drift rows come from `signoff sim signoff/loft.toml ring` and `... drift` with the band bleeds of ring_band (the note on the ring's top frequency). At tt the ring post was completed from its own run plan after the bench's time limit, and at fast only bands 0, 1 and 15 were run. The cp_lock rows come from `signoff sim signoff/loft.toml cp_lock --corner C` with the output held at 0.8 V, mid-range and vdd33 - 0.9 V of each corner, on Gear integration, with the pump's switch-gate change that was later withdrawn (note "Pump charge at zero phase error across the vctrl range", section 7); the present pump gives +8.65 fC at tt, code 8, at the top of the range, the startup row from `signoff sim signoff/loft.toml startup --corner C` at -40 and 125 C on Gear integration, and the other rows from the sign-off run named in section 2.
+The block benches give these further figures on the schematic. The ring and drift rows come from `signoff sim signoff/loft.toml ring` and `... drift` with the band bleeds of ring_band (the note on the ring's top frequency), except the drift row of the loop's bands, which comes from the `.ci/run` of commit 3f45fd3 with ring_ctrl's present Q1. At tt the ring post was completed from its own run plan after the bench's time limit, and at fast only bands 0, 1 and 15 were run. The cp_lock rows come from `signoff sim signoff/loft.toml cp_lock --corner C` with the output held at 0.8 V, mid-range and vdd33 - 0.9 V of each corner, on Gear integration, with the pump's switch-gate change that was later withdrawn (note "Pump charge at zero phase error across the vctrl range", section 7); the present pump gives +8.65 fC at tt, code 8, at the top of the range, the startup row from `signoff sim signoff/loft.toml startup --corner C` at -40 and 125 C on Gear integration, and the other rows from the sign-off run named in section 2.
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The block benches give these further figures on the schematic. The ring and drif
 | ring | gain against the band's mean slope | 7.2 % | 8.9 % | 7.0 % (bands 0, 1 and 15) |
 | ring | ring and ring_ctrl current, buffers | 3.29, 1.25 mA | 2.99, 1.42 mA | 3.77, 1.24 mA |
 | drift | band 7: span left, drift, margin | 1.99, 0.92, +1.06 % | 2.12, 0.65, +1.47 % | 1.93, 0.87, +1.06 % |
-| drift | loop's bands at N = 24 and 25, worst margin (at least 0) | 4 and 3, -2.141 % (band 3) | 1 and 0, -7.725 % (band 0) | 7 and 6, +0.491 % (band 6) |
+| drift | loop's bands at N = 24 and 25, worst margin (at least 0) | 4 and 3, -2.131 % (band 3) | 1 and 0, -7.711 % (band 0) | 7 and 6, +0.505 % (band 6) |
 | drift | temperature and supply shares | 1.79, 1.18 % | 1.58, 1.36 % | 1.80, 1.25 % |
 | cp | UP and DN at code 32 | 200.0, 199.4 uA | 167.4, 167.0 uA | 236.7, 235.8 uA |
 | cp | dump node against vctrl at full scale | 2.5 mV | 3.9 mV | 1.9 mV |
@@ -85,21 +85,19 @@ The divider benches drive the chain at 1.1 times the ring top read from the ring
 
 Bench loop fits the ring at the corner (band search at vmid with the neighbour check, then five points over the usable control range of the chosen band), extracts the filter's elements from an AC run of the lpf cell at the corner, sets the pump code by the trim law, and then runs its settling run and its transistor run in parallel, one ngspice thread each. The following table gives its figures.
 
-The following table gives its figures.
-
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | band, pump code | 4, 21 | 1, 24 | 7, 18 |
 | settling run: lost edges, long pulses | 0, 0 | 0, 0 | 0, 0 |
-| settling run: frequency error, worst 16-cycle mean phase error | 24.2 ppm, 26.7 ps | 25.2 ppm, 42.1 ps | 6.6 ppm, 37.4 ps |
-| step_error_pct (model_agreement) | 13.2 | 10.8 | 7.6 |
-| transistor run: ring frequency before pfd_en against N f_ref (within 0.1 %) | -0.0044 % | -0.0522 % | -0.0100 % |
+| settling run: frequency error, worst 16-cycle mean phase error | 33.1 ppm, 30.6 ps | 30.6 ppm, 42.3 ps | 2.4 ppm, 37.6 ps |
+| step_error_pct (model_agreement) | 13.1 | 10.6 | 7.5 |
+| transistor run: ring frequency before pfd_en against N f_ref (within 0.1 %) | -0.0044 % | -0.0523 % | -0.0112 % |
 | transistor run: count errors, cycles judged and right | 0 of 10, 10 and 10 | 0 of 10, 10 and 10 | 0 of 10, 10 and 10 |
-| transistor run: charge gain, static offset (within 100 ps) | 0.1115 fC/ps, +75.7 ps | 0.1101 fC/ps, +74.3 ps | 0.1145 fC/ps, +72.4 ps |
+| transistor run: charge gain, static offset (within 100 ps) | 0.1115 fC/ps, +75.8 ps | 0.1101 fC/ps, +74.2 ps | 0.1146 fC/ps, +72.2 ps |
 | transistor run: kit SOA warnings | 0 | 0 | 0 |
 | locked | 1 | 1 | 1 |
 
-All columns come from `signoff sim signoff/loft.toml loop --corner C` on the schematics with ring_ctrl's collector diode, which was later withdrawn (section 5). With the present ring_ctrl the transistor run at fast gave the same verdict with five warnings from Q1 (offset +72.7 ps, ten of ten cycles right). The transistor run starts from a held state whose bias loads are the cells' own diodes, read from the netlists of the run. At the fitted table's lock voltage the ring of the top runs 0.52 to 0.69 % slow, so a trim run of the top up to pfd_en corrects the filter voltage by the table's local slope. The reference is then placed from the first div_clk edge, 1 ns late on the divider.
+All columns come from the `.ci/run` of commit 3f45fd3 in a fresh clone with an empty HOME (schematic), with ring_ctrl's Q1 as the kit's npn13G2v. The transistor run starts from a held state whose bias loads are the cells' own diodes, read from the netlists of the run. At the fitted table's lock voltage the ring of the top runs 0.52 to 0.69 % slow, so a trim run of the top up to pfd_en corrects the filter voltage by the table's local slope. The reference is then placed from the first div_clk edge, 1 ns late on the divider.
 
 The net charge of each cycle is the current through a 0 V source between the pump and cpout, integrated over the cycle. The run counts as locked when every judged period has the right count, the fitted charge law q = a e + b has a positive slope, at least five cycles lie further than three residuals over a from the offset -b/a, and each of them draws charge of the right sign. The offset has its own row. This replaces the earlier criterion, in which every cycle with an error beyond 20 ps had to carry charge of its sign as estimated from the filter nodes. That estimate missed about 0.15 pF at cpout and erred by up to 4 fC a cycle, so a cycle at fast near the loop's own offset was judged wrong. All ten cycles now lie between -1.39 and -0.33 ns, so the offset is the fit's extrapolation and says nothing of the law near zero error, which bench cp_lock measures. The note "Loop: transistor run started in lock and judged on its charge law" gives the runs.
 
@@ -123,26 +121,34 @@ The Python packages are listed in requirements.txt, and `make` and `make test` i
 
 `make test` samples /proc every 0.5 s while `signoff run` goes on and prints the CPU-minutes of every bench process, corners and fault reruns (tools/cpu_sampler.py, tools/cpu_table.py). The sampled processes lose at most one interval each, and the remainder of the run's own CPU time is printed as "signoff and short processes". The account gates nothing.
 
-The following table gives the account of the whole `.ci/run` of commit 29e78eb in a fresh clone with an empty HOME on an otherwise idle 8-core machine. That run failed: with the later withdrawn ring_ctrl and pump changes, bench model stopped early at slow and fast and the settling run of bench loop had no operating point there, so those two benches cost less than they will (a complete model run took 29.6 CPU-minutes at tt, a complete loop run 31.4).
+The following table gives the account of the whole `.ci/run` of commit 3f45fd3 in a fresh clone with a copy of shared beside it and an empty HOME, on an otherwise idle 8-core machine. It ended SIGNOFF OPEN with both faults caught, in 4,008 s of wall time and 30,618 s of CPU by `/usr/bin/time`.
 
 | Bench | tt | slow | fast | Faults | Total (CPU-minutes) |
 |---|---|---|---|---|---|
-| model | 29.6 | 21.3 | 27.6 | 62.8 | 141.3 |
-| ring | 21.2 | 22.0 | 30.5 | | 73.7 |
-| loop | 31.4 | 18.2 | 21.5 | | 71.0 |
-| cp_lock | 14.2 | 14.1 | 14.0 | | 42.3 |
-| drift | 10.0 | 19.2 | 8.2 | | 37.4 |
-| startup (two temperatures) | 7.9 | 8.4 | 8.3 | | 24.7 |
-| divider_high | 6.2 | 6.2 | 8.4 | | 20.9 |
-| divider | 4.7 | 4.6 | 6.5 | | 15.8 |
-| gate | 2.2 | 1.8 | 2.4 | | 6.5 |
-| pfd, power, logic, cp, preset, bias, lpf | | | | | 9.7 |
-| signoff and short processes, pytest, sampler | | | | | 6.3 |
-| total | | | | | 449.5 |
+| model | 28.1 | 26.8 | 32.4 | 90.5 | 177.7 |
+| loop | 30.0 | 28.5 | 32.6 | 0.0 | 91.1 |
+| ring | 19.5 | 20.6 | 27.9 | 0.0 | 68.0 |
+| cp_lock | 15.5 | 15.2 | 14.4 | 0.0 | 45.2 |
+| drift | 10.0 | 20.9 | 8.3 | 0.0 | 39.3 |
+| startup | 8.4 | 8.8 | 8.3 | 0.0 | 25.6 |
+| divider_high | 6.4 | 6.6 | 9.3 | 0.0 | 22.3 |
+| divider | 5.3 | 5.2 | 7.0 | 0.0 | 17.5 |
+| gate | 1.9 | 1.7 | 2.8 | 0.0 | 6.4 |
+| logic | 1.2 | 0.0 | 0.0 | 1.8 | 3.1 |
+| pfd | 1.1 | 1.0 | 1.0 | 0.0 | 3.1 |
+| power | 3.0 | 0.0 | 0.0 | 0.0 | 3.0 |
+| cp | 0.2 | 0.2 | 0.2 | 0.0 | 0.6 |
+| preset | 0.1 | 0.1 | 0.1 | 0.0 | 0.3 |
+| bias | 0.1 | 0.1 | 0.1 | 0.0 | 0.2 |
+| lpf | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| signoff and short processes | | | | | 3.7 |
+| pytest | | | | | 1.5 |
+| sampler | | | | | 2.0 |
+| total | | | | | 510.3 |
 
-The same run took 3,624 s of wall time (26,971 s of CPU by `/usr/bin/time`, which agrees with the account). With complete model and loop runs at slow and fast the whole comes to about 470 CPU-minutes, over the 450 aimed at. The parts still to come are estimated at about 95 CPU-minutes (drawn CML 2/3 configuration 25, jitter budget in bench model with its fault rerun 25, spur with five samples 10 to 15, power from the held start 20 to 25, flow 5, second circuit fault 4 to 10, from single runs of comparable decks), which would take the run to about 4,600 s on 8 cores by the same ratio of wall to CPU time. `.ci/run` of commit 5bcc1e1 (the final circuits and benches) in a fresh clone with an empty HOME ended SIGNOFF OPEN with both faults caught, in 3,913 s of wall time and 29,799 s of CPU; its account gives model 163.7 (85.2 of it in the fault's reruns), loop 98.4, ring 60.0, cp_lock 46.7, drift 41.7, startup 24.1, divider_high 22.2, divider 17.5, the rest 22.3, total 496.6 CPU-minutes. That is over the 450 aimed at, and with the parts to come the estimate is about 4,700 s.
+That is over the 450 CPU-minutes aimed at. The same benches (ring_ctrl's Q1 aside) took 286 CPU-minutes by `/usr/bin/time` in 3,344 s in the `.ci/run` of commit 43acb3a on an earlier day, and two further runs of this commit's benches on the same day as the table took 530.3 and 506.6 CPU-minutes, with other simulations beside them. cp_lock, whose circuit did not change, took 24.1 CPU-minutes in the `.ci/run` of commit 525aadb on that earlier day and 45.2 in the table, and /proc/stat showed under 1 % of steal time, so the CPU time of a bench follows the machine that runs it by up to a factor of two. The parts still to come are estimated at about 95 CPU-minutes (drawn CML 2/3 configuration 25, of which its DRC, LVS and extraction take under a minute and bench div23 3 to 4 CPU-minutes a corner in single runs; jitter budget in bench model with its fault rerun 25; spur with five samples 10 to 15; power from the held start 20 to 25; flow 5; second circuit fault 4 to 10). With them the run above would take about 4,750 s by its own ratio of wall to CPU time, under the 5,000 s allowed and well under CI's 7,200 s.
 
-The benches were made cheaper without measuring less. cp_lock steps its law by 20 ps only within 0.3 ns of zero and by 100 ps out to 1.5 ns, and judges the charge at the ends of the vctrl range over five points (736 s at tt against 1498 s, note "Pump charge at zero phase error across the vctrl range", section 5). Bench ring lets its end-point tuning runs at slow serve as swing checks (980 against 1041 s). The loop model's steps are faster with identical records, and bench model runs one spur run for each FREQ word. Pools that follow signoff's job count were measured and did not cut the CPU of a run (note "CPU time of the benches", section 2). Bench loop's transistor run waits 3.8 ns instead of 9.7 ns for its first reference edge, but its trim run adds about 180 s, so the bench did not get cheaper. Every ngspice, Icarus and cocotb run inside a bench is stopped by a limit on its own CPU time.
+The benches were made cheaper without measuring less. The cocotb cases of bench model run without pytest's assertion rewriting, which recompiled numpy and scipy in every case, and the loop model imports scipy.signal only where it is used. cp_lock steps its law by 20 ps only within 0.3 ns of zero and by 100 ps out to 1.5 ns, and judges the charge at the ends of the vctrl range over five points (736 s at tt against 1498 s, note "Pump charge at zero phase error across the vctrl range", section 5). Bench ring lets its end-point tuning runs at slow serve as swing checks (980 against 1041 s). The loop model's steps are faster with identical records, and bench model runs one spur run for each FREQ word. Pools that follow signoff's job count were measured and did not cut the CPU of a run (note "CPU time of the benches", section 2). Bench loop's transistor run waits 3.8 ns instead of 9.7 ns for its first reference edge, but its trim run adds about 180 s, so the bench did not get cheaper. Every ngspice, Icarus and cocotb run inside a bench is stopped by a limit on its own CPU time.
 
 ## 4. Calibration and supervision logic
 
@@ -250,7 +256,7 @@ Bench model (benches/model_bench.py) measures at its corner the ring's tuning ta
 
 Every row and part of the specification that is not met or not built is listed, with its reason, in signoff/pending, which CI prints. The main ones are these:
 
-- The bands that the loop uses drift more over temperature than band 7, for which ring_ctrl's temperature mix was set. Bench drift now judges them and misses its margin at slow (-7.725 %, band 0) and tt (-2.141 %, band 3). At slow the cocotb temperature ramp at N = 24.3 (band 1) takes vctrl from 1.698 to 2.597 V, past the usable range's top of 2.235 V. Nine attempts are recorded in the note on the ring's drift, section 6.
+- The bands that the loop uses drift more over temperature than band 7, for which ring_ctrl's temperature mix was set. Bench drift now judges them and misses its margin at slow (-7.711 %, band 0) and tt (-2.131 %, band 3) in the `.ci/run` of commit 3f45fd3. At slow the cocotb temperature ramp at N = 24.3 (band 1) takes vctrl from 1.698 to 2.597 V, past the usable range's top of 2.235 V. Nine attempts are recorded in the note on the ring's drift, section 6.
 - The filter's margin at the fixed 150 uA of its own row is 53.9 degrees at slow, where that current puts the crossover at 2.66 MHz. Three attempts each break another rule of the filter.
 - The pump's zero-error charge reaches +10 fC at the top of the usable vctrl range. Its fix met the row in bench cp_lock, but broke the settling run's operating point at slow and fast, and with nodesets that mend it the transistor run's static offset came out at +101.4 ps at tt; nine attempts are recorded (note "Pump charge at zero phase error across the vctrl range").
 - The top band's gain is 401 MHz/V at fast against its 350 MHz/V row, and the buffers draw 1.42 mA at slow against 1.3 mA. Three or more attempts of each are recorded.
