@@ -3,8 +3,11 @@
 * ---------------------------------------------------------------------------
 * A deck that includes this block must put its own circuit under
 * .if (ring_run == 0) and, after the read, set ring_run to 0 and reset, so
-* that the ring leaves the circuit.
+* that the ring leaves the circuit. A deck that sets ring_bias_block to 1
+* after the include reads the ring on the bias block instead of ideal
+* 50 uA sources.
 .param ring_run=1
+.param ring_bias_block=0
 
 * ---------------------------------------------------------------------------
 * Ring at its top: band 0, vctrl at vdd33
@@ -14,10 +17,21 @@
 * the run.
 .if (ring_run == 1)
 vring    vring  0  {vdd33}
+.if (ring_bias_block == 1)
+xrbias   vring ring_bias rbuf_bias robuf_bias rdum_bias rdiv_bias rlsd_bias rlsu_bias
++        rlsp_bias rcp_bias rout_bias vring 0 bias
+xrdiv    rdiv_bias rdiv_bias 0 0 sg13_hv_nmos w=4u l=1u ng=1
+xrlsd    rlsd_bias rlsd_bias 0 0 sg13_hv_nmos w=4u l=1u ng=1
+xrlsu    rlsu_bias rlsu_bias 0 0 sg13_hv_nmos w=4u l=1u ng=1
+xrlsp    rlsp_bias rlsp_bias 0 0 sg13_hv_nmos w=4u l=1u ng=1
+xrcp     rcp_bias  rcp_bias  0 0 sg13_hv_nmos w=4u l=1u ng=1
+xrout    rout_bias rout_bias 0 0 sg13_hv_nmos w=5u l=1u ng=1
+.else
 iring    vring  ring_bias   50u
 iringbuf vring  rbuf_bias   50u
 iringob  vring  robuf_bias  50u
 iringdum vring  rdum_bias   50u
+.endif
 rctrl    vring  vctrl       1k
 xring vctrl 0 0 0 0 ring_bias rbuf_bias robuf_bias rdum_bias rckp rckn robp robn vring 0 ring
 crckp    rckp   0  38f
