@@ -91,10 +91,14 @@ end
 let width_a = period_a / 2 - edge_a
 let width_b = period_b / 2 - edge_b
 let output_step = period_b / 50
+
+* Edges of A and B coincide every 1.25 ns, where ngspice stops on a step
+* too small, so B starts 0.37 of a step late.
+let delay_b = 0.37 * output_step
 alter @vringap[pulse] = [ $high $low 0 $&edge_a $&edge_a $&width_a $&period_a ]
 alter @vringan[pulse] = [ $low $high 0 $&edge_a $&edge_a $&width_a $&period_a ]
-alter @vringbp[pulse] = [ $high $low 0 $&edge_b $&edge_b $&width_b $&period_b ]
-alter @vringbn[pulse] = [ $low $high 0 $&edge_b $&edge_b $&width_b $&period_b ]
+alter @vringbp[pulse] = [ $high $low $&delay_b $&edge_b $&edge_b $&width_b $&period_b ]
+alter @vringbn[pulse] = [ $low $high $&delay_b $&edge_b $&edge_b $&width_b $&period_b ]
 tran $&output_step 16n 0 $&output_step
 wrdata outbuf_wave.data v(ringa_p) v(cka) v(clk_outa) v(ringb_p) v(ckb) v(clk_outb)
 .endc

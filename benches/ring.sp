@@ -62,10 +62,11 @@ cckn ckn 0 38f
 cobp obp 0 8f
 cobn obn 0 8f
 
-* The output-path buffer drives outbuf, as in the top, so the bench also
-* carries the 1.2 V supply.
+* The output-path buffer drives outbuf, as in the top. outbuf has its own
+* 3.3 V and 1.2 V sources, so that its input amplifier stays out of vsupply.
 vsup12  vdd 0 {vdd}
-xoutbuf obp obn clk_ring out_bias vdd33 vdd 0 outbuf
+vsupout vdd33_out 0 {vdd33}
+xoutbuf obp obn clk_ring out_bias vdd33_out vdd 0 outbuf
 cclk    clk_ring 0 5f
 
 * The ring starts from its free operating point, balanced, and a 1 V edge

@@ -14,9 +14,9 @@ C {devices/ipin.sym} -380 -440 0 0 {name=p4 lab=ibias}
 C {devices/iopin.sym} -380 -400 0 0 {name=p5 lab=vdd33}
 C {devices/iopin.sym} -380 -360 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -380 -320 0 0 {name=p7 lab=vss}
-T {input pair, AC coupled} -60 -660 0 0 0.4 0.4 {}
+T {inverters, AC coupled} -60 -660 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} -40 -450 0 0 {name=CP model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -40 -480 0 0 {name=l8 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -40 -480 0 0 {name=l8 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} -40 -420 0 0 {name=l9 sig_type=std_logic lab=ap}
 T {96 fF, about 8x the inverter input} 0 -495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -510 0 0 {name=MP1p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 380 -360 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 -390 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {P/N 2:1 as stage 1} 400 -435 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -40 -50 0 0 {name=CN model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -40 -80 0 0 {name=l28 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -40 -80 0 0 {name=l28 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} -40 -20 0 0 {name=l29 sig_type=std_logic lab=an}
 T {96 fF, about 8x the inverter input} 0 -95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -110 0 0 {name=MP1n l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 620 40 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 10 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {mirror of MN3} 640 -35 0 0 0.2 0.2 {}
 T {output driver} 860 -660 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -510 0 0 {name=MP5 l=0.13u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -510 0 0 {name=MP5 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -480 0 0 {name=l64 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 880 -510 0 0 {name=l65 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 920 -540 0 0 {name=l66 sig_type=std_logic lab=vdd}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 920 -420 0 0 {name=l68 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 880 -390 0 0 {name=l69 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 920 -360 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -390 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {P side, sized for 50 % duty at 3.2 GHz and at the ring top} 940 -435 0 0 0.2 0.2 {}
+T {P side, sets clk_out duty near 51 % at 3.2 GHz} 940 -435 0 0 0.2 0.2 {}
 T {bias termination} 860 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -50 0 0 {name=MN6 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -80 0 0 {name=l72 sig_type=std_logic lab=ibias}
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 1180 10 0 0 {name=l_MN6n_g sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 1220 40 0 0 {name=l_MN6n_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 10 0 0 {name=l_MN6n_b sig_type=std_logic lab=vss}
 T {same as MN6p} 1240 -35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -110 0 0 {name=MP7 l=0.13u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -110 0 0 {name=MP7 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -80 0 0 {name=l_MP7_d sig_type=std_logic lab=dn_load}
 C {devices/lab_pin.sym} 1420 -110 0 0 {name=l_MP7_g sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1460 -140 0 0 {name=l_MP7_s sig_type=std_logic lab=vdd}
@@ -194,3 +194,40 @@ C {devices/capa.sym} 540 420 0 0 {name=Cw8 m=1 value=2f}
 C {devices/lab_pin.sym} 540 390 0 0 {name=l_Cw8_p sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 540 450 0 0 {name=l_Cw8_m sig_type=std_logic lab=vss}
 T {wire estimate} 580 375 0 0 0.2 0.2 {}
+T {input amplifier} -1000 -660 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} -900 -390 0 0 {name=QP model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -880 -420 0 0 {name=l_QP_C sig_type=std_logic lab=qn}
+C {devices/lab_pin.sym} -920 -390 0 1 {name=l_QP_B sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -880 -360 0 0 {name=l_QP_E sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -880 -390 0 0 {name=l_QP_S sig_type=std_logic lab=vss}
+T {switched fully by the 0.24 V swing of cml_buf at -40 C} -860 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -600 -390 0 0 {name=QN model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -580 -420 0 0 {name=l_QN_C sig_type=std_logic lab=qp}
+C {devices/lab_pin.sym} -620 -390 0 1 {name=l_QN_B sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -580 -360 0 0 {name=l_QN_E sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -580 -390 0 0 {name=l_QN_S sig_type=std_logic lab=vss}
+T {matches QP} -560 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -560 0 0 {name=RLP w=1e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -900 -590 0 0 {name=l_RLP_P sig_type=std_logic lab=vdd33}
+C {devices/lab_pin.sym} -900 -530 0 0 {name=l_RLP_M sig_type=std_logic lab=qp}
+T {0.8 kOhm: 0.45 to 0.57 V swing, on side keeps VCE near 0.3 V at ff and 125 C} -860 -575 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -600 -560 0 0 {name=RLN w=1e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -600 -590 0 0 {name=l_RLN_P sig_type=std_logic lab=vdd33}
+C {devices/lab_pin.sym} -600 -530 0 0 {name=l_RLN_M sig_type=std_logic lab=qn}
+T {matches RLP} -560 -575 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -750 -250 0 0 {name=RT w=1e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -750 -280 0 0 {name=l_RT_P sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -750 -220 0 0 {name=l_RT_M sig_type=std_logic lab=vss}
+T {3.6 kOhm tail, 0.6 mA; swing set by the rppd ratio, not the bias block's temperature drift} -710 -265 0 0 0.2 0.2 {}
+C {devices/capa.sym} 660 420 0 0 {name=Cw9 m=1 value=3f}
+C {devices/lab_pin.sym} 660 390 0 0 {name=l_Cw9_p sig_type=std_logic lab=qp}
+C {devices/lab_pin.sym} 660 450 0 0 {name=l_Cw9_m sig_type=std_logic lab=vss}
+T {wire estimate} 700 375 0 0 0.2 0.2 {}
+C {devices/capa.sym} 780 420 0 0 {name=Cw10 m=1 value=3f}
+C {devices/lab_pin.sym} 780 390 0 0 {name=l_Cw10_p sig_type=std_logic lab=qn}
+C {devices/lab_pin.sym} 780 450 0 0 {name=l_Cw10_m sig_type=std_logic lab=vss}
+T {wire estimate} 820 375 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 420 0 0 {name=Cw11 m=1 value=2f}
+C {devices/lab_pin.sym} 900 390 0 0 {name=l_Cw11_p sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 900 450 0 0 {name=l_Cw11_m sig_type=std_logic lab=vss}
+T {wire estimate} 940 375 0 0 0.2 0.2 {}

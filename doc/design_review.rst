@@ -672,3 +672,9 @@ top bands) stays open under the drift row.
        run's static offset at +101.4 ps at tt against 100 ps, and was
        withdrawn (note "Pump charge at zero phase error across the vctrl
        range", section 9).
+   * - R38
+     - outbuf gave no clock at ss, 1.14 V and -40 C (3.2 GHz also at 27 C).
+     - major
+     - npn13G2 pair, resistor tail, ahead of the inverters.
+     - bench outbuf at -40, 27 and 125 C
+     - Yes, no missed cycle (schematic).

@@ -36,7 +36,7 @@ The table below gives every row of the specification with its figure at tt, slow
 | Monitor detects a 0.5 % error | within 1,024 cycles | 564 cycles | 564 cycles | 564 cycles | model with the RTL, bench model, as above |
 | Monitor never flags in lock | 0 flags | 0 | 0 | 0 | model with the RTL, bench model, as above |
 | Logic around the model | 0 failures | 0 | 1 | 0 | bench model, as above; at slow the temperature ramp from -40 to 125 C takes vctrl from 1.698 to 2.597 V, past the usable range |
-| Shortest output pulse on enable, disable or reference loss | at least 40 % | 47.3 % | 45.5 % | 48.2 % | schematic, bench gate with the output stand-ins at the settled ring top, `signoff sim signoff/loft.toml gate --corner C` with the gate's latch on the inverted clock |
+| Shortest output pulse on enable, disable or reference loss | at least 40 % | 48.3 % | 44.1 % | 48.8 % | schematic, bench gate with the output stand-ins at the settled ring top, `signoff sim signoff/loft.toml gate --corner C` (section 2.1) |
 | Power at 3.0 GHz | at most 40 mW | not measured | | | bench power does not run the ring yet (section 5) |
 | Closed transistor loop locks | locked | locked | locked | locked | schematic, bench loop in two runs (section 2.2) |
 | Model against transistors, phase step | within 20 % | 13.2 % | 10.8 % | 7.6 % | bench loop, settling run against the model, `signoff sim signoff/loft.toml loop --corner C` (section 2.2) |
@@ -70,14 +70,17 @@ The block benches give these further figures on the schematic. The ring and drif
 | startup | largest thin-oxide gate voltage, filter hold (-40 / 125 C) | 1.201 / 1.200 V, 0.11 / 0.16 mV | 1.187 / 1.162 V, 0.11 / 0.15 mV | 1.261 / 1.260 V, 0.12 / 0.18 mV |
 | logic | failures, ratio margin | 0, 3.25 ns | | |
 
-The ring's top (band 0, vctrl at vdd33) is set by the steering floor of ring_ctrl, 2.9 to 5.0 % above the top of the usable range. The benches gate, divider and divider_high read it from the ring's operating point (Top frequency of the ring, section 9) and find 4.469, 3.521 and 5.653 GHz at tt, slow and fast. The following table gives the figures of `signoff sim signoff/loft.toml gate --corner C` with the gate's latch on the inverted clock and the earlier read, 136 ns from rest (the slow latency from the stopped sign-off run of commit d4139f1, whose gate run at slow finished).
+The ring's top (band 0, vctrl at vdd33) is set by the steering floor of ring_ctrl, 2.9 to 5.0 % above the top of the usable range. The benches gate, divider and divider_high read it from the ring's operating point (Top frequency of the ring, section 9) and find 4.469, 3.521 and 5.653 GHz at tt, slow and fast. The following table gives the figures of `signoff sim signoff/loft.toml gate --corner tt,slow,fast` with outbuf's npn13G2 input pair (schematic).
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
-| gate | ring top | 4.469 GHz | 3.524 GHz | 5.647 GHz |
-| gate | shortest pulse on enable or disable | 47.32 % | 45.48 % | 48.17 % |
-| gate | clk_out duty at 3.2 GHz, outbuf duty at the ring top | 52.63, 47.78 % | 51.97, 47.16 % | 51.81, 48.30 % |
-| gate | stuck low at the ring top, enable latency | 1 | 1, 3.59 ns | 1 |
+| gate | ring top | 4.469 GHz | 3.522 GHz | 5.653 GHz |
+| gate | shortest pulse on enable or disable | 48.32 % | 44.06 % | 48.78 % |
+| gate | clk_out duty at 3.2 GHz, outbuf duty at the ring top | 51.63, 47.97 % | 49.16, 46.90 % | 51.20, 48.17 % |
+| gate | stuck low at the ring top, enable latency | 1, 1.85 ns | 1, 3.58 ns | 1, 1.50 ns |
+| outbuf | ring cycles at 2.4 and 3.2 GHz without one clk_out cycle, at -40, 27 and 125 C (none allowed) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+
+outbuf amplifies cml_buf's swing with an npn13G2 pair on vdd33, whose resistor tail keeps the swing at 0.45 to 0.57 V over temperature, ahead of its AC-coupled inverters. Bench outbuf drives it and the gate from stand-ins of the ring stage at 2.4 and 3.2 GHz, with levels read from the ring on its own bias block at the run's corner and temperature, and counts 54 ring cycles in each run (`signoff sim signoff/loft.toml outbuf --corner tt,slow,fast`).
 
 The divider benches drive the chain at 1.1 times the ring top read from the ring's operating point (4.916, 3.873 and 6.218 GHz). With cell 2's toggle flip-flop resized and div_clk stretched by a kit delay cell (div_stretch), `signoff sim signoff/loft.toml divider --corner C` and `... divider_high --corner C` count ratios 16 to 31 exactly at every corner, and the div_clk pulse is 688.4, 923.8 and 517.1 ps at tt, slow and fast (row at least 400 ps). The chain miscounts at 1.32 times the top at every corner, so the round-trip margin is 0 ps. ls_down's tail keeps 0.307, 0.281 and 0.322 V. The note on the toggle loop of cell 2 gives the cause and the attempts.
 
