@@ -27,7 +27,7 @@ The table below gives every row of the specification with its figure at tt, slow
 |---|---|---|---|---|---|
 | Lowest frequency, slowest band | at most 2.4 GHz | 1.448 GHz | 1.201 GHz | 1.777 GHz | schematic, bench ring with the band bleeds (`signoff sim`, see section 2.1) |
 | Highest frequency, fastest band | at least 3.2 GHz | 4.322 GHz | 3.390 GHz | 5.506 GHz | schematic, bench ring with the band bleeds, as above |
-| Overlap of adjacent bands | at least 20 % | 32.5 % | 27.3 % | 39.5 % | schematic, bench ring; tt and slow with the band bleeds, fast from the sign-off run before them (40.4 % between bands 0 and 1 with them) |
+| Overlap of adjacent bands over the usable vctrl range (0.8 V to vdd33 - 0.9 V) | at least 20 % | 32.5 % | 27.3 % | 39.5 % | schematic, bench ring; tt and slow with the band bleeds, fast from the sign-off run before them (40.4 % between bands 0 and 1 with them) |
 | Lock from band-search start | at most 20 us | 13.12 us | 13.15 us | 12.77 us | model with the RTL in cocotb, bench model, `.ci/run` of commit d7204fc |
 | Bandwidth after trim | 1.5 to 2.5 MHz | 1.95 to 2.09 MHz | 1.92 to 2.07 MHz | 2.08 to 2.10 MHz | model with ring_ctrl's measured tuning response, bench model, as above |
 | Phase margin after trim | at least 50 deg | 58.1 deg | 56.1 deg | 59.5 deg | model with ring_ctrl's tuning response (lag at 2 MHz 2.46, 2.63 and 1.98 deg), bench model, as above |
