@@ -48,3 +48,5 @@ The following table gives `signoff sim signoff/loft.toml gate --corner tt,slow,f
 | clk_out duty at 3.2 GHz | 52.63 -> 51.63 % | 51.97 -> 49.16 % | 51.81 -> 51.20 % |
 | outbuf duty at the ring top | 47.78 -> 47.97 % | 47.16 -> 46.90 % | 48.30 -> 48.17 % |
 | stuck low at the ring top | 1 -> 1 | 1 -> 1 | 1 -> 1 |
+
+The whole `.ci/run` of commit c139e49 (fresh clone, empty HOME) met every row of benches outbuf, gate, startup, ring, loop and model that it met before. Bench drift's margin of the loop's bands, a pending row, moved by 0.05 to 0.07 points: -2.181 % at tt, -7.767 % at slow and +0.436 % at fast, against -2.131, -7.711 and +0.505 % in the run of commit 2d96c84. The pair's base, which replaced the coupling capacitor as the output-path buffer's load, is the only change in that bench's circuit.
