@@ -187,9 +187,12 @@ def measure_blocks(runner, corner):
     filter_job = runner.submit("lpf", "model_lpf.sp", dict(vbias=f"{vmid:.4f}"))
     unit_job = runner.submit("unit", "model_unit.sp", dict(codea=16, codeb=48, vhold=f"{vmid:.4f}"))
     divider_step = 1 / (STEPS_A_CYCLE * STEP_MARGIN * hertz[law_band, vmid_index])
-    divider_job = runner.submit("divider", "model_divider.sp",
-                                dict(band=law_band, vc=f"{vmid:.4f}", tstep=f"{divider_step:.4g}",
-                                     tstop=f"{DIVIDER_STOP:.4g}"))
+    def divider_run(name, stop):
+        return runner.submit(name, "model_divider.sp",
+                             dict(band=law_band, vc=f"{vmid:.4f}", tstep=f"{divider_step:.4g}",
+                                  tstop=f"{stop:.4g}"))
+
+    divider_job = divider_run("divider", DIVIDER_STOP)
     for band in range(16):
         submit_points(band, range(len(points)))
     collect()
@@ -220,6 +223,12 @@ def measure_blocks(runner, corner):
     currents = measure.read_table(unit_job.result() / "unit.txt", 3)[0]
     unit = measure.unit_current(16, currents[1], 48, currents[2])
     data = measure.read_table(divider_job.result() / "divider.txt", 3)
+    # At slow and -40 C the chain's first edge comes at 13.8 ns, so a run
+    # that holds fewer than two edges after DIVIDER_START is run again for
+    # twice as long.
+    edges = measure.rising_edges(data[:, 0], data[:, 2], corner.vdd / 2)
+    if np.count_nonzero(edges >= DIVIDER_START) < 2:
+        data = measure.read_table(divider_run("divider_long", 2 * DIVIDER_STOP).result() / "divider.txt", 3)
     # A chain that miscounts leaves the model without a divider. The other
     # blocks are still printed before the bench fails.
     try:
@@ -258,7 +267,8 @@ def tuning_response(path):
 
     The two tails move in opposite directions and the ring frequency follows
     both, so its own response lies between theirs. The model takes the later
-    one, which bounds the loop's phase margin from below.
+    one, which bounds the loop's phase margin from below. A path that leads
+    over the check band cannot be the later one and is not fitted.
     """
     data = measure.read_table(path, 5)
     frequency = data[:, 0]
@@ -266,7 +276,10 @@ def tuning_response(path):
     figures, fits = {}, []
     for name, response in paths.items():
         figures[name] = tuning.lag_deg(frequency, response)
-        fits.append(tuning.fit_response(frequency, response))
+        if tuning.lags(frequency, response):
+            fits.append(tuning.fit_response(frequency, response))
+    if not fits:
+        raise measure.MeasureError("neither path of the tuning response lags in the check band")
     response, misfit = max(fits, key=lambda fit: fit[0].lag_deg())
     figures["misfit"] = misfit
     return response, figures

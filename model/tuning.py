@@ -146,6 +146,14 @@ def lag_deg(frequency, response, at=LAG_FREQUENCY):
     return float(-np.degrees(np.interp(math.log(at), np.log(frequency), phase)))
 
 
+def lags(frequency, response):
+    """True where the phase lies below zero over all of CHECK_BAND."""
+    frequency, response = _normalised(frequency, response)
+    _, phase = _log_response(response)
+    check = (frequency >= CHECK_BAND[0] * 0.999) & (frequency <= CHECK_BAND[1] * 1.001)
+    return bool(np.count_nonzero(check) >= 3 and np.all(phase[check] < 0))
+
+
 def fit_response(frequency, response):
     """One pole, a pole and a delay, or a pole, a delay and a zero, fitted
     over FIT_BAND.

@@ -151,6 +151,22 @@ def test_summary_missing_case_fails_and_leaves_figures_out():
     assert len(unmeasured) == 2
 
 
+def test_summary_counts_calibration_failures_alone():
+    data = records()
+    data["lock_judged"]["failures"] = ["N = 24.3: no lock within 5000 reference cycles"]
+    data["bands_windows"] = dict(data["quiet_middle"], name="bands_windows",
+                                 failures=["N = 24.504000: no lock", "N = 21.1: vctrl 0.7 to 0.7 V"])
+    figures, failures, _ = cocotb_run.summarize(data, list(data))
+    assert figures["calibration_failures"] == "3"
+    assert figures["logic_failures"] == "4"
+
+
+def test_summary_missing_calibration_case_counts():
+    data = records()
+    figures, _, _ = cocotb_run.summarize(data, list(data) + ["bands_windows"])
+    assert figures["calibration_failures"] == "1"
+
+
 def test_summary_undetected_onset_leaves_detection_out():
     data = records()
     data["monitor_slow"]["figures"]["detect_cycles"].pop()

@@ -127,6 +127,22 @@ def test_later_path_is_taken_in_either_column(tmp_path):
         assert figures["steered"] != pytest.approx(figures["fixed"], abs=0.5)
 
 
+@pytest.mark.parametrize("leading_column", ["steered", "fixed"])
+def test_a_leading_path_is_left_out(tmp_path, leading_column):
+    lagging = measured(delay=4.4e-9)
+    leading = np.conj(measured(delay=5.4e-9, gain=0.013))
+    steered, fixed = (leading, lagging) if leading_column == "steered" else (lagging, leading)
+    response, figures = model_bench.tuning_response(write_table(tmp_path / "tuning.txt", steered, fixed))
+    assert response.delay == pytest.approx(4.4e-9, rel=0.02)
+    assert figures[leading_column] < 0
+
+
+def test_two_leading_paths_raise(tmp_path):
+    leading = np.conj(measured())
+    with pytest.raises(MeasureError, match="neither path"):
+        model_bench.tuning_response(write_table(tmp_path / "tuning.txt", leading, leading))
+
+
 def test_missing_ac_output_raises(tmp_path):
     with pytest.raises(MeasureError, match="not written"):
         model_bench.tuning_response(tmp_path / "tuning.txt")

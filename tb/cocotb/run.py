@@ -19,11 +19,14 @@ ROOT = HERE.parents[1]
 # Longest cases first, so that four workers finish together
 CASES = (
     "quiet_judged", "quiet_middle", "monitor_fast", "monitor_slow", "bands_even", "bands_odd",
-    "lock_judged", "quiet_integer", "temperature_ramp", "relock_new_ratio",
+    "bands_windows", "lock_judged", "quiet_integer", "temperature_ramp", "relock_new_ratio",
     "reference_stops_in_search", "reference_stops_in_lock", "calibration_out_of_range",
     "calibration_no_count",
 )
 CASE_CPU_LIMIT = 800
+
+# Cases that start from the band search and must calibrate and lock
+CALIBRATION_CASES = ("lock_judged", "bands_even", "bands_odd", "bands_windows")
 
 
 def cpu_limit():
@@ -121,6 +124,9 @@ def summarize(records, cases):
     else:
         unmeasured.append("monitor_false_flags: a long in-lock run left no record")
 
+    calibration = [line for line in failures if line.split(":")[0] in CALIBRATION_CASES]
+    if any(name in cases for name in CALIBRATION_CASES):
+        figures["calibration_failures"] = str(len(calibration))
     figures["logic_checks"] = str(sum(record["checks"] for record in records.values()))
     figures["logic_failures"] = str(len(failures))
     return figures, failures, unmeasured

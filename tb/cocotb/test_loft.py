@@ -338,8 +338,22 @@ def boundary_targets():
     return targets
 
 
-async def boundaries(dut, record, part):
-    targets = boundary_targets()[part::2]
+def window_targets():
+    """Ratios where the calibration windows of adjacent bands meet: midway
+    between the slower band's vhi frequency and the faster band's vlo
+    frequency, within 19.2 to 25.6."""
+    vlo, _, vhi = BLOCKS.preset.taps
+    ring = BLOCKS.ring
+    targets = []
+    for band in range(ring.bands - 1):
+        middle = 0.5 * (ring.frequency(band + 1, vhi) + ring.frequency(band, vlo)) / F_REF
+        n = round(middle * 2 ** 20) / 2 ** 20
+        if 19.2 <= n <= 25.6:
+            targets.append(n)
+    return targets
+
+
+async def calibrate_each(dut, record, targets):
     record.figures["targets"] = targets
     for n in targets:
         label = f"N = {n:.6f}"
@@ -356,12 +370,17 @@ async def boundaries(dut, record, part):
 
 @case
 async def bands_even(dut, record):
-    await boundaries(dut, record, 0)
+    await calibrate_each(dut, record, boundary_targets()[0::2])
 
 
 @case
 async def bands_odd(dut, record):
-    await boundaries(dut, record, 1)
+    await calibrate_each(dut, record, boundary_targets()[1::2])
+
+
+@case
+async def bands_windows(dut, record):
+    await calibrate_each(dut, record, window_targets())
 
 
 # ---------------------------------------------------------------------------
