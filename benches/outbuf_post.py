@@ -19,8 +19,11 @@ CHAINS = (("a", 2.4e9), ("b", 3.2e9))
 def missed_cycles(time, ring, output, vdd, start=JUDGE_START):
     """Ring cycles after start without exactly one complete clk_out cycle.
 
-    Each runt of clk_out after start also counts as a missed cycle. Returns
-    the misses and the number of ring cycles judged.
+    clk_out lags the ring by a fixed delay that can fall on a ring edge, so
+    each cycle is judged in a window of one ring period centred on where
+    clk_out's rising edges lie on average (their circular mean phase against
+    the ring). Each runt of clk_out after start also counts as a missed
+    cycle. Returns the misses and the number of ring cycles judged.
     """
     judged = time >= start
     if judged.sum() < 2:
@@ -33,14 +36,22 @@ def missed_cycles(time, ring, output, vdd, start=JUDGE_START):
     edges = times[rising]
     if len(edges) < 3:
         raise MeasurementError("fewer than two ring cycles in the judged window")
+    period = float(np.median(np.diff(edges)))
     found, runts = pulses(time, output, vdd)
     starts = np.array([begin for begin, _, high in found if high])
+
+    centre = 0.0
+    if starts.size:
+        angle = 2 * np.pi * (starts - edges[0]) / period
+        centre = float(np.angle(np.mean(np.exp(1j * angle)))) / (2 * np.pi) * period
+    windows = edges + centre - period / 2
+    windows = windows[(windows >= time[0]) & (windows + period <= time[-1])]
     missed = runts
-    for begin, end in zip(edges[:-1], edges[1:]):
-        count = int(np.count_nonzero((starts >= begin) & (starts < end)))
+    for begin in windows:
+        count = int(np.count_nonzero((starts >= begin) & (starts < begin + period)))
         if count != 1:
             missed += 1
-    return missed, len(edges) - 1
+    return missed, len(windows)
 
 
 def main():

@@ -45,6 +45,19 @@ def test_one_output_cycle_per_ring_cycle(frequency):
     assert cycles == pytest.approx((STOP - outbuf_post.JUDGE_START) * frequency, abs=1.5)
 
 
+@pytest.mark.parametrize("frequency", [2.4e9, 3.2e9])
+def test_output_lagging_by_whole_periods_with_jitter_misses_nothing(frequency):
+    time, ring, _ = ring_and_output(frequency)
+    period = 1 / frequency
+    output = np.zeros(time.size)
+    for k, edge in enumerate(np.arange(period, STOP, period)):
+        rise = edge + (1.5e-12 if k % 2 else -1.5e-12)
+        output[(time >= rise) & (time < rise + period / 2)] = VDD
+    missed, cycles = outbuf_post.missed_cycles(time, ring, output, VDD)
+    assert missed == 0
+    assert cycles >= 20
+
+
 def test_output_at_twice_the_ring_frequency_misses_every_cycle():
     time, ring, output = ring_and_output(2.4e9, output_period_scale=0.5)
     missed, cycles = outbuf_post.missed_cycles(time, ring, output, VDD)
