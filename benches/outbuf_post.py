@@ -44,8 +44,10 @@ def missed_cycles(time, ring, output, vdd, start=JUDGE_START):
     if starts.size:
         angle = 2 * np.pi * (starts - edges[0]) / period
         centre = float(np.angle(np.mean(np.exp(1j * angle)))) / (2 * np.pi) * period
+    # A window is judged only where the pulse that starts in it can end
+    # before the run does.
     windows = edges + centre - period / 2
-    windows = windows[(windows >= time[0]) & (windows + period <= time[-1])]
+    windows = windows[(windows >= time[0]) & (windows + 1.5 * period <= time[-1])]
     missed = runts
     for begin in windows:
         count = int(np.count_nonzero((starts >= begin) & (starts < begin + period)))

@@ -42,7 +42,7 @@ def test_one_output_cycle_per_ring_cycle(frequency):
     time, ring, output = ring_and_output(frequency)
     missed, cycles = outbuf_post.missed_cycles(time, ring, output, VDD)
     assert missed == 0
-    assert cycles == pytest.approx((STOP - outbuf_post.JUDGE_START) * frequency, abs=1.5)
+    assert cycles == pytest.approx((STOP - outbuf_post.JUDGE_START) * frequency - 1.5, abs=1.5)
 
 
 @pytest.mark.parametrize("frequency", [2.4e9, 3.2e9])
@@ -56,6 +56,21 @@ def test_output_lagging_by_whole_periods_with_jitter_misses_nothing(frequency):
     missed, cycles = outbuf_post.missed_cycles(time, ring, output, VDD)
     assert missed == 0
     assert cycles >= 20
+
+
+@pytest.mark.parametrize("duty", [0.52, 0.58])
+def test_a_pulse_cut_by_the_end_of_the_run_is_not_judged(duty):
+    period = 1 / 2.4e9
+    time = np.arange(0.0, STOP, STEP)
+    ring = 3.0 + 0.2 * square(time, period) / VDD
+    phase = (time - LAG) % period
+    output = np.where((time >= LAG) & (phase < duty * period), VDD, 0.0)
+
+    # the run ends after the window of the last rise but before its fall
+    last_rise = LAG + period * np.floor((STOP - LAG - period) / period)
+    end = np.searchsorted(time, last_rise + period / 2 + 2e-12)
+    missed, _ = outbuf_post.missed_cycles(time[:end], ring[:end], output[:end], VDD)
+    assert missed == 0
 
 
 def test_output_at_twice_the_ring_frequency_misses_every_cycle():
@@ -143,12 +158,12 @@ def bench_figures(tmp_path, monkeypatch, capsys, **options):
 def test_main_on_clean_chains(tmp_path, monkeypatch, capsys):
     figures = bench_figures(tmp_path, monkeypatch, capsys)
     assert int(figures["missed_cycles"]) == 0
-    assert int(figures["judged_cycles"]) == pytest.approx((STOP - outbuf_post.JUDGE_START) * 5.6e9, abs=3)
+    assert int(figures["judged_cycles"]) == pytest.approx((STOP - outbuf_post.JUDGE_START) * 5.6e9 - 3, abs=3)
 
 
 def test_main_counts_a_stopped_chain(tmp_path, monkeypatch, capsys):
     figures = bench_figures(tmp_path, monkeypatch, capsys, stop_b=True)
-    assert int(figures["missed_cycles"]) == pytest.approx((STOP - outbuf_post.JUDGE_START) * 3.2e9, abs=1.5)
+    assert int(figures["missed_cycles"]) == pytest.approx((STOP - outbuf_post.JUDGE_START) * 3.2e9 - 1.5, abs=1.5)
 
 
 @pytest.mark.parametrize("frequency_a, frequency_b", [(3.2e9, 2.4e9), (2.4e9, 2.4e9)])
