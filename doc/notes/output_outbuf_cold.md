@@ -40,6 +40,8 @@ With the kept circuit the scratch decks also toggled at the crossings outside th
 
 Bench outbuf gives 0 missed cycles of 54 at every corner at -40, 27 and 125 C (`signoff sim signoff/loft.toml outbuf --corner tt,slow,fast`, schematic, 0.5 CPU-minutes a run). Its first runs stopped with "timestep too small" in a VBIC device at 0.625 ns at 125 C, where edges of the two chains fall together (every 1.25 ns), so chain B starts 0.37 of a time step late.
 
+Outside the sign-off run, `signoff sim signoff/loft.toml outbuf --corner C --at temp=-40,125 --at vdd=V --at vdd33=V33` ran at tt, slow and fast with each of the four pairings of 1.14 or 1.26 V and 3.135 or 3.465 V, 24 runs on the schematic, and gave 0 missed cycles in each. Two of them first showed misses on clocks that toggled every cycle, which were faults of the bench's count. At tt, -40 C and the low supplies clk_out's delay fell on a ring edge, so windows that opened at the ring edges held two output edges and none in turn (3 of 23 cycles). At slow, -40 C, 1.14 V and 3.465 V the last window held a rise whose pulse ended 1 ps after the run (1 cycle). Each cycle is now judged in a window of one ring period centred on the mean phase of clk_out's rising edges, and only where that pulse can end before the run does.
+
 The following table gives `signoff sim signoff/loft.toml gate --corner tt,slow,fast` on the schematic before and after the change.
 
 | Figure | tt | slow | fast |
