@@ -678,3 +678,11 @@ top bands) stays open under the drift row.
      - npn13G2 pair, resistor tail, ahead of the inverters.
      - bench outbuf at -40, 27 and 125 C
      - Yes, no missed cycle (schematic).
+   * - R39
+     - At ss, low supply and -40 C the gain windows of bands 1 and 2 part
+       (3.064 to 3.081 GHz), and calibration failed there.
+     - major
+     - A search that turns back keeps the nearer band, windows extended to
+       the usable range.
+     - bench model, calibration_cold; tb_band_search
+     - Yes, met.

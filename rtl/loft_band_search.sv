@@ -12,11 +12,13 @@ module loft_band_search (
     input  logic [24:0] n_word,
     input  logic        reject,
     input  logic        reject_faster,
+    input  logic        step_back,
     output logic [3:0]  band,
     output logic        neighbour_next,
     output logic        done_next,
     output logic        can_move_faster,
-    output logic        can_move_slower
+    output logic        can_move_slower,
+    output logic        turned
 );
 
     localparam logic [3:0] FIRST_BAND   = 4'd8;
@@ -69,6 +71,9 @@ module loft_band_search (
     assign can_move_faster = band != 4'd0 && moved != MOVED_SLOWER;
     assign can_move_slower = !at_slowest && moved != MOVED_FASTER;
 
+    // a rejection that points back to the band measured before
+    assign turned = reject_faster ? moved == MOVED_SLOWER : moved == MOVED_FASTER;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             band         <= '0;
@@ -105,7 +110,9 @@ module loft_band_search (
                 band <= tested;
             neighbour <= 1'b0;
         end else if (reject) begin
-            if (reject_faster && can_move_faster) begin
+            if (step_back) begin
+                band <= reject_faster ? band - 1'b1 : band + 1'b1;
+            end else if (reject_faster && can_move_faster) begin
                 band  <= band - 1'b1;
                 moved <= MOVED_FASTER;
             end else if (!reject_faster && can_move_slower) begin

@@ -131,7 +131,7 @@ module loft_logic (
     // Sequencer and calibration
     // ======================================================================
     logic        search_begin, measured, neighbour_next, done_next;
-    logic        reject, reject_faster, can_move_faster, can_move_slower;
+    logic        reject, reject_faster, can_move_faster, can_move_slower, turned, step_back;
     logic        trim_start, trim_busy;
     logic [11:0] count;
     logic [3:0]  band_searched;
@@ -156,6 +156,8 @@ module loft_logic (
         .reject_faster   (reject_faster),
         .can_move_faster (can_move_faster),
         .can_move_slower (can_move_slower),
+        .turned          (turned),
+        .step_back       (step_back),
         .trim_start      (trim_start),
         .trim_busy       (trim_busy),
         .count_lo        (count_lo),
@@ -185,11 +187,13 @@ module loft_logic (
         .n_word          (n_word),
         .reject          (reject),
         .reject_faster   (reject_faster),
+        .step_back       (step_back),
         .band            (band_searched),
         .neighbour_next  (neighbour_next),
         .done_next       (done_next),
         .can_move_faster (can_move_faster),
-        .can_move_slower (can_move_slower)
+        .can_move_slower (can_move_slower),
+        .turned          (turned)
     );
 
     loft_trim trim (

@@ -24,6 +24,8 @@ module loft_sequencer (
     output logic        reject_faster,
     input  logic        can_move_faster,
     input  logic        can_move_slower,
+    input  logic        turned,
+    output logic        step_back,
 
     output logic        trim_start,
     input  logic        trim_busy,
@@ -121,6 +123,49 @@ module loft_sequencer (
     assign reject_faster = target > scaled_hi;
 
     // ======================================================================
+    // Gain windows extended to the usable range
+    // ======================================================================
+    // The taps span 0.34 vdd33, and the usable range reaches 1/8 of that
+    // below vlo and 3/16 above vhi at the low supply. Where the gain windows
+    // of two adjacent bands part, a search turns back after the second
+    // rejection, and the band of the two whose window, so extended, holds the
+    // target with the smaller share of its extension used is kept with its
+    // own counts. Excursions and extensions are in 1/16 of an edge.
+    logic [11:0] previous_lo, previous_hi;
+    logic [11:0] spread_now, spread_before;
+    logic [17:0] excess_now, excess_before, limit_now, limit_before;
+    logic        fits_now, fits_before, keep_before, settles;
+
+    function automatic logic [17:0] excess(input logic [32:0] target_value, input logic [11:0] bound,
+                                           input logic above);
+        logic [33:0] gap;
+        gap = above ? {1'b0, target_value} - ({22'b0, bound} << FRACTION)
+                    : ({22'b0, bound} << FRACTION) - {1'b0, target_value};
+        return gap[33] ? '0 : gap[33:16];
+    endfunction
+
+    function automatic logic [17:0] extension(input logic [11:0] spread, input logic above);
+        return above ? 18'(spread) * 18'd3 : 18'(spread) << 1;
+    endfunction
+
+    assign spread_now    = count - count_lo;
+    assign spread_before = previous_hi - previous_lo;
+    assign excess_now    = excess(target, reject_faster ? count : count_lo, reject_faster);
+    assign excess_before = excess(target, reject_faster ? previous_lo : previous_hi, !reject_faster);
+    assign limit_now     = extension(spread_now, reject_faster);
+    assign limit_before  = extension(spread_before, !reject_faster);
+    assign fits_now      = count > count_lo && excess_now <= limit_now;
+    assign fits_before   = previous_hi > previous_lo && excess_before <= limit_before;
+
+    // Shares of the extension compared as excess over 3 or 2, since the
+    // spreads of neighbouring bands differ by a band step only
+    assign keep_before   = fits_before && (!fits_now
+                           || (reject_faster ? 22'(excess_before) * 22'd3 < 22'(excess_now) * 22'd2
+                                             : 22'(excess_before) * 22'd2 < 22'(excess_now) * 22'd3));
+    assign settles       = reject && turned && (fits_now || fits_before);
+    assign step_back     = settles && keep_before;
+
+    // ======================================================================
     // Next state
     // ======================================================================
     state_t first_step;
@@ -150,6 +195,8 @@ module loft_sequencer (
                                next = TRIM;
                            else if (reject_faster ? can_move_faster : can_move_slower)
                                next = PRESET_LO;
+                           else if (settles)
+                               next = TRIM;
                            else
                                next = FAIL;
                        end
@@ -187,8 +234,10 @@ module loft_sequencer (
             current  <= IDLE;
             timer    <= '0;
             base     <= '0;
-            count_lo <= '0;
-            count_hi <= '0;
+            count_lo    <= '0;
+            count_hi    <= '0;
+            previous_lo <= '0;
+            previous_hi <= '0;
         end else begin
             current <= next;
             timer   <= (next != current || restart_timer) ? '0 : timer + 1'b1;
@@ -196,8 +245,16 @@ module loft_sequencer (
                 base <= edges;
             if (current == GAIN_LO && window_end)
                 count_lo <= count;
-            if (current == GAIN_HI && window_end)
+            if (step_back) begin
+                count_lo <= previous_lo;
+                count_hi <= previous_hi;
+            end else if (current == GAIN_HI && window_end) begin
                 count_hi <= count;
+            end
+            if (reject) begin
+                previous_lo <= count_lo;
+                previous_hi <= count;
+            end
         end
     end
 

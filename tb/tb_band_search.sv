@@ -93,6 +93,19 @@ module tb_band_search;
         $display("  state %0d, band %0d, cal_fail %b", dut.state, band, cal_fail);
     endtask
 
+    // Lock after the gain windows of bands 6 and 7 parted, in the band that
+    // the search should keep, with that band's own gain count
+    task automatic window_case(input int n_int, input int x, input int kept, input string name);
+        int spread;
+        calibrate(n_int, x);
+        host.await(host.LOCKED, 4000, reached);
+        host.read(host.CAL, value);
+        spread = int'($floor(192.0 * ring.band_ghz(kept, 0.64 * 3.3)) - $floor(192.0 * ring.band_ghz(kept, 0.30 * 3.3)));
+        host.check(reached && band == 4'(kept) && !cal_fail && value[25:16] >= 10'(spread - 1)
+                   && value[25:16] <= 10'(spread + 1), name);
+        $display("  band %0d, gain count %0d, expected %0d", band, value[25:16], spread);
+    endtask
+
     initial begin
         #1 rst_n = 1'b0;
         repeat (3) @(posedge ref_clk);
@@ -124,8 +137,26 @@ module tb_band_search;
         host.await(host.LOCKED, 3000, reached);
         host.check(reached && band == 4'd6 && !cal_fail, "narrow band 7 rejected, band 6 locks");
 
-        // gap between two bands
+        // Gain windows of bands 6 and 7 part (3.0708 to 3.0926 GHz) while
+        // their usable ranges overlap. Band 7 is searched first, rejected as
+        // too slow, band 6 as too fast, and the nearer of the two in shares
+        // of its extension is kept: band 6 at 3.088 GHz, band 7 at 3.080 GHz.
+        ring.plan(4.0, 0.14, 0.07);
+        ring.gain_per_volt[6] = 0.038;
+        ring.gain_per_volt[7] = 0.030;
+        window_case(24, 738198, 6, "3.088 GHz between parted windows keeps band 6, searched second");
+        window_case(24, 671089, 7, "3.080 GHz between parted windows keeps band 7, searched first");
+
+        // only the band searched first holds it: band 6's window, extended
+        // by 1/8 of its span, ends at 3.0825 GHz
+        ring.gain_per_volt[6] = 0.035;
+        ring.gain_per_volt[7] = 0.035;
+        window_case(24, 671089, 7, "3.080 GHz beyond band 6's extension keeps band 7");
+        ring.plan(4.0, 0.14, 0.07);
+
+        // gap between the usable ranges of two bands
         ring.gain_per_volt[6] = 0.01;
+        ring.gain_per_volt[7] = 0.01;
         failure_case(24, 547766, 6, "target in a gap between bands 6 and 7 fails");
         ring.plan(4.0, 0.14, 0.07);
 
