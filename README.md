@@ -21,25 +21,25 @@ The leaves are in cells/ (one xschem schematic each), the ring, the divider chai
 
 ## 2. Results
 
-The table below gives every row of the specification with its figure at tt, slow and fast. "Schematic" means the transistor schematic with estimated wire loads, simulated by ngspice. Nothing here comes from an extracted layout. Unless a row names its own run, the figures come from `.ci/run` of commit d7204fc in a fresh clone with an empty HOME.
+The table below gives every row of the specification with its figure at tt, slow and fast. "Schematic" means the transistor schematic with estimated wire loads, simulated by ngspice. Nothing here comes from an extracted layout. Unless a row names its own run, the figures come from `.ci/run` of commit eb69633 in a fresh clone with an empty HOME.
 
 | Row of the specification | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
-| Lowest frequency, slowest band | at most 2.4 GHz | 1.448 GHz | 1.201 GHz | 1.777 GHz | schematic, bench ring with the band bleeds (`signoff sim`, see section 2.1) |
-| Highest frequency, fastest band | at least 3.2 GHz | 4.322 GHz | 3.390 GHz | 5.506 GHz | schematic, bench ring with the band bleeds, as above |
-| Overlap of adjacent bands over the usable vctrl range (0.8 V to vdd33 - 0.9 V) | at least 20 % | 32.5 % | 27.3 % | 39.5 % | schematic, bench ring; tt and slow with the band bleeds, fast from the sign-off run before them (40.4 % between bands 0 and 1 with them) |
-| Lock from band-search start | at most 20 us | 13.12 us | 13.15 us | 12.77 us | model with the RTL in cocotb, bench model, `.ci/run` of commit d7204fc |
-| Bandwidth after trim | 1.5 to 2.5 MHz | 1.95 to 2.09 MHz | 1.92 to 2.07 MHz | 2.08 to 2.10 MHz | model with ring_ctrl's measured tuning response, bench model, as above |
-| Phase margin after trim | at least 50 deg | 58.1 deg | 56.1 deg | 59.5 deg | model with ring_ctrl's tuning response (lag at 2 MHz 2.46, 2.63 and 1.98 deg), bench model, as above |
+| Lowest frequency, slowest band | at most 2.4 GHz | 1.447 GHz | 1.200 GHz | 1.775 GHz | schematic, bench ring |
+| Highest frequency, fastest band | at least 3.2 GHz | 4.315 GHz | 3.387 GHz | 5.496 GHz | schematic, bench ring |
+| Overlap of adjacent bands over the usable vctrl range (0.8 V to vdd33 - 0.9 V) | at least 20 % | 32.4 % | 27.2 % | 40.3 % | schematic, bench ring |
+| Lock from band-search start | at most 20 us | 13.12 us | 12.80 us | 12.83 us | model with the RTL in cocotb, bench model |
+| Bandwidth after trim | 1.5 to 2.5 MHz | 1.94 to 2.08 MHz | 1.91 to 1.92 MHz | 2.08 to 2.10 MHz | model with ring_ctrl's measured tuning response, bench model |
+| Phase margin after trim | at least 50 deg | 58.1 deg | 57.4 deg | 59.5 deg | model with ring_ctrl's tuning response (lag at 2 MHz 2.47, 2.63 and 1.98 deg), bench model |
 | Integrated jitter, 3.0 GHz fractional | at most 25 ps rms | not measured | | | the jitter budget is not built |
 | Reference spur after trim | at most -35 dBc | not measured | | | bench spur not built |
-| Monitor detects a 0.5 % error | within 1,024 cycles | 564 cycles | 564 cycles | 564 cycles | model with the RTL, bench model, as above |
-| Monitor never flags in lock | 0 flags | 0 | 0 | 0 | model with the RTL, bench model, as above |
-| Logic around the model | 0 failures | 0 | 1 | 0 | bench model, as above; at slow the temperature ramp from -40 to 125 C takes vctrl from 1.698 to 2.597 V, past the usable range |
+| Monitor detects a 0.5 % error | within 1,024 cycles | 468 cycles | 468 cycles | 468 cycles | model with the RTL, bench model |
+| Monitor never flags in lock | 0 flags | 0 | 0 | 0 | model with the RTL, bench model |
+| Logic around the model | 0 failures | 0 | 1 | 0 | bench model; at slow the temperature ramp from -40 to 125 C takes vctrl from 1.703 to 2.609 V, past the usable range |
 | Shortest output pulse on enable, disable or reference loss | at least 40 % | 48.3 % | 44.1 % | 48.8 % | schematic, bench gate with the output stand-ins at the settled ring top, `signoff sim signoff/loft.toml gate --corner C` (section 2.1) |
 | Power at 3.0 GHz | at most 40 mW | not measured | | | bench power does not run the ring yet (section 5) |
 | Closed transistor loop locks | locked | locked | locked | locked | schematic, bench loop in two runs (section 2.2) |
-| Model against transistors, phase step | within 20 % | 13.2 % | 10.8 % | 7.6 % | bench loop, settling run against the model, `signoff sim signoff/loft.toml loop --corner C` (section 2.2) |
+| Model against transistors, phase step | within 20 % | 13.1 % | 10.6 % | 7.5 % | bench loop, settling run against the model (section 2.2) |
 | Modulator bit-exact against numpy at 314573 and 157287 | 0 mismatches | 0 | | | bench logic (Icarus against model/dsm.py) |
 | Modulator mean over a full cycle | exactly X/2^20 | 0 | | | bench logic |
 | Outputs unknown after reset | 0 | 0 | | | bench logic, Icarus reset test of the modulator, ratio path and loft_logic |
@@ -47,11 +47,11 @@ The table below gives every row of the specification with its figure at tt, slow
 | Modulator flip-flops (stretch at most 52) | reported | 52 | | | bench logic, Yosys |
 | In-band noise against a 20-bit MASH 1-1-1 (stretch at most 1 dB) | reported | +0.049 dB | | | bench logic, numpy model, DC to 2 MHz |
 | Flow slack and routing | no negative slack, 0 violations | not measured | | | the flow is not built |
-| Stretch: fractional spur | at most -45 dBc | -39.3 dBc | -39.2 dBc | -37.0 dBc | model, bench model with the pump law measured at the trim code, as above |
+| Stretch: fractional spur | at most -45 dBc | -39.3 dBc | -39.2 dBc | -37.0 dBc | model, bench model with the pump law measured at the trim code |
 
 ### 2.1 Block benches
 
-The block benches give these further figures on the schematic. The ring and drift rows come from `signoff sim signoff/loft.toml ring` and `... drift` with the band bleeds of ring_band (the note on the ring's top frequency), except the drift row of the loop's bands, which comes from the `.ci/run` of commit 3f45fd3 with ring_ctrl's present Q1. At tt the ring post was completed from its own run plan after the bench's time limit, and at fast only bands 0, 1 and 15 were run. The cp_lock rows come from `signoff sim signoff/loft.toml cp_lock --corner C` with the output held at 0.8 V, mid-range and vdd33 - 0.9 V of each corner, on Gear integration, with the pump's switch-gate change that was later withdrawn (note "Pump charge at zero phase error across the vctrl range", section 7); the present pump gives +8.65 fC at tt, code 8, at the top of the range, the startup row from `signoff sim signoff/loft.toml startup --corner C` at -40 and 125 C on Gear integration, and the other rows from the sign-off run named in section 2.
+The block benches give these further figures on the schematic. The ring and drift rows come from `signoff sim signoff/loft.toml ring` and `... drift` with the band bleeds of ring_band (the note on the ring's top frequency), except the drift row of the loop's bands, which comes from the `.ci/run` of commit eb69633. At tt the ring post was completed from its own run plan after the bench's time limit, and at fast only bands 0, 1 and 15 were run. The cp_lock rows come from `signoff sim signoff/loft.toml cp_lock --corner C` with the output held at 0.8 V, mid-range and vdd33 - 0.9 V of each corner, on Gear integration, with the pump's switch-gate change that was later withdrawn (note "Pump charge at zero phase error across the vctrl range", section 7); the present pump gives +8.65 fC at tt, code 8, at the top of the range, the startup row from `signoff sim signoff/loft.toml startup --corner C` at -40 and 125 C on Gear integration, and the other rows from the sign-off run named in section 2.
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The block benches give these further figures on the schematic. The ring and drif
 | ring | gain against the band's mean slope | 7.2 % | 8.9 % | 7.0 % (bands 0, 1 and 15) |
 | ring | ring and ring_ctrl current, buffers | 3.29, 1.25 mA | 2.99, 1.42 mA | 3.77, 1.24 mA |
 | drift | band 7: span left, drift, margin | 1.99, 0.92, +1.06 % | 2.12, 0.65, +1.47 % | 1.93, 0.87, +1.06 % |
-| drift | loop's bands at N = 24 and 25, worst margin (at least 0) | 4 and 3, -2.131 % (band 3) | 1 and 0, -7.711 % (band 0) | 7 and 6, +0.505 % (band 6) |
+| drift | loop's bands at N = 24 and 25, worst margin (at least 0) | 4 and 3, -2.181 % (band 3) | 1 and 0, -7.767 % (band 0) | 7 and 6, +0.436 % (band 6) |
 | drift | temperature and supply shares | 1.79, 1.18 % | 1.58, 1.36 % | 1.80, 1.25 % |
 | cp | UP and DN at code 32 | 200.0, 199.4 uA | 167.4, 167.0 uA | 236.7, 235.8 uA |
 | cp | dump node against vctrl at full scale | 2.5 mV | 3.9 mV | 1.9 mV |
@@ -69,6 +69,7 @@ The block benches give these further figures on the schematic. The ring and drif
 | preset | taps of vdd33, settling | 0.3006, 0.4705, 0.6402, 527 ns | 0.3023, 0.4721, 0.6400, 638 ns | 0.2996, 0.4700, 0.6404, 414 ns |
 | startup | largest thin-oxide gate voltage, filter hold (-40 / 125 C) | 1.201 / 1.200 V, 0.11 / 0.16 mV | 1.187 / 1.162 V, 0.11 / 0.15 mV | 1.261 / 1.260 V, 0.12 / 0.18 mV |
 | logic | failures, ratio margin | 0, 3.25 ns | | |
+| model | calibration failures at -40 C with the corner's supplies (row calibration_cold) | | 0 | |
 
 The ring's top (band 0, vctrl at vdd33) is set by the steering floor of ring_ctrl, 2.9 to 5.0 % above the top of the usable range. The benches gate, divider and divider_high read it from the ring's operating point (Top frequency of the ring, section 9) and find 4.469, 3.521 and 5.653 GHz at tt, slow and fast. The following table gives the figures of `signoff sim signoff/loft.toml gate --corner tt,slow,fast` with outbuf's npn13G2 input pair (schematic).
 
@@ -94,13 +95,13 @@ Bench loop fits the ring at the corner (band search at vmid with the neighbour c
 | settling run: lost edges, long pulses | 0, 0 | 0, 0 | 0, 0 |
 | settling run: frequency error, worst 16-cycle mean phase error | 33.1 ppm, 30.6 ps | 30.6 ppm, 42.3 ps | 2.4 ppm, 37.6 ps |
 | step_error_pct (model_agreement) | 13.1 | 10.6 | 7.5 |
-| transistor run: ring frequency before pfd_en against N f_ref (within 0.1 %) | -0.0044 % | -0.0523 % | -0.0112 % |
+| transistor run: ring frequency before pfd_en against N f_ref (within 0.1 %) | -0.0072 % | -0.0653 % | -0.0136 % |
 | transistor run: count errors, cycles judged and right | 0 of 10, 10 and 10 | 0 of 10, 10 and 10 | 0 of 10, 10 and 10 |
-| transistor run: charge gain, static offset (within 100 ps) | 0.1115 fC/ps, +75.8 ps | 0.1101 fC/ps, +74.2 ps | 0.1146 fC/ps, +72.2 ps |
+| transistor run: charge gain, static offset (within 100 ps) | 0.1115 fC/ps, +73.9 ps | 0.1099 fC/ps, +73.3 ps | 0.1145 fC/ps, +72.2 ps |
 | transistor run: kit SOA warnings | 0 | 0 | 0 |
 | locked | 1 | 1 | 1 |
 
-All columns come from the `.ci/run` of commit 3f45fd3 in a fresh clone with an empty HOME (schematic), with ring_ctrl's Q1 as the kit's npn13G2v. The transistor run starts from a held state whose bias loads are the cells' own diodes, read from the netlists of the run. At the fitted table's lock voltage the ring of the top runs 0.52 to 0.69 % slow, so a trim run of the top up to pfd_en corrects the filter voltage by the table's local slope. The reference is then placed from the first div_clk edge, 1 ns late on the divider.
+All columns come from the `.ci/run` of commit eb69633 in a fresh clone with an empty HOME (schematic). The transistor run starts from a held state whose bias loads are the cells' own diodes, read from the netlists of the run. At the fitted table's lock voltage the ring of the top runs 0.52 to 0.69 % slow, so a trim run of the top up to pfd_en corrects the filter voltage by the table's local slope. The reference is then placed from the first div_clk edge, 1 ns late on the divider.
 
 The net charge of each cycle is the current through a 0 V source between the pump and cpout, integrated over the cycle. The run counts as locked when every judged period has the right count, the fitted charge law q = a e + b has a positive slope, at least five cycles lie further than three residuals over a from the offset -b/a, and each of them draws charge of the right sign. The offset has its own row. This replaces the earlier criterion, in which every cycle with an error beyond 20 ps had to carry charge of its sign as estimated from the filter nodes. That estimate missed about 0.15 pF at cpout and erred by up to 4 fC a cycle, so a cycle at fast near the loop's own offset was judged wrong. All ten cycles now lie between -1.39 and -0.33 ns, so the offset is the fit's extrapolation and says nothing of the law near zero error, which bench cp_lock measures. The note "Loop: transistor run started in lock and judged on its charge law" gives the runs.
 
@@ -124,32 +125,33 @@ The Python packages are listed in requirements.txt, and `make` and `make test` i
 
 `make test` samples /proc every 0.5 s while `signoff run` goes on and prints the CPU-minutes of every bench process, corners and fault reruns (tools/cpu_sampler.py, tools/cpu_table.py). The sampled processes lose at most one interval each, and the remainder of the run's own CPU time is printed as "signoff and short processes". The account gates nothing.
 
-The following table gives the account of the whole `.ci/run` of commit 3f45fd3 in a fresh clone with a copy of shared beside it and an empty HOME, on an otherwise idle 8-core machine. It ended SIGNOFF OPEN with both faults caught, in 4,008 s of wall time and 30,618 s of CPU by `/usr/bin/time`.
+The following table gives the account of the whole `.ci/run` of commit eb69633 in a fresh clone with a copy of shared beside it and an empty HOME, on an otherwise idle 8-core machine. It ended SIGNOFF OPEN with both faults caught, in 3,483 s of wall time and 24,927 s of CPU by `/usr/bin/time`. The slow column of bench model holds its run at -40 C for the row calibration_cold.
 
 | Bench | tt | slow | fast | Faults | Total (CPU-minutes) |
 |---|---|---|---|---|---|
-| model | 28.1 | 26.8 | 32.4 | 90.5 | 177.7 |
-| loop | 30.0 | 28.5 | 32.6 | 0.0 | 91.1 |
-| ring | 19.5 | 20.6 | 27.9 | 0.0 | 68.0 |
-| cp_lock | 15.5 | 15.2 | 14.4 | 0.0 | 45.2 |
-| drift | 10.0 | 20.9 | 8.3 | 0.0 | 39.3 |
-| startup | 8.4 | 8.8 | 8.3 | 0.0 | 25.6 |
-| divider_high | 6.4 | 6.6 | 9.3 | 0.0 | 22.3 |
-| divider | 5.3 | 5.2 | 7.0 | 0.0 | 17.5 |
-| gate | 1.9 | 1.7 | 2.8 | 0.0 | 6.4 |
-| logic | 1.2 | 0.0 | 0.0 | 1.8 | 3.1 |
-| pfd | 1.1 | 1.0 | 1.0 | 0.0 | 3.1 |
-| power | 3.0 | 0.0 | 0.0 | 0.0 | 3.0 |
-| cp | 0.2 | 0.2 | 0.2 | 0.0 | 0.6 |
-| preset | 0.1 | 0.1 | 0.1 | 0.0 | 0.3 |
-| bias | 0.1 | 0.1 | 0.1 | 0.0 | 0.2 |
+| model | 20.7 | 40.2 | 24.7 | 52.3 | 138.0 |
+| loop | 26.8 | 25.4 | 29.3 | 0.0 | 81.6 |
+| ring | 14.0 | 15.2 | 21.2 | 0.0 | 50.4 |
+| cp_lock | 12.5 | 13.4 | 12.7 | 0.0 | 38.6 |
+| drift | 9.5 | 17.0 | 7.6 | 0.0 | 34.1 |
+| startup | 6.3 | 6.3 | 6.0 | 0.0 | 18.6 |
+| divider_high | 5.3 | 4.8 | 6.2 | 0.0 | 16.3 |
+| divider | 4.1 | 3.6 | 4.9 | 0.0 | 12.6 |
+| outbuf | 2.1 | 2.0 | 2.0 | 0.0 | 6.1 |
+| gate | 1.5 | 1.3 | 2.2 | 0.0 | 5.1 |
+| power | 2.5 | 0.0 | 0.0 | 0.0 | 2.5 |
+| pfd | 0.9 | 0.8 | 0.7 | 0.0 | 2.4 |
+| logic | 1.0 | 0.0 | 0.0 | 1.1 | 2.1 |
+| cp | 0.2 | 0.2 | 0.1 | 0.0 | 0.5 |
+| preset | 0.1 | 0.1 | 0.1 | 0.0 | 0.2 |
+| bias | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
 | lpf | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| signoff and short processes | | | | | 3.7 |
-| pytest | | | | | 1.5 |
-| sampler | | | | | 2.0 |
-| total | | | | | 510.3 |
+| signoff and short processes | | | | | 4.0 |
+| pytest | | | | | 1.1 |
+| sampler | | | | | 1.1 |
+| total | | | | | 415.4 |
 
-That is over the 450 CPU-minutes aimed at. The same benches (ring_ctrl's Q1 aside) took 286 CPU-minutes by `/usr/bin/time` in 3,344 s in the `.ci/run` of commit 43acb3a on an earlier day, and two further runs of this commit's benches on the same day as the table took 530.3 and 506.6 CPU-minutes, with other simulations beside them. cp_lock, whose circuit did not change, took 24.1 CPU-minutes in the `.ci/run` of commit 525aadb on that earlier day and 45.2 in the table, and /proc/stat showed under 1 % of steal time, so the CPU time of a bench follows the machine that runs it by up to a factor of two. The parts still to come are estimated at about 95 CPU-minutes (drawn CML 2/3 configuration 25, of which its DRC, LVS and extraction take under a minute and bench div23 3 to 4 CPU-minutes a corner in single runs; jitter budget in bench model with its fault rerun 25; spur with five samples 10 to 15; power from the held start 20 to 25; flow 5; second circuit fault 4 to 10). With them the run above would take about 4,750 s by its own ratio of wall to CPU time, under the 5,000 s allowed and well under CI's 7,200 s.
+That is within the 450 CPU-minutes aimed at, but by less than the spread between days. The `.ci/run` of commit c139e49 earlier the same day, with the same benches but for calibration_cold's run, took 295.3 CPU-minutes by the account in 2,562 s, and runs of unchanged benches on other days differed by up to a factor of two with under 1 % of steal time in /proc/stat. Bench outbuf (nine runs of about 30 s) and calibration_cold's model run at slow and -40 C (about 16 CPU-minutes alone) are the two benches added since the account of commit 3f45fd3. The parts still to come are estimated at about 95 CPU-minutes (drawn CML 2/3 configuration 25, of which its DRC, LVS and extraction take under a minute and bench div23 3 to 4 CPU-minutes a corner in single runs; jitter budget in bench model with its fault rerun 25; spur with five samples 10 to 15; power from the held start 20 to 25; flow 5; second circuit fault 4 to 10). With them the run above would take about 4,280 s by its own ratio of wall to CPU time, under the 5,000 s allowed and well under CI's 7,200 s.
 
 The benches were made cheaper without measuring less. The cocotb cases of bench model run without pytest's assertion rewriting, which recompiled numpy and scipy in every case, and the loop model imports scipy.signal only where it is used. cp_lock steps its law by 20 ps only within 0.3 ns of zero and by 100 ps out to 1.5 ns, and judges the charge at the ends of the vctrl range over five points (736 s at tt against 1498 s, note "Pump charge at zero phase error across the vctrl range", section 5). Bench ring lets its end-point tuning runs at slow serve as swing checks (980 against 1041 s). The loop model's steps are faster with identical records, and bench model runs one spur run for each FREQ word. Pools that follow signoff's job count were measured and did not cut the CPU of a run (note "CPU time of the benches", section 2). Bench loop's transistor run waits 3.8 ns instead of 9.7 ns for its first reference edge, but its trim run adds about 180 s, so the bench did not get cheaper. Every ngspice, Icarus and cocotb run inside a bench is stopped by a limit on its own CPU time.
 
@@ -261,7 +263,7 @@ Bench model (benches/model_bench.py) measures at its corner the ring's tuning ta
 
 Every row and part of the specification that is not met or not built is listed, with its reason, in signoff/pending, which CI prints. The main ones are these:
 
-- The bands that the loop uses drift more over temperature than band 7, for which ring_ctrl's temperature mix was set. Bench drift now judges them and misses its margin at slow (-7.711 %, band 0) and tt (-2.131 %, band 3) in the `.ci/run` of commit 3f45fd3. At slow the cocotb temperature ramp at N = 24.3 (band 1) takes vctrl from 1.698 to 2.597 V, past the usable range's top of 2.235 V. Nine attempts are recorded in the note on the ring's drift, section 6.
+- The bands that the loop uses drift more over temperature than band 7, for which ring_ctrl's temperature mix was set. Bench drift now judges them and misses its margin at slow (-7.767 %, band 0) and tt (-2.181 %, band 3) in the `.ci/run` of commit eb69633. At slow the cocotb temperature ramp at N = 24.3 (band 1) takes vctrl from 1.703 to 2.609 V, past the usable range's top of 2.235 V. Nine attempts are recorded in the note on the ring's drift, section 6.
 - The filter's margin at the fixed 150 uA of its own row is 53.9 degrees at slow, where that current puts the crossover at 2.66 MHz. Three attempts each break another rule of the filter.
 - The pump's zero-error charge reaches +10 fC at the top of the usable vctrl range. Its fix met the row in bench cp_lock, but broke the settling run's operating point at slow and fast, and with nodesets that mend it the transistor run's static offset came out at +101.4 ps at tt; nine attempts are recorded (note "Pump charge at zero phase error across the vctrl range").
 - The top band's gain is 401 MHz/V at fast against its 350 MHz/V row, and the buffers draw 1.42 mA at slow against 1.3 mA. Three or more attempts of each are recorded.
