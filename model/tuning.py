@@ -146,11 +146,15 @@ def lag_deg(frequency, response, at=LAG_FREQUENCY):
     return float(-np.degrees(np.interp(math.log(at), np.log(frequency), phase)))
 
 
+def _in_check_band(frequency):
+    return (frequency >= CHECK_BAND[0] * 0.999) & (frequency <= CHECK_BAND[1] * 1.001)
+
+
 def lags(frequency, response):
     """True where the phase lies below zero over all of CHECK_BAND."""
     frequency, response = _normalised(frequency, response)
     _, phase = _log_response(response)
-    check = (frequency >= CHECK_BAND[0] * 0.999) & (frequency <= CHECK_BAND[1] * 1.001)
+    check = _in_check_band(frequency)
     return bool(np.count_nonzero(check) >= 3 and np.all(phase[check] < 0))
 
 
@@ -165,7 +169,7 @@ def fit_response(frequency, response):
     frequency, response = _normalised(frequency, response)
     magnitude, phase = _log_response(response)
     inside = (frequency >= FIT_BAND[0] * 0.999) & (frequency <= FIT_BAND[1] * 1.001)
-    check = (frequency >= CHECK_BAND[0] * 0.999) & (frequency <= CHECK_BAND[1] * 1.001)
+    check = _in_check_band(frequency)
     if np.count_nonzero(inside) < MIN_POINTS or np.count_nonzero(check) < 3:
         raise MeasureError("tuning response holds too few points in the fit band")
     if not np.all(phase[check] < 0):
