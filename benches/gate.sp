@@ -1,6 +1,7 @@
 LOFT gate: output pulses on enable, disable and reference loss
 * ---------------------------------------------------------------------------
-* gate.sp: output chain at the ring top, pulses, duty and stuck low
+* gate.sp: output chain at 3.2 GHz and at the ring top: pulses on enable
+* and disable, the enable's phase swept, duty and stuck low
 * ---------------------------------------------------------------------------
 .include $ROOT/spice/ring.sp
 .include $ROOT/benches/ring_top.sp
@@ -8,7 +9,11 @@ LOFT gate: output pulses on enable, disable and reference loss
 * The enable events start once the output chains have settled from zero.
 .param tenable = 6n
 
+* The sweep run (chain S) replaces chains A and B after their run.
+.param sweep_run = 0
+
 .if (ring_run == 0)
+.if (sweep_run == 0)
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -79,6 +84,31 @@ xoutb bufb_p bufb_n ckb ib_outb vdd33 vddb 0 outbuf
 xgateb ckb enb clk_outb vddb 0 gate
 cwckb ckb 0 5f
 cloadb clk_outb 0 100f
+
+.else
+* ---------------------------------------------------------------------------
+* Chain S, 3.2 GHz, enable edges swept through the clock edge
+* ---------------------------------------------------------------------------
+* As chain A, from a stand-in with the ring's edge at 3.2 GHz, set by the
+* control block. The chain starts from zero with the supplies.
+vsup33s vdd33s 0  pwl(0 0 1n {vdd33})
+vsups   vdds   0  pwl(0 0 1n {vdd})
+ibufs   vdd33s ib_bufs  50u
+iouts   vdd33s ib_outs  50u
+vringsp vdd33s rings_p pulse(0 0 0 20p 20p 100p 200p)
+vringsn vdd33s rings_n pulse(0 0 0 20p 20p 100p 200p)
+rringsp rings_p ins_p 300
+rringsn rings_n ins_n 300
+xcmls   ins_p ins_n bufs_p bufs_n ib_bufs vdd33s 0 cml_buf
+xouts   bufs_p bufs_n cks ib_outs vdd33s vdds 0 outbuf
+cwcks   cks    0  5f
+* out_en through a kit buffer with 100 ps source edges. Its delay, high
+* time and period are set from the first run of this chain.
+venables enable_s 0 pulse(0 {vdd} 1 100p 100p 4.9n 10n)
+xens    ens enable_s vdds 0 sg13g2_buf_1
+xgates  cks ens clk_outs vdds 0 gate
+cloads  clk_outs 0 100f
+.endif
 .endif
 
 .control
@@ -118,5 +148,57 @@ alter @vringbp[pulse] = [ $high $low 0 $&edge $&edge $&width_b $&period_b ]
 alter @vringbn[pulse] = [ $low $high 0 $&edge $&edge $&width_b $&period_b ]
 tran $&output_step 35n 0 $&output_step uic
 wrdata gate_wave.data v(ringa_p) v(ena) v(cka) v(clk_outa) i(vsupa) v(ringb_p) v(ckb) v(clk_outb)
+
+* ---------------------------------------------------------------------------
+* Enable sweep
+* ---------------------------------------------------------------------------
+* The stand-in repeats the ring's stage at 3.2 GHz with the edge of a ring
+* in a slower band, whose waveform keeps its shape, so the edge read at the
+* top scales with the period (up to 45 % of it), as in bench outbuf. A first
+* run of chain S with the enable low reads the period of clk_ring (cks, the
+* gate's clock as in loft_top) over 16 periods after 10 ns, and its rising
+* edge after 12 ns. The second run repeats it to that point and then toggles
+* the enable every 32 periods plus 2 ps, so that 31 enable cycles move its
+* rise (at mid-swing) from 30 ps before that edge to 30 ps after it, and its
+* fall, 16 periods later, alike.
+let edge_s = $edge * fast * period_a
+if edge_s > 0.45 * period_a
+  let edge_s = 0.45 * period_a
+end
+let width_s = period_a / 2 - edge_s
+set edge_s = "$&edge_s"
+set width_s = "$&width_s"
+set period_s = "$&period_a"
+destroy all
+alterparam sweep_run=1
+reset
+option method=trap
+alter @vringsp[pulse] = [ $high $low 0 $edge_s $edge_s $width_s $period_s ]
+alter @vringsn[pulse] = [ $low $high 0 $edge_s $edge_s $width_s $period_s ]
+save cks vdds
+tran 3p 16n 0 3p uic
+meas tran vdd_level find v(vdds) at=1n
+let clk_mid = vdd_level / 2
+meas tran sweep_edge when v(cks)=$&clk_mid rise=1 td=12n
+meas tran sweep_first_edge when v(cks)=$&clk_mid rise=1 td=10n
+meas tran sweep_last_edge when v(cks)=$&clk_mid rise=17 td=10n
+let sweep_ring = (sweep_last_edge - sweep_first_edge) / 16
+let sweep_cycle = 32 * sweep_ring + 2e-12
+let sweep_delay = sweep_edge - 30e-12 - 50e-12
+let sweep_high = 16 * sweep_ring - 100e-12
+let sweep_end = sweep_delay + 31 * sweep_cycle - 0.5e-9
+set sweep_level = "$&vdd_level"
+set sweep_delay = "$&sweep_delay"
+set sweep_high = "$&sweep_high"
+set sweep_cycle = "$&sweep_cycle"
+set sweep_end = "$&sweep_end"
+destroy all
+reset
+save enable_s ens cks clk_outs xgates.pass
+alter @vringsp[pulse] = [ $high $low 0 $edge_s $edge_s $width_s $period_s ]
+alter @vringsn[pulse] = [ $low $high 0 $edge_s $edge_s $width_s $period_s ]
+alter @venables[pulse] = [ 0 $sweep_level $sweep_delay 100p 100p $sweep_high $sweep_cycle ]
+tran 3p $sweep_end 0 3p uic
+wrdata gate_sweep.data v(enable_s) v(ens) v(cks) v(clk_outs) v(xgates.pass)
 .endc
 .end

@@ -179,6 +179,90 @@ def stuck_low(time, clock, output, vdd, frequency):
     return 1 if output.max() < FAR_LOW * vdd else 0
 
 
+def sweep_cycles(time, clock, enable, output, vdd, period):
+    """Each enable cycle of the sweep run: offsets of its edges and its pulses.
+
+    clock is clk_ring, the gate's clock, and enable the source of out_en. A
+    cycle's offsets are the times from the nearest rising edge of clock to
+    the enable's rise and to its fall, each within half a period. A cycle runs
+    from one rise of the enable to the next (or the end of the run), and its
+    pulses are the output's complete pulses that start inside it. A cycle
+    without a high pulse while enabled, or with one starting less than 1 ns
+    before the next rise (the gate never closed), is a missed cycle.
+    """
+    clock_times, clock_rising = crossings(time, clock, MIDDLE * vdd)
+    clock_edges = clock_times[clock_rising]
+    if len(clock_edges) < 3:
+        raise MeasurementError("clk_ring does not toggle in the sweep run")
+    edges, rising = crossings(time, enable, MIDDLE * vdd)
+    rises, falls = edges[rising], edges[~rising]
+    if rises.size == 0:
+        raise MeasurementError("the sweep's enable never rises")
+    found, _ = pulses(time, output, vdd)
+
+    def offset(edge):
+        nearest = clock_edges[np.argmin(np.abs(clock_edges - edge))]
+        if abs(edge - nearest) > 0.5 * period:
+            raise MeasurementError(f"no clock edge near the enable edge at {edge:.4e} s")
+        return edge - nearest
+
+    cycles = []
+    for index, rise in enumerate(rises):
+        last = index + 1 == rises.size
+        end = time[-1] if last else rises[index + 1]
+        later = falls[(falls > rise) & (falls < end)]
+        if later.size != 1:
+            raise MeasurementError(f"the enable cycle at {rise:.4e} s has {later.size} falls")
+        fall = later[0]
+        inside = [p for p in found if rise < p[0] < end]
+        highs = [p for p in inside if p[2]]
+        enabled = [p for p in highs if p[0] < fall]
+        late = [] if last else [p for p in highs if p[0] > end - 1e-9]
+        cycles.append({
+            "rise_offset": offset(rise),
+            "fall_offset": offset(fall),
+            "shortest": min((p[1] for p in inside), default=None),
+            "missed": not enabled or bool(late),
+        })
+    return cycles
+
+
+def pass_margin(time, clock, gate_pass, vdd):
+    """Smallest time left between a move of pass and the next rising clock edge.
+
+    The gate's last latch opens when the clock falls, so a move of pass
+    (mid-swing) inside a low phase must be over before the clock rises again;
+    its margin is the time to that rising edge. A move inside a high phase
+    cuts that pulse, and counts as minus its distance to the nearer edge of
+    that high phase.
+    """
+    clock_times, clock_rising = crossings(time, clock, MIDDLE * vdd)
+    moves, _ = crossings(time, gate_pass, MIDDLE * vdd)
+    margins = []
+    for move in moves:
+        before = np.nonzero(clock_times < move)[0]
+        after = np.nonzero(clock_times > move)[0]
+        if before.size == 0 or after.size == 0:
+            continue
+        to_next = clock_times[after[0]] - move
+        if clock_rising[before[-1]]:
+            margins.append(-min(move - clock_times[before[-1]], to_next))
+        else:
+            margins.append(to_next)
+    if not margins:
+        raise MeasurementError("pass never moves between two clock edges")
+    return min(margins)
+
+
+def sweep_coverage(offsets, reach=25e-12, gap=4e-12):
+    """Raise unless the offsets reach +-reach around the edge with no wider gap."""
+    ordered = np.sort(np.asarray(offsets))
+    if ordered.size < 2 or ordered[0] > -reach or ordered[-1] < reach:
+        raise MeasurementError(f"the sweep does not reach {reach * 1e12:.0f} ps on both sides of the edge")
+    if np.max(np.diff(ordered)) > gap:
+        raise MeasurementError(f"the sweep leaves a gap wider than {gap * 1e12:.0f} ps")
+
+
 # ---------------------------------------------------------------------------
 # Bench run
 # ---------------------------------------------------------------------------
@@ -228,7 +312,8 @@ def main():
         raise MeasurementError("chain B, at the ring top, is not faster than chain A")
     output = waves["v(clk_outa)"]
 
-    print(f"min_pulse_pct = {min_pulse_pct(time, output, vdd, period):.2f}")
+    chain_pct = min_pulse_pct(time, output, vdd, period)
+    print(f"chain_min_pulse_pct = {chain_pct:.2f}")
     print(f"duty_pct = {duty_pct(time, output, vdd, period):.2f}")
     latency = enable_latency(time, waves["v(ena)"], output, vdd)
     print(f"latency_ns = {latency * 1e9:.3f}")
@@ -239,6 +324,28 @@ def main():
     print(f"fast_ghz = {1e-9 / fast_period:.4f}")
     print(f"stuck_low_ok = {stuck_low(time, waves['v(ckb)'], waves['v(clk_outb)'], vdd, 1 / fast_period)}")
     print(f"outbuf_duty_pct = {duty_pct(time, waves['v(ckb)'], vdd, fast_period):.2f}")
+
+    # Sweep run: the ring itself drives the chain, and the enable's edges
+    # step through clk_ring's rising edge.
+    sweep = read_waves(folder / "gate_sweep.data")
+    start = clock_start(sweep["time"], sweep["v(cks)"], vdd)
+    settled = sweep["time"] >= start
+    sweep = {name: wave[settled] for name, wave in sweep.items()}
+    ring_period = period_of(sweep["time"], sweep["v(cks)"])
+    cycles = sweep_cycles(sweep["time"], sweep["v(cks)"], sweep["v(enable_s)"],
+                          sweep["v(clk_outs)"], vdd, ring_period)
+    sweep_coverage([cycle["rise_offset"] for cycle in cycles])
+    sweep_coverage([cycle["fall_offset"] for cycle in cycles])
+    sweep_pct = min_pulse_pct(sweep["time"], sweep["v(clk_outs)"], vdd, ring_period)
+    timed = [cycle for cycle in cycles if cycle["shortest"] is not None]
+    worst = min(timed, key=lambda cycle: cycle["shortest"])
+    print(f"sweep_ghz = {1e-9 / ring_period:.4f}")
+    print(f"sweep_min_pulse_pct = {sweep_pct:.2f}")
+    print(f"sweep_worst_offset_ps = {worst['rise_offset'] * 1e12:.1f}")
+    print(f"sweep_missed = {sum(cycle['missed'] for cycle in cycles)}")
+    margin = pass_margin(sweep["time"], sweep["v(cks)"], sweep["v(xgates.pass)"], vdd)
+    print(f"sweep_pass_margin_pct = {100 * margin / ring_period:.2f}")
+    print(f"min_pulse_pct = {min(chain_pct, sweep_pct):.2f}")
 
 
 if __name__ == "__main__":

@@ -176,8 +176,59 @@ def write_bench(folder, fast_scale=1.3, bump=False, main_scale=1.0, power_up_bum
     (folder / "gate_wave.data").write_text("\n".join(lines) + "\n")
 
 
-def bench_figures(tmp_path, monkeypatch, capsys, **options):
+def ramp_clock(time, period, edge=20e-12):
+    """Clock with linear edges whose rising mid-swing falls on whole periods."""
+    phase = (time + period / 4) % period - period / 4
+    inside = np.minimum(phase, period / 2 - phase)
+    return VDD * np.clip(0.5 + inside / edge, 0.0, 1.0)
+
+
+def sweep_waves(cycles=31, first=-30e-12, step=2e-12, cut=None, sample=1e-12, stuck=None):
+    """Columns of a sweep run: clock, enable cycles walking by step, gated output.
+
+    Cycle k rises first + k * step after a rising clock edge and falls ten
+    periods later (20 ps linear edges); the output passes whole pulses from
+    the third rising edge after each rise to the last before the fall.
+    cut = (k, share) makes the first pulse of cycle k that share of a period,
+    cut at its start; stuck = k keeps the output running through cycle k's
+    low time.
+    """
+    period, edge = PERIOD, 20e-12
+    time = np.arange(0.0, (4 + 20 * cycles + 2) * period, sample)
+    clock = ramp_clock(time, period)
+    enable = np.zeros_like(time)
+    output = np.zeros_like(time)
+    for k in range(cycles):
+        rise = (4 + 20 * k) * period + first + k * step
+        fall = rise + 10 * period
+        enable += VDD * np.clip(0.5 + np.minimum(time - rise, fall - time) / edge, 0.0, 1.0)
+        gate_open = (np.ceil(rise / period) + 2) * period - period / 4
+        gate_close = (np.ceil(fall / period) + 2) * period - period / 4
+        if stuck == k:
+            gate_close = (4 + 20 * (k + 1)) * period + period / 4
+        window = (time >= gate_open) & (time < gate_close)
+        output[window] = clock[window]
+        if cut and cut[0] == k:
+            output[(time >= gate_open) & (time < gate_open + (0.75 - cut[1]) * period)] = 0.0
+    gate_pass = np.zeros_like(time)
+    for k in range(cycles):
+        rise = (4 + 20 * k) * period + first + k * step
+        opened = (np.ceil(rise / period) + 1) * period + 0.75 * period
+        closed = (np.ceil((rise + 10 * period) / period) + 1) * period + 0.75 * period
+        gate_pass += VDD * np.clip(0.5 + np.minimum(time - opened, closed - time) / edge, 0.0, 1.0)
+    return {"time": time, "v(enable_s)": enable, "v(ens)": enable, "v(cks)": clock,
+            "v(clk_outs)": output, "v(xgates.pass)": gate_pass}
+
+
+def write_waves(path, columns):
+    lines = [" ".join(columns)]
+    lines += [" ".join(f"{value:.6e}" for value in row) for row in zip(*columns.values())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def bench_figures(tmp_path, monkeypatch, capsys, sweep=None, **options):
     write_bench(tmp_path, **options)
+    write_waves(tmp_path / "gate_sweep.data", sweep or sweep_waves())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     gate_post.main()
@@ -192,6 +243,9 @@ def test_main_on_a_clean_burst(tmp_path, monkeypatch, capsys):
     assert float(figures["fast_ghz"]) == pytest.approx(1.3e-9 / PERIOD, rel=0.01)
     assert float(figures["stuck_low_ok"]) == 1
     assert float(figures["outbuf_duty_pct"]) == pytest.approx(50.0, abs=1.0)
+    assert float(figures["sweep_min_pulse_pct"]) == pytest.approx(50.0, abs=1.0)
+    assert float(figures["sweep_missed"]) == 0
+    assert float(figures["sweep_pass_margin_pct"]) == pytest.approx(25.0, abs=1.0)
 
 
 def test_main_fails_the_stuck_low_check_on_a_bump(tmp_path, monkeypatch, capsys):
@@ -231,3 +285,104 @@ def test_clock_start_needs_a_full_swing(level):
     clock = 0.5 * clock + 0.3 if level < 1 else clock
     with pytest.raises(gate_post.MeasurementError):
         gate_post.clock_start(time, clock, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Enable sweep
+# ---------------------------------------------------------------------------
+def sweep_of(**options):
+    waves = sweep_waves(**options)
+    return gate_post.sweep_cycles(waves["time"], waves["v(cks)"], waves["v(enable_s)"],
+                                  waves["v(clk_outs)"], VDD, PERIOD)
+
+
+def test_sweep_offsets_keep_their_sign():
+    cycles = sweep_of(cycles=5, first=-7e-12, step=5e-12)
+    assert len(cycles) == 5
+    assert [c["rise_offset"] * 1e12 for c in cycles] == pytest.approx([-7, -2, 3, 8, 13], abs=0.5)
+    assert [c["fall_offset"] * 1e12 for c in cycles] == pytest.approx([-7, -2, 3, 8, 13], abs=0.5)
+    assert not any(c["missed"] for c in cycles)
+
+
+def test_sweep_finds_the_cut_cycle():
+    cycles = sweep_of(cycles=6, cut=(4, 0.3))
+    shortest = [c["shortest"] / PERIOD for c in cycles]
+    assert shortest[4] == pytest.approx(0.3, abs=0.01)
+    assert min(shortest[:4] + shortest[5:]) == pytest.approx(0.5, abs=0.01)
+
+
+def test_sweep_counts_a_gate_that_never_closes():
+    cycles = sweep_of(cycles=4, stuck=1)
+    assert [c["missed"] for c in cycles] == [False, True, False, False]
+
+
+def test_sweep_counts_a_dead_gate():
+    waves = sweep_waves(cycles=3)
+    waves["v(clk_outs)"][:] = 0.0
+    waves["v(clk_outs)"][-200:-100] = VDD
+    cycles = gate_post.sweep_cycles(waves["time"], waves["v(cks)"], waves["v(enable_s)"],
+                                    waves["v(clk_outs)"], VDD, PERIOD)
+    assert [c["missed"] for c in cycles] == [True, True, True]
+
+
+def test_sweep_needs_a_fall_in_each_cycle():
+    waves = sweep_waves(cycles=3)
+    waves["v(enable_s)"][waves["time"] > waves["time"][-1] - 6e-9] = VDD
+    with pytest.raises(gate_post.MeasurementError):
+        gate_post.sweep_cycles(waves["time"], waves["v(cks)"], waves["v(enable_s)"],
+                               waves["v(clk_outs)"], VDD, PERIOD)
+
+
+def test_sweep_coverage():
+    gate_post.sweep_coverage(np.arange(-30e-12, 31e-12, 2e-12))
+    with pytest.raises(gate_post.MeasurementError):
+        gate_post.sweep_coverage(np.arange(-30e-12, 20e-12, 2e-12))
+    with pytest.raises(gate_post.MeasurementError):
+        gate_post.sweep_coverage(np.arange(-20e-12, 31e-12, 2e-12))
+    with pytest.raises(gate_post.MeasurementError):
+        gate_post.sweep_coverage(np.arange(-30e-12, 31e-12, 6e-12))
+
+
+def test_main_takes_the_worse_of_chain_and_sweep(tmp_path, monkeypatch, capsys):
+    figures = bench_figures(tmp_path, monkeypatch, capsys, sweep=sweep_waves(cut=(17, 0.31)))
+    assert float(figures["sweep_min_pulse_pct"]) == pytest.approx(31.0, abs=1.0)
+    assert float(figures["chain_min_pulse_pct"]) == pytest.approx(50.0, abs=1.0)
+    assert float(figures["min_pulse_pct"]) == pytest.approx(31.0, abs=1.0)
+    assert float(figures["sweep_worst_offset_ps"]) == pytest.approx(4.0, abs=0.5)
+
+
+def test_main_fails_without_the_sweep(tmp_path, monkeypatch):
+    write_bench(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(gate_post.MeasurementError):
+        gate_post.main()
+
+
+@pytest.mark.parametrize("early, late", [(0.60, 0.95), (0.95, 0.60)])
+def test_pass_margin_in_the_low_phase(early, late):
+    time = np.arange(0.0, 12 * PERIOD, 1e-12)
+    clock = ramp_clock(time, PERIOD)
+    gate_pass = np.where((time > (3 + early) * PERIOD) & (time < (8 + late) * PERIOD), VDD, 0.0)
+    # a move at 0.60 of a period is 0.40 of a period before the next rise,
+    # one at 0.95 only 0.05: the smaller margin wins either way
+    assert gate_post.pass_margin(time, clock, gate_pass, VDD) == pytest.approx(0.05 * PERIOD, abs=2e-12)
+
+
+def test_pass_margin_counts_to_the_next_rise():
+    time = np.arange(0.0, 12 * PERIOD, 1e-12)
+    clock = ramp_clock(time, PERIOD)
+    gate_pass = np.where((time > 3.52 * PERIOD) & (time < 8.70 * PERIOD), VDD, 0.0)
+    assert gate_post.pass_margin(time, clock, gate_pass, VDD) == pytest.approx(0.30 * PERIOD, abs=2e-12)
+
+
+def test_pass_margin_in_the_high_phase_is_negative():
+    time = np.arange(0.0, 12 * PERIOD, 1e-12)
+    clock = ramp_clock(time, PERIOD)
+    gate_pass = np.where((time > 3.75 * PERIOD) & (time < 8.15 * PERIOD), VDD, 0.0)
+    assert gate_post.pass_margin(time, clock, gate_pass, VDD) == pytest.approx(-0.15 * PERIOD, abs=2e-12)
+
+
+def test_pass_margin_needs_a_move():
+    time = np.arange(0.0, 12 * PERIOD, 1e-12)
+    with pytest.raises(gate_post.MeasurementError):
+        gate_post.pass_margin(time, ramp_clock(time, PERIOD), np.zeros(time.size), VDD)
