@@ -46,7 +46,7 @@ cckn ckn 0 38f
 cobp obp 0 8f
 cobn obn 0 8f
 vsup12  vdd 0 {vdd}
-xoutbuf obp obn clk_ring out_bias vdd33 vdd 0 outbuf
+xoutbuf obp obn clk_ring clk_ring_n out_bias vdd33 vdd 0 outbuf
 cclk    clk_ring 0 5f
 
 * The ring starts from its free operating point, balanced, and a 1 V edge

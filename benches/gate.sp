@@ -71,18 +71,20 @@ xenb enb enable_b vddl 0 sg13g2_buf_1
 * Chain A, 3.2 GHz, enable toggled
 * ---------------------------------------------------------------------------
 xcmla ina_p ina_n bufa_p bufa_n ib_bufa vdd33 0 cml_buf
-xouta bufa_p bufa_n cka ib_outa vdd33 vdda 0 outbuf
-xgatea cka ena clk_outa vdda 0 gate
+xouta bufa_p bufa_n cka cka_n ib_outa vdd33 vdda 0 outbuf
+xgatea cka cka_n ena clk_outa vdda 0 gate
 cwcka cka 0 5f
+cwckan cka_n 0 5f
 cloada clk_outa 0 100f
 
 * ---------------------------------------------------------------------------
 * Chain B, ring top, enable held low
 * ---------------------------------------------------------------------------
 xcmlb inb_p inb_n bufb_p bufb_n ib_bufb vdd33 0 cml_buf
-xoutb bufb_p bufb_n ckb ib_outb vdd33 vddb 0 outbuf
-xgateb ckb enb clk_outb vddb 0 gate
+xoutb bufb_p bufb_n ckb ckb_n ib_outb vdd33 vddb 0 outbuf
+xgateb ckb ckb_n enb clk_outb vddb 0 gate
 cwckb ckb 0 5f
+cwckbn ckb_n 0 5f
 cloadb clk_outb 0 100f
 
 .else
@@ -100,13 +102,14 @@ vringsn vdd33s rings_n pulse(0 0 0 20p 20p 100p 200p)
 rringsp rings_p ins_p 300
 rringsn rings_n ins_n 300
 xcmls   ins_p ins_n bufs_p bufs_n ib_bufs vdd33s 0 cml_buf
-xouts   bufs_p bufs_n cks ib_outs vdd33s vdds 0 outbuf
+xouts   bufs_p bufs_n cks cks_n ib_outs vdd33s vdds 0 outbuf
 cwcks   cks    0  5f
+cwcksn  cks_n  0  5f
 * out_en through a kit buffer with 100 ps source edges. Its delay, high
 * time and period are set from the first run of this chain.
 venables enable_s 0 pulse(0 {vdd} 1 100p 100p 4.9n 10n)
 xens    ens enable_s vdds 0 sg13g2_buf_1
-xgates  cks ens clk_outs vdds 0 gate
+xgates  cks cks_n ens clk_outs vdds 0 gate
 cloads  clk_outs 0 100f
 .endif
 .endif

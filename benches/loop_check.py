@@ -383,8 +383,8 @@ def check_filter(state, prefix, lock_vctrl, run_name):
 def ring_rest(header, folder, core):
     held = " ".join(f"v({net})={core[net]:.5f}" for net in RING_HELD)
     body = f"""xring   vctrl b3 b2 b1 b0 ib_ring ib_buf ib_obuf ib_dum ckp ckn obp obn vdd33 0 ring
-xout    obp obn clk_ring ib_out vdd33 vdd 0 outbuf
-xgate   clk_ring lhi clk_out vdd 0 gate
+xout    obp obn clk_ring clk_ring_n ib_out vdd33 vdd 0 outbuf
+xgate   clk_ring clk_ring_n lhi clk_out vdd 0 gate
 cload   clk_out 0 100f
 .ic {held}"""
     return rest(header, folder, "rest_ring", body)

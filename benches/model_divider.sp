@@ -37,7 +37,7 @@ rbit0 bit0_source b0 1k
 * ---------------------------------------------------------------------------
 xring   vctrl b3 b2 b1 b0 ib_ring ib_buf ib_obuf ib_dum ckp ckn obp obn vdd33 0 ring
 xdiv    ckp ckn 0 0 0 0 div_clk ib_div ib_lsd ib_lsu ib_lsp vdd33 vdd 0 divider
-xoutbuf obp obn clk_ring ib_out vdd33 vdd 0 outbuf
+xoutbuf obp obn clk_ring clk_ring_n ib_out vdd33 vdd 0 outbuf
 cclk    clk_ring 0 5f
 
 * Stands for the logic's div_clk input and the PFD's kit buffer

@@ -45,7 +45,7 @@ cckp    ckp 0 38f
 cckn    ckn 0 38f
 cobp    obp 0 8f
 cobn    obn 0 8f
-xoutbuf obp obn clk_ring ib_out vdd33 vdd 0 outbuf
+xoutbuf obp obn clk_ring clk_ring_n ib_out vdd33 vdd 0 outbuf
 cclk    clk_ring 0 5f
 
 * The ring rests at its balanced operating point, where ring_ctrl carries

@@ -47,15 +47,17 @@ xenb enb enable vdd 0 sg13g2_buf_1
 * Chain A at 2.4 GHz, chain B at 3.2 GHz
 * ---------------------------------------------------------------------------
 xcmla ina_p ina_n bufa_p bufa_n ib_bufa vdd33 0 cml_buf
-xouta bufa_p bufa_n cka ib_outa vdd33 vdd 0 outbuf
-xgatea cka ena clk_outa vdd 0 gate
+xouta bufa_p bufa_n cka cka_n ib_outa vdd33 vdd 0 outbuf
+xgatea cka cka_n ena clk_outa vdd 0 gate
 cwcka cka 0 5f
+cwckan cka_n 0 5f
 cloada clk_outa 0 100f
 
 xcmlb inb_p inb_n bufb_p bufb_n ib_bufb vdd33 0 cml_buf
-xoutb bufb_p bufb_n ckb ib_outb vdd33 vdd 0 outbuf
-xgateb ckb enb clk_outb vdd 0 gate
+xoutb bufb_p bufb_n ckb ckb_n ib_outb vdd33 vdd 0 outbuf
+xgateb ckb ckb_n enb clk_outb vdd 0 gate
 cwckb ckb 0 5f
+cwckbn ckb_n 0 5f
 cloadb clk_outb 0 100f
 .endif
 

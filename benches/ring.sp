@@ -66,7 +66,7 @@ cobn obn 0 8f
 * 3.3 V and 1.2 V sources, so that its input amplifier stays out of vsupply.
 vsup12  vdd 0 {vdd}
 vsupout vdd33_out 0 {vdd33}
-xoutbuf obp obn clk_ring out_bias vdd33_out vdd 0 outbuf
+xoutbuf obp obn clk_ring clk_ring_n out_bias vdd33_out vdd 0 outbuf
 cclk    clk_ring 0 5f
 
 * The ring starts from its free operating point, balanced, and a 1 V edge

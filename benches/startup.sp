@@ -74,7 +74,7 @@ xcell2  ck2 0 0 out2 mod2 vdd 0 cmos_div23
 cck2    ck2     0  5f
 
 * outbuf as the output path has it
-xobuf   obp obn clk_ring ib_out vdd33 vdd 0 outbuf
+xobuf   obp obn clk_ring clk_ring_n ib_out vdd33 vdd 0 outbuf
 cclk    clk_ring 0  10f
 
 * ---------------------------------------------------------------------------

@@ -10,6 +10,7 @@ outbuf.sch: CML to 1.2 V CMOS output buffer
 C {devices/ipin.sym} -380 -560 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -380 -520 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -380 -480 0 0 {name=p3 lab=out}
+C {devices/opin.sym} -380 -460 0 0 {name=p8 lab=out_n}
 C {devices/ipin.sym} -380 -440 0 0 {name=p4 lab=ibias}
 C {devices/iopin.sym} -380 -400 0 0 {name=p5 lab=vdd33}
 C {devices/iopin.sym} -380 -360 0 0 {name=p6 lab=vdd}
@@ -175,17 +176,17 @@ C {devices/lab_pin.sym} 1220 40 0 0 {name=l_MN6n_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 10 0 0 {name=l_MN6n_b sig_type=std_logic lab=vss}
 T {same as MN6p} 1240 -35 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -110 0 0 {name=MP7 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 -80 0 0 {name=l_MP7_d sig_type=std_logic lab=dn_load}
+C {devices/lab_pin.sym} 1460 -80 0 0 {name=l_MP7_d sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1420 -110 0 0 {name=l_MP7_g sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1460 -140 0 0 {name=l_MP7_s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1460 -110 0 0 {name=l_MP7_b sig_type=std_logic lab=vdd}
-T {dummy of MP5, so dp and dn match} 1480 -155 0 0 0.2 0.2 {}
+T {as MP5: out_n, the complement of out, clocks the gate's latches} 1480 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 10 0 0 {name=MN7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 -20 0 0 {name=l_MN7_d sig_type=std_logic lab=dn_load}
+C {devices/lab_pin.sym} 1460 -20 0 0 {name=l_MN7_d sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1420 10 0 0 {name=l_MN7_g sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1460 40 0 0 {name=l_MN7_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 10 0 0 {name=l_MN7_b sig_type=std_logic lab=vss}
-T {dummy of MN5} 1480 -35 0 0 0.2 0.2 {}
+T {as MN5, so dp and dn match} 1480 -35 0 0 0.2 0.2 {}
 C {devices/capa.sym} 420 420 0 0 {name=Cw7 m=1 value=2f}
 C {devices/lab_pin.sym} 420 390 0 0 {name=l_Cw7_p sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l_Cw7_m sig_type=std_logic lab=vss}

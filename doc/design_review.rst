@@ -686,3 +686,11 @@ top bands) stays open under the drift row.
        the usable range.
      - bench model, calibration_cold; tb_band_search
      - Yes, met.
+   * - R40
+     - The gate's kit latch moved pass 47 ps into a high phase at slow and
+       28 ps before the next rising edge at tt.
+     - major
+     - Clocked-inverter latches on outbuf's two outputs; the last opens
+       only while ck is low.
+     - bench gate, enable sweep
+     - Yes, met.

@@ -53,7 +53,7 @@ xcore   ref_clk div_clk vctrl band3 band2 band1 band0 code5 code4 code3 code2 co
 +       vdd33 vdd vss loft_core
 xring   vctrl b3 b2 b1 b0 ib_ring ib_buf ib_obuf ib_dum ckp ckn obp obn vdd33 vss ring
 xdiv    ckp ckn p3 p2 p1 p0 div_clk ib_div ib_lsd ib_lsu ib_lsp vdd33 vdd vss divider
-xout    obp obn clk_ring ib_out vdd33 vdd vss outbuf
-xgate   clk_ring out_en clk_out vdd vss gate
+xout    obp obn clk_ring clk_ring_n ib_out vdd33 vdd vss outbuf
+xgate   clk_ring clk_ring_n out_en clk_out vdd vss gate
 
 .ends loft_top

@@ -2,7 +2,7 @@
 * loop_standin_cells.spice: bias inputs of the cells fed by the core
 * ---------------------------------------------------------------------------
 
-.subckt outbuf inp inn out ibias vdd33 vdd vss
+.subckt outbuf inp inn out out_n ibias vdd33 vdd vss
 XMN6 ibias ibias vss vss sg13_hv_nmos w=5u l=1u ng=1 m=1
 .ends outbuf
 

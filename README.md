@@ -36,7 +36,7 @@ The table below gives every row of the specification with its figure at tt, slow
 | Monitor detects a 0.5 % error | within 1,024 cycles | 468 cycles | 468 cycles | 468 cycles | model with the RTL, bench model |
 | Monitor never flags in lock | 0 flags | 0 | 0 | 0 | model with the RTL, bench model |
 | Logic around the model | 0 failures | 0 | 1 | 0 | bench model; at slow the temperature ramp from -40 to 125 C takes vctrl from 1.703 to 2.609 V, past the usable range |
-| Shortest output pulse on enable, disable or reference loss | at least 40 % | 48.3 % | 44.1 % | 48.8 % | schematic, bench gate with the output stand-ins at the settled ring top, `signoff sim signoff/loft.toml gate --corner C` (section 2.1) |
+| Shortest output pulse on enable, disable or reference loss | at least 40 % | 47.6 % | 45.8 % | 48.1 % | schematic, bench gate at 3.2 GHz, the top of the output range, from stand-ins of the ring stage: ten enable edges, and out_en's edges stepped by 2 ps through clk_ring's rising edge, `signoff sim signoff/loft.toml gate --corner C` (section 2.1) |
 | Power at 3.0 GHz | at most 40 mW | not measured | | | bench power does not run the ring yet (section 5) |
 | Closed transistor loop locks | locked | locked | locked | locked | schematic, bench loop in two runs (section 2.2) |
 | Model against transistors, phase step | within 20 % | 13.1 % | 10.6 % | 7.5 % | bench loop, settling run against the model (section 2.2) |
@@ -71,14 +71,15 @@ The block benches give these further figures on the schematic. The ring and drif
 | logic | failures, ratio margin | 0, 3.25 ns | | |
 | model | calibration failures at -40 C with the corner's supplies (row calibration_cold) | | 0 | |
 
-The ring's top (band 0, vctrl at vdd33) is set by the steering floor of ring_ctrl, 2.9 to 5.0 % above the top of the usable range. The benches gate, divider and divider_high read it from the ring's operating point (Top frequency of the ring, section 9) and find 4.469, 3.521 and 5.653 GHz at tt, slow and fast. The following table gives the figures of `signoff sim signoff/loft.toml gate --corner tt,slow,fast` with outbuf's npn13G2 input pair (schematic).
+The ring's top (band 0, vctrl at vdd33) is set by the steering floor of ring_ctrl, 2.9 to 5.0 % above the top of the usable range. The benches gate, divider and divider_high read it from the ring's operating point (Top frequency of the ring, section 9) and find 4.469, 3.521 and 5.653 GHz at tt, slow and fast. The following table gives the figures of `signoff sim signoff/loft.toml gate --corner tt,slow,fast` (schematic). Bench gate's chain A drives the gate at 3.2 GHz with ten fixed enable edges, chain B holds it closed at the ring top, and chain S steps out_en's rise and fall by 2 ps over 30 ps on either side of clk_ring's rising edge at 3.2 GHz and reads where the gate's pass signal moves. The gate takes both of outbuf's outputs as its clock, and its last latch, open while the clock is low, moves pass only in the low phase (note "Output gate: pass moved near or inside a high phase of the clock").
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
 | gate | ring top | 4.469 GHz | 3.522 GHz | 5.653 GHz |
-| gate | shortest pulse on enable or disable | 48.32 % | 44.06 % | 48.78 % |
-| gate | clk_out duty at 3.2 GHz, outbuf duty at the ring top | 51.63, 47.97 % | 49.16, 46.90 % | 51.20, 48.17 % |
-| gate | stuck low at the ring top, enable latency | 1, 1.85 ns | 1, 3.58 ns | 1, 1.50 ns |
+| gate | shortest pulse at 3.2 GHz: ten enable edges, enable sweep | 47.56, 47.65 % | 45.88, 45.81 % | 48.09, 48.13 % |
+| gate | pass settled before the next rising edge in the sweep (at least 20 %), missed enable cycles | 38.04 %, 0 | 29.73 %, 0 | 41.86 %, 0 |
+| gate | clk_out duty at 3.2 GHz, outbuf duty at the ring top | 51.78, 47.73 % | 49.05, 46.69 % | 51.47, 48.01 % |
+| gate | stuck low at the ring top, enable latency | 1, 1.28 ns | 1, 2.33 ns | 1, 1.19 ns |
 | outbuf | ring cycles at 2.4 and 3.2 GHz without one clk_out cycle, at -40, 27 and 125 C (none allowed) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 
 outbuf amplifies cml_buf's swing with an npn13G2 pair on vdd33, whose resistor tail keeps the swing at 0.45 to 0.57 V over temperature, ahead of its AC-coupled inverters. Bench outbuf drives it and the gate from stand-ins of the ring stage at 2.4 and 3.2 GHz, with levels read from the ring on its own bias block at the run's corner and temperature, and counts 52 ring cycles in each run (`signoff sim signoff/loft.toml outbuf --corner tt,slow,fast`).

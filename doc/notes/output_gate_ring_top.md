@@ -34,6 +34,8 @@ With this outbuf, `signoff sim signoff/loft.toml startup --corner fast` stops at
 
 ## 6. Latch clock
 
+The gate of this section was later replaced; the note "Output gate: pass moved near or inside a high phase of the clock" gives the present one.
+
 ### 6.1 Cause
 
 A scratch deck of chain A alone (cml_buf, outbuf and gate from the ring stand-in, 100 fF on clk_out, the bench's ten enable edges, 35 ns at a 2 ps step) saves the gate's inner nodes. Its stand-ins repeat the stage levels and edges of bench gate's ring runs (56 and 233 mV below vdd33 with an 84 ps edge at tt, 63 and 205 mV with 102 ps at slow, 60 and 260 mV with 80 ps at fast, the last estimated). The figures of this section come from that deck on the schematic and are judged by the functions of the bench's post script from the moment ck first settles. With the previous gate (latch opened by ck) it gives 41.47 % at tt, with the shortest pulse in the same place as the bench (31.82 ns) but no runt, so the deck is a little kinder than the bench.
