@@ -202,3 +202,55 @@ def test_single_case_returns_its_code_output_and_cpu(tmp_path, monkeypatch):
     assert code == 3
     assert "case quiet_integer" in text
     assert 0.35 < cpu < 1.5
+
+
+# ---------------------------------------------------------------------------
+# Lock time of targets rejected by their first band's gain window
+# ---------------------------------------------------------------------------
+def with_rejected(times):
+    data = records()
+    data["lock_rejected"] = dict(name="lock_rejected", checks=4, failures=[], false_flags=0, flag_lines=[],
+                                 figures=dict(targets=[24.7] * len(times), lock_times_us=times, rejections=1))
+    return data
+
+
+@pytest.mark.parametrize("times", [[15.25, 21.125], [21.125, 15.25]])
+def test_rejected_targets_give_their_worst_and_raise_lock_time(times):
+    data = with_rejected(times)
+    figures, failures, unmeasured = cocotb_run.summarize(data, list(data))
+    assert figures["rejected_lock_time_us"] == "21.125"
+    assert figures["rejection_case_targets"] == "2"
+    assert figures["rejection_case_rejections"] == "1"
+    assert figures["lock_time_us"] == "21.125"
+    assert not unmeasured
+
+
+def test_rejected_targets_below_the_judged_leave_lock_time():
+    data = with_rejected([13.5])
+    figures, _, _ = cocotb_run.summarize(data, list(data))
+    assert figures["rejected_lock_time_us"] == "13.500"
+    assert figures["lock_time_us"] == "14.200"
+
+
+def test_no_rejected_target_gives_no_rejected_figure():
+    data = with_rejected([])
+    figures, _, unmeasured = cocotb_run.summarize(data, list(data))
+    assert figures["rejection_case_targets"] == "0"
+    assert "rejected_lock_time_us" not in figures
+    assert figures["lock_time_us"] == "14.200"
+    assert not unmeasured
+
+
+def test_unsettled_rejected_target_leaves_both_lock_figures_out():
+    data = with_rejected([15.0, float("inf")])
+    figures, _, unmeasured = cocotb_run.summarize(data, list(data))
+    assert "rejected_lock_time_us" not in figures and "lock_time_us" not in figures
+    assert any("rejected_lock_time_us" in line for line in unmeasured)
+
+
+def test_missing_rejected_case_fails():
+    data = records()
+    figures, failures, unmeasured = cocotb_run.summarize(data, list(data) + ["lock_rejected"])
+    assert any("lock_rejected: case left no record" in line for line in failures)
+    assert any("rejected_lock_time_us" in line for line in unmeasured)
+    assert figures["calibration_failures"] == "1"

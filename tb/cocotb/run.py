@@ -19,14 +19,14 @@ ROOT = HERE.parents[1]
 # Longest cases first, so that four workers finish together
 CASES = (
     "quiet_judged", "quiet_middle", "monitor_fast", "monitor_slow", "bands_even", "bands_odd",
-    "bands_windows", "lock_judged", "quiet_integer", "temperature_ramp", "relock_new_ratio",
+    "bands_windows", "lock_rejected", "lock_judged", "quiet_integer", "temperature_ramp", "relock_new_ratio",
     "reference_stops_in_search", "reference_stops_in_lock", "calibration_out_of_range",
     "calibration_no_count",
 )
 CASE_CPU_LIMIT = 800
 
 # Cases that start from the band search and must calibrate and lock
-CALIBRATION_CASES = ("lock_judged", "bands_even", "bands_odd", "bands_windows")
+CALIBRATION_CASES = ("lock_judged", "bands_even", "bands_odd", "bands_windows", "lock_rejected")
 
 
 def cpu_limit():
@@ -107,6 +107,25 @@ def summarize(records, cases):
                 figures[f"{key}_{name}"] = f"{value:.4g}" if isinstance(value, float) else str(value)
     else:
         unmeasured.append("lock_time_us, bw_min_mhz, bw_max_mhz, pm_min_deg: a judged ratio did not lock")
+
+    # Targets handed first to a band whose gain window misses them. Their
+    # worst lock time is its own figure and also counts in lock_time_us.
+    if "lock_rejected" in cases:
+        rejected = records.get("lock_rejected", {}).get("figures", {})
+        times = rejected.get("lock_times_us")
+        if times is None:
+            unmeasured.append("rejected_lock_time_us: the case left no lock times")
+        elif not times:
+            figures["rejection_case_targets"] = "0"
+        elif all(math.isfinite(value) for value in times):
+            figures["rejection_case_targets"] = str(len(times))
+            figures["rejection_case_rejections"] = str(rejected.get("rejections", 0))
+            figures["rejected_lock_time_us"] = f"{max(times):.3f}"
+            if "lock_time_us" in figures:
+                figures["lock_time_us"] = f"{max(float(figures['lock_time_us']), max(times)):.3f}"
+        else:
+            figures.pop("lock_time_us", None)
+            unmeasured.append("rejected_lock_time_us, lock_time_us: a rejected target never settled within 100 ppm")
 
     detections, onsets = [], 0
     for name in ("monitor_fast", "monitor_slow"):

@@ -49,6 +49,9 @@ VCTRL_HEADROOM = 0.9
 
 CTRL_RUN = CTRL_ENABLE | CTRL_START | CTRL_OUTPUT
 
+# STATUS state field of the two gain windows (vlo and vhi)
+STATE_GAIN = (5, 7)
+
 
 # ---------------------------------------------------------------------------
 # Results of one case group
@@ -105,6 +108,7 @@ class Watch:
         self.search_start = None
         self.lock_time = None
         self.lock_cycle = None
+        self.gain_windows = 0
         self.in_lock = False
         self.flags = []
         self.previous = None
@@ -117,6 +121,9 @@ class Watch:
         if pins.locked and self.lock_time is None:
             self.lock_time = bench.time
             self.lock_cycle = bench.cycle
+        if (bench.status_valid and pins.state in STATE_GAIN and self.previous is not None
+                and self.previous.state != pins.state):
+            self.gain_windows += 1
         if self.in_lock and self.previous is not None:
             before = self.previous
             if pins.ref_lost and not before.ref_lost:
@@ -381,6 +388,58 @@ async def bands_odd(dut, record):
 @case
 async def bands_windows(dut, record):
     await calibrate_each(dut, record, window_targets())
+
+
+def rejection_targets(per_zone=3):
+    """Ratios that the band search may hand first to a band whose gain
+    window misses them, within 19.2 to 25.6.
+
+    The search keeps whichever of two adjacent bands has the 64-cycle vmid
+    count nearer 4 N, and each count is its ring's 4 f / f_ref less up to one
+    edge. So the faster band may be kept for any 4 N above the mean of the
+    two floored counts, and is rejected below its vlo frequency; the slower
+    band may be kept below the mean of the two raised counts, and is rejected
+    above its vhi frequency. per_zone targets are spread over each such zone.
+    """
+    vlo, vmid, vhi = BLOCKS.preset.taps
+    ring = BLOCKS.ring
+    targets = []
+    for band in range(ring.bands - 1):
+        faster = 4 * ring.frequency(band, vmid) / F_REF
+        slower = 4 * ring.frequency(band + 1, vmid) / F_REF
+        zones = ((0.5 * (math.floor(faster) + math.floor(slower)), 4 * ring.frequency(band, vlo) / F_REF),
+                 (4 * ring.frequency(band + 1, vhi) / F_REF, 0.5 * (math.ceil(faster) + math.ceil(slower))))
+        for low, high in zones:
+            for k in range(per_zone):
+                n = round((low + (k + 1) * (high - low) / (per_zone + 1)) / 4 * 2 ** 20) / 2 ** 20
+                if high > low and 19.2 <= n <= 25.6:
+                    targets.append(n)
+    return targets
+
+
+@case
+async def lock_rejected(dut, record):
+    """Lock time where the first band measured is rejected by its gain window."""
+    targets = rejection_targets()
+    record.figures["targets"] = targets
+    times = []
+    for n in targets:
+        label = f"N = {n:.6f}"
+        bench, watch = await start(dut, n)
+        if not await lock(bench, watch, record, label):
+            times.append(math.inf)
+            continue
+        watch.in_lock = True
+        await bench.run(AFTER_LOCK)
+        settled = lock_time(bench, watch, n)
+        record.check(math.isfinite(settled), f"{label}: ring not within 100 ppm after lock")
+        low, high = check_range(bench, record, label)
+        count_flags(record, watch, label)
+        times.append(settled * 1e6)
+        record.figures[f"{n:.6f}"] = dict(lock_time_us=settled * 1e6, band=bench.pins.band,
+                                          gain_windows=watch.gain_windows, vctrl_low=low, vctrl_high=high)
+    record.figures["lock_times_us"] = times
+    record.figures["rejections"] = sum(1 for n in targets if record.figures.get(f"{n:.6f}", {}).get("gain_windows", 0) > 2)
 
 
 # ---------------------------------------------------------------------------
