@@ -694,3 +694,11 @@ top bands) stays open under the drift row.
        only while ck is low.
      - bench gate, enable sweep
      - Yes, met.
+   * - R41
+     - A band rejected by its gain window cost both taps (956 cycles), so
+       lock took 21.3 us at slow.
+     - minor
+     - The tap on the target's side first; a rejection there skips the
+       other tap.
+     - bench model, lock_rejected; tb_band_search
+     - Yes, met.

@@ -18,7 +18,8 @@ module loft_band_search (
     output logic        done_next,
     output logic        can_move_faster,
     output logic        can_move_slower,
-    output logic        turned
+    output logic        turned,
+    output logic        target_above
 );
 
     localparam logic [3:0] FIRST_BAND   = 4'd8;
@@ -73,6 +74,10 @@ module loft_band_search (
 
     // a rejection that points back to the band measured before
     assign turned = reject_faster ? moved == MOVED_SLOWER : moved == MOVED_FASTER;
+
+    // with done_next: whether the target lies above the vmid count of the
+    // band kept, for the sequencer to measure that band's vhi tap first
+    assign target_above = neighbour && distance_tested <= distance ? error_tested[33] : error[33];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

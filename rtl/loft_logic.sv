@@ -131,7 +131,7 @@ module loft_logic (
     // Sequencer and calibration
     // ======================================================================
     logic        search_begin, measured, neighbour_next, done_next;
-    logic        reject, reject_faster, can_move_faster, can_move_slower, turned, step_back;
+    logic        reject, reject_faster, can_move_faster, can_move_slower, turned, target_above, step_back;
     logic        trim_start, trim_busy;
     logic [11:0] count;
     logic [3:0]  band_searched;
@@ -157,6 +157,7 @@ module loft_logic (
         .can_move_faster (can_move_faster),
         .can_move_slower (can_move_slower),
         .turned          (turned),
+        .target_above    (target_above),
         .step_back       (step_back),
         .trim_start      (trim_start),
         .trim_busy       (trim_busy),
@@ -193,7 +194,8 @@ module loft_logic (
         .done_next       (done_next),
         .can_move_faster (can_move_faster),
         .can_move_slower (can_move_slower),
-        .turned          (turned)
+        .turned          (turned),
+        .target_above    (target_above)
     );
 
     loft_trim trim (

@@ -25,6 +25,7 @@ module loft_sequencer (
     input  logic        can_move_faster,
     input  logic        can_move_slower,
     input  logic        turned,
+    input  logic        target_above,
     output logic        step_back,
 
     output logic        trim_start,
@@ -111,16 +112,30 @@ module loft_sequencer (
     // Gain range against 24 N
     // ======================================================================
     // 384 cycles at ratio 16 hold 24 N divider edges at the target, compared
-    // in units of 2^-20 edges.
-    logic [32:0] target, scaled_lo, scaled_hi;
-    logic        in_range;
+    // in units of 2^-20 edges. A band's two taps are measured with the one
+    // on the target's side first (vhi when the target lies above the band's
+    // vmid count or the band was reached by a move to a slower band). When
+    // that tap alone puts the target outside the band, and the rejection
+    // does not point back to the band measured before, the band is rejected
+    // at once and its other tap is not measured.
+    logic [32:0] target, scaled_lo, scaled_hi, scaled_now;
+    logic [11:0] lo_now, hi_now;
+    logic        second, completing, partial, partial_hi;
+    logic        tap_end, first_reject, early_reject, in_range;
 
     assign target        = 33'(n_word) * 33'(GAIN_CYCLES / COUNT_RATIO);
-    assign scaled_lo     = 33'(count_lo) << FRACTION;
-    assign scaled_hi     = 33'(count) << FRACTION;
-    assign in_range      = count > count_lo && scaled_lo <= target && target <= scaled_hi;
-    assign reject        = current == GAIN_HI && window_end && !band_override && !in_range;
-    assign reject_faster = target > scaled_hi;
+    assign lo_now        = current == GAIN_LO ? count : count_lo;
+    assign hi_now        = current == GAIN_HI ? count : count_hi;
+    assign scaled_lo     = 33'(lo_now) << FRACTION;
+    assign scaled_hi     = 33'(hi_now) << FRACTION;
+    assign scaled_now    = 33'(count) << FRACTION;
+    assign tap_end       = gaining && window_end;
+    assign in_range      = hi_now > lo_now && scaled_lo <= target && target <= scaled_hi;
+    assign first_reject  = current == GAIN_HI ? target > scaled_now : scaled_now > target;
+    assign early_reject  = tap_end && !second && !completing && !band_override && first_reject && !turned;
+    assign reject        = early_reject
+                        || (tap_end && second && !completing && !band_override && !in_range);
+    assign reject_faster = second ? target > scaled_hi : current == GAIN_HI;
 
     // ======================================================================
     // Gain windows extended to the usable range
@@ -148,27 +163,44 @@ module loft_sequencer (
         return above ? 18'(spread) * 18'd3 : 18'(spread) << 1;
     endfunction
 
-    assign spread_now    = count - count_lo;
-    assign spread_before = previous_hi - previous_lo;
-    assign excess_now    = excess(target, reject_faster ? count : count_lo, reject_faster);
+    // A band rejected at its first tap has only the tap on the target's
+    // side, which is the one the comparison reads; its spread is taken as
+    // that of its neighbour, and its other tap is measured if it is kept.
+    assign spread_now    = hi_now - lo_now;
+    assign spread_before = partial ? spread_now : previous_hi - previous_lo;
+    assign excess_now    = excess(target, reject_faster ? hi_now : lo_now, reject_faster);
     assign excess_before = excess(target, reject_faster ? previous_lo : previous_hi, !reject_faster);
     assign limit_now     = extension(spread_now, reject_faster);
     assign limit_before  = extension(spread_before, !reject_faster);
-    assign fits_now      = count > count_lo && excess_now <= limit_now;
-    assign fits_before   = previous_hi > previous_lo && excess_before <= limit_before;
+    assign fits_now      = hi_now > lo_now && excess_now <= limit_now;
+    assign fits_before   = (partial || previous_hi > previous_lo) && excess_before <= limit_before;
 
     // Shares of the extension compared as excess over 3 or 2, since the
     // spreads of neighbouring bands differ by a band step only
     assign keep_before   = fits_before && (!fits_now
                            || (reject_faster ? 22'(excess_before) * 22'd3 < 22'(excess_now) * 22'd2
                                              : 22'(excess_before) * 22'd2 < 22'(excess_now) * 22'd3));
-    assign settles       = reject && turned && (fits_now || fits_before);
+    assign settles       = reject && second && turned && (fits_now || fits_before);
     assign step_back     = settles && keep_before;
 
     // ======================================================================
     // Next state
     // ======================================================================
-    state_t first_step;
+    state_t first_step, first_preset, other_preset, move_preset, missing_preset;
+
+    // the other tap of this band; the tap on the target's side of the band
+    // a rejection moves to; the tap that a band kept on a turn lacks
+    always_comb begin
+        other_preset   = PRESET_LO;
+        move_preset    = PRESET_HI;
+        missing_preset = PRESET_HI;
+        if (current == GAIN_LO)
+            other_preset = PRESET_HI;
+        if (reject_faster)
+            move_preset = PRESET_LO;
+        if (partial_hi)
+            missing_preset = PRESET_LO;
+    end
 
     always_comb begin
         if (band_override)
@@ -177,24 +209,38 @@ module loft_sequencer (
             first_step = SEARCH;
     end
 
+    // the search's band starts at the tap on the target's side
+    always_comb begin
+        if (target_above)
+            first_preset = PRESET_HI;
+        else
+            first_preset = PRESET_LO;
+    end
+
     always_comb begin
         next          = current;
         restart_timer = 1'b0;
         case (current)
             IDLE:      ;
             BIAS:      if (timer == 9'(BIAS_CYCLES - 1)) next = first_step;
-            SEARCH:    if (done_next) next = PRESET_LO;
+            SEARCH:    if (done_next) next = first_preset;
                        else if (neighbour_next) next = NEIGHBOUR;
                        else if (window_end) restart_timer = 1'b1;
-            NEIGHBOUR: if (window_end) next = PRESET_LO;
+            NEIGHBOUR: if (window_end) next = first_preset;
             PRESET_LO: if (timer == 9'(PRESET_CYCLES - 1)) next = GAIN_LO;
-            GAIN_LO:   if (window_end) next = PRESET_HI;
             PRESET_HI: if (timer == 9'(PRESET_CYCLES - 1)) next = GAIN_HI;
-            GAIN_HI:   if (window_end) begin
-                           if (!reject)
+            GAIN_LO, GAIN_HI:
+                       if (window_end) begin
+                           if (completing)
+                               next = TRIM;
+                           else if (!second && !early_reject)
+                               next = other_preset;
+                           else if (!reject)
                                next = TRIM;
                            else if (reject_faster ? can_move_faster : can_move_slower)
-                               next = PRESET_LO;
+                               next = move_preset;
+                           else if (settles && keep_before && partial)
+                               next = missing_preset;
                            else if (settles)
                                next = TRIM;
                            else
@@ -243,17 +289,33 @@ module loft_sequencer (
             timer   <= (next != current || restart_timer) ? '0 : timer + 1'b1;
             if (window_open)
                 base <= edges;
-            if (current == GAIN_LO && window_end)
-                count_lo <= count;
             if (step_back) begin
-                count_lo <= previous_lo;
-                count_hi <= previous_hi;
+                // the band kept on a turn: its known taps, the other one
+                // measured next when it was rejected at its first tap
+                if (!partial || !partial_hi)
+                    count_lo <= previous_lo;
+                if (!partial || partial_hi)
+                    count_hi <= previous_hi;
+            end else if (current == GAIN_LO && window_end) begin
+                count_lo <= count;
             end else if (current == GAIN_HI && window_end) begin
                 count_hi <= count;
             end
             if (reject) begin
-                previous_lo <= count_lo;
-                previous_hi <= count;
+                previous_lo <= lo_now;
+                previous_hi <= hi_now;
+                partial     <= !second;
+                partial_hi  <= current == GAIN_HI;
+            end
+
+            // which tap of a band is measured, and whether it is the second
+            if (search_begin || next == BIAS || next == IDLE) begin
+                second     <= 1'b0;
+                completing <= 1'b0;
+                partial    <= 1'b0;
+            end else if (tap_end) begin
+                second     <= !second && !early_reject && !completing;
+                completing <= step_back && partial;
             end
         end
     end

@@ -17,8 +17,11 @@ module tb_band_search;
     // ======================================================================
     int  counts = 0, counts_off = 0;
     real expected_count;
+    int  last_count [16];
 
     always @(posedge ref_clk) begin
+        if (dut.sequencer.measured)
+            last_count[band] = dut.sequencer.count;
         if (dut.sequencer.measured && !ring.dead) begin
             counts++;
             expected_count = 4.0 * ring.band_ghz(band, 0.47 * 3.3) / 0.125;
@@ -32,11 +35,61 @@ module tb_band_search;
     end
 
     // ======================================================================
+    // Gain windows and cycles from the search to closure
+    // ======================================================================
+    int         gain_windows = 0, search_cycle = 0, close_cycle = 0, tb_cycle = 0;
+    logic [3:0] last_state = '0;
+
+    always @(posedge ref_clk) begin
+        tb_cycle++;
+        if (dut.state != last_state) begin
+            if (dut.state == host.SEARCH) begin
+                search_cycle = tb_cycle;
+                gain_windows = 0;
+            end
+            if (dut.state == host.GAIN_LO || dut.state == host.GAIN_HI)
+                gain_windows++;
+            if (dut.state == host.CLOSE)
+                close_cycle = tb_cycle;
+        end
+        last_state = dut.state;
+    end
+
+    // ======================================================================
     // Cases
     // ======================================================================
     bit          reached;
     logic [31:0] value;
     logic [3:0]  neighbour_band;
+
+    // The first gain preset of the band the search keeps must be on the
+    // target's side of that band's vmid count: vhi when the count is below 4 N.
+    int side_wrong = 0;
+
+    task automatic check_side();
+        bit above;
+        above = real'(last_count[band]) < 4.0 * ring.lock_ratio;
+        if ((dut.state == host.PRESET_HI) != above) begin
+            side_wrong++;
+            $display("  band %0d, count %0d, 4 N %0.3f, first preset %0d", band, last_count[band],
+                     4.0 * ring.lock_ratio, dut.state);
+        end
+    endtask
+
+    // the first gain preset of the band the search keeps, vlo or vhi
+    task automatic await_gain(input int limit, output bit found);
+        int cycles;
+        cycles = 0;
+        found  = dut.state == host.PRESET_LO || dut.state == host.PRESET_HI;
+        while (!found && cycles < limit) begin
+            @(posedge ref_clk);
+            #0.1;
+            cycles++;
+            found = dut.state == host.PRESET_LO || dut.state == host.PRESET_HI;
+        end
+        if (found)
+            check_side();
+    endtask
 
     task automatic calibrate(input int n_int, input int x);
         ring.lock_ratio = n_int + x / 1048576.0;
@@ -64,7 +117,7 @@ module tb_band_search;
     task automatic search_case(input int n_int, input int x, input int searched, input int kept,
                                input string name);
         calibrate(n_int, x);
-        host.await(host.PRESET_LO, 100, reached);
+        await_gain(100, reached);
         host.check(reached && neighbour_band == 4'(searched) && band == 4'(kept)
                    && band == 4'(nearest(ring.lock_ratio * 0.125)), name);
         $display("  neighbour %0d, kept %0d", neighbour_band, band);
@@ -75,7 +128,7 @@ module tb_band_search;
     // 22.72 f_ref = 2.84 GHz and 22.08 f_ref = 2.76 GHz
     task automatic sweep_case(input int n_int, input int x, input int kept);
         calibrate(n_int, x);
-        host.await(host.PRESET_LO, 100, reached);
+        await_gain(100, reached);
         if (!reached || band != 4'(kept)) begin
             sweep_wrong++;
             $display("  boundary sweep: N_int %0d, X %0d kept band %0d, expected %0d", n_int, x,
@@ -130,12 +183,20 @@ module tb_band_search;
         ring.plan(4.0, 0.14, 0.07);
         host.check(sweep_wrong == 0 && counts_off == 0,
                    "targets either side of every band boundary keep the nearer band");
+        host.check(side_wrong == 0, "each kept band measured first at the tap on the target's side");
 
-        // band rejected by its gain range, next band towards the target
+        // band rejected by its gain range, next band towards the target:
+        // band 7's vhi tap alone rejects it, so the loop closes after the
+        // search (340 cycles), that tap (94 + 384), both taps of band 6
+        // (2 x 478) and the trim (94)
         ring.gain_per_volt[7] = 0.01;
         calibrate(24, 547766);
         host.await(host.LOCKED, 3000, reached);
         host.check(reached && band == 4'd6 && !cal_fail, "narrow band 7 rejected, band 6 locks");
+        $display("  gain windows %0d, search to closure %0d cycles", gain_windows,
+                 close_cycle - search_cycle);
+        host.check(gain_windows == 3 && close_cycle - search_cycle == 1868,
+                   "band 7 rejected at its first tap: three gain windows, 1868 cycles to closure");
 
         // Gain windows of bands 6 and 7 part (3.0708 to 3.0926 GHz) while
         // their usable ranges overlap. Band 7 is searched first, rejected as

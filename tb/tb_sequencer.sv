@@ -115,19 +115,20 @@ module tb_sequencer;
         host.check(reached, "locked after start");
         repeat (8) @(posedge ref_clk);
 
-        // order
-        expected = '{0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11};
-        host.check(same_order(), "state order idle to locked");
+        // order: the target (3.0375 GHz) lies above band 7's vmid count, so
+        // the band's vhi tap is measured first
+        expected = '{0, 1, 2, 3, 6, 7, 4, 5, 8, 9, 10, 11};
+        host.check(same_order(), "state order idle to locked, vhi tap first");
 
         // durations
         host.check(entered[2] - entered[1] == 256, "bias wait of 256 cycles");
         host.check(entered[3] - entered[2] == 4 * (4 + 64), "four search steps of 4 + 64 cycles");
-        host.check(entered[4] - entered[3] == 4 + 64, "neighbour count of 4 + 64 cycles");
+        host.check(entered[6] - entered[3] == 4 + 64, "neighbour count of 4 + 64 cycles");
         host.check(measurements == 5, "four search counts and one neighbour count");
-        host.check(entered[5] - entered[4] == 94, "vlo preset settling of 94 cycles");
-        host.check(entered[6] - entered[5] == 384, "vlo count of 384 cycles");
         host.check(entered[7] - entered[6] == 94, "vhi preset settling of 94 cycles");
-        host.check(entered[8] - entered[7] == 384, "vhi count of 384 cycles");
+        host.check(entered[4] - entered[7] == 384, "vhi count of 384 cycles");
+        host.check(entered[5] - entered[4] == 94, "vlo preset settling of 94 cycles");
+        host.check(entered[8] - entered[5] == 384, "vlo count of 384 cycles");
         host.check(entered[9] - entered[8] == 94, "trim with the filter back at vmid, 94 cycles");
         host.check(entered[10] - entered[9] == 4, "closure of 4 cycles");
         host.check(closure_checks == 4 && closure_wrong == 0,

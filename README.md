@@ -164,9 +164,9 @@ The logic top loft_logic (rtl/loft_logic.sv) holds the nested modulator and the 
 
 A write of CTRL with enable and start set begins the sequence, and a later write of start restarts it from the bias wait. The bias block is switched on and the filter is preset to vmid for 256 reference cycles. The band search then runs with the modulator off and p = 0 (ratio 16). It compares the div_clk count over 64 cycles with 4 N in four binary steps from band 8, counts the neighbour on the target's side of the last band tested and keeps whichever of the two counts is nearer 4 N. Each band step waits 4 cycles before its count opens.
 
-The gain measurement presets the filter to vlo, waits 94 cycles and counts for 384 cycles, then does the same at vhi. A band whose counts do not satisfy count_lo <= 24 N <= count_hi (with count_hi > count_lo) is rejected, and the next band towards the target is measured. Each rejection adds 956 cycles (7.6 us).
+The gain measurement presets the filter to one tap, waits 94 cycles and counts for 384 cycles, then does the same at the other tap. It starts at the tap on the target's side: vhi when the kept band's vmid count is below 4 N or the band was reached by a move to a slower band, vlo otherwise. A band whose counts do not satisfy count_lo <= 24 N <= count_hi (with count_hi > count_lo) is rejected, and the next band towards the target is measured. Where the first tap alone puts the target outside the band (count_lo above 24 N, or count_hi below it), the band is rejected at once without its other tap, unless the rejection points back to the band measured before. A rejection at the first tap adds 478 cycles (3.8 us), one after both taps 956 cycles (7.6 us).
 
-The taps span only part of the usable vctrl range, which reaches at least 1/8 of the tap window below vlo and 3/16 above vhi at the low supply. In the top bands a band step is as large as a band's tuning between the taps, so at the slow process and low supply the gain windows of two adjacent bands can part while their usable ranges still overlap. A rejection that points back to the band measured before shows such a target. Each of the two windows is then extended by its share of its own count span (1/8 below count_lo, 3/16 above count_hi), and the band whose extended window holds the target with the smaller share of its extension used is kept, with its own counts for the trim. Where neither holds it, and after a rejection at band 0 or 15, the search ends in calibration failure. The trim sets cp_code = round(46 N / (count_hi - count_lo)), halves rounded up, clamped to 1..63, with N exact to its 20 fraction bits. The arithmetic takes 15 cycles and runs while the filter is preset back to vmid for 94 cycles. Loop closure then turns the preset off, turns the pump and the modulator on and, 4 cycles later, releases pfd_en on a falling ref_clk edge. Lock is declared after four consecutive 64-cycle windows in which the div_clk count equals 64. From band-search start to loop closure the sequence takes 1,394 reference cycles (11.2 us) when no band is rejected.
+The taps span only part of the usable vctrl range, which reaches at least 1/8 of the tap window below vlo and 3/16 above vhi at the low supply. In the top bands a band step is as large as a band's tuning between the taps, so at the slow process and low supply the gain windows of two adjacent bands can part while their usable ranges still overlap. A rejection that points back to the band measured before shows such a target. Each of the two windows is then extended by its share of its own count span (1/8 below count_lo, 3/16 above count_hi), and the band whose extended window holds the target with the smaller share of its extension used is kept, with its own counts for the trim. A band rejected at its first tap has only the tap on the target's side; its span is taken as that of its neighbour in this comparison, and if it is kept its other tap is measured (478 cycles) before the trim. Where neither holds it, and after a rejection at band 0 or 15, the search ends in calibration failure. The trim sets cp_code = round(46 N / (count_hi - count_lo)), halves rounded up, clamped to 1..63, with N exact to its 20 fraction bits. The arithmetic takes 15 cycles and runs while the filter is preset back to vmid for 94 cycles. Loop closure then turns the preset off, turns the pump and the modulator on and, 4 cycles later, releases pfd_en on a falling ref_clk edge. Lock is declared after four consecutive 64-cycle windows in which the div_clk count equals 64. From band-search start to loop closure the sequence takes 1,394 reference cycles (11.2 us) when no band is rejected, and 1,872 (15.0 us) after a rejection at the first tap.
 
 After lock the detector keeps a running difference of divider and reference edges, cycle by cycle, and declares loss of lock when its magnitude reaches 2 (a ring 0.15 % off slips 2 edges within 1,400 cycles). The loop then stays closed and waits for four equal windows again, or, with CTRL automatic relock set, the sequence restarts from the band search after the filter has been preset to vmid for 94 cycles. The running difference and the monitor take the count two cycles late, so that a reference loss holds them first (section 4.4). out_en follows CTRL output enable only in the locked state, and stays low from any restart until lock is declared.
 
@@ -183,7 +183,7 @@ The following table gives the sequencer states, as read in STATUS[11:8].
 | 4 | vlo preset | vlo | 94 |
 | 5 | vlo count | vlo | 384 |
 | 6 | vhi preset | vhi | 94 |
-| 7 | vhi count | vhi | 384 |
+| 7 | vhi count | vhi | 384 (4 to 7 in the order vhi, vlo when the target lies on the vhi side) |
 | 8 | trim | vmid | 94 |
 | 9 | loop closure | off | 4 |
 | 10 | lock wait | off | 4 windows of 64 at least |
@@ -246,8 +246,8 @@ Bench logic (benches/logic.py) runs the Icarus testbenches below, adds their fai
 
 | Testbench | Checks |
 |---|---|
-| tb_sequencer | state order and durations, ratio 16 and preset during calibration, gain counts within one edge, pump code from the counts, pfd_en only on falling ref_clk edges, out_en low from a restart until lock |
-| tb_band_search | four targets covering each path of the neighbour check, targets either side of all 15 band boundaries, each count within one edge, a band rejected by its gain range, targets between parted gain windows kept in either band with that band's gain count, a gap between the usable ranges of two bands, targets above and below every band, no div_clk |
+| tb_sequencer | state order and durations (vhi tap first for a target above the kept band's vmid count), ratio 16 and preset during calibration, gain counts within one edge, pump code from the counts, pfd_en only on falling ref_clk edges, out_en low from a restart until lock |
+| tb_band_search | four targets covering each path of the neighbour check, targets either side of all 15 band boundaries, each count within one edge, a band rejected by its gain range at its first tap (three gain windows, 1,868 cycles from band-search start to loop closure), targets between parted gain windows kept in either band with that band's gain count, a gap between the usable ranges of two bands, targets above and below every band, no div_clk |
 | tb_trim | 20 hand-computed cases of the trim arithmetic with rounding and the 1..63 clamp |
 | tb_lock | lock after four windows, a dropped edge restarting the window count, fractional lock at N = 19.2 and 25.6 held for 6,000 cycles, a ring 0.15 % fast and slow, a ring 1 % off, automatic relock |
 | tb_monitor | exact ratio with no flag, +0.5 % and -0.5 % flagged within 1,024 cycles in the default mode and with automatic relock (four onsets each) |
@@ -258,7 +258,7 @@ Bench logic (benches/logic.py) runs the Icarus testbenches below, adds their fai
 
 ### 4.8 Logic around the loop model
 
-Bench model (benches/model_bench.py) measures at its corner the ring's tuning table in every band, ring_ctrl's tuning response (an AC run of the ring at the lock point of N = 24.3, fitted with a pole, a delay and a zero), the pump's unit current and charge law at the trim code, the filter (an AC run of the lpf cell), the preset taps and the divider's delay, fits the numpy loop model of model/events.py to them, and runs the cocotb tests of tb/cocotb around loft_logic in Icarus. The model gives div_clk from the ring phase and the ratio, and takes band, cp_code, the preset controls, the enables and p from the RTL. The cases are cold start to lock at N = 19.2, 24.3 and 25.6, bandwidth and phase margin after the RTL's own trim, the monitor on +0.5 % and -0.5 % errors with spread onsets and one onset each with automatic relock, 20,000 cycles in lock at five words, targets on either side of each band boundary and where the gain windows of adjacent bands meet, a reference that stops mid-search and, held high, in lock (2,016 ns, then 20 ns), with STATUS loss of lock and monitor failure clear after each, a target above every band, a ring that gives no count, relock after a ratio change and a temperature ramp from -40 to 125 C in lock. Every failed check counts in model.logic_failures, and those of the cold starts and band targets also in model.calibration_failures.
+Bench model (benches/model_bench.py) measures at its corner the ring's tuning table in every band, ring_ctrl's tuning response (an AC run of the ring at the lock point of N = 24.3, fitted with a pole, a delay and a zero), the pump's unit current and charge law at the trim code, the filter (an AC run of the lpf cell), the preset taps and the divider's delay, fits the numpy loop model of model/events.py to them, and runs the cocotb tests of tb/cocotb around loft_logic in Icarus. The model gives div_clk from the ring phase and the ratio, and takes band, cp_code, the preset controls, the enables and p from the RTL. The cases are cold start to lock at N = 19.2, 24.3 and 25.6, bandwidth and phase margin after the RTL's own trim, the monitor on +0.5 % and -0.5 % errors with spread onsets and one onset each with automatic relock, 20,000 cycles in lock at five words, targets on either side of each band boundary and where the gain windows of adjacent bands meet, targets that the search hands first to a band whose gain window misses them (midway between the midpoint of two bands' vmid frequencies and the nearer band's window edge, where that edge lies beyond the midpoint), whose worst lock time is model.rejected_lock_time_us and also counts in model.lock_time_us, a reference that stops mid-search and, held high, in lock (2,016 ns, then 20 ns), with STATUS loss of lock and monitor failure clear after each, a target above every band, a ring that gives no count, relock after a ratio change and a temperature ramp from -40 to 125 C in lock. Every failed check counts in model.logic_failures, and those of the cold starts and band targets also in model.calibration_failures.
 
 ## 5. Open items
 
