@@ -21,16 +21,16 @@ The leaves are in cells/ (one xschem schematic each), the ring, the divider chai
 
 ## 2. Results
 
-The table below gives every row of the specification with its figure at tt, slow and fast. "Schematic" means the transistor schematic with estimated wire loads, simulated by ngspice. Nothing here comes from an extracted layout. Unless a row names its own run, the figures come from `.ci/run` of commit eb69633 in a fresh clone with an empty HOME.
+The table below gives every row of the specification with its figure at tt, slow and fast. "Schematic" means the transistor schematic with estimated wire loads, simulated by ngspice. Nothing here comes from an extracted layout. Unless a row names its own run, the figures come from `.ci/run` of commit f85e7ca in a fresh clone with an empty HOME.
 
 | Row of the specification | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
 | Lowest frequency, slowest band | at most 2.4 GHz | 1.447 GHz | 1.200 GHz | 1.775 GHz | schematic, bench ring |
 | Highest frequency, fastest band | at least 3.2 GHz | 4.315 GHz | 3.387 GHz | 5.496 GHz | schematic, bench ring |
 | Overlap of adjacent bands over the usable vctrl range (0.8 V to vdd33 - 0.9 V) | at least 20 % | 32.4 % | 27.2 % | 40.3 % | schematic, bench ring |
-| Lock from band-search start | at most 20 us | 13.12 us | 12.80 us | 12.83 us | model with the RTL in cocotb, bench model |
-| Bandwidth after trim | 1.5 to 2.5 MHz | 1.94 to 2.08 MHz | 1.91 to 1.92 MHz | 2.08 to 2.10 MHz | model with ring_ctrl's measured tuning response, bench model |
-| Phase margin after trim | at least 50 deg | 58.1 deg | 57.4 deg | 59.5 deg | model with ring_ctrl's tuning response (lag at 2 MHz 2.47, 2.63 and 1.98 deg), bench model |
+| Lock from band-search start | at most 20 us | 13.20 us | 17.51 us | 12.83 us | model with the RTL in cocotb, bench model: N = 19.2, 24.3 and 25.6, and the targets that the search may hand first to a band whose gain window misses them (3, 21 and none; 2 rejected at slow) |
+| Bandwidth after trim | 1.5 to 2.5 MHz | 1.94 to 2.08 MHz | 1.91 to 1.99 MHz | 2.08 to 2.10 MHz | model with ring_ctrl's measured tuning response, bench model |
+| Phase margin after trim | at least 50 deg | 58.1 deg | 56.8 deg | 59.5 deg | model with ring_ctrl's tuning response (lag at 2 MHz 2.47, 2.63 and 1.98 deg), bench model |
 | Integrated jitter, 3.0 GHz fractional | at most 25 ps rms | not measured | | | the jitter budget is not built |
 | Reference spur after trim | at most -35 dBc | not measured | | | bench spur not built |
 | Monitor detects a 0.5 % error | within 1,024 cycles | 468 cycles | 468 cycles | 468 cycles | model with the RTL, bench model |
@@ -96,13 +96,13 @@ Bench loop fits the ring at the corner (band search at vmid with the neighbour c
 | settling run: lost edges, long pulses | 0, 0 | 0, 0 | 0, 0 |
 | settling run: frequency error, worst 16-cycle mean phase error | 33.1 ppm, 30.6 ps | 30.6 ppm, 42.3 ps | 2.4 ppm, 37.6 ps |
 | step_error_pct (model_agreement) | 13.1 | 10.6 | 7.5 |
-| transistor run: ring frequency before pfd_en against N f_ref (within 0.1 %) | -0.0072 % | -0.0653 % | -0.0136 % |
+| transistor run: ring frequency before pfd_en against N f_ref (within 0.1 %) | -0.0076 % | -0.0653 % | -0.0143 % |
 | transistor run: count errors, cycles judged and right | 0 of 10, 10 and 10 | 0 of 10, 10 and 10 | 0 of 10, 10 and 10 |
-| transistor run: charge gain, static offset (within 100 ps) | 0.1115 fC/ps, +73.9 ps | 0.1099 fC/ps, +73.3 ps | 0.1145 fC/ps, +72.2 ps |
+| transistor run: charge gain, static offset (within 100 ps) | 0.1115 fC/ps, +74.1 ps | 0.1099 fC/ps, +73.3 ps | 0.1145 fC/ps, +72.0 ps |
 | transistor run: kit SOA warnings | 0 | 0 | 0 |
 | locked | 1 | 1 | 1 |
 
-All columns come from the `.ci/run` of commit eb69633 in a fresh clone with an empty HOME (schematic). The transistor run starts from a held state whose bias loads are the cells' own diodes, read from the netlists of the run. At the fitted table's lock voltage the ring of the top runs 0.52 to 0.69 % slow, so a trim run of the top up to pfd_en corrects the filter voltage by the table's local slope. The reference is then placed from the first div_clk edge, 1 ns late on the divider.
+All columns come from the `.ci/run` of commit f85e7ca in a fresh clone with an empty HOME (schematic). The transistor run starts from a held state whose bias loads are the cells' own diodes, read from the netlists of the run. At the fitted table's lock voltage the ring of the top runs 0.52 to 0.69 % slow, so a trim run of the top up to pfd_en corrects the filter voltage by the table's local slope. The reference is then placed from the first div_clk edge, 1 ns late on the divider.
 
 The net charge of each cycle is the current through a 0 V source between the pump and cpout, integrated over the cycle. The run counts as locked when every judged period has the right count, the fitted charge law q = a e + b has a positive slope, at least five cycles lie further than three residuals over a from the offset -b/a, and each of them draws charge of the right sign. The offset has its own row. This replaces the earlier criterion, in which every cycle with an error beyond 20 ps had to carry charge of its sign as estimated from the filter nodes. That estimate missed about 0.15 pF at cpout and erred by up to 4 fC a cycle, so a cycle at fast near the loop's own offset was judged wrong. All ten cycles now lie between -1.39 and -0.33 ns, so the offset is the fit's extrapolation and says nothing of the law near zero error, which bench cp_lock measures. The note "Loop: transistor run started in lock and judged on its charge law" gives the runs.
 
@@ -126,33 +126,33 @@ The Python packages are listed in requirements.txt, and `make` and `make test` i
 
 `make test` samples /proc every 0.5 s while `signoff run` goes on and prints the CPU-minutes of every bench process, corners and fault reruns (tools/cpu_sampler.py, tools/cpu_table.py). The sampled processes lose at most one interval each, and the remainder of the run's own CPU time is printed as "signoff and short processes". The account gates nothing.
 
-The following table gives the account of the whole `.ci/run` of commit eb69633 in a fresh clone with a copy of shared beside it and an empty HOME, on an otherwise idle 8-core machine. It ended SIGNOFF OPEN with both faults caught, in 3,483 s of wall time and 24,927 s of CPU by `/usr/bin/time`. The slow column of bench model holds its run at -40 C for the row calibration_cold.
+The following table gives the account of the whole `.ci/run` of commit f85e7ca in a fresh clone with a copy of shared beside it and an empty HOME, on an otherwise idle 8-core machine. It ended SIGNOFF OPEN with both faults caught, in 2,944 s of wall time and 20,954 s of CPU by `/usr/bin/time`. The slow column of bench model holds its run at -40 C for the row calibration_cold.
 
 | Bench | tt | slow | fast | Faults | Total (CPU-minutes) |
 |---|---|---|---|---|---|
-| model | 20.7 | 40.2 | 24.7 | 52.3 | 138.0 |
-| loop | 26.8 | 25.4 | 29.3 | 0.0 | 81.6 |
-| ring | 14.0 | 15.2 | 21.2 | 0.0 | 50.4 |
-| cp_lock | 12.5 | 13.4 | 12.7 | 0.0 | 38.6 |
-| drift | 9.5 | 17.0 | 7.6 | 0.0 | 34.1 |
-| startup | 6.3 | 6.3 | 6.0 | 0.0 | 18.6 |
-| divider_high | 5.3 | 4.8 | 6.2 | 0.0 | 16.3 |
-| divider | 4.1 | 3.6 | 4.9 | 0.0 | 12.6 |
-| outbuf | 2.1 | 2.0 | 2.0 | 0.0 | 6.1 |
-| gate | 1.5 | 1.3 | 2.2 | 0.0 | 5.1 |
-| power | 2.5 | 0.0 | 0.0 | 0.0 | 2.5 |
-| pfd | 0.9 | 0.8 | 0.7 | 0.0 | 2.4 |
-| logic | 1.0 | 0.0 | 0.0 | 1.1 | 2.1 |
-| cp | 0.2 | 0.2 | 0.1 | 0.0 | 0.5 |
+| model | 18.6 | 35.3 | 22.5 | 44.2 | 120.6 |
+| loop | 20.1 | 19.0 | 21.6 | 0.0 | 60.7 |
+| ring | 12.8 | 13.5 | 19.6 | 0.0 | 45.9 |
+| cp_lock | 9.7 | 9.5 | 9.2 | 0.0 | 28.4 |
+| drift | 6.7 | 12.4 | 5.5 | 0.0 | 24.5 |
+| gate | 5.8 | 5.6 | 6.2 | 0.0 | 17.6 |
+| startup | 4.4 | 4.5 | 4.3 | 0.0 | 13.2 |
+| divider_high | 3.4 | 3.4 | 4.5 | 0.0 | 11.4 |
+| divider | 2.8 | 2.6 | 3.5 | 0.0 | 8.9 |
+| outbuf | 1.4 | 1.3 | 1.4 | 0.0 | 4.1 |
+| pfd | 1.0 | 0.8 | 0.8 | 0.0 | 2.7 |
+| power | 1.9 | 0.0 | 0.0 | 0.0 | 1.9 |
+| logic | 1.0 | 0.0 | 0.0 | 0.8 | 1.8 |
+| cp | 0.2 | 0.1 | 0.1 | 0.0 | 0.5 |
 | preset | 0.1 | 0.1 | 0.1 | 0.0 | 0.2 |
 | bias | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
 | lpf | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| signoff and short processes | | | | | 4.0 |
-| pytest | | | | | 1.1 |
+| signoff and short processes | | | | | 4.1 |
+| pytest | | | | | 1.3 |
 | sampler | | | | | 1.1 |
-| total | | | | | 415.4 |
+| total | | | | | 349.2 |
 
-That is within the 450 CPU-minutes aimed at, but by less than the spread between days. The `.ci/run` of commit c139e49 earlier the same day, with the same benches but for calibration_cold's run, took 295.3 CPU-minutes by the account in 2,562 s, and runs of unchanged benches on other days differed by up to a factor of two with under 1 % of steal time in /proc/stat. Bench outbuf (nine runs of about 30 s) and calibration_cold's model run at slow and -40 C (about 16 CPU-minutes alone) are the two benches added since the account of commit 3f45fd3. The parts still to come are estimated at about 95 CPU-minutes (drawn CML 2/3 configuration 25, of which its DRC, LVS and extraction take under a minute and bench div23 3 to 4 CPU-minutes a corner in single runs; jitter budget in bench model with its fault rerun 25; spur with five samples 10 to 15; power from the held start 20 to 25; flow 5; second circuit fault 4 to 10). With them the run above would take about 4,280 s by its own ratio of wall to CPU time, under the 5,000 s allowed and well under CI's 7,200 s.
+Bench gate grew from 5.1 to 17.6 CPU-minutes with its enable sweep, a 313 ns run of chain S at each corner, and bench model gained the case lock_rejected (21 targets at slow, 3 at tt, none at fast; about half a CPU-minute at slow in a single run of the case). The account of commit eb69633, with the benches before these two, gave 415.4 CPU-minutes in 3,483 s, and runs of unchanged benches on other days differed by up to a factor of two with under 1 % of steal time in /proc/stat, so the totals of two days compare only loosely. The parts still to come are estimated at about 95 CPU-minutes (drawn CML 2/3 configuration 25, of which its DRC, LVS and extraction take under a minute and bench div23 3 to 4 CPU-minutes a corner in single runs; jitter budget in bench model with its fault rerun 25; spur with five samples 10 to 15; power from the held start 20 to 25; flow 5; second circuit fault 4 to 10). With them the run above would take about 3,750 s by its own ratio of wall to CPU time, under the 5,000 s allowed and well under CI's 7,200 s.
 
 The benches were made cheaper without measuring less. The cocotb cases of bench model run without pytest's assertion rewriting, which recompiled numpy and scipy in every case, and the loop model imports scipy.signal only where it is used. cp_lock steps its law by 20 ps only within 0.3 ns of zero and by 100 ps out to 1.5 ns, and judges the charge at the ends of the vctrl range over five points (736 s at tt against 1498 s, note "Pump charge at zero phase error across the vctrl range", section 5). Bench ring lets its end-point tuning runs at slow serve as swing checks (980 against 1041 s). The loop model's steps are faster with identical records, and bench model runs one spur run for each FREQ word. Pools that follow signoff's job count were measured and did not cut the CPU of a run (note "CPU time of the benches", section 2). Bench loop's transistor run waits 3.8 ns instead of 9.7 ns for its first reference edge, but its trim run adds about 180 s, so the bench did not get cheaper. Every ngspice, Icarus and cocotb run inside a bench is stopped by a limit on its own CPU time.
 
