@@ -309,7 +309,9 @@ module loft_sequencer (
             end
 
             // which tap of a band is measured, and whether it is the second
-            if (search_begin || next == BIAS || next == IDLE) begin
+            // (a restart with band override returns to the gain measurement
+            // without a search)
+            if (search_begin || next == BIAS || next == IDLE || next == RESTART) begin
                 second     <= 1'b0;
                 completing <= 1'b0;
                 partial    <= 1'b0;

@@ -96,6 +96,38 @@ module tb_stops;
         judge(name, held_ns >= 1000);
     endtask
 
+    // With CAL band override the sequence returns from the restart straight
+    // to the gain measurement, which must count both taps again.
+    task automatic override_stop(input bit high);
+        string      name;
+        int         windows, cycles;
+        logic [3:0] previous;
+        name = describe("vhi count with band override", high, 40000, -1);
+        host.write(host.CAL, 32'h4000_0007);
+        host.write(host.CTRL, 32'h0000_0007);
+        host.await(host.BIAS, 8, reached);
+        host.await(host.GAIN_HI, 4000, reached);
+        repeat (200) @(posedge ref_clk);
+        host.check(reached && dut.state == host.GAIN_HI, {name, ": state reached before the stop"});
+        if (!reached)
+            return;
+        stop_reference(high, 40000);
+        windows  = 0;
+        cycles   = 0;
+        previous = dut.state;
+        while (dut.state != host.TRIM && cycles < 8000) begin
+            @(posedge ref_clk);
+            cycles++;
+            if (dut.state != previous && (dut.state == host.GAIN_LO || dut.state == host.GAIN_HI))
+                windows++;
+            previous = dut.state;
+        end
+        host.check(dut.state == host.TRIM && windows == 2, {name, ": both taps counted again after the restart"});
+        $display("  %s: %0d gain windows after the restart", name, windows);
+        judge(name, 1'b1);
+        host.write(host.CAL, 32'h0000_0000);
+    endtask
+
     int held_lock  [] = '{12, 20, 28, 36, 2000, 2008, 2016, 2024, 40000};
     int held_state [] = '{20, 2016, 40000};
 
@@ -136,6 +168,9 @@ module tb_stops;
                 state_stop(host.TRIM,      40, high[0], held_state[k], "trim");
                 state_stop(host.LOCK_WAIT, 100, high[0], held_state[k], "lock wait");
             end
+
+        for (int high = 0; high < 2; high++)
+            override_stop(high[0]);
 
         $display("  %0d stops", stops);
         host.report();

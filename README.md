@@ -251,7 +251,7 @@ Bench logic (benches/logic.py) runs the Icarus testbenches below, adds their fai
 | tb_trim | 20 hand-computed cases of the trim arithmetic with rounding and the 1..63 clamp |
 | tb_lock | lock after four windows, a dropped edge restarting the window count, fractional lock at N = 19.2 and 25.6 held for 6,000 cycles, a ring 0.15 % fast and slow, a ring 1 % off, automatic relock |
 | tb_monitor | exact ratio with no flag, +0.5 % and -0.5 % flagged within 1,024 cycles in the default mode and with automatic relock (four onsets each) |
-| tb_stops | reference stops held high and low, 12 ns to 40 us in lock (the monitor's step timer swept over the return, both CTRL modes) and 20 ns, 2,016 ns and 40 us in the band search, vlo and vhi counts, trim and lock wait, with no loss of lock and no monitor failure after any of them |
+| tb_stops | reference stops held high and low, 12 ns to 40 us in lock (the monitor's step timer swept over the return, both CTRL modes) and 20 ns, 2,016 ns and 40 us in the band search, vlo and vhi counts, trim and lock wait, with no loss of lock and no monitor failure after any of them; a 40 us stop in the vhi count with band override, after which both taps are counted again |
 | tb_watchdog | reference stopped in lock (holdover, stop on loss, stopped high), mid-search and in the bias wait, return and relock |
 | tb_registers | reset values, read timing, clamping, sticky bits, overrides |
 | tb_reset | no unknown output of the modulator, the ratio path and loft_logic after reset |

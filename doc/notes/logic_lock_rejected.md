@@ -16,7 +16,7 @@ A band's gain check measured vlo and then vhi, 478 cycles each (94 of preset set
 
 The sequencer measures first the tap on the target's side of the band (vhi when the kept band's vmid count is below 4 N, or when the band was reached by a move to a slower band, vlo otherwise), and rejects the band at once when that tap alone puts the target outside it, unless the rejection points back to the band measured before. A rejection at the first tap costs 478 cycles, and the sequence with one such rejection reaches loop closure after 1,872 cycles (15.0 us).
 
-Where the gain windows of two bands part (row calibration_cold), the band rejected at its first tap has only its tap on the target's side, which is the one the extended-window comparison reads; its count span is taken as its neighbour's in that comparison, and if it is kept its other tap is measured before the trim, so the trim always uses a band's own two counts. The band search gives the sequencer the side of the target for the band it keeps at the same edge as its decision (a registered copy, one decision late, sent a band to the wrong tap first; tb_band_search now checks the side for every kept band and fails on that version). The logic grows by four flip-flops (543).
+Where the gain windows of two bands part (row calibration_cold), the band rejected at its first tap has only its tap on the target's side, which is the one the extended-window comparison reads; its count span is taken as its neighbour's in that comparison, and if it is kept its other tap is measured before the trim, so the trim always uses a band's own two counts. The band search gives the sequencer the side of the target for the band it keeps at the same edge as its decision (a registered copy, one decision late, sent a band to the wrong tap first; tb_band_search now checks the side for every kept band and fails on that version). The sequencer clears its tap flags on a restart too, since with band override a restart returns to the gain measurement without a search (without that, a reference loss in the second tap left the first tap after the return treated as the second, and the trim used the other tap's count from before the loss; tb_stops' stop in the vhi count with band override fails on that version). The logic grows by four flip-flops (543).
 
 ## 4. Result
 
