@@ -325,8 +325,8 @@ def main():
     print(f"stuck_low_ok = {stuck_low(time, waves['v(ckb)'], waves['v(clk_outb)'], vdd, 1 / fast_period)}")
     print(f"outbuf_duty_pct = {duty_pct(time, waves['v(ckb)'], vdd, fast_period):.2f}")
 
-    # Sweep run: the ring itself drives the chain, and the enable's edges
-    # step through clk_ring's rising edge.
+    # Sweep run: the stand-in drives chain S at 3.2 GHz, and the enable's
+    # edges step through clk_ring's rising edge.
     sweep = read_waves(folder / "gate_sweep.data")
     start = clock_start(sweep["time"], sweep["v(cks)"], vdd)
     settled = sweep["time"] >= start

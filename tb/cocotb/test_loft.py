@@ -410,9 +410,11 @@ def rejection_targets(per_zone=3):
         zones = ((0.5 * (math.floor(faster) + math.floor(slower)), 4 * ring.frequency(band, vlo) / F_REF),
                  (4 * ring.frequency(band + 1, vhi) / F_REF, 0.5 * (math.ceil(faster) + math.ceil(slower))))
         for low, high in zones:
+            if high <= low:
+                continue
             for k in range(per_zone):
                 n = round((low + (k + 1) * (high - low) / (per_zone + 1)) / 4 * 2 ** 20) / 2 ** 20
-                if high > low and 19.2 <= n <= 25.6:
+                if 19.2 <= n <= 25.6:
                     targets.append(n)
     return targets
 
