@@ -21,7 +21,7 @@ The leaves are in cells/ (one xschem schematic each), the ring, the divider chai
 
 ## 2. Results
 
-The table below gives every row of the specification with its figure at tt, slow and fast. "Schematic" means the transistor schematic with estimated wire loads, simulated by ngspice. Nothing here comes from an extracted layout. Unless a row names its own run, the figures come from `.ci/run` of commit f85e7ca in a fresh clone with an empty HOME.
+The table below gives every row of the specification with its figure at tt, slow and fast. "Schematic" means the transistor schematic with estimated wire loads, simulated by ngspice. Nothing here comes from an extracted layout. Unless a row names its own run, the figures come from `.ci/run` of commit 324dee6 in a fresh clone with an empty HOME.
 
 | Row of the specification | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ Bench loop fits the ring at the corner (band search at vmid with the neighbour c
 | transistor run: kit SOA warnings | 0 | 0 | 0 |
 | locked | 1 | 1 | 1 |
 
-All columns come from the `.ci/run` of commit f85e7ca in a fresh clone with an empty HOME (schematic). The transistor run starts from a held state whose bias loads are the cells' own diodes, read from the netlists of the run. At the fitted table's lock voltage the ring of the top runs 0.52 to 0.69 % slow, so a trim run of the top up to pfd_en corrects the filter voltage by the table's local slope. The reference is then placed from the first div_clk edge, 1 ns late on the divider.
+All columns come from the `.ci/run` of commit 324dee6 in a fresh clone with an empty HOME (schematic). The transistor run starts from a held state whose bias loads are the cells' own diodes, read from the netlists of the run. At the fitted table's lock voltage the ring of the top runs 0.52 to 0.69 % slow, so a trim run of the top up to pfd_en corrects the filter voltage by the table's local slope. The reference is then placed from the first div_clk edge, 1 ns late on the divider.
 
 The net charge of each cycle is the current through a 0 V source between the pump and cpout, integrated over the cycle. The run counts as locked when every judged period has the right count, the fitted charge law q = a e + b has a positive slope, at least five cycles lie further than three residuals over a from the offset -b/a, and each of them draws charge of the right sign. The offset has its own row. This replaces the earlier criterion, in which every cycle with an error beyond 20 ps had to carry charge of its sign as estimated from the filter nodes. That estimate missed about 0.15 pF at cpout and erred by up to 4 fC a cycle, so a cycle at fast near the loop's own offset was judged wrong. All ten cycles now lie between -1.39 and -0.33 ns, so the offset is the fit's extrapolation and says nothing of the law near zero error, which bench cp_lock measures. The note "Loop: transistor run started in lock and judged on its charge law" gives the runs.
 
@@ -126,33 +126,33 @@ The Python packages are listed in requirements.txt, and `make` and `make test` i
 
 `make test` samples /proc every 0.5 s while `signoff run` goes on and prints the CPU-minutes of every bench process, corners and fault reruns (tools/cpu_sampler.py, tools/cpu_table.py). The sampled processes lose at most one interval each, and the remainder of the run's own CPU time is printed as "signoff and short processes". The account gates nothing.
 
-The following table gives the account of the whole `.ci/run` of commit f85e7ca in a fresh clone with a copy of shared beside it and an empty HOME, on an otherwise idle 8-core machine. It ended SIGNOFF OPEN with both faults caught, in 2,944 s of wall time and 20,954 s of CPU by `/usr/bin/time`. The slow column of bench model holds its run at -40 C for the row calibration_cold.
+The following table gives the account of the whole `.ci/run` of commit 324dee6 in a fresh clone with a copy of shared beside it and an empty HOME, on an otherwise idle 8-core machine. It ended SIGNOFF OPEN with both faults caught, in 2,815 s of wall time and 19,994 s of CPU by `/usr/bin/time`. The slow column of bench model holds its run at -40 C for the row calibration_cold.
 
 | Bench | tt | slow | fast | Faults | Total (CPU-minutes) |
 |---|---|---|---|---|---|
-| model | 18.6 | 35.3 | 22.5 | 44.2 | 120.6 |
-| loop | 20.1 | 19.0 | 21.6 | 0.0 | 60.7 |
-| ring | 12.8 | 13.5 | 19.6 | 0.0 | 45.9 |
-| cp_lock | 9.7 | 9.5 | 9.2 | 0.0 | 28.4 |
-| drift | 6.7 | 12.4 | 5.5 | 0.0 | 24.5 |
-| gate | 5.8 | 5.6 | 6.2 | 0.0 | 17.6 |
-| startup | 4.4 | 4.5 | 4.3 | 0.0 | 13.2 |
-| divider_high | 3.4 | 3.4 | 4.5 | 0.0 | 11.4 |
-| divider | 2.8 | 2.6 | 3.5 | 0.0 | 8.9 |
-| outbuf | 1.4 | 1.3 | 1.4 | 0.0 | 4.1 |
-| pfd | 1.0 | 0.8 | 0.8 | 0.0 | 2.7 |
+| model | 16.5 | 33.6 | 19.8 | 42.5 | 112.4 |
+| loop | 19.5 | 18.8 | 21.6 | 0.0 | 59.9 |
+| ring | 10.9 | 11.8 | 17.2 | 0.0 | 39.9 |
+| cp_lock | 8.7 | 8.9 | 9.2 | 0.0 | 26.8 |
+| drift | 6.9 | 12.9 | 5.6 | 0.0 | 25.5 |
+| gate | 5.1 | 5.0 | 5.6 | 0.0 | 15.7 |
+| startup | 4.5 | 4.6 | 5.1 | 0.0 | 14.2 |
+| divider_high | 3.6 | 3.5 | 4.8 | 0.0 | 11.9 |
+| divider | 3.1 | 2.8 | 3.8 | 0.0 | 9.7 |
+| outbuf | 1.5 | 1.6 | 1.7 | 0.0 | 4.8 |
+| pfd | 0.9 | 0.6 | 0.7 | 0.0 | 2.2 |
 | power | 1.9 | 0.0 | 0.0 | 0.0 | 1.9 |
-| logic | 1.0 | 0.0 | 0.0 | 0.8 | 1.8 |
-| cp | 0.2 | 0.1 | 0.1 | 0.0 | 0.5 |
+| logic | 0.8 | 0.0 | 0.0 | 0.8 | 1.6 |
+| cp | 0.2 | 0.2 | 0.1 | 0.0 | 0.4 |
 | preset | 0.1 | 0.1 | 0.1 | 0.0 | 0.2 |
 | bias | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
 | lpf | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| signoff and short processes | | | | | 4.1 |
-| pytest | | | | | 1.3 |
-| sampler | | | | | 1.1 |
-| total | | | | | 349.2 |
+| signoff and short processes | | | | | 4.0 |
+| pytest | | | | | 1.0 |
+| sampler | | | | | 1.0 |
+| total | | | | | 333.2 |
 
-Bench gate grew from 5.1 to 17.6 CPU-minutes with its enable sweep, a 313 ns run of chain S at each corner, and bench model gained the case lock_rejected (21 targets at slow, 3 at tt, none at fast; about half a CPU-minute at slow in a single run of the case). The account of commit eb69633, with the benches before these two, gave 415.4 CPU-minutes in 3,483 s, and runs of unchanged benches on other days differed by up to a factor of two with under 1 % of steal time in /proc/stat, so the totals of two days compare only loosely. The parts still to come are estimated at about 95 CPU-minutes (drawn CML 2/3 configuration 25, of which its DRC, LVS and extraction take under a minute and bench div23 3 to 4 CPU-minutes a corner in single runs; jitter budget in bench model with its fault rerun 25; spur with five samples 10 to 15; power from the held start 20 to 25; flow 5; second circuit fault 4 to 10). With them the run above would take about 3,750 s by its own ratio of wall to CPU time, under the 5,000 s allowed and well under CI's 7,200 s.
+Bench gate grew from 5.1 to 15.7 CPU-minutes with its enable sweep, a 313 ns run of chain S at each corner, and bench model gained the case lock_rejected (21 targets at slow, 3 at tt, none at fast; about half a CPU-minute at slow in a single run of the case). The account of commit eb69633, with the benches before these two, gave 415.4 CPU-minutes in 3,483 s, and runs of unchanged benches on other days differed by up to a factor of two with under 1 % of steal time in /proc/stat, so the totals of two days compare only loosely. The parts still to come are estimated at about 95 CPU-minutes (drawn CML 2/3 configuration 25, of which its DRC, LVS and extraction take under a minute and bench div23 3 to 4 CPU-minutes a corner in single runs; jitter budget in bench model with its fault rerun 25; spur with five samples 10 to 15; power from the held start 20 to 25; flow 5; second circuit fault 4 to 10). With them the run above would take about 3,620 s by its own ratio of wall to CPU time, under the 5,000 s allowed and well under CI's 7,200 s.
 
 The benches were made cheaper without measuring less. The cocotb cases of bench model run without pytest's assertion rewriting, which recompiled numpy and scipy in every case, and the loop model imports scipy.signal only where it is used. cp_lock steps its law by 20 ps only within 0.3 ns of zero and by 100 ps out to 1.5 ns, and judges the charge at the ends of the vctrl range over five points (736 s at tt against 1498 s, note "Pump charge at zero phase error across the vctrl range", section 5). Bench ring lets its end-point tuning runs at slow serve as swing checks (980 against 1041 s). The loop model's steps are faster with identical records, and bench model runs one spur run for each FREQ word. Pools that follow signoff's job count were measured and did not cut the CPU of a run (note "CPU time of the benches", section 2). Bench loop's transistor run waits 3.8 ns instead of 9.7 ns for its first reference edge, but its trim run adds about 180 s, so the bench did not get cheaper. Every ngspice, Icarus and cocotb run inside a bench is stopped by a limit on its own CPU time.
 
